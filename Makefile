@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile   loop runs, unit tests and sign-off
+# ============================================================================
+PYTHON   := .venv/bin/python
+CONFIG   := signoff/regainclock.toml
+CORNER   ?= tt
+
+.PHONY: all loop loop-low osc spur driver divider test check tools clean
+
+all: check
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+tools: .venv/installed
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+
+.venv/installed: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Closed loop: settling run, then ten reference cycles on transistors
+# ----------------------------------------------------------------------------
+loop: tools
+	REGAINCLOCK_PLOT=doc/lock_high_$(CORNER).png signoff sim $(CONFIG) loop_high --corner $(CORNER)
+
+loop-low: tools
+	REGAINCLOCK_PLOT=doc/lock_low_$(CORNER).png signoff sim $(CONFIG) loop_low --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Block benches, one corner
+# ----------------------------------------------------------------------------
+osc spur driver divider: tools
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Unit tests and sign-off
+# ----------------------------------------------------------------------------
+test: tools
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

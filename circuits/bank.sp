@@ -1,0 +1,45 @@
+* ============================================================================
+* bank.sp   3-bit binary switched capacitor bank
+* ============================================================================
+* Each bit is a pair of MIM capacitors joined by an NMOS switch. The inner
+* nodes are held at vss through rppd when the bit is on and at vdd when it
+* is off, so the off switch sits on reverse-biased junctions with less
+* capacitance and the tank swing can not forward-bias them.
+
+.subckt bank a b b0 b1 b2 vdd vss
+
+* bit 0, one LSB
+XCa0  a    xa0  cap_cmim w=8.6u l=8.6u          ; sized for a 46 fF net step
+XCb0  b    xb0  cap_cmim w=8.6u l=8.6u
+XS0   xa0  b0   xb0  vss sg13_lv_nmos w=48u l=0.13u ng=24  ; bank Q of 25 at 6.4 GHz
+XRa0  xa0  nb0  vss rppd w=0.5u l=38u           ; 20 kohm
+XRb0  xb0  nb0  vss rppd w=0.5u l=38u
+XIp0  nb0  b0   vdd  vdd sg13_lv_pmos w=1u l=0.13u
+XIn0  nb0  b0   vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+* bit 1, two LSB
+XCa1  a    xa1  cap_cmim w=12.2u l=12.2u
+XCb1  b    xb1  cap_cmim w=12.2u l=12.2u
+XS1   xa1  b1   xb1  vss sg13_lv_nmos w=96u l=0.13u ng=48
+XRa1  xa1  nb1  vss rppd w=0.5u l=38u
+XRb1  xb1  nb1  vss rppd w=0.5u l=38u
+XIp1  nb1  b1   vdd  vdd sg13_lv_pmos w=1u l=0.13u
+XIn1  nb1  b1   vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+* bit 2, four LSB
+XCa2  a    xa2  cap_cmim w=17.2u l=17.2u
+XCb2  b    xb2  cap_cmim w=17.2u l=17.2u
+XS2   xa2  b2   xb2  vss sg13_lv_nmos w=192u l=0.13u ng=96
+XRa2  xa2  nb2  vss rppd w=0.5u l=38u
+XRb2  xb2  nb2  vss rppd w=0.5u l=38u
+XIp2  nb2  b2   vdd  vdd sg13_lv_pmos w=1u l=0.13u
+XIn2  nb2  b2   vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+* fixed part, centres both bands at mid code
+XCpad a    b    cap_cmim w=9.56u l=9.56u
+
+* wire estimates
+Cw_a  a    vss  8f                              ; wire estimate
+Cw_b  b    vss  8f                              ; wire estimate
+
+.ends bank

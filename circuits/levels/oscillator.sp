@@ -1,0 +1,28 @@
+* ============================================================================
+* oscillator.sp   dual-mode transformer oscillator level
+* ============================================================================
+
+.subckt oscillator bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_buf
++ vvar0 vvar1 vvar2 vsec vdd vss
+
+* resonator
+Xtf    p1  p2  s1  s2  vss vss  transformer
+Xvarp  p1  p2  vtune vvar0 vvar1 vvar2 vss  varactor
+Xvars  s1  s2  vtune vvar0 vvar1 vvar2 vss  varactor
+Xbankp p1  p2  l0  l1  l2  vdd vss  bank
+Xbanks s1  s2  h0  h1  h2  vdd vss  bank
+
+* secondary enable, en and hi
+XNa_p  nsec en  vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNb_p  nsec hi  vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNa_n  nsec en  nx  vss sg13_lv_nmos w=1u l=0.13u
+XNb_n  nx   hi  vss vss sg13_lv_nmos w=1u l=0.13u
+XIs_p  ensec nsec vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIs_n  ensec nsec vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* active devices
+Xcore  p1  p2  en  hi  ib_core vdd vss  vco_core
+Xsec   p1  p2  s1  s2  ensec ib_sec vsec vdd vss  sec_driver
+Xbuf   p1  p2  bp  bn  en  ib_buf vdd vss  tank_buffer
+
+.ends oscillator

@@ -1,0 +1,142 @@
+# ============================================================================
+# regainclock/lock.py   lock figures from reference and feedback edges
+# ============================================================================
+import numpy as np
+
+
+class LockMeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+def edge_times(values, name):
+    """A checked, increasing array of edge times; anything else raises."""
+    try:
+        edges = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise LockMeasureError(f"{name}: edge times are not numbers") from None
+    if edges.ndim != 1:
+        raise LockMeasureError(f"{name}: edge times must be a flat list")
+    if not np.all(np.isfinite(edges)):
+        raise LockMeasureError(f"{name}: an edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise LockMeasureError(f"{name}: edge times must increase")
+    return edges
+
+
+def checked_period(period):
+    if not np.isfinite(period) or period <= 0:
+        raise LockMeasureError(f"reference period must be positive, not {period}")
+    return float(period)
+
+
+# ----------------------------------------------------------------------------
+# Detector phase error
+# ----------------------------------------------------------------------------
+def phase_errors(reference, feedback, period):
+    """Feedback minus reference edge time for every reference edge (positive when feedback lags).
+
+    Each reference edge owns the half-open window [ref - T/2, ref + T/2). A window holding
+    no feedback edge, or more than one, gives NaN for that edge, because the detector error
+    is then undefined (a cycle slip or a dead divider).
+    """
+    reference = edge_times(reference, "reference")
+    feedback = edge_times(feedback, "feedback")
+    period = checked_period(period)
+    first = np.searchsorted(feedback, reference - period / 2, side="left")
+    last = np.searchsorted(feedback, reference + period / 2, side="left")
+    errors = np.full(reference.size, np.nan)
+    single = (last - first) == 1
+    errors[single] = feedback[first[single]] - reference[single]
+    return errors
+
+
+def feedback_per_period(reference, feedback, period):
+    """Number of feedback edges in each reference edge's window."""
+    reference = edge_times(reference, "reference")
+    feedback = edge_times(feedback, "feedback")
+    period = checked_period(period)
+    first = np.searchsorted(feedback, reference - period / 2, side="left")
+    last = np.searchsorted(feedback, reference + period / 2, side="left")
+    return last - first
+
+
+def residual(reference, feedback, period, start, stop, tail=0.25, least=10):
+    """Largest |phase error| over the last `tail` of [start, stop].
+
+    Fewer than `least` reference edges in that span, or any of them without exactly one
+    feedback edge, returns half a reference period, the largest error the detector can show.
+    """
+    reference = edge_times(reference, "reference")
+    period = checked_period(period)
+    if not stop > start:
+        raise LockMeasureError(f"run span must be positive: start {start}, stop {stop}")
+    errors = phase_errors(reference, feedback, period)
+    inside = (reference >= stop - tail * (stop - start)) & (reference <= stop)
+    if np.count_nonzero(inside) < least or np.any(np.isnan(errors[inside])):
+        return period / 2
+    return float(np.max(np.abs(errors[inside])))
+
+
+# ----------------------------------------------------------------------------
+# Oscillator count between feedback edges
+# ----------------------------------------------------------------------------
+def cycle_counts(feedback, oscillator):
+    """Oscillator edges in each half-open interval [fb_k, fb_k+1) between consecutive feedback edges."""
+    feedback = edge_times(feedback, "feedback")
+    oscillator = edge_times(oscillator, "oscillator")
+    positions = np.searchsorted(oscillator, feedback, side="left")
+    return np.diff(positions)
+
+
+def correction(first_error, last_error):
+    """Share in percent of the starting error magnitude removed (positive when it shrank)."""
+    if not (np.isfinite(first_error) and np.isfinite(last_error)):
+        raise LockMeasureError("phase errors must be finite")
+    if first_error == 0:
+        raise LockMeasureError("no starting phase error to correct")
+    return 100.0 * (1.0 - abs(last_error) / abs(first_error))
+
+
+# ----------------------------------------------------------------------------
+# Ten-cycle run on transistors
+# ----------------------------------------------------------------------------
+def ten_cycle_figures(reference, feedback, oscillator, ratio, period, cycles=10, resolution=0.5e-12):
+    """count_errors, correction_pct and slips of a run started in lock.
+
+    reference holds the edges from the first comparison on. Missing edges or a starting
+    error below `resolution` give the failing values (count_errors = cycles, correction 0).
+    """
+    reference = edge_times(reference, "reference")
+    feedback = edge_times(feedback, "feedback")
+    oscillator = edge_times(oscillator, "oscillator")
+    period = checked_period(period)
+    failing = {"count_errors": cycles, "correction_pct": 0.0, "slips": cycles}
+    if reference.size < cycles + 1 or feedback.size < cycles + 1:
+        return failing
+
+    # Pairing
+    reference = reference[:cycles + 1]
+    errors = phase_errors(reference, feedback, period)
+    windows = feedback_per_period(reference, feedback, period)
+    if np.isnan(errors[0]) or abs(errors[0]) < resolution:
+        return failing
+
+    # Count between the paired feedback edges
+    start = np.searchsorted(feedback, reference[0] - period / 2, side="left")
+    paired = feedback[start:start + cycles + 1]
+    if paired.size < cycles + 1:
+        return failing
+    counts = cycle_counts(paired, oscillator)
+    bad = (counts != ratio) | (windows[1:] != 1)
+    slips = int(np.count_nonzero(windows != 1))
+
+    if np.isnan(errors[cycles]):
+        share = 0.0
+    else:
+        share = correction(errors[0], errors[cycles])
+    return {"count_errors": int(np.count_nonzero(bad)), "correction_pct": share, "slips": slips,
+            "first_error": float(errors[0]), "last_error": float(errors[cycles]),
+            "counts": counts.tolist()}

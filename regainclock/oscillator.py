@@ -1,0 +1,304 @@
+# ============================================================================
+# regainclock/oscillator.py   oscillator runs and tuning measurements
+# ============================================================================
+from pathlib import Path
+
+import numpy as np
+
+from . import sim, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVEL = ROOT / "circuits" / "levels" / "oscillator.sp"
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+# Varactor gate biases as fractions of vdd, as a resistor string gives them.
+VARACTOR_BIAS  = (0.667, 0.833, 1.0)
+SECONDARY_BIAS = 0.15
+INACTIVE_CODE  = 3
+WINDOW         = (0.35, 0.85)
+BUFFER_LOAD    = 30e-15
+
+# step, settling time and measured window of each mode
+MODES = {
+    "high": {"hi": 1, "nominal": 6.4e9, "step": 3e-12, "settle": 12e-9, "window": 8e-9},
+    "low":  {"hi": 0, "nominal": 3.2e9, "step": 6e-12, "settle": 12e-9, "window": 12e-9},
+}
+
+SETTLED      = 1e-3
+LEAST_SWING  = 0.02
+LEAST_CYCLES = 20
+
+
+class OscillatorError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+def _window(time, value, start):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise waves.WaveformError("time and value must be equal arrays of two points or more")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise waves.WaveformError("time must rise and every value must be finite")
+    if start >= time[-1] or start < time[0]:
+        raise waves.WaveformError(f"start {start:g} s lies outside the record")
+    keep = time >= start
+    return time[keep], value[keep]
+
+
+def settled_frequency(time, value, start, tolerance=SETTLED, least_swing=LEAST_SWING,
+                      least_cycles=LEAST_CYCLES):
+    """Frequency of a differential waveform after start, from its rising zero crossings.
+
+    Raises OscillatorError when the swing is below least_swing (dead), when fewer than
+    least_cycles periods are found, or when the two halves of the window differ in
+    frequency by more than tolerance or in amplitude by more than 5 % (unsettled)."""
+    time, value = _window(time, value, start)
+    swing = np.ptp(value) / 2
+    if swing < least_swing:
+        raise OscillatorError(f"dead oscillator: {swing * 1e3:.2f} mV peak after {start * 1e9:.1f} ns")
+    edges = waves.crossings(time, value, 0.0, "rise")
+    if edges.size < least_cycles + 1:
+        raise OscillatorError(f"{edges.size} rising crossings after {start * 1e9:.1f} ns, "
+                              f"fewer than the {least_cycles + 1} needed")
+    half = edges.size // 2
+    first = half / (edges[half] - edges[0])
+    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    if abs(first / second - 1) > tolerance:
+        raise OscillatorError(f"unsettled: {first / 1e9:.5f} then {second / 1e9:.5f} GHz")
+    middle = time < edges[half]
+    early, late = np.ptp(value[middle]) / 2, np.ptp(value[~middle]) / 2
+    if abs(late / early - 1) > 0.05:
+        raise OscillatorError(f"unsettled: amplitude {early * 1e3:.1f} then {late * 1e3:.1f} mV")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def spectrum(time, value, start):
+    """Tone amplitude in dB (1 V peak = 0 dB) against frequency, Blackman-Harris window."""
+    time, value = _window(time, value, start)
+    count = int(2 ** np.ceil(np.log2(max(4096, 4 * time.size))))
+    grid, sample = waves.resample(time, value, count)
+    n = np.arange(count)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * n / (count - 1))
+              + 0.14128 * np.cos(4 * np.pi * n / (count - 1)) - 0.01168 * np.cos(6 * np.pi * n / (count - 1)))
+    amplitude = np.abs(np.fft.rfft((sample - sample.mean()) * window)) * 2 / window.sum()
+    frequency_hz = np.fft.rfftfreq(count, grid[1] - grid[0])
+    return frequency_hz, 20 * np.log10(np.maximum(amplitude, 1e-30))
+
+
+def peak_db(frequency_hz, level_db, low, high):
+    inside = (frequency_hz >= low) & (frequency_hz <= high)
+    if not np.any(inside):
+        raise waves.WaveformError(f"no spectral line between {low / 1e9:.3f} and {high / 1e9:.3f} GHz")
+    return float(level_db[inside].max())
+
+
+def rejection_db(time, value, start, carrier, other, span=0.15):
+    """Carrier level over the strongest line within +-span of the other resonance, in dB."""
+    if not (carrier > 0 and other > 0) or abs(other / carrier - 1) < 2 * span:
+        raise ValueError("carrier and other resonance must be positive and well apart")
+    frequency_hz, level_db = spectrum(time, value, start)
+    top = peak_db(frequency_hz, level_db, carrier * 0.97, carrier * 1.03)
+    return top - peak_db(frequency_hz, level_db, other * (1 - span), other * (1 + span))
+
+
+def frequency_deviation(time, value, start, tone_hz):
+    """Peak frequency deviation (Hz) at tone_hz, fitted to the cycle-by-cycle frequency.
+
+    The record after start must hold at least two whole tone periods."""
+    time, value = _window(time, value, start)
+    if tone_hz <= 0 or (time[-1] - time[0]) * tone_hz < 1.99:
+        raise waves.WaveformError("the record holds fewer than two periods of the tone")
+    edges = waves.crossings(time, value, 0.0, "rise")
+    if edges.size < 8 * (time[-1] - time[0]) * tone_hz:
+        raise OscillatorError(f"{edges.size} cycles are too few to follow a {tone_hz / 1e6:g} MHz tone")
+    middle = (edges[1:] + edges[:-1]) / 2
+    instant = 1 / np.diff(edges)
+    phase = 2 * np.pi * tone_hz * middle
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, instant, rcond=None)
+    return float(np.hypot(sine, cosine))
+
+
+def band_edges(curves):
+    """Lowest and highest frequency of {code: frequencies over the window}."""
+    if not curves:
+        raise ValueError("no tuning curves")
+    values = np.concatenate([np.asarray(f, float) for f in curves.values()])
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("tuning curves hold a missing or non-positive frequency")
+    return float(values.min()), float(values.max())
+
+
+def overlap_pct(curves):
+    """Least overlap of the ranges of adjacent codes, in % of their mean; negative for a gap."""
+    codes = sorted(curves)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise ValueError(f"need two or more consecutive codes, got {codes}")
+    least = np.inf
+    for code in codes[:-1]:
+        low_a, high_a = band_edges({0: curves[code]})
+        low_b, high_b = band_edges({0: curves[code + 1]})
+        mean = (low_a + high_a + low_b + high_b) / 4
+        least = min(least, (min(high_a, high_b) - max(low_a, low_b)) / mean * 100)
+    return float(least)
+
+
+def local_kvco(vtune, frequency_hz):
+    """Slopes between adjacent tuning points (Hz/V) and their spread about the mean in %."""
+    vtune, frequency_hz = np.asarray(vtune, float), np.asarray(frequency_hz, float)
+    if vtune.size < 3 or vtune.shape != frequency_hz.shape or np.any(np.diff(vtune) <= 0):
+        raise ValueError("need three or more points with rising vtune")
+    if not np.all(np.isfinite(frequency_hz)):
+        raise ValueError("a tuning point is missing")
+    slope = np.diff(frequency_hz) / np.diff(vtune)
+    mean = slope.mean()
+    if mean == 0:
+        raise ValueError("the tuning curve is flat")
+    return slope, float(np.max(np.abs(slope - mean)) / abs(mean) * 100)
+
+
+def modal_admittance(frequency_hz, admittance, near):
+    """Resonance nearest `near` of a port admittance: frequency, conductance and Q.
+
+    The resonance is where the susceptance crosses zero going up. Q comes from the
+    susceptance slope, so it holds for a negative conductance too."""
+    frequency_hz = np.asarray(frequency_hz, float)
+    admittance = np.asarray(admittance, complex)
+    if frequency_hz.size < 3 or frequency_hz.shape != admittance.shape:
+        raise waves.WaveformError("need a swept admittance of three points or more")
+    susceptance = admittance.imag
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    if rising.size == 0:
+        raise OscillatorError("no parallel resonance in the sweep")
+    index = rising[np.argmin(np.abs(frequency_hz[rising] - near))]
+    fraction = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    f0 = frequency_hz[index] + fraction * (frequency_hz[index + 1] - frequency_hz[index])
+    g0 = admittance.real[index] + fraction * (admittance.real[index + 1] - admittance.real[index])
+    slope = (susceptance[index + 1] - susceptance[index]) / (frequency_hz[index + 1] - frequency_hz[index])
+    return float(f0), float(g0), float(f0 * slope / (2 * abs(g0)))
+
+
+def loop_gain(passive, active):
+    """Small-signal loop gain of a mode from its port conductance without and with the drive."""
+    if passive <= 0:
+        raise OscillatorError(f"passive conductance {passive:g} S is not a loss")
+    return 1 - active / passive
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def _codes(mode, code):
+    if mode not in MODES:
+        raise ValueError(f"mode is high or low, not {mode!r}")
+    if code not in range(8):
+        raise ValueError(f"bank code is 0 to 7, not {code!r}")
+    active = [(code >> bit) & 1 for bit in range(3)]
+    held = [(INACTIVE_CODE >> bit) & 1 for bit in range(3)]
+    return (held, active) if mode == "high" else (active, held)
+
+
+def _bench(mode, code, vtune, enable=1, tone=None):
+    low_bits, high_bits = _codes(mode, code)
+    lines = [f".include \"{LEVEL}\"", "Vdd     vdd     0  {vdd}" if tone is None else
+             f"Vdd     vdd     0  sin({{vdd}} {tone[0]:g} {tone[1]:g})",
+             f"Vtune   vtune   0  {vtune:.6g}",
+             f"Ven     en      0  {'{vdd}' if enable else 0}",
+             f"Vhi     hi      0  {'{vdd}' if MODES[mode]['hi'] else 0}"]
+    for bank, bits in (("l", low_bits), ("h", high_bits)):
+        for bit, on in enumerate(bits):
+            lines.append(f"V{bank}{bit}     {bank}{bit}      0  {'{vdd}' if on else 0}")
+    lines += ["Icore   ib_core 0    50u", "Isec    ib_sec  0    50u", "Ibuf    vdd     ib_buf 50u",
+              f"Vvar0   vvar0   0  {{{VARACTOR_BIAS[0]:g}*vdd}}", f"Vvar1   vvar1   0  {{{VARACTOR_BIAS[1]:g}*vdd}}",
+              f"Vvar2   vvar2   0  {{{VARACTOR_BIAS[2]:g}*vdd}}", f"Vsec    vsec    0  {SECONDARY_BIAS}",
+              "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
+              f"Cbp     bp      0  {BUFFER_LOAD:g}", f"Cbn     bn      0  {BUFFER_LOAD:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_deck(mode, code, vtune, name, tone=None, stop=None):
+    setting = MODES[mode]
+    stop = stop or setting["settle"] + setting["window"]
+    # Kick both windings, so both resonances start and the weaker one must die out.
+    kick = ("Ikickp  xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
+            "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n")
+    control = (".control\nset wr_singlescale\n"
+               f"tran {setting['step']:g} {stop:g} 0 {setting['step']:g}\n"
+               f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)\n.endc\n")
+    return _bench(mode, code, vtune, tone=tone) + kick + control
+
+
+def run_point(mode, code, vtune, where=None):
+    """One transient; returns frequency, swings, supply current and the waveforms."""
+    setting = MODES[mode]
+    where = Path(where or sim.folder())
+    name = f"osc_{mode}_c{code}_v{vtune:.4f}"
+    sim.run(name, transient_deck(mode, code, vtune, name), where)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
+    start = time[-1] - setting["window"]
+    frequency_hz = settled_frequency(time, columns["primary"], start)
+    keep = time >= start
+    return {"frequency": frequency_hz, "start": start, "time": time,
+            "primary": columns["primary"], "secondary": columns["secondary"],
+            "supply_current": float(-columns["supply"][keep].mean()),
+            "primary_swing": float(np.ptp(columns["primary"][keep]) / 2),
+            "secondary_swing": float(np.ptp(columns["secondary"][keep]) / 2)}
+
+
+def pushing(mode, code, vtune, where=None, amplitude=0.02, tone_hz=50e6, periods=2):
+    """Dynamic supply pushing in Hz/V for a sine of the given amplitude on vdd."""
+    setting = MODES[mode]
+    stop = setting["settle"] + periods / tone_hz
+    where = Path(where or sim.folder())
+    name = f"osc_{mode}_c{code}_push{tone_hz / 1e6:g}"
+    sim.run(name, transient_deck(mode, code, vtune, name, (amplitude, tone_hz), stop), where)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
+    start = time[-1] - periods / tone_hz
+    return frequency_deviation(time, columns["primary"], start, tone_hz) / amplitude
+
+
+def frequency(mode, code, vtune, where=None):
+    """Oscillation frequency in Hz of the oscillator level at this corner."""
+    return run_point(mode, code, vtune, where)["frequency"]
+
+
+def ac_deck(mode, enable, port, name):
+    """Differential current into the primary (p) or the secondary (s) at the operating point."""
+    low_bits, high_bits = _codes(mode, INACTIVE_CODE)
+    first, second = ("xosc.p1", "xosc.p2") if port == "p" else ("xosc.s1", "xosc.s2")
+    return (_bench(mode, INACTIVE_CODE, sum(WINDOW) / 2, enable) +
+            f"Iport   {second} {first} dc 0 ac 1\n"
+            ".control\nset wr_singlescale\nac lin 1200 2e9 9e9\n"
+            f"wrdata {name}.txt real(v({first})-v({second})) imag(v({first})-v({second}))\n.endc\n")
+
+
+def port_admittance(mode, enable, port, where=None):
+    where = Path(where or sim.folder())
+    name = f"osc_ac_{mode}_{port}_{'on' if enable else 'off'}"
+    sim.run(name, ac_deck(mode, enable, port, name), where)
+    frequency_hz, columns = waves.read_wrdata(where / f"{name}.txt", ["real", "imag"])
+    impedance = columns["real"] + 1j * columns["imag"]
+    if np.any(impedance == 0):
+        raise waves.WaveformError(f"{name}: zero port impedance")
+    return frequency_hz, 1 / impedance
+
+
+def loop_gains(where=None):
+    """Loop gain of each resonance with each mode selected, and the modal Q with the drive off.
+
+    The low resonance is seen at the primary, the high resonance at the secondary."""
+    result = {}
+    for resonance, port in (("low", "p"), ("high", "s")):
+        near = MODES[resonance]["nominal"]
+        f_off, g_off, q_off = modal_admittance(*port_admittance(resonance, 0, port, where), near)
+        result[f"{resonance}_q"] = q_off
+        for selected in ("high", "low"):
+            _, g_on, _ = modal_admittance(*port_admittance(selected, 1, port, where), f_off)
+            state = "on" if selected == resonance else "off"
+            result[f"{resonance}_gain_{state}"] = loop_gain(g_off, g_on)
+    return result

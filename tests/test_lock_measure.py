@@ -1,0 +1,185 @@
+# ============================================================================
+# tests/test_lock_measure.py   edge pairing, residual, count and correction
+# ============================================================================
+import numpy as np
+import pytest
+
+from regainclock import lock
+
+PERIOD = 5e-9
+
+
+def clocks(ratio=32, errors=None, cycles=12, delay=0.0):
+    """Reference edges, feedback edges with the given errors, and N oscillator edges a period."""
+    errors = np.zeros(cycles) if errors is None else np.asarray(errors, float)
+    reference = 20e-9 + PERIOD * np.arange(errors.size)
+    feedback = reference + errors
+    oscillator = []
+    for k in range(errors.size - 1):
+        step = (feedback[k + 1] - feedback[k]) / ratio
+        oscillator.extend(feedback[k] - delay + step * np.arange(ratio))
+    return reference, feedback, np.array(oscillator)
+
+
+# ----------------------------------------------------------------------------
+# Phase error and pairing
+# ----------------------------------------------------------------------------
+def test_phase_error_sign_and_size():
+    reference, feedback, _ = clocks(errors=[30e-12, -40e-12, 1e-9])
+    assert lock.phase_errors(reference, feedback, PERIOD) == pytest.approx([30e-12, -40e-12, 1e-9])
+
+
+def test_swapped_edges_flip_the_sign():
+    reference, feedback, _ = clocks(errors=[30e-12] * 4)
+    assert np.all(lock.phase_errors(feedback, reference, PERIOD) < 0)
+
+
+def test_window_boundary_belongs_to_one_edge():
+    reference = np.array([0.0, PERIOD, 2 * PERIOD])
+    feedback = np.array([PERIOD / 2, 1.5 * PERIOD + 1e-15])
+    errors = lock.phase_errors(reference, feedback, PERIOD)
+    assert np.isnan(errors[0])
+    assert errors[1] == pytest.approx(-PERIOD / 2)
+    assert errors[2] == pytest.approx(-PERIOD / 2 + 1e-15)
+
+
+def test_two_feedback_edges_in_a_window_are_no_error():
+    reference = np.array([0.0, PERIOD])
+    feedback = np.array([-1e-9, 1e-9, PERIOD])
+    assert np.isnan(lock.phase_errors(reference, feedback, PERIOD)[0])
+    assert lock.feedback_per_period(reference, feedback, PERIOD).tolist() == [2, 1]
+
+
+@pytest.mark.parametrize("garbled", [[1e-9, np.nan], [2e-9, 1e-9], [[1e-9], [2e-9]], ["a", "b"]])
+def test_garbled_edges_raise(garbled):
+    with pytest.raises(lock.LockMeasureError):
+        lock.phase_errors(garbled, [1e-9], PERIOD)
+
+
+def test_bad_period_raises():
+    with pytest.raises(lock.LockMeasureError):
+        lock.phase_errors([0.0], [0.0], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Residual over the last quarter
+# ----------------------------------------------------------------------------
+def settled(tail_errors):
+    errors = np.concatenate([np.full(60, 1e-9), tail_errors])
+    reference, feedback, _ = clocks(errors=errors, cycles=errors.size)
+    return reference, feedback
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_residual_picks_the_largest_in_both_orders(order):
+    tail = np.array([2e-12, -9e-12, 5e-12] * 10)[::order]
+    reference, feedback = settled(tail)
+    value = lock.residual(reference, feedback, PERIOD, reference[0], reference[-1])
+    assert value == pytest.approx(9e-12)
+
+
+def test_residual_ignores_the_settling_part():
+    reference, feedback = settled(np.full(40, 3e-12))
+    assert lock.residual(reference, feedback, PERIOD, reference[0], reference[-1]) == pytest.approx(3e-12)
+
+
+def test_residual_with_a_slip_in_the_tail_fails():
+    errors = np.concatenate([np.zeros(60), np.full(30, 3e-12)])
+    reference, feedback, _ = clocks(errors=errors, cycles=errors.size)
+    feedback = np.delete(feedback, 80)
+    assert lock.residual(reference, feedback, PERIOD, reference[0], reference[-1]) == PERIOD / 2
+
+
+def test_residual_with_too_few_edges_fails():
+    reference, feedback, _ = clocks(cycles=20)
+    assert lock.residual(reference, feedback, PERIOD, reference[0], reference[-1]) == PERIOD / 2
+
+
+# ----------------------------------------------------------------------------
+# Count and correction on the ten-cycle run
+# ----------------------------------------------------------------------------
+def test_count_between_feedback_edges():
+    _, feedback, oscillator = clocks(ratio=32)
+    assert lock.cycle_counts(feedback, oscillator).tolist()[:10] == [32] * 10
+    _, feedback, oscillator = clocks(ratio=16)
+    assert lock.cycle_counts(feedback, oscillator).tolist()[:10] == [16] * 10
+
+
+@pytest.mark.parametrize("nudge", [1e-15, -1e-15])
+def test_oscillator_edge_on_the_feedback_edge_counts_once(nudge):
+    reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12), delay=0.0)
+    assert oscillator[0] == feedback[0]
+    figures = lock.ten_cycle_figures(reference, feedback + nudge, oscillator, 32, PERIOD)
+    assert figures["count_errors"] == 0
+    assert figures["counts"] == [32] * 10
+
+
+def test_locked_run_with_shrinking_error():
+    errors = 50e-12 * 0.9 ** np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
+    assert figures["count_errors"] == 0
+    assert figures["slips"] == 0
+    assert figures["correction_pct"] == pytest.approx(100 * (1 - 0.9 ** 10))
+
+
+def test_growing_error_gives_negative_correction():
+    errors = -50e-12 * 1.05 ** np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=16, errors=errors, delay=3e-12)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 16, PERIOD)
+    assert figures["count_errors"] == 0
+    assert figures["correction_pct"] == pytest.approx(100 * (1 - 1.05 ** 10))
+
+
+def test_wrong_ratio_is_counted():
+    reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12), delay=3e-12)
+    assert lock.ten_cycle_figures(reference, feedback, oscillator, 16, PERIOD)["count_errors"] == 10
+    assert lock.ten_cycle_figures(reference, feedback, oscillator, 33, PERIOD)["count_errors"] == 10
+
+
+def test_one_extra_oscillator_edge():
+    reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12), delay=3e-12)
+    oscillator = np.sort(np.append(oscillator, feedback[4] + 1e-12))
+    assert lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)["count_errors"] == 1
+
+
+def test_dead_oscillator_fails():
+    reference, feedback, _ = clocks(ratio=32, errors=np.full(12, 50e-12))
+    figures = lock.ten_cycle_figures(reference, feedback, [], 32, PERIOD)
+    assert figures["count_errors"] == 10
+
+
+def test_missing_feedback_edges_fail():
+    reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12))
+    figures = lock.ten_cycle_figures(reference, feedback[:9], oscillator, 32, PERIOD)
+    assert figures == {"count_errors": 10, "correction_pct": 0.0, "slips": 10}
+
+
+def test_missing_reference_edges_fail():
+    reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12))
+    figures = lock.ten_cycle_figures(reference[:5], feedback, oscillator, 32, PERIOD)
+    assert figures["count_errors"] == 10 and figures["correction_pct"] == 0.0
+
+
+def test_dropped_feedback_edge_is_a_slip():
+    reference, feedback, oscillator = clocks(ratio=32, errors=np.full(14, 50e-12), cycles=14)
+    feedback = np.delete(feedback, 5)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
+    assert figures["slips"] == 1
+    assert figures["count_errors"] >= 1
+
+
+def test_no_measurable_error_fails():
+    reference, feedback, oscillator = clocks(ratio=32)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
+    assert figures == {"count_errors": 10, "correction_pct": 0.0, "slips": 10}
+
+
+def test_correction_of_either_sign_and_garbage():
+    assert lock.correction(50e-12, 20e-12) == pytest.approx(60.0)
+    assert lock.correction(-50e-12, -20e-12) == pytest.approx(60.0)
+    assert lock.correction(20e-12, 50e-12) == pytest.approx(-150.0)
+    with pytest.raises(lock.LockMeasureError):
+        lock.correction(0.0, 1e-12)
+    with pytest.raises(lock.LockMeasureError):
+        lock.correction(np.nan, 1e-12)

@@ -1,0 +1,82 @@
+# ============================================================================
+# tests/test_sim.py   ngspice runs under a header and a netlist
+# ============================================================================
+from pathlib import Path
+
+import pytest
+
+from regainclock import sim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DIVIDER = "V1 top 0 {vdd}\nX1 top middle 0 divider\n.tran 1n 10n\n.meas tran middle_v avg v(middle)"
+
+
+@pytest.fixture
+def signoff_files(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "sim_header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "sim_netlist.sp"))
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_missing_environment_raises(signoff_files, monkeypatch, tmp_path, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(sim.SimulationError, match=name):
+        sim.run("divider", DIVIDER, tmp_path)
+
+
+def test_environment_naming_no_file_raises(signoff_files, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(sim.SimulationError, match="SIGNOFF_NETLIST"):
+        sim.run("divider", DIVIDER, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Real runs
+# ----------------------------------------------------------------------------
+def test_divider_runs_with_the_header_supply(signoff_files, tmp_path):
+    text = sim.run("divider", DIVIDER, tmp_path)
+    assert sim.measures(text)["middle_v"] == pytest.approx(0.9, rel=1e-6)
+    assert (tmp_path / "divider.log").read_text() == text
+
+
+def test_relative_environment_paths_work_from_another_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_HEADER", "tests/cases/sim_header.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "tests/cases/sim_netlist.sp")
+    text = sim.run("divider", DIVIDER, tmp_path)
+    assert sim.measures(text)["middle_v"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_failed_measure_raises(signoff_files, tmp_path):
+    body = DIVIDER + "\n.meas tran never when v(middle)=5"
+    with pytest.raises(sim.SimulationError, match="never"):
+        sim.measures(sim.run("divider", body, tmp_path))
+
+
+def test_deck_error_raises(signoff_files, tmp_path):
+    with pytest.raises(sim.SimulationError, match="unknown subckt"):
+        sim.run("divider", "V1 top 0 {vdd}\nX1 top middle 0 no_such_cell\n.tran 1n 10n", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Measure parsing
+# ----------------------------------------------------------------------------
+def test_measures_reads_names_and_numbers():
+    text = ("high_MVPP           =  4.881120e+02 from=  2.400000e-09 to=  4.000000e-09\n"
+            "low_ma = -1.5e-3\n"
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "v(out) = 1.0\n")
+    assert sim.measures(text) == {"high_mvpp": pytest.approx(488.112), "low_ma": pytest.approx(-1.5e-3)}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  bad  when(WHEN) : out of interval",
+    " .meas tran bad when v(out)=5 failed!",
+])
+def test_measures_raises_on_a_failed_measure(line):
+    with pytest.raises(sim.SimulationError, match="bad"):
+        sim.measures("good = 1.0\n" + line + "\n")
