@@ -36,10 +36,9 @@ DIVIDER_RELEASE = 8e-9
 PRE_RUN         = 39e-9
 OFFSET          = 50e-12
 CYCLES          = 10
-TANK_STEP       = 2.5e-12
+STEPS_A_CYCLE   = 50
 EDGE            = 30e-12
 KICK            = 1e-3
-RECENTRE        = 1e-4
 
 SOURCE_OHMS     = 1000
 LEVELS          = ROOT / "circuits" / "levels"
@@ -160,7 +159,7 @@ def oscillator_curve(mode, pool):
 
 
 def divider_delay(mode, vdd):
-    """Delay from an input rising crossing to the feedback edge that follows it."""
+    """Delay from the last input rising crossing to each feedback edge, so modulo one input period."""
     ratio, hi = MODES[mode]["ratio"], MODES[mode]["hi"]
     frequency = ratio * REFERENCE_HZ
     stop = 40e-9
@@ -178,7 +177,6 @@ Rip sp ip 240
 Rin sn in 240
 Xdiv ip in fb rst hi en ib vdd 0 divider
 Cfb fb 0 10f
-.options method=trap
 .control
 tran 2p {stop:g} 0 2p
 set wr_singlescale
@@ -305,14 +303,12 @@ def transistor_deck(mode, vdd, code, trim, final, reference_delay, enable, stop,
         "Xpll ref l0 l1 l2 h0 h1 h2 hi t0 t1 t2 en en en en en preset div_rst pfd_rst clk_p clk_n",
         "+ vdd_osc vdd_ana vdd_div vdd_dig vdd_drv 0 pll",
         "Rterm clk_p clk_n 100",
-        "Cpad_p clk_p 0 100f",
-        "Cpad_n clk_n 0 100f",
         "* Start-up kick on both windings, as on the oscillator bench",
         f"Ikickp xpll.xosc.p2 xpll.xosc.p1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
         f"Ikicks xpll.xosc.s2 xpll.xosc.s1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
         ".ic " + " ".join(conditions),
         ".control",
-        f"tran 1p {stop:.6g} 0 {TANK_STEP:g}",
+        f"tran 1p {stop:.6g} 0 {PERIOD / MODES[mode]['ratio'] / STEPS_A_CYCLE:.4g}",
         "set wr_singlescale",
         f"wrdata {name}.txt {' '.join(probes)}",
         ".endc",
@@ -349,33 +345,39 @@ def without_driver(power):
     return sum(value for supply, value in power.items() if supply != "drv")
 
 
-def ten_cycles(mode, vdd, code, trim, final, fit):
+def free_run(mode, vdd, code, trim, fit):
+    """Pre-run with every filter node at the fit's lock point, to see where the transistors run."""
+    vtune = lock_point(fit, MODES[mode]["ratio"] * REFERENCE_HZ)
+    nodes = ["vtune", "cp_out"] + [f"xlf.{node}" for node in
+                                   internal_nodes(ROOT / "circuits" / "loop_filter.sp", "loop_filter")]
+    return pre_run(mode, vdd, code, trim, {node: vtune for node in nodes}, f"freerun_{mode}") | {"vtune": vtune}
+
+
+def ten_cycles(mode, vdd, code, trim, final, fit, free):
     ratio = MODES[mode]["ratio"]
     failing = {"count_errors": CYCLES, "correction_pct": 0.0, "slips": CYCLES, "free_run_pct": 100.0,
                "start_vtune": final["vtune"]}
-
-    # Pre-run at the settled filter voltages
-    runs = pre_run(mode, vdd, code, trim, final, f"prerun_{mode}")
-    power = supply_power(runs["time"], runs["wave"], vdd, WARM_UP, PRE_RUN)
+    power = supply_power(free["time"], free["wave"], vdd, WARM_UP, PRE_RUN)
     failing |= {"power_mw": without_driver(power), "driver_mw": power["drv"]}
-    if runs["period"] == 0 or runs["pin_lag"] is None:
-        print("# pre-run: the feedback clock or the reference does not run", file=sys.stderr)
+    if free["period"] == 0 or free["pin_lag"] is None:
+        print("# free run: the feedback clock or the reference does not run", file=sys.stderr)
         return failing
-    free_run = PERIOD / runs["period"] - 1
-    failing["free_run_pct"] = free_run * 100
+    offset = PERIOD / free["period"] - 1
+    failing["free_run_pct"] = offset * 100
 
     # The fitted oscillator and the transistors need not agree exactly. Every
     # filter node is moved by one step to the transistors' own lock point, so the
     # run starts in lock, and the disagreement is printed as free_run_pct.
-    if abs(free_run) > RECENTRE:
-        step = -free_run * ratio * REFERENCE_HZ / gain(fit, final["vtune"])
-        step = float(np.clip(step, WINDOW[0] - final["vtune"], WINDOW[1] - final["vtune"]))
-        final = {node: value + step for node, value in final.items()}
-        runs = pre_run(mode, vdd, code, trim, final, f"prerun2_{mode}")
+    locked = free["vtune"] - offset * ratio * REFERENCE_HZ / gain(fit, free["vtune"])
+    step = float(np.clip(locked, *WINDOW)) - final["vtune"]
+    final = {node: value + step for node, value in final.items()}
+    runs = pre_run(mode, vdd, code, trim, final, f"prerun_{mode}")
     later = runs["feedback"][runs["feedback"] >= WARM_UP + PERIOD / 2]
-    if later.size == 0 or runs["period"] == 0:
+    if later.size == 0 or runs["period"] == 0 or runs["pin_lag"] is None:
         print("# pre-run: no feedback edge after the warm-up", file=sys.stderr)
         return failing
+    print(f"# pre-run from {final['vtune']:.4f} V: feedback {(PERIOD / runs['period'] - 1) * 100:+.4f} % "
+          f"from the reference", file=sys.stderr)
 
     # Reference pin edge OFFSET ahead of the target feedback edge
     target = later[0]
@@ -391,7 +393,6 @@ def ten_cycles(mode, vdd, code, trim, final, fit):
     reference = reference[reference > enable + EDGE]
     figures = failing | lock.ten_cycle_figures(reference, feedback, oscillator, ratio, PERIOD, CYCLES)
     figures["start_vtune"] = final["vtune"]
-    figures["start_offset_pct"] = (PERIOD / runs["period"] - 1) * 100
 
     # Supply power over the ten cycles
     first = reference[0] if reference.size else enable
@@ -414,6 +415,7 @@ def plot(path, mode, settle):
     errors = lock.phase_errors(reference, feedback, PERIOD)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 3.6), sharex=True, dpi=110)
     upper.plot(reference * 1e6, errors * 1e12, ".", markersize=2)
+    upper.axvspan(0.75 * SETTLE_TIME * 1e6, SETTLE_TIME * 1e6, color="0.9", zorder=0)
     upper.set_ylabel("phase error (ps)")
     upper.set_title(f"{mode} mode settling, behavioural oscillator and divider", fontsize=9)
     upper.grid(alpha=0.3)
@@ -457,10 +459,13 @@ def main():
     fit = fit_curve(vtunes, frequencies)
     target = MODES[mode]["ratio"] * REFERENCE_HZ
     trim = pump.choose_trim(gain(fit, lock_point(fit, target)), mode)
-    settle = settling_run(mode, vdd, fit, delay, trim)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        free_job = pool.submit(free_run, mode, vdd, code, trim, fit)
+        settle = settling_run(mode, vdd, fit, delay, trim)
+        free = free_job.result()
     if options.plot:
         plot(options.plot, mode, settle)
-    cycles = ten_cycles(mode, vdd, code, trim, settle["final"], fit)
+    cycles = ten_cycles(mode, vdd, code, trim, settle["final"], fit, free)
 
     for key in ("first_error", "last_error", "counts"):
         if key in cycles:

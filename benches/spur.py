@@ -149,7 +149,8 @@ def lock(trim):
     best = min(runs, key=lambda run: abs(run["charge"]))
     if abs(best["charge"]) > current * 4 * CLOSE:
         raise pump.MeasureError(f"trim {trim}: no zero-charge offset within {len(runs)} runs: {runs}")
-    return best
+    zero = pump.zero_offset([(run["offset"], run["charge"]) for run in runs], current)
+    return {**best, "zero": zero}
 
 
 # ----------------------------------------------------------------------------
@@ -199,9 +200,10 @@ def main():
         figures[f"{mode}_kvco_mhz_per_v"] = gain / 1e6
         figures[f"{mode}_code"] = code
         figures[f"{mode}_trim"] = trims[mode]
-        figures[f"{mode}_offset_ps"] = result["offset"] * 1e12
+        figures[f"{mode}_offset_ps"] = result["zero"] * 1e12
         figures[f"{mode}_vtune"] = result["vtune"]
         figures[f"{mode}_supply_ma"] = result["supply"] * 1e3
+    figures["offset_abs_ps"] = pump.offset_magnitude_ps({mode: locks[mode]["zero"] for mode in TARGET})
     figures["pfd_reset_min_ps"] = min(result["overlap"] for result in locks.values()) * 1e12
     figures["pfd_reset_max_ps"] = max(result["overlap"] for result in locks.values()) * 1e12
     figures["cp_mismatch_pct"] = mismatch

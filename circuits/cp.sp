@@ -77,25 +77,25 @@ XMp2   pu2 gp2 vdd vdd      sg13_lv_pmos w=160u l=1u ng=16   ; t2, 4 units
 * ----------------------------------------------------------------------------
 * Steering switch drivers
 * ----------------------------------------------------------------------------
-* Every switch gate goes through one gate level that also takes en, so a
-* disabled pump steers both sources to the replica node whatever the detector
-* holds.
-XMuo1  guo up   vdd vdd     sg13_lv_pmos w=4u l=0.13u      ; NAND(up, en), sized for a 30 ps edge on the switch gate
-XMuo2  guo en_s vdd vdd     sg13_lv_pmos w=4u l=0.13u
-XMuo3  guo up   uo  vss     sg13_lv_nmos w=6u l=0.13u
-XMuo4  uo  en_s vss vss     sg13_lv_nmos w=6u l=0.13u
-XMur1  ur  upb  vdd vdd     sg13_lv_pmos w=8u l=0.13u      ; NOR(upb, enb), PMOS stack twice the NAND's
-XMur2  gur enb  ur  vdd     sg13_lv_pmos w=8u l=0.13u
-XMur3  gur upb  vss vss     sg13_lv_nmos w=2u l=0.13u
-XMur4  gur enb  vss vss     sg13_lv_nmos w=2u l=0.13u
-XMdo1  do  dnb  vdd vdd     sg13_lv_pmos w=8u l=0.13u      ; NOR(dnb, enb)
-XMdo2  gdo enb  do  vdd     sg13_lv_pmos w=8u l=0.13u
-XMdo3  gdo dnb  vss vss     sg13_lv_nmos w=2u l=0.13u
-XMdo4  gdo enb  vss vss     sg13_lv_nmos w=2u l=0.13u
-XMdr1  gdr dn   vdd vdd     sg13_lv_pmos w=4u l=0.13u      ; NAND(dn, en)
-XMdr2  gdr en_s vdd vdd     sg13_lv_pmos w=4u l=0.13u
-XMdr3  gdr dn   dr  vss     sg13_lv_nmos w=6u l=0.13u
-XMdr4  dr  en_s vss vss     sg13_lv_nmos w=6u l=0.13u
+* en enters at the NAND, so a disabled pump steers both sources to the
+* replica node whatever the detector holds. Both sides start from the same
+* NAND and switch the replica ahead of the output, which keeps the up and dn
+* windows equal. A NAND on the up output switch and a NOR on the dn one gave
+* a static phase offset of about 50 ps. upb and dnb are not used.
+XMuo1  upn  up   vdd vdd     sg13_lv_pmos w=4u  l=0.13u     ; NAND(up, en), same as the dn side
+XMuo2  upn  en_s vdd vdd     sg13_lv_pmos w=4u  l=0.13u
+XMuo3  upn  up   uo  vss     sg13_lv_nmos w=6u  l=0.13u
+XMuo4  uo   en_s vss vss     sg13_lv_nmos w=6u  l=0.13u
+XMur1  gur  upn  vdd vdd     sg13_lv_pmos w=8u  l=0.13u     ; replica switch gate
+XMur2  gur  upn  vss vss     sg13_lv_nmos w=4u  l=0.13u
+XMuo5  guo  gur  vdd vdd     sg13_lv_pmos w=14u l=0.13u     ; output switch gate, pull-up sized to match the dn pulse
+XMuo6  guo  gur  vss vss     sg13_lv_nmos w=4u  l=0.13u
+XMdr1  gdr  dn   vdd vdd     sg13_lv_pmos w=4u  l=0.13u     ; NAND(dn, en), drives the replica switch gate
+XMdr2  gdr  en_s vdd vdd     sg13_lv_pmos w=4u  l=0.13u
+XMdr3  gdr  dn   dr  vss     sg13_lv_nmos w=6u  l=0.13u
+XMdr4  dr   en_s vss vss     sg13_lv_nmos w=6u  l=0.13u
+XMdo1  gdo  gdr  vdd vdd     sg13_lv_pmos w=6u  l=0.13u     ; output switch gate, pull-down sized to match the up pulse
+XMdo2  gdo  gdr  vss vss     sg13_lv_nmos w=2u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * Steering switches
@@ -163,7 +163,7 @@ XMbp2  vgp out  btp vdd     sg13_lv_pmos w=8u l=0.5u
 XMbpt  btp vbp  vdd vdd     sg13_lv_pmos w=8u l=1u         ; 20 uA tail
 XMbm1  bp1 bp1  vss vss     sg13_lv_nmos w=2u l=0.5u
 XMbm2  vgp bp1  vss vss     sg13_lv_nmos w=2u l=0.5u
-XCgp   vgp vdd              cap_cmim w=26u l=26u            ; 1 pF, dominant pole of the matching loop
+XCgp   vgp vdd              cap_cmim w=51.6u l=51.6u        ; 4 pF dominant pole, 1 pF rang at ff and -40 C
 
 * ----------------------------------------------------------------------------
 * Wire estimates
@@ -180,6 +180,7 @@ Cw_nd2  nd2  vss 8f   ; wire estimate
 Cw_vrep vrep vss 10f  ; wire estimate
 Cw_vgp  vgp  vss 10f  ; wire estimate
 Cw_gn   ibias vss 10f ; wire estimate
+Cw_upn  upn  vss 3f   ; wire estimate
 Cw_guo  guo  vss 5f   ; wire estimate
 Cw_gur  gur  vss 5f   ; wire estimate
 Cw_gdo  gdo  vss 5f   ; wire estimate

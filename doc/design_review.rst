@@ -118,3 +118,36 @@ fix taken and the run that covers it.
        fixed, mid-code capacitance set so that sqrt(fmin fmax) is the target.
      - rows high_band_bottom, high_band_top, low_band_bottom and
        low_band_top at every corner
+   * - R10
+     - High mode at ss 125 C: a differential pair gives half its
+       transconductance at the secondary, so a 10 mA antiphase pair reaches a
+       loop gain near 1 at best. The first-cut circuit confirmed it with a
+       loop gain of 0.06 at tt for the antiphase pair alone.
+     - high
+     - The secondary driver now holds a PMOS cross-coupled pair on the
+       secondary (320 um on 7 mA) beside the antiphase pair (80 um on 3 mA),
+       and the core's high-mode leg was cut to about 0.16 mA. High-mode loop
+       gain is 2.32 at tt and 2.07 at ss. The low resonance still has a loop
+       gain of 0.51 to 0.71 in high mode against 0.5, which is listed.
+     - own rows high_mode_gain and high_mode_other_gain, rows
+       high_mode_rejection and low_mode_rejection
+   * - R11
+     - A bank code chosen cold must hold lock when the die warms. At 6.354 GHz
+       the nearest-centre choice is code 4, which locks at 0.850 V at -40 C and
+       needs 0.896 V at 125 C, 46 mV outside the tuning window. Every row
+       starts fresh at one temperature, so none of them shows it.
+     - high
+     - Not fixed yet. The fix needs a budget for the drift of a held code in
+       both directions, temperature-compensated varactor bias or more code
+       overlap, and a temperature sweep as a row of its own.
+     - Three-point runs of the oscillator level at -40 C and 125 C (osc
+       bench code path). Listed as open.
+   * - R12
+     - The drawn bank and secondary driver would be judged only as schematics
+       in the one configuration of kind models, so a layout slip (a shorted
+       bank bit, 60 fF more on the secondary) would pass every range row.
+     - medium
+     - A second configuration of kind analog holding bank and sec_driver,
+       with the range and overlap rows run on their extracted netlists and
+       the layout fault entry placed there. It comes with the layout.
+     - Listed as not built yet.

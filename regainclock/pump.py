@@ -110,6 +110,26 @@ def next_offset(points, slope):
     return x0 - q0 * (x1 - x0) / (q1 - q0)
 
 
+def zero_offset(points, slope):
+    """Phase offset of zero net charge from the search's (offset, charge) points.
+
+    A straight line is fitted through every point, because single runs carry
+    some settling noise and two close points can extrapolate far. One point
+    steps by the expected slope, as the search does."""
+    if not points:
+        raise MeasureError("the search has no point yet")
+    _finite("search point", *[value for point in points for value in point])
+    if len(points) == 1:
+        return next_offset(points, slope)
+    offsets, charges = np.array(points, float).T
+    if np.ptp(offsets) == 0:
+        raise MeasureError(f"the search points share one offset: {points}")
+    rise, start = np.polyfit(offsets, charges, 1)
+    if not rise > 0:
+        raise MeasureError(f"net charge does not rise with the phase offset: {points}")
+    return float(-start / rise)
+
+
 def pulse_width(time, value, level, frequency_hz, periods=4):
     """Mean width of the high pulses that start within the last whole periods."""
     time, value = _trace(time, value)
@@ -152,6 +172,14 @@ def worst_magnitude(values):
         raise MeasureError("no value to judge")
     _finite("value", *values)
     return float(max(abs(value) for value in values))
+
+
+def offset_magnitude_ps(offsets):
+    """Worse magnitude in ps of the two modes' zero-charge offsets, from {mode: seconds}."""
+    missing = sorted(set(DIVIDE) - set(offsets))
+    if missing:
+        raise MeasureError(f"no zero-charge offset for mode {', '.join(missing)}")
+    return worst_magnitude(offsets[mode] for mode in DIVIDE) * 1e12
 
 
 # ----------------------------------------------------------------------------

@@ -118,6 +118,34 @@ def test_next_offset_falling_or_empty_raises():
         pump.next_offset([(0.0, float("nan"))], 300e-6)
 
 
+def test_zero_offset_line_through_every_point():
+    line = [(offset, 250e-6 * (offset + 5e-12)) for offset in (0.0, -6.5e-12, -12e-12)]
+    assert pump.zero_offset(line, 250e-6) == pytest.approx(-5e-12, abs=1e-16)
+    assert pump.zero_offset(line[::-1], 250e-6) == pytest.approx(-5e-12, abs=1e-16)
+
+
+def test_zero_offset_ignores_a_far_extrapolation():
+    # the two points nearest zero alone would put the zero at -1.07 ps
+    points = [(0.0, 3.253e-15), (-10.84e-12, -1.956e-15), (-6.77e-12, -1.141e-15), (-1.07e-12, 2.013e-15)]
+    assert -6.77e-12 < pump.zero_offset(points, 300e-6) < -1.07e-12
+
+
+def test_zero_offset_one_point_uses_the_slope():
+    assert pump.zero_offset([(0.0, 1.0e-15)], 250e-6) == pytest.approx(-4e-12)
+    assert pump.zero_offset([(0.0, -1.0e-15)], 250e-6) == pytest.approx(4e-12)
+
+
+def test_zero_offset_bad_points_raise():
+    with pytest.raises(pump.MeasureError):
+        pump.zero_offset([], 250e-6)
+    with pytest.raises(pump.MeasureError, match="one offset"):
+        pump.zero_offset([(1e-12, 1e-15), (1e-12, 2e-15)], 250e-6)
+    with pytest.raises(pump.MeasureError, match="does not rise"):
+        pump.zero_offset([(0.0, 1e-15), (-5e-12, 2e-15)], 250e-6)
+    with pytest.raises(pump.MeasureError):
+        pump.zero_offset([(0.0, float("nan")), (-5e-12, 2e-15)], 250e-6)
+
+
 def test_pulse_width_known_answer():
     time = np.linspace(0, 8 / REFERENCE, 8 * 2000 + 1)
     phase = (time * REFERENCE) % 1
@@ -170,6 +198,23 @@ def test_worst_magnitude_both_orders_and_empty():
         pump.worst_magnitude([])
     with pytest.raises(pump.MeasureError):
         pump.worst_magnitude([1e-9, float("nan")])
+
+
+def test_offset_magnitude_both_orders_and_signs():
+    assert pump.offset_magnitude_ps({"high": -6.5e-12, "low": 3e-12}) == pytest.approx(6.5)
+    assert pump.offset_magnitude_ps({"high": 3e-12, "low": -6.5e-12}) == pytest.approx(6.5)
+    assert pump.offset_magnitude_ps({"high": 4e-12, "low": 9e-12}) == pytest.approx(9.0)
+
+
+def test_offset_magnitude_missing_mode_or_garbled_raises():
+    with pytest.raises(pump.MeasureError, match="low"):
+        pump.offset_magnitude_ps({"high": 1e-12})
+    with pytest.raises(pump.MeasureError):
+        pump.offset_magnitude_ps({})
+    with pytest.raises(pump.MeasureError):
+        pump.offset_magnitude_ps({"high": 1e-12, "low": float("nan")})
+    with pytest.raises(pump.MeasureError):
+        pump.offset_magnitude_ps({"high": 1e-12, "lo": 2e-12})
 
 
 # ----------------------------------------------------------------------------
