@@ -247,6 +247,9 @@ def settling_run(mode, vdd, fit, delay, trim):
         "Cw_ref ref_in 0 5f",
         "Cw_fb fb_in 0 5f",
         ".ic v(xmodel.excess)=0",
+        # Trap stopped on a too-small time step in the detector's supply at ss.
+        # No resonator is simulated in this run, so Gear's damping costs nothing.
+        ".option method=gear",
         ".control",
         f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
         "set wr_singlescale",
