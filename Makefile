@@ -26,10 +26,14 @@ tools: .venv/installed
 # Closed loop: settling run, then ten reference cycles on transistors
 # ----------------------------------------------------------------------------
 loop: tools
-	REGAINCLOCK_PLOT=doc/lock_high_$(CORNER).png signoff sim $(CONFIG) loop_high --corner $(CORNER)
+	signoff sim $(CONFIG) loop_high --corner $(CORNER); status=$$?; \
+	$(PYTHON) benches/loop.py high --plot doc/lock_high_$(CORNER).png \
+	    --from build/signoff/regainclock.sim.loop_high/spec/loop_high/$(CORNER) && exit $$status
 
 loop-low: tools
-	REGAINCLOCK_PLOT=doc/lock_low_$(CORNER).png signoff sim $(CONFIG) loop_low --corner $(CORNER)
+	signoff sim $(CONFIG) loop_low --corner $(CORNER); status=$$?; \
+	$(PYTHON) benches/loop.py low --plot doc/lock_low_$(CORNER).png \
+	    --from build/signoff/regainclock.sim.loop_low/spec/loop_low/$(CORNER) && exit $$status
 
 # ----------------------------------------------------------------------------
 # Block benches, one corner

@@ -127,8 +127,9 @@ fix taken and the run that covers it.
      - The secondary driver now holds a PMOS cross-coupled pair on the
        secondary (320 um on 7 mA) beside the antiphase pair (80 um on 3 mA),
        and the core's high-mode leg was cut to about 0.16 mA. High-mode loop
-       gain is 2.32 at tt and 2.07 at ss. The low resonance still has a loop
-       gain of 0.51 to 0.71 in high mode against 0.5, which is listed.
+       gain is 2.32 at tt, 2.07 at ss and 2.52 at ff. The low resonance still
+       has a loop gain of 0.54 at tt and 0.64 at ff in high mode against 0.5,
+       which is listed, while its rejection stays above 80 dB.
      - own rows high_mode_gain and high_mode_other_gain, rows
        high_mode_rejection and low_mode_rejection
    * - R11
