@@ -125,8 +125,9 @@ Count, correction and power come from ten reference cycles with every block as
 transistors, started in lock. The rows of the model, the logic and its flow
 are not measured because those parts are not built yet. No jitter figure is
 given. That run ended SIGNOFF FAIL, on the eight own budget rows marked "no"
-above, which were not yet on signoff/pending. They are listed there now, and
-the whole run was not repeated after that change. The tuning curves (doc/tuning_tt.png) and the high-mode lock
+above, which were not yet on signoff/pending. With them listed, a second run
+in a clean clone (commit aaaced3, same circuits and benches) printed the same
+figures and ended SIGNOFF OPEN. The tuning curves (doc/tuning_tt.png) and the high-mode lock
 transient (doc/lock_high_tt.png) were drawn from runs at tt of the same
 commit, schematic.
 
