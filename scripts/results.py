@@ -58,7 +58,8 @@ def worst(row, numbers):
 
 def table(config, csv_path, run):
     measured = values(csv_path)
-    lines = [f"Every figure below was printed by `{run}`, from schematic netlists, at the",
+    kinds = sorted({kind for corners in measured.values() for pairs in corners.values() for _, kind in pairs})
+    lines = [f"Every figure below was printed by `{run}`, from {' and '.join(kinds)} netlists, at the",
              "corners named (a star marks a crossing or mismatch samples at that process corner). A blank cell",
              "was not measured. Rows that are not met are listed in signoff/pending.", "",
              "| Row | Limit | Unit | tt | ss | ff | Met |", "|---|---|---|---|---|---|---|"]
