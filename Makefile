@@ -47,8 +47,11 @@ osc spur driver divider: tools
 test: tools
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, the drawn blocks first because they take seconds
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+
 check: test
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
