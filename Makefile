@@ -23,7 +23,7 @@ tools: .venv/installed
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Closed loop: settling run, then ten reference cycles on transistors
+# Closed loop: settling run beside ten reference cycles on transistors
 # ----------------------------------------------------------------------------
 loop: tools
 	signoff sim $(CONFIG) loop_high --corner $(CORNER); status=$$?; \
@@ -34,6 +34,31 @@ loop-low: tools
 	signoff sim $(CONFIG) loop_low --corner $(CORNER); status=$$?; \
 	$(PYTHON) benches/loop.py low --plot doc/lock_low_$(CORNER).png \
 	    --from build/signoff/regainclock.sim.loop_low/spec/loop_low/$(CORNER) && exit $$status
+
+# ----------------------------------------------------------------------------
+# Loop model: block fit at one corner, phase-step replay, fits of every corner
+# ----------------------------------------------------------------------------
+.PHONY: model fits
+MODE      ?= high
+MODEL_RUN := build/signoff/regainclock.sim.model/spec/model/$(CORNER)
+LOOP_RUN  := build/signoff/regainclock.sim.loop_$(MODE)/spec/loop_$(MODE)/$(CORNER)
+
+model: tools
+	signoff sim $(CONFIG) model --corner $(CORNER); status=$$?; \
+	$(PYTHON) benches/model.py --replay $(MODE) --from $(MODEL_RUN) --plot doc/model_$(MODE)_$(CORNER).png \
+	    $$(test -f $(LOOP_RUN)/comparison_$(MODE).json -o -f $(LOOP_RUN)/cycles_$(MODE).txt && echo --transistors $(LOOP_RUN)) \
+	    && exit $$status
+
+fits: tools
+	$(PYTHON) scripts/fits.py
+
+# ----------------------------------------------------------------------------
+# Logic: cocotb cases around the fitted plant of every corner, reset test
+# ----------------------------------------------------------------------------
+.PHONY: cocotb
+
+cocotb: tools
+	signoff sim $(CONFIG) logic
 
 # ----------------------------------------------------------------------------
 # Block benches, one corner

@@ -76,10 +76,11 @@ Cfb_low  fb_low  0 10f
 * ----------------------------------------------------------------------------
 * Prescaler alone at the band ends, loaded by its converter and first stage
 * ----------------------------------------------------------------------------
-Xslow    sp sn sqp sqn en ib_slow vdd_edge 0 cml_div2
+* 3.0 GHz is below the high band, so that case runs at the low-mode current.
+Xslow    sp sn sqp sqn en hi_off ib_slow vdd_edge 0 cml_div2
 Xslowc   sqp sqn sy en vdd_edge 0 cml_to_cmos
 Xslowt   sy run sq vdd_edge 0 tspc_div2
-Xfast    fp fn fqp fqn en ib_fast vdd_edge 0 cml_div2
+Xfast    fp fn fqp fqn en hi_on  ib_fast vdd_edge 0 cml_div2
 Xfastc   fqp fqn fy en vdd_edge 0 cml_to_cmos
 Xfastt   fy run fq vdd_edge 0 tspc_div2
 

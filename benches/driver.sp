@@ -3,13 +3,29 @@ regainclock forwarded-clock driver testbench
 * driver.sp   CML driver swing and supply current
 * ============================================================================
 
-* supplies and bias
+* supplies
 Vdd       vdd      0  {vdd}
 Ven       en       0  {vdd}
 Vsup_high vdd_high 0  {vdd}
 Vsup_low  vdd_low  0  {vdd}
-Ib_high   vdd ib_high 50u
-Ib_low    vdd ib_low  50u
+Vload     vload    0  {vdd}
+
+* bias blocks, other outputs loaded by their diodes
+* Each driver is fed from a bias block as in the IP, because that current is a
+* 0.30 V tap over rppd and runs 17 % low at ss 125 C. A fixed 50 uA source hid
+* a swing of 373 mV there.
+Xbias_h   vdd ib_core_h ib_sec_h ib_cml_h ib_cp_h ib_high vmid_h vvar0_h vvar1_h vvar2_h vsec_h vdd 0 bias
+Xbias_l   vdd ib_core_l ib_sec_l ib_cml_l ib_cp_l ib_low  vmid_l vvar0_l vvar1_l vvar2_l vsec_l vdd 0 bias
+XLcore_h  ib_core_h ib_core_h vload vload sg13_lv_pmos w=16u l=0.25u ng=4
+XLsec_h   ib_sec_h  ib_sec_h  vload vload sg13_lv_pmos w=16u l=0.25u ng=4
+XLcml1_h  ib_cml_h  ib_cml_h  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
+XLcml2_h  ib_cml_h  ib_cml_h  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
+XLcp_h    ib_cp_h   ib_cp_h   0     0     sg13_lv_nmos w=20u l=1u    ng=2
+XLcore_l  ib_core_l ib_core_l vload vload sg13_lv_pmos w=16u l=0.25u ng=4
+XLsec_l   ib_sec_l  ib_sec_l  vload vload sg13_lv_pmos w=16u l=0.25u ng=4
+XLcml1_l  ib_cml_l  ib_cml_l  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
+XLcml2_l  ib_cml_l  ib_cml_l  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
+XLcp_l    ib_cp_l   ib_cp_l   0     0     sg13_lv_nmos w=20u l=1u    ng=2
 
 * tank buffer stand-in, 0.3 V differential peak around vdd - 0.2 V
 Vs_hp  src_hp 0  dc {vdd-0.2} sin({vdd-0.2} 0.15 6.56g 0 0 0)

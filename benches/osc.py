@@ -2,9 +2,12 @@
 # benches/osc.py   oscillator tuning, mode rejection and loop gain
 # ============================================================================
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -14,53 +17,108 @@ CODES = range(8)
 KVCO_CODE = 3
 KVCO_POINTS = (0.35, 0.475, 0.60, 0.725, 0.85)
 PROCESSES = 3
+PUSHING_CORNERS = ("ss",)
 
 
 def points():
     low, high = oscillator.WINDOW
+    middle = KVCO_POINTS[2]
     wanted = set()
     for mode in oscillator.MODES:
-        wanted.update((mode, code, vtune) for code in CODES for vtune in (low, high))
+        wanted.update((mode, code, vtune) for code in CODES for vtune in (low, middle, high))
         wanted.update((mode, KVCO_CODE, vtune) for vtune in KVCO_POINTS)
     return sorted(wanted)
 
 
+def corner_conditions():
+    """The corner's own temperature and supply, so a held-code run there is not repeated."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]), sim.vdd()
+    except (KeyError, ValueError):
+        return None
+
+
+def band_edge_points(runs, mode):
+    low, high = oscillator.WINDOW
+    ends = [(mode, code, vtune) for code in CODES for vtune in (low, high)]
+    frequencies = [runs[point]["frequency"] for point in ends]
+    return {ends[int(np.argmin(frequencies))], ends[int(np.argmax(frequencies))]}
+
+
+def expected_edges():
+    """Most bank capacitance at the bottom of the window, least at the top."""
+    low, high = oscillator.WINDOW
+    return {(mode, code, vtune) for mode in oscillator.MODES for code, vtune in ((max(CODES), low), (0, high))}
+
+
 def sweep(where):
+    middle = KVCO_POINTS[2]
+    own = corner_conditions()
     with ThreadPoolExecutor(PROCESSES) as pool:
         gains = pool.submit(oscillator.loop_gains, where)
-        push = pool.submit(oscillator.pushing, "high", KVCO_CODE, KVCO_POINTS[2], where)
-        runs = dict(zip(points(), pool.map(lambda point: oscillator.run_point(*point, where), points())))
-        return runs, {**gains.result(), "high_push_mhz_v": push.result() / 1e6}
+        push = None
+        if sim.corner() in PUSHING_CORNERS:
+            push = pool.submit(oscillator.pushing, "high", KVCO_CODE, middle, where)
+        held = {(mode, pair): pool.submit(oscillator.run_point, mode, KVCO_CODE, middle, where, conditions=pair)
+                for mode in oscillator.MODES for pair in oscillator.HELD_CONDITIONS if pair != own}
+
+        # The band-edge runs are long, for the rejection, and also give those points' frequency.
+        long_points = expected_edges()
+        runs = dict(zip(points(), pool.map(
+            lambda point: oscillator.run_point(*point, where, long=point in long_points), points())))
+        missed = sorted({point for mode in oscillator.MODES for point in band_edge_points(runs, mode)} - long_points)
+        runs.update(zip(missed, pool.map(lambda point: oscillator.run_point(*point, where, long=True), missed)))
+        long = {point: runs[point] for point in long_points | set(missed)}
+
+        extra = dict(gains.result())
+        for mode in oscillator.MODES:
+            found = [held[mode, pair].result()["frequency"] if pair != own
+                     else runs[mode, KVCO_CODE, middle]["frequency"] for pair in oscillator.HELD_CONDITIONS]
+            extra[f"{mode}_held_drift_pct"] = oscillator.spread_pct(found)
+        if push is not None:
+            extra["high_push_mhz_v"] = push.result() / 1e6
+        return runs, long, extra
 
 
-def figures(runs, gains):
+def figures(runs, long, extra):
     low, high = oscillator.WINDOW
+    middle = KVCO_POINTS[2]
     printed = {}
+    margins = []
     for mode in oscillator.MODES:
-        curves = {code: [runs[mode, code, low]["frequency"], runs[mode, code, high]["frequency"]] for code in CODES}
-        fmin, fmax = oscillator.band_edges(curves)
+        ends = {code: [runs[mode, code, low]["frequency"], runs[mode, code, high]["frequency"]] for code in CODES}
+        fmin, fmax = oscillator.band_edges(ends)
         printed[f"{mode}_fmin_ghz"] = fmin / 1e9
         printed[f"{mode}_fmax_ghz"] = fmax / 1e9
-        printed[f"{mode}_overlap_pct"] = oscillator.overlap_pct(curves)
-        printed[f"{mode}_span_min_pct"] = min(abs(b / a - 1) * 100 for a, b in curves.values())
+        printed[f"{mode}_overlap_pct"] = oscillator.overlap_pct(ends)
+        printed[f"{mode}_span_min_pct"] = min(abs(b / a - 1) * 100 for a, b in ends.values())
 
-        # rejection at both band edges, worse one
-        edges = [point for point in ((mode, code, vtune) for code in CODES for vtune in (low, high))
-                 if runs[point]["frequency"] in (fmin, fmax)]
+        # rejection at both band edges, worst of the long runs
         ratio = 0.5 if mode == "high" else 2.0
         printed[f"{mode}_reject_db"] = min(
-            oscillator.rejection_db(runs[p]["time"], runs[p]["primary"], runs[p]["start"],
-                                    runs[p]["frequency"], runs[p]["frequency"] * ratio) for p in edges)
+            oscillator.rejection_db(long[p]["time"], long[p]["primary"], long[p]["start"],
+                                    long[p]["frequency"], long[p]["frequency"] * ratio)
+            for p in long if p[0] == mode)
+
+        # held code against its neighbours
+        curves = {code: [runs[mode, code, vtune]["frequency"] for vtune in (low, middle, high)] for code in CODES}
+        drift = extra[f"{mode}_held_drift_pct"]
+        least = min(oscillator.held_margins(curves, drift).values())
+        printed[f"{mode}_held_margin_pct"] = least
+        margins.append(least)
 
         slope, spread = oscillator.local_kvco(KVCO_POINTS, [runs[mode, KVCO_CODE, v]["frequency"]
                                                             for v in KVCO_POINTS])
         printed[f"{mode}_kvco_spread_pct"] = spread
         printed[f"{mode}_kvco_mhz_v"] = (slope[1] + slope[2]) / 2 / 1e6
-        centre = runs[mode, KVCO_CODE, KVCO_POINTS[2]]
+        for code in CODES:
+            printed[f"{mode}_kvco_c{code}_mhz_v"] = (ends[code][1] - ends[code][0]) / (high - low) / 1e6
+        centre = runs[mode, KVCO_CODE, middle]
         printed[f"{mode}_power_mw"] = centre["supply_current"] * sim.vdd() * 1e3
         printed[f"{mode}_primary_mv"] = centre["primary_swing"] * 1e3
         printed[f"{mode}_secondary_mv"] = centre["secondary_swing"] * 1e3
-    printed.update(gains)
+    printed["held_margin_pct"] = min(margins)
+    printed.update(extra)
     return printed
 
 
@@ -69,22 +127,25 @@ def plot(runs, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     low, high = oscillator.WINDOW
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80)
     for axis, mode in zip(axes, ("low", "high")):
         for code in CODES:
-            vtunes = [v for (m, c, v) in runs if m == mode and c == code]
-            vtunes.sort()
-            axis.plot(vtunes, [runs[mode, code, v]["frequency"] / 1e9 for v in vtunes], marker=".",
+            vtunes = sorted(v for (m, c, v) in runs if m == mode and c == code)
+            frequencies = [runs[mode, code, v]["frequency"] / 1e9 for v in vtunes]
+            # Measured points only; code 3 has enough of them to draw its curve.
+            style = "-" if len(vtunes) >= len(KVCO_POINTS) else "none"
+            axis.plot(vtunes, frequencies, marker="o", markersize=3, linestyle=style, linewidth=0.8,
                       label=f"code {code}")
         nominal = oscillator.MODES[mode]["nominal"] / 1e9
         axis.axhspan(nominal * 0.975, nominal * 1.025, color="0.9")
-        axis.set_title(f"{mode} mode")
+        axis.set_title(f"{mode} mode, {sim.corner() or 'no corner'}", fontsize=9)
         axis.set_xlabel("vtune (V)")
         axis.set_ylabel("frequency (GHz)")
-        axis.set_xlim(low, high)
+        axis.set_xlim(low - 0.02, high + 0.02)
         axis.grid(alpha=0.3)
-    axes[1].legend(fontsize=6, ncol=2)
-    figure.tight_layout()
+    handles, labels = axes[1].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="center right", fontsize=7)
+    figure.tight_layout(rect=(0, 0, 0.88, 1))
     figure.savefig(path)
 
 
@@ -93,8 +154,8 @@ def main():
     parser.add_argument("--plot", help="draw the tuning curves into this PNG file")
     arguments = parser.parse_args()
     where = sim.folder()
-    runs, gains = sweep(where)
-    for name, value in figures(runs, gains).items():
+    runs, long, extra = sweep(where)
+    for name, value in figures(runs, long, extra).items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:
         plot(runs, arguments.plot)

@@ -77,47 +77,156 @@ XMp2   pu2 gp2 vdd vdd      sg13_lv_pmos w=160u l=1u ng=16   ; t2, 4 units
 * ----------------------------------------------------------------------------
 * Steering switch drivers
 * ----------------------------------------------------------------------------
-* en enters at the NAND, so a disabled pump steers both sources to the
-* replica node whatever the detector holds. Both sides start from the same
-* NAND and switch the replica ahead of the output, which keeps the up and dn
-* windows equal. A NAND on the up output switch and a NOR on the dn one gave
-* a static phase offset of about 50 ps. upb and dnb are not used.
-XMuo1  upn  up   vdd vdd     sg13_lv_pmos w=4u  l=0.13u     ; NAND(up, en), same as the dn side
-XMuo2  upn  en_s vdd vdd     sg13_lv_pmos w=4u  l=0.13u
-XMuo3  upn  up   uo  vss     sg13_lv_nmos w=6u  l=0.13u
-XMuo4  uo   en_s vss vss     sg13_lv_nmos w=6u  l=0.13u
-XMur1  gur  upn  vdd vdd     sg13_lv_pmos w=8u  l=0.13u     ; replica switch gate
-XMur2  gur  upn  vss vss     sg13_lv_nmos w=4u  l=0.13u
-XMuo5  guo  gur  vdd vdd     sg13_lv_pmos w=14u l=0.13u     ; output switch gate, pull-up sized to match the dn pulse
-XMuo6  guo  gur  vss vss     sg13_lv_nmos w=4u  l=0.13u
-XMdr1  gdr  dn   vdd vdd     sg13_lv_pmos w=4u  l=0.13u     ; NAND(dn, en), drives the replica switch gate
-XMdr2  gdr  en_s vdd vdd     sg13_lv_pmos w=4u  l=0.13u
-XMdr3  gdr  dn   dr  vss     sg13_lv_nmos w=6u  l=0.13u
-XMdr4  dr   en_s vss vss     sg13_lv_nmos w=6u  l=0.13u
-XMdo1  gdo  gdr  vdd vdd     sg13_lv_pmos w=6u  l=0.13u     ; output switch gate, pull-down sized to match the up pulse
-XMdo2  gdo  gdr  vss vss     sg13_lv_nmos w=2u  l=0.13u
+* en enters at the first gates, so a disabled pump steers both sources to
+* the replica node whatever the detector holds. Both sides start from the same
+* input edge and switch the replica ahead of the output, which keeps the up
+* and dn windows equal. Drivers that took up through a NAND and dn through a
+* NOR gave a static phase offset of about 50 ps. upb and dnb are not used.
+*
+* Each group has its own drivers, scaled to its units. While the pump runs, a
+* group whose trim bit is low has both its switches open. At ff and 125 C its
+* off sources otherwise leaked several microamps into out during every pulse,
+* or into vrep, which the replica buffer can't absorb. In standby every group
+* is closed to vrep as before, since floating source nodes raised the leakage
+* into out at ss 125 C from 1.2 to 2.9 nA. The base group's gates keep their
+* static inputs tied to the enabled level, so its delays equal the others'.
 
+* group enables, static
+XMha0   hb0   en_s   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u       ; NAND(en, not bit)
+XMhb0   hb0   s0b    vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhc0   hb0   en_s   xh0  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMhd0   xh0   s0b    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMhe0   h0    hb0    vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhf0   h0    hb0    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMha1   hb1   en_s   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhb1   hb1   s1b    vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhc1   hb1   en_s   xh1  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMhd1   xh1   s1b    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMhe1   h1    hb1    vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhf1   h1    hb1    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMha2   hb2   en_s   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhb2   hb2   s2b    vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhc2   hb2   en_s   xh2  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMhd2   xh2   s2b    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMhe2   h2    hb2    vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMhf2   h2    hb2    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
+
+* base group, 3 units
+XMuab  upnb   up     vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u       ; NAND(up, group enable)
+XMubb  upnb   en_s   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMucb  upnb   up     xuab  vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMudb  xuab   en_s   vss   vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMueb  gurb   upnb   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u       ; NAND(upn, hb), replica switch gate
+XMufb  gurb   vdd    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMugb  gurb   upnb   xubb  vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMuhb  xubb   vdd    vss   vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMuib  guob   gurb   vdd   vdd  sg13_lv_pmos w=4.2u  l=0.13u       ; NAND(gur, hb), output switch gate
+XMujb  guob   vdd    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMukb  guob   gurb   xucb  vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMulb  xucb   vdd    vss   vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMdab  xdab   vss    vdd   vdd  sg13_lv_pmos w=5.4u   l=0.13u       ; AOI21(dn and enable, h), replica switch gate, wide stack for a fast rise
+XMdbb  gdrb   dn     xdab  vdd  sg13_lv_pmos w=2.7u   l=0.13u
+XMdcb  gdrb   en_s   xdab  vdd  sg13_lv_pmos w=1.8u  l=0.13u
+XMddb  gdrb   dn     xdbb  vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMdeb  xdbb   en_s   vss   vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMdfb  gdrb   vss    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMdgb  xdcb   vss    vdd   vdd  sg13_lv_pmos w=3.6u  l=0.13u       ; NOR(gdr, not bit), output switch gate
+XMdhb  gdob   gdrb   xdcb  vdd  sg13_lv_pmos w=3.6u  l=0.13u
+XMdib  gdob   gdrb   vss   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMdjb  gdob   vss    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* t0 group, 1 unit
+XMua0  upn0   up     vdd   vdd  sg13_lv_pmos w=0.4u  l=0.13u
+XMub0  upn0   s0     vdd   vdd  sg13_lv_pmos w=0.4u  l=0.13u
+XMuc0  upn0   up     xua0  vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMud0  xua0   s0     vss   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMue0  gur0   upn0   vdd   vdd  sg13_lv_pmos w=0.8u  l=0.13u
+XMuf0  gur0   hb0    vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMug0  gur0   upn0   xub0  vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMuh0  xub0   hb0    vss   vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMui0  guo0   gur0   vdd   vdd  sg13_lv_pmos w=1.4u  l=0.13u
+XMuj0  guo0   hb0    vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMuk0  guo0   gur0   xuc0  vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMul0  xuc0   hb0    vss   vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMda0  xda0   h0     vdd   vdd  sg13_lv_pmos w=1.8u   l=0.13u
+XMdb0  gdr0   dn     xda0  vdd  sg13_lv_pmos w=0.9u   l=0.13u
+XMdc0  gdr0   s0     xda0  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMdd0  gdr0   dn     xdb0  vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMde0  xdb0   s0     vss   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMdf0  gdr0   h0     vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMdg0  xdc0   s0b    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMdh0  gdo0   gdr0   xdc0  vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMdi0  gdo0   gdr0   vss   vss  sg13_lv_nmos w=0.2u  l=0.13u
+XMdj0  gdo0   s0b    vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+
+* t1 group, 2 units
+XMua1  upn1   up     vdd   vdd  sg13_lv_pmos w=0.8u  l=0.13u
+XMub1  upn1   s1     vdd   vdd  sg13_lv_pmos w=0.8u  l=0.13u
+XMuc1  upn1   up     xua1  vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMud1  xua1   s1     vss   vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMue1  gur1   upn1   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XMuf1  gur1   hb1    vdd   vdd  sg13_lv_pmos w=0.2u  l=0.13u
+XMug1  gur1   upn1   xub1  vss  sg13_lv_nmos w=1.6u  l=0.13u
+XMuh1  xub1   hb1    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u
+XMui1  guo1   gur1   vdd   vdd  sg13_lv_pmos w=2.8u  l=0.13u
+XMuj1  guo1   hb1    vdd   vdd  sg13_lv_pmos w=0.2u  l=0.13u
+XMuk1  guo1   gur1   xuc1  vss  sg13_lv_nmos w=1.6u  l=0.13u
+XMul1  xuc1   hb1    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u
+XMda1  xda1   h1     vdd   vdd  sg13_lv_pmos w=3.6u   l=0.13u
+XMdb1  gdr1   dn     xda1  vdd  sg13_lv_pmos w=1.8u   l=0.13u
+XMdc1  gdr1   s1     xda1  vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMdd1  gdr1   dn     xdb1  vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMde1  xdb1   s1     vss   vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMdf1  gdr1   h1     vss   vss  sg13_lv_nmos w=0.2u  l=0.13u
+XMdg1  xdc1   s1b    vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMdh1  gdo1   gdr1   xdc1  vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMdi1  gdo1   gdr1   vss   vss  sg13_lv_nmos w=0.4u  l=0.13u
+XMdj1  gdo1   s1b    vss   vss  sg13_lv_nmos w=0.2u  l=0.13u
+
+* t2 group, 4 units
+XMua2  upn2   up     vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XMub2  upn2   s2     vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XMuc2  upn2   up     xua2  vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMud2  xua2   s2     vss   vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMue2  gur2   upn2   vdd   vdd  sg13_lv_pmos w=3.2u  l=0.13u
+XMuf2  gur2   hb2    vdd   vdd  sg13_lv_pmos w=0.4u  l=0.13u
+XMug2  gur2   upn2   xub2  vss  sg13_lv_nmos w=3.2u  l=0.13u
+XMuh2  xub2   hb2    vss   vss  sg13_lv_nmos w=3.2u  l=0.13u
+XMui2  guo2   gur2   vdd   vdd  sg13_lv_pmos w=5.6u  l=0.13u
+XMuj2  guo2   hb2    vdd   vdd  sg13_lv_pmos w=0.4u  l=0.13u
+XMuk2  guo2   gur2   xuc2  vss  sg13_lv_nmos w=3.2u  l=0.13u
+XMul2  xuc2   hb2    vss   vss  sg13_lv_nmos w=3.2u  l=0.13u
+XMda2  xda2   h2     vdd   vdd  sg13_lv_pmos w=7.2u   l=0.13u
+XMdb2  gdr2   dn     xda2  vdd  sg13_lv_pmos w=3.6u   l=0.13u
+XMdc2  gdr2   s2     xda2  vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMdd2  gdr2   dn     xdb2  vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMde2  xdb2   s2     vss   vss  sg13_lv_nmos w=2.4u  l=0.13u
+XMdf2  gdr2   h2     vss   vss  sg13_lv_nmos w=0.4u  l=0.13u
+XMdg2  xdc2   s2b    vdd   vdd  sg13_lv_pmos w=4.8u  l=0.13u
+XMdh2  gdo2   gdr2   xdc2  vdd  sg13_lv_pmos w=4.8u  l=0.13u
+XMdi2  gdo2   gdr2   vss   vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMdj2  gdo2   s2b    vss   vss  sg13_lv_nmos w=0.4u  l=0.13u
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
 * Every source group has its own switches, sized in proportion to its units,
 * so every unit and the replica see the same switch drop at any trim.
-XMsuob out  guo pub vdd     sg13_lv_pmos w=4.8u l=0.15u ng=3  ; 1.6 um a unit, gate-drain leakage in standby sets the total
-XMsurb vrep gur pub vdd     sg13_lv_pmos w=4.8u l=0.15u ng=3
-XMsuo0 out  guo pu0 vdd     sg13_lv_pmos w=1.6u l=0.15u ng=1
-XMsur0 vrep gur pu0 vdd     sg13_lv_pmos w=1.6u l=0.15u ng=1
-XMsuo1 out  guo pu1 vdd     sg13_lv_pmos w=3.2u l=0.15u ng=2
-XMsur1 vrep gur pu1 vdd     sg13_lv_pmos w=3.2u l=0.15u ng=2
-XMsuo2 out  guo pu2 vdd     sg13_lv_pmos w=6.4u l=0.15u ng=4
-XMsur2 vrep gur pu2 vdd     sg13_lv_pmos w=6.4u l=0.15u ng=4
-XMsdob out  gdo ndb vss     sg13_lv_nmos w=2.4u l=0.15u ng=3  ; 0.8 um a unit
-XMsdrb vrep gdr ndb vss     sg13_lv_nmos w=2.4u l=0.15u ng=3
-XMsdo0 out  gdo nd0 vss     sg13_lv_nmos w=0.8u l=0.15u ng=1
-XMsdr0 vrep gdr nd0 vss     sg13_lv_nmos w=0.8u l=0.15u ng=1
-XMsdo1 out  gdo nd1 vss     sg13_lv_nmos w=1.6u l=0.15u ng=2
-XMsdr1 vrep gdr nd1 vss     sg13_lv_nmos w=1.6u l=0.15u ng=2
-XMsdo2 out  gdo nd2 vss     sg13_lv_nmos w=3.2u l=0.15u ng=4
-XMsdr2 vrep gdr nd2 vss     sg13_lv_nmos w=3.2u l=0.15u ng=4
+XMsuob out  guob pub vdd     sg13_lv_pmos w=4.8u l=0.15u ng=3  ; 1.6 um a unit, gate-drain leakage in standby sets the total
+XMsurb vrep gurb pub vdd     sg13_lv_pmos w=4.8u l=0.15u ng=3
+XMsuo0 out  guo0 pu0 vdd     sg13_lv_pmos w=1.6u l=0.15u ng=1
+XMsur0 vrep gur0 pu0 vdd     sg13_lv_pmos w=1.6u l=0.15u ng=1
+XMsuo1 out  guo1 pu1 vdd     sg13_lv_pmos w=3.2u l=0.15u ng=2
+XMsur1 vrep gur1 pu1 vdd     sg13_lv_pmos w=3.2u l=0.15u ng=2
+XMsuo2 out  guo2 pu2 vdd     sg13_lv_pmos w=6.4u l=0.15u ng=4
+XMsur2 vrep gur2 pu2 vdd     sg13_lv_pmos w=6.4u l=0.15u ng=4
+XMsdob out  gdob ndb vss     sg13_lv_nmos w=2.4u l=0.15u ng=3  ; 0.8 um a unit
+XMsdrb vrep gdrb ndb vss     sg13_lv_nmos w=2.4u l=0.15u ng=3
+XMsdo0 out  gdo0 nd0 vss     sg13_lv_nmos w=0.8u l=0.15u ng=1
+XMsdr0 vrep gdr0 nd0 vss     sg13_lv_nmos w=0.8u l=0.15u ng=1
+XMsdo1 out  gdo1 nd1 vss     sg13_lv_nmos w=1.6u l=0.15u ng=2
+XMsdr1 vrep gdr1 nd1 vss     sg13_lv_nmos w=1.6u l=0.15u ng=2
+XMsdo2 out  gdo2 nd2 vss     sg13_lv_nmos w=3.2u l=0.15u ng=4
+XMsdr2 vrep gdr2 nd2 vss     sg13_lv_nmos w=3.2u l=0.15u ng=4
 
 * ----------------------------------------------------------------------------
 * Matching replica, one unit
@@ -180,10 +289,25 @@ Cw_nd2  nd2  vss 8f   ; wire estimate
 Cw_vrep vrep vss 10f  ; wire estimate
 Cw_vgp  vgp  vss 10f  ; wire estimate
 Cw_gn   ibias vss 10f ; wire estimate
-Cw_upn  upn  vss 3f   ; wire estimate
-Cw_guo  guo  vss 5f   ; wire estimate
-Cw_gur  gur  vss 5f   ; wire estimate
-Cw_gdo  gdo  vss 5f   ; wire estimate
-Cw_gdr  gdr  vss 5f   ; wire estimate
+Cw_upnb upnb vss 1f   ; wire estimate
+Cw_upn0 upn0 vss 1f   ; wire estimate
+Cw_upn1 upn1 vss 1f   ; wire estimate
+Cw_upn2 upn2 vss 1f   ; wire estimate
+Cw_guob guob vss 2f   ; wire estimate
+Cw_gurb gurb vss 2f   ; wire estimate
+Cw_gdob gdob vss 2f   ; wire estimate
+Cw_gdrb gdrb vss 2f   ; wire estimate
+Cw_guo0 guo0 vss 2f   ; wire estimate
+Cw_gur0 gur0 vss 2f   ; wire estimate
+Cw_gdo0 gdo0 vss 2f   ; wire estimate
+Cw_gdr0 gdr0 vss 2f   ; wire estimate
+Cw_guo1 guo1 vss 2f   ; wire estimate
+Cw_gur1 gur1 vss 2f   ; wire estimate
+Cw_gdo1 gdo1 vss 2f   ; wire estimate
+Cw_gdr1 gdr1 vss 2f   ; wire estimate
+Cw_guo2 guo2 vss 2f   ; wire estimate
+Cw_gur2 gur2 vss 2f   ; wire estimate
+Cw_gdo2 gdo2 vss 2f   ; wire estimate
+Cw_gdr2 gdr2 vss 2f   ; wire estimate
 
 .ends cp

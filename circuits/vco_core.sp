@@ -4,7 +4,7 @@
 * The tail legs are switched at their gates, which swing between the mirror
 * voltage and vdd, so no switch sits in the tail current path and the core
 * keeps its headroom at 1.14 V.
-* The high-mode leg is a sixth of the planned 1 mA. At 1 mA the core alone
+* The high-mode leg is a tenth of the planned 1 mA. At 1 mA the core alone
 * gives the low resonance a loop gain above 1 in high mode, and both modes
 * grow side by side.
 
@@ -22,7 +22,7 @@ XCpad tp   tn   cap_cmim w=10.26u l=10.26u
 * tail mirror, 50 uA reference
 XMd   ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; low overdrive for the tail headroom
 XMlo  ts   glo  vdd  vdd  sg13_lv_pmos w=960u l=0.25u ng=240 ; 60x, 3 mA in low mode
-XMhi  ts   ghi  vdd  vdd  sg13_lv_pmos w=52u l=0.25u ng=13   ; 3.25x, about 0.16 mA in high mode
+XMhi  ts   ghi  vdd  vdd  sg13_lv_pmos w=32u l=0.25u ng=8    ; 2x, about 0.1 mA in high mode
 XCglo glo  vdd  cap_cmim w=10u l=10u                          ; tail noise filter
 XCghi ghi  vdd  cap_cmim w=10u l=10u
 

@@ -20,11 +20,19 @@ INACTIVE_CODE  = 3
 WINDOW         = (0.35, 0.85)
 BUFFER_LOAD    = 30e-15
 
-# step, settling time and measured window of each mode
+# Step, settling time and measured window of each mode. A frequency point
+# stops early; the band-edge runs that judge rejection keep the long settle,
+# so the inactive resonance has died down by many time constants.
 MODES = {
-    "high": {"hi": 1, "nominal": 6.4e9, "step": 3e-12, "settle": 12e-9, "window": 8e-9},
-    "low":  {"hi": 0, "nominal": 3.2e9, "step": 6e-12, "settle": 12e-9, "window": 12e-9},
+    "high": {"hi": 1, "nominal": 6.4e9, "step": 3e-12, "settle": 12e-9, "window": 8e-9,
+             "quick_settle": 6e-9, "quick_window": 4e-9},
+    "low":  {"hi": 0, "nominal": 3.2e9, "step": 6e-12, "settle": 12e-9, "window": 12e-9,
+             "quick_settle": 5e-9, "quick_window": 8e-9},
 }
+
+# held code: band search resolution and the temperature and supply ends
+RESOLUTION_PCT = 0.4
+HELD_CONDITIONS = ((-40, 1.26), (-40, 1.14), (125, 1.14), (125, 1.26))
 
 SETTLED      = 1e-3
 LEAST_SWING  = 0.02
@@ -162,6 +170,51 @@ def local_kvco(vtune, frequency_hz):
     return slope, float(np.max(np.abs(slope - mean)) / abs(mean) * 100)
 
 
+def spread_pct(frequency_hz):
+    """Largest spread of a set of frequencies, (max / min - 1) in %."""
+    frequency_hz = np.asarray(frequency_hz, float)
+    if frequency_hz.ndim != 1 or frequency_hz.size < 2:
+        raise ValueError("need two frequencies or more")
+    if not np.all(np.isfinite(frequency_hz)) or np.any(frequency_hz <= 0):
+        raise ValueError("a frequency is missing or not positive")
+    return float((frequency_hz.max() / frequency_hz.min() - 1) * 100)
+
+
+def held_margins(curves, drift_pct, resolution_pct=RESOLUTION_PCT):
+    """Margin in % of each code side that has a neighbour, from {code: (f_low, f_mid, f_high)}.
+
+    f_low, f_mid and f_high are taken at the bottom, middle and top of the window.
+    A side's margin is its reach from f_mid, less half the step to the neighbour's
+    f_mid on that side, the search resolution and the held drift, all in % of f_mid.
+    Returns {(code, side): margin} with side "up" or "down"."""
+    if not np.isfinite(drift_pct) or drift_pct < 0:
+        raise ValueError(f"held drift must be a finite spread, got {drift_pct!r}")
+    if len(curves) < 2:
+        raise ValueError("need two codes or more")
+    points = {}
+    for code, values in curves.items():
+        values = np.asarray(values, float)
+        if values.shape != (3,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError(f"code {code}: need three positive frequencies, got {values}")
+        if not values[0] < values[1] < values[2]:
+            raise ValueError(f"code {code}: frequency does not rise over the window")
+        points[code] = values
+    order = sorted(points, key=lambda code: points[code][1])
+    mids = [points[code][1] for code in order]
+    if len(set(mids)) != len(mids):
+        raise ValueError("two codes share a mid-window frequency")
+
+    margins = {}
+    for below, above in zip(order[:-1], order[1:]):
+        low_mid, low_top = points[below][1:]
+        high_end, high_mid = points[above][:2]
+        margins[below, "up"] = ((low_top / low_mid - 1) * 100 - (high_mid / low_mid - 1) * 50
+                                - resolution_pct - drift_pct)
+        margins[above, "down"] = ((1 - high_end / high_mid) * 100 - (1 - low_mid / high_mid) * 50
+                                  - resolution_pct - drift_pct)
+    return margins
+
+
 def modal_admittance(frequency_hz, admittance, near):
     """Resonance nearest `near` of a port admittance: frequency, conductance and Q.
 
@@ -203,9 +256,20 @@ def _codes(mode, code):
     return (held, active) if mode == "high" else (active, held)
 
 
-def _bench(mode, code, vtune, enable=1, tone=None):
+def _conditions(conditions):
+    """Temperature and supply lines that follow the corner's header and override it."""
+    if conditions is None:
+        return []
+    temperature, supply = conditions
+    if not (-60 <= temperature <= 175 and 0.9 <= supply <= 1.5):
+        raise ValueError(f"temperature {temperature!r} C or supply {supply!r} V out of range")
+    return [f".temp {temperature:g}", f".param vdd={supply:g}"]
+
+
+def _bench(mode, code, vtune, enable=1, tone=None, conditions=None):
     low_bits, high_bits = _codes(mode, code)
-    lines = [f".include \"{LEVEL}\"", "Vdd     vdd     0  {vdd}" if tone is None else
+    lines = _conditions(conditions)
+    lines += [f".include \"{LEVEL}\"", "Vdd     vdd     0  {vdd}" if tone is None else
              f"Vdd     vdd     0  sin({{vdd}} {tone[0]:g} {tone[1]:g})",
              f"Vtune   vtune   0  {vtune:.6g}",
              f"Ven     en      0  {'{vdd}' if enable else 0}",
@@ -221,7 +285,7 @@ def _bench(mode, code, vtune, enable=1, tone=None):
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(mode, code, vtune, name, tone=None, stop=None):
+def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=None):
     setting = MODES[mode]
     stop = stop or setting["settle"] + setting["window"]
     # Kick both windings, so both resonances start and the weaker one must die out.
@@ -230,17 +294,24 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None):
     control = (".control\nset wr_singlescale\n"
                f"tran {setting['step']:g} {stop:g} 0 {setting['step']:g}\n"
                f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)\n.endc\n")
-    return _bench(mode, code, vtune, tone=tone) + kick + control
+    return _bench(mode, code, vtune, tone=tone, conditions=conditions) + kick + control
 
 
-def run_point(mode, code, vtune, where=None):
-    """One transient; returns frequency, swings, supply current and the waveforms."""
+def run_point(mode, code, vtune, where=None, long=False, conditions=None):
+    """One transient; returns frequency, swings, supply current and the waveforms.
+
+    long keeps the full settling time and window, which the rejection needs.
+    conditions = (temperature in C, supply in V) replaces the corner's own."""
     setting = MODES[mode]
     where = Path(where or sim.folder())
-    name = f"osc_{mode}_c{code}_v{vtune:.4f}"
-    sim.run(name, transient_deck(mode, code, vtune, name), where)
+    window = setting["window"] if long else setting["quick_window"]
+    stop = setting["settle"] + window if long else setting["quick_settle"] + window
+    name = f"osc_{mode}_c{code}_v{vtune:.4f}" + ("_long" if long else "")
+    if conditions is not None:
+        name += f"_t{conditions[0]:g}_v{conditions[1]:g}"
+    sim.run(name, transient_deck(mode, code, vtune, name, stop=stop, conditions=conditions), where)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
-    start = time[-1] - setting["window"]
+    start = time[-1] - window
     frequency_hz = settled_frequency(time, columns["primary"], start)
     keep = time >= start
     return {"frequency": frequency_hz, "start": start, "time": time,
@@ -265,6 +336,7 @@ def pushing(mode, code, vtune, where=None, amplitude=0.02, tone_hz=50e6, periods
 def frequency(mode, code, vtune, where=None):
     """Oscillation frequency in Hz of the oscillator level at this corner."""
     return run_point(mode, code, vtune, where)["frequency"]
+
 
 
 def ac_deck(mode, enable, port, name):

@@ -183,3 +183,72 @@ def test_frequency_deviation_needs_two_tone_periods():
     time, value = modulated(2e6, stop=30e-9)
     with pytest.raises(waves.WaveformError):
         oscillator.frequency_deviation(time, value, 12e-9, 50e6)
+
+
+# ----------------------------------------------------------------------------
+# Held code
+# ----------------------------------------------------------------------------
+HELD = {1: (0.985e9, 1.000e9, 1.016e9), 0: (1.003e9, 1.020e9, 1.035e9)}
+
+
+def test_spread_known_answer_in_both_orders():
+    assert oscillator.spread_pct([100.0, 101.0, 100.5]) == pytest.approx(1.0)
+    assert oscillator.spread_pct([101.0, 100.0]) == pytest.approx(1.0)
+
+
+def test_spread_rejects_bad_input():
+    for bad in ([100.0], [100.0, np.nan], [100.0, -1.0], []):
+        with pytest.raises(ValueError):
+            oscillator.spread_pct(bad)
+
+
+def test_held_margins_known_answer():
+    margins = oscillator.held_margins(HELD, 0.1)
+    assert margins[1, "up"] == pytest.approx(1.6 - 1.0 - 0.4 - 0.1, abs=1e-9)
+    assert margins[0, "down"] == pytest.approx((1 - 1.003 / 1.02) * 100 - (1 - 1 / 1.02) * 50 - 0.5, abs=1e-9)
+    assert set(margins) == {(1, "up"), (0, "down")}
+
+
+def test_held_margins_drift_and_resolution_count_once():
+    base = oscillator.held_margins(HELD, 0.1)
+    doubled = oscillator.held_margins(HELD, 0.2)
+    finer = oscillator.held_margins(HELD, 0.1, resolution_pct=0.2)
+    for side in base:
+        assert doubled[side] == pytest.approx(base[side] - 0.1)
+        assert finer[side] == pytest.approx(base[side] + 0.2)
+
+
+def test_held_margins_same_in_both_orders():
+    forward = oscillator.held_margins(dict(HELD), 0.1)
+    backward = oscillator.held_margins(dict(reversed(list(HELD.items()))), 0.1)
+    assert forward == pytest.approx(backward)
+    # a short half is found on either side
+    short_up = oscillator.held_margins({1: (0.985e9, 1.0e9, 1.012e9), 0: HELD[0]}, 0.0)
+    assert short_up[1, "up"] < 0 < short_up[0, "down"]
+    short_down = oscillator.held_margins({1: HELD[1], 0: (1.012e9, 1.020e9, 1.035e9)}, 0.0)
+    assert short_down[0, "down"] < 0 < short_down[1, "up"]
+
+
+def test_held_margins_reject_bad_input():
+    with pytest.raises(ValueError):
+        oscillator.held_margins({0: HELD[0]}, 0.1)
+    with pytest.raises(ValueError):
+        oscillator.held_margins({**HELD, 0: (1.035e9, 1.020e9, 1.003e9)}, 0.1)
+    with pytest.raises(ValueError):
+        oscillator.held_margins({**HELD, 0: (1.003e9, np.nan, 1.035e9)}, 0.1)
+    with pytest.raises(ValueError):
+        oscillator.held_margins({**HELD, 0: (1.003e9, 1.020e9)}, 0.1)
+    for drift in (-0.1, np.nan):
+        with pytest.raises(ValueError):
+            oscillator.held_margins(HELD, drift)
+
+
+def test_conditions_follow_the_header():
+    deck = oscillator.transient_deck("low", 3, 0.6, "held", conditions=(125, 1.14))
+    lines = deck.splitlines()
+    assert lines[0] == ".temp 125" and lines[1] == ".param vdd=1.14"
+    assert "Vdd     vdd     0  {vdd}" in lines
+    assert ".temp" not in oscillator.transient_deck("low", 3, 0.6, "own")
+    for bad in ((125, 12), (1250, 1.14)):
+        with pytest.raises(ValueError):
+            oscillator.transient_deck("low", 3, 0.6, "held", conditions=bad)

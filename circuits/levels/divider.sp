@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * CML prescaler and conversion
 * ----------------------------------------------------------------------------
-Xprescale ip    in    cqp   cqn   en ibias vdd vss cml_div2
+Xprescale ip    in    cqp   cqn   en hi ibias vdd vss cml_div2
 Xconvert  cqp   cqn   ck1   en    vdd vss          cml_to_cmos
 
 * ----------------------------------------------------------------------------

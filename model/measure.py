@@ -1,0 +1,399 @@
+# ============================================================================
+# model/measure.py   block runs at the corner and the fitted parameters
+# ============================================================================
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from regainclock import oscillator, pump, sim, waves
+
+from .loop import RATIOS, Curve, ModelError, Parameters
+
+ROOT         = Path(__file__).resolve().parent.parent
+REFERENCE_HZ = 200e6
+FIT_POINTS   = (0.35, 0.475, 0.60, 0.725, 0.85)
+END_CODES    = (0, 7)
+CODES        = range(8)
+VMID         = 0.60
+LOAD_POINTS  = (0.35, 0.60, 0.85)
+LOAD_HZ      = 3e6
+RESET_TRIM   = 3
+PUMP_TRIMS   = (0, 3, 7)
+GENERATOR    = "benches/model.py"
+
+# Filter sweep, and the design values that start the fit
+FILTER_SWEEP = (1e4, 1e9, 10)
+DESIGN       = {"r1": 5e3, "c1": 80e-12, "c2": 3.2e-12, "r3": 2e3, "c3": 0.5e-12}
+FIT_LIMIT    = 0.02
+
+
+def bench_module(name):
+    """A bench script of benches/ loaded as a module, for its block runs."""
+    path = ROOT / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    if spec is None or not path.is_file():
+        raise ModelError(f"{path} is missing")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Loop filter: AC run and fit to R1, C1, C2, R3, C3
+# ----------------------------------------------------------------------------
+def filter_deck(name):
+    start, stop, per_decade = FILTER_SWEEP
+    return f"""Vin      in       0  dc {VMID} ac 1
+Vmid     vmid     0  {VMID}
+Vpreset  preset   0  0
+Xfilter  in out preset vmid 0 loop_filter
+.control
+set wr_singlescale
+ac dec {per_decade} {start:g} {stop:g}
+wrdata {name}.txt real(-i(Vin)) imag(-i(Vin)) real(v(out)) imag(v(out))
+.endc
+"""
+
+
+def filter_response(values, f_hz):
+    """Input admittance and out/in transfer of the filter with values r1, c1, c2, r3, c3."""
+    s = 2j * np.pi * np.asarray(f_hz, float)
+    out_branch = values["r3"] + 1 / (s * values["c3"])
+    admittance = s * values["c2"] + 1 / (values["r1"] + 1 / (s * values["c1"])) + 1 / out_branch
+    return admittance, 1 / (1 + s * values["r3"] * values["c3"])
+
+
+def fit_filter(f_hz, admittance, transfer):
+    """R1, C1, C2, R3, C3 fitted to a swept admittance and transfer; raises past FIT_LIMIT."""
+    f_hz = np.asarray(f_hz, float)
+    admittance, transfer = np.asarray(admittance, complex), np.asarray(transfer, complex)
+    if f_hz.size < 10 or admittance.shape != f_hz.shape or transfer.shape != f_hz.shape:
+        raise ModelError("the filter sweep needs ten points or more of admittance and transfer")
+    if not (np.all(np.isfinite(admittance)) and np.all(np.isfinite(transfer))) or np.any(admittance == 0):
+        raise ModelError("the filter sweep holds a missing or zero value")
+    names = list(DESIGN)
+
+    def residual(logs):
+        values = dict(zip(names, np.exp(logs)))
+        model_y, model_h = filter_response(values, f_hz)
+        return np.concatenate([np.log(np.abs(model_y / admittance)), np.angle(model_y / admittance),
+                               np.log(np.abs(model_h / transfer)), np.angle(model_h / transfer)])
+
+    result = least_squares(residual, np.log([DESIGN[name] for name in names]), method="lm")
+    worst = float(np.max(np.abs(residual(result.x))))
+    if not result.success or worst > FIT_LIMIT:
+        raise ModelError(f"the filter does not fit a third-order network: worst error {worst:.3f}")
+    return dict(zip(names, map(float, np.exp(result.x))))
+
+
+def filter_values(where=None):
+    where = Path(where or sim.folder())
+    sim.run("model_filter", filter_deck("model_filter"), where, minutes=5)
+    f_hz, columns = waves.read_wrdata(where / "model_filter.txt", ["yr", "yi", "hr", "hi"])
+    return fit_filter(f_hz, columns["yr"] + 1j * columns["yi"], columns["hr"] + 1j * columns["hi"])
+
+
+# ----------------------------------------------------------------------------
+# Varactor load on vtune
+# ----------------------------------------------------------------------------
+# At loop frequencies the windings short each tank node to its neighbour, so
+# both varactor blocks are placed with their tank sides at ground. The gate
+# resistors make the load fall with frequency (2.2 pF at 1 MHz, 1.9 pF at
+# 10 MHz, tt, 0.35 V), so it is taken near the loop's crossover.
+def load_deck(name, vdd):
+    biases = "\n".join(f"Vvar{k}    vvar{k}    0  {fraction * vdd:.6g}"
+                       for k, fraction in enumerate(oscillator.VARACTOR_BIAS))
+    sweeps = "\n".join(f"alter Vtune dc = {vtune}\nac lin 3 {LOAD_HZ * 0.9:g} {LOAD_HZ * 1.1:g}\n"
+                       f"wrdata {name}_{k}.txt real(-i(Vtune)) imag(-i(Vtune))"
+                       for k, vtune in enumerate(LOAD_POINTS))
+    return f"""{biases}
+Vtune    vtune    0  dc {VMID} ac 1
+Xvarp    0 0 vtune vvar0 vvar1 vvar2 0 varactor
+Xvars    0 0 vtune vvar0 vvar1 vvar2 0 varactor
+.control
+set wr_singlescale
+{sweeps}
+.endc
+"""
+
+
+def load_capacitance(f_hz, conductance, susceptance):
+    """Mean capacitance (F) of an admittance that must be capacitive and lossy at most."""
+    try:
+        f_hz, conductance, susceptance = (np.atleast_1d(np.asarray(value, float))
+                                          for value in (f_hz, conductance, susceptance))
+    except (TypeError, ValueError):
+        raise ModelError("the load admittance is not numeric") from None
+    if not (f_hz.shape == conductance.shape == susceptance.shape) or f_hz.size == 0:
+        raise ModelError("the load admittance needs equal columns")
+    if not all(np.all(np.isfinite(value)) for value in (f_hz, conductance, susceptance)) or np.any(f_hz <= 0):
+        raise ModelError("the load admittance is missing or garbled")
+    if np.any(susceptance <= 0) or np.any(conductance < 0):
+        raise ModelError(f"the load is not a lossy capacitance: G {conductance} S, B {susceptance} S")
+    return float(np.mean(susceptance / (2 * np.pi * f_hz)))
+
+
+def varactor_load(where=None):
+    """Capacitance (F) on vtune of both varactor blocks near the crossover, {vtune: C}."""
+    where = Path(where or sim.folder())
+    sim.run("model_load", load_deck("model_load", sim.vdd()), where, minutes=5)
+    loads = {}
+    for k, vtune in enumerate(LOAD_POINTS):
+        f_hz, columns = waves.read_wrdata(where / f"model_load_{k}.txt", ["g", "b"])
+        loads[vtune] = load_capacitance(f_hz, columns["g"], columns["b"])
+    return loads
+
+
+# ----------------------------------------------------------------------------
+# Detector and pump, through the spur bench's runs
+# ----------------------------------------------------------------------------
+def pump_currents(where, trims):
+    """{trim: (source, sink)} magnitudes at mid-window and the off-state currents, from the static run."""
+    currents, off = {}, []
+    for trim in trims:
+        found = {}
+        for enable in ("on", "off"):
+            for state in ("both", "up", "down"):
+                voltage, columns = waves.read_wrdata(where / f"static_t{trim}_{enable}_{state}.txt", ["i"])
+                found[enable, state] = dict(zip(np.round(voltage, 3), columns["i"]))
+        if VMID not in found["on", "down"]:
+            raise ModelError(f"trim {trim}: the static sweep has no point at {VMID} V")
+        sink = found["on", "down"][VMID]
+        source = found["on", "both"][VMID] - sink
+        currents[trim] = (abs(source), abs(sink))
+        off += [value for state in ("up", "down") for value in found["off", state].values()]
+    return currents, off
+
+
+def pump_fit(currents, off):
+    """unit_a, signed mismatch and signed leakage from per-trim (source, sink) magnitudes."""
+    if not currents:
+        raise ModelError("no pump trim was measured")
+    units = []
+    mismatch = 0.0
+    for trim, (source, sink) in sorted(currents.items()):
+        if not (math.isfinite(source) and math.isfinite(sink)) or source <= 0 or sink <= 0:
+            raise ModelError(f"trim {trim}: a pump branch gives no current")
+        units.append((source + sink) / 2 / (pump.BASE_UNITS + trim))
+        share = (source - sink) / ((source + sink) / 2)
+        if abs(share) > abs(mismatch):
+            mismatch = share
+    if not off or not np.all(np.isfinite(off)):
+        raise ModelError("no off-state current was measured")
+    leak = float(off[int(np.argmax(np.abs(off)))])
+    return {"unit_a": float(np.mean(units)), "base_units": pump.BASE_UNITS, "mismatch": float(mismatch),
+            "leak_a": leak, "unit_spread": float(np.ptp(units) / np.mean(units))}
+
+
+# The reset pulse is taken with the pump's output held at mid-window, so no
+# filter needs to settle and four reference periods are enough.
+RESET_PERIODS = 4
+
+
+def reset_deck(spur, name):
+    period = 1 / REFERENCE_HZ
+    high = period / 2 - spur.EDGE
+    stop = spur.FIRST_EDGE + RESET_PERIODS * period
+    source = f"pulse(0 {{vdd}} {spur.FIRST_EDGE:g} {spur.EDGE:g} {spur.EDGE:g} {high:g} {period:g})"
+    return (spur.bias_and_loads() + spur.trim_sources(RESET_TRIM) + f"""
+Vref     ref_src  0  {source}
+Rref     ref_src  ref  {spur.SOURCE_OHMS}
+Vfb      fb_src   0  {source}
+Rfb      fb_src   fb   {spur.SOURCE_OHMS}
+Vrst     rst      0  0
+Vout     out      0  {VMID}
+Xpfd     ref fb rst up upb dn dnb vdd 0 pfd
+Xcp      up upb dn dnb t0 t1 t2 vdd out ib_cp vdd 0 cp
+.control
+set wr_singlescale
+tran 5p {stop:g} 0 5p
+wrdata {name}.txt v(up) v(dn)
+.endc
+""")
+
+
+def reset_pulse(spur, where):
+    """Up and down overlap in lock (s), the shorter of the two pulses."""
+    sim.run("model_reset", reset_deck(spur, "model_reset"), where, minutes=5)
+    time, columns = waves.read_wrdata(where / "model_reset.txt", ["up", "dn"])
+    return min(pump.pulse_width(time, columns[signal], sim.vdd() / 2, REFERENCE_HZ, RESET_PERIODS - 1)
+               for signal in ("up", "dn"))
+
+
+def pump_values(where=None):
+    where = Path(where or sim.folder())
+    spur = bench_module("spur")
+    spur.static_figures(list(PUMP_TRIMS))
+    currents, off = pump_currents(where, PUMP_TRIMS)
+    values = pump_fit(currents, off)
+    values["reset_s"] = reset_pulse(spur, where)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Oscillator: codes 0 and 7 over the window, other codes by 1/f^2 in code
+# ----------------------------------------------------------------------------
+def interpolate_codes(ends, codes=CODES):
+    """Frequencies of every code from those of codes 0 and 7, linear in 1/f^2.
+
+    The bank is binary-weighted, so its capacitance and with it 1/f^2 of the
+    tank rise by one step a code."""
+    low, high = (np.asarray(ends[code], float) for code in END_CODES)
+    if low.shape != high.shape or low.size == 0 or not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise ModelError("codes 0 and 7 need finite frequencies at the same points")
+    if np.any(low <= 0) or np.any(high <= 0):
+        raise ModelError("a measured frequency is not positive")
+    span = END_CODES[1] - END_CODES[0]
+    table = {}
+    for code in codes:
+        weight = (code - END_CODES[0]) / span
+        table[code] = 1 / np.sqrt((1 - weight) / low ** 2 + weight / high ** 2)
+    return table
+
+
+# Each point runs shorter than on the oscillator bench (14 ns against 20 ns in
+# high mode, 18 ns against 24 ns in low mode), which leaves the frequency
+# 0.02 to 0.04 % low at tt, nearly alike over the window, and saves a quarter
+# of the run. A staircase of vtune in one run was tried and read up to 20 %
+# off in Kvco, because the varactor gates settle through 50 kohm.
+POINT_RUN = {"high": {"stop": 14e-9, "window": 5e-9}, "low": {"stop": 18e-9, "window": 8e-9}}
+
+
+def frequency_point(mode, code, vtune, where=None):
+    """Frequency of the oscillator level at one code and vtune, from a short run."""
+    where = Path(where or sim.folder())
+    timing = POINT_RUN[mode]
+    name = f"model_osc_{mode}_c{code}_v{vtune:.4f}"
+    sim.run(name, oscillator.transient_deck(mode, code, vtune, name, stop=timing["stop"]), where, minutes=10)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
+    try:
+        return oscillator.settled_frequency(time, columns["primary"], time[-1] - timing["window"])
+    except oscillator.OscillatorError as error:
+        raise ModelError(f"{mode} code {code} at {vtune} V: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+# The prescaler's latch gets a kick, because a noiseless CML divider stays in
+# its balanced state.
+DIVIDER_STOP    = 26e-9
+DIVIDER_SETTLED = 12e-9
+DIVIDER_SWING   = 0.4
+
+
+def divider_deck(mode, name):
+    frequency = RATIOS[mode] * REFERENCE_HZ
+    high = "{vdd}" if mode == "high" else "0"
+    common = f"{{vdd-{DIVIDER_SWING / 2:g}}}"
+    return f""".include "{ROOT / 'circuits' / 'levels' / 'divider.sp'}"
+Vdd      vdd      0  {{vdd}}
+Ibias    vdd      ib 50u
+Ven      en       0  {{vdd}}
+Vhi      hi       0  {high}
+Vrst     rst      0  pwl(0 {{vdd}} 5n {{vdd}} 5.02n 0)
+Vip      sp       0  sin({common} {DIVIDER_SWING / 2:g} {frequency:.6g} 0 0 0)
+Vin      sn       0  sin({common} {DIVIDER_SWING / 2:g} {frequency:.6g} 0 0 180)
+Rip      sp       ip 100
+Rin      sn       in 100
+Cip      ip       0  10f
+Cin      in       0  10f
+Xdiv     ip in fb rst hi en ib vdd 0 divider
+Cfb      fb       0  10f
+.ic v(xdiv.xprescale.mp)={{vdd}} v(xdiv.xprescale.mn)={{vdd-0.4}}
+.control
+set wr_singlescale
+tran 2p {DIVIDER_STOP:g} 0 2p
+wrdata {name}.txt v(ip)-v(in) v(fb)
+.endc
+"""
+
+
+def edge_delay(inputs, outputs, ratio, settled):
+    """Median delay from the last input rising crossing to each output edge after settled."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    outputs = outputs[outputs > settled]
+    if outputs.size < 2 or inputs.size < ratio:
+        raise ModelError(f"the divider gave {outputs.size} feedback edges after {settled * 1e9:g} ns")
+    delays = []
+    for edge in outputs:
+        earlier = inputs[inputs < edge]
+        if earlier.size == 0:
+            raise ModelError("a feedback edge has no input edge before it")
+        delays.append(edge - earlier[-1])
+    return float(np.median(delays))
+
+
+def divider_delay(mode, where=None):
+    """Delay from an input rising crossing to the feedback edge it clocks, modulo one input period."""
+    where = Path(where or sim.folder())
+    name = f"model_divider_{mode}"
+    sim.run(name, divider_deck(mode, name), where, minutes=10)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", ["input", "fb"])
+    inputs = waves.crossings(time, columns["input"], 0.0)
+    outputs = waves.crossings(time, columns["fb"], sim.vdd() / 2)
+    return edge_delay(inputs, outputs, RATIOS[mode], DIVIDER_SETTLED)
+
+
+# ----------------------------------------------------------------------------
+# fit.json
+# ----------------------------------------------------------------------------
+def check_fit(fit):
+    """The fit's content, checked; anything missing or not finite raises."""
+    try:
+        for mode in RATIOS:
+            entry = fit["modes"][mode]
+            if entry["ratio"] != RATIOS[mode]:
+                raise ModelError(f"{mode}: ratio {entry['ratio']} is not {RATIOS[mode]}")
+            vtune = np.asarray(entry["vtune"], float)
+            table = np.asarray(entry["frequency_hz"], float)
+            if table.shape != (len(CODES), vtune.size) or len(entry["trim"]) != len(CODES):
+                raise ModelError(f"{mode}: the table needs {len(CODES)} codes at every vtune")
+            for code in CODES:
+                Curve(vtune, table[code])
+            if any(trim not in pump.TRIMS for trim in entry["trim"]):
+                raise ModelError(f"{mode}: a trim lies outside 0 to 7")
+            if not float(entry["divider_delay_s"]) >= 0:
+                raise ModelError(f"{mode}: the divider delay is missing or negative")
+        numbers = [fit["reference_hz"]] + [fit["pump"][key] for key in ("unit_a", "mismatch", "reset_s", "leak_a")]
+        numbers += [fit["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "c_load")]
+        if not all(math.isfinite(float(number)) for number in numbers):
+            raise ModelError("a fitted value is not finite")
+    except (KeyError, TypeError, ValueError) as error:
+        if isinstance(error, ModelError):
+            raise
+        raise ModelError(f"fit is incomplete or garbled: {error!r}") from None
+    return fit
+
+
+def read_fit(path):
+    try:
+        fit = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    return check_fit(fit)
+
+
+def curve(fit, mode, code):
+    entry = fit["modes"][mode]
+    return Curve(entry["vtune"], entry["frequency_hz"][code])
+
+
+def parameters(fit, mode, code, trim, vtune=VMID, kvco=None):
+    """Parameters of one mode, code and trim, with Kvco taken at vtune unless given."""
+    if code not in CODES:
+        raise ModelError(f"bank code is 0 to 7, not {code!r}")
+    if trim not in pump.TRIMS:
+        raise ModelError(f"trim is 0 to 7, not {trim!r}")
+    entry, cells = fit["modes"][mode], fit["pump"]
+    tuning = curve(fit, mode, code)
+    return Parameters(mode=mode, ratio=entry["ratio"], reference_hz=fit["reference_hz"],
+                      icp_a=cells["unit_a"] * (cells["base_units"] + trim), mismatch=cells["mismatch"],
+                      reset_s=cells["reset_s"], leak_a=cells["leak_a"],
+                      **{key: fit["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "c_load")},
+                      kvco_hz_v=float(tuning.kvco(vtune)) if kvco is None else kvco,
+                      divider_delay_s=entry["divider_delay_s"], curve=tuning)

@@ -1,0 +1,328 @@
+# ============================================================================
+# tests/test_model_measure.py   model fit from block runs
+# ============================================================================
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.loop import ModelError
+
+BENCH = measure.bench_module("model")
+VALUES = {"r1": 5.2e3, "c1": 84e-12, "c2": 3.5e-12, "r3": 2.1e3, "c3": 0.55e-12}
+
+
+# ----------------------------------------------------------------------------
+# Filter fit
+# ----------------------------------------------------------------------------
+def sweep(values=VALUES):
+    f_hz = np.logspace(4, 9, 51)
+    admittance, transfer = measure.filter_response(values, f_hz)
+    return f_hz, admittance, transfer
+
+
+def test_filter_fit_recovers_the_values():
+    fitted = measure.fit_filter(*sweep())
+    for name, value in VALUES.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4)
+
+
+def test_filter_fit_catches_a_halved_resistor():
+    fitted = measure.fit_filter(*sweep({**VALUES, "r1": VALUES["r1"] / 2}))
+    assert fitted["r1"] == pytest.approx(VALUES["r1"] / 2, rel=1e-4)
+
+
+def test_filter_fit_refuses_another_network():
+    f_hz, admittance, transfer = sweep()
+    with pytest.raises(ModelError):
+        measure.fit_filter(f_hz, np.full(f_hz.size, 1 / 5e3, complex), transfer)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "zero"])
+def test_filter_fit_refuses_garbled_sweeps(damage):
+    f_hz, admittance, transfer = sweep()
+    if damage == "nan":
+        admittance[7] = np.nan
+    elif damage == "short":
+        f_hz = f_hz[:5]
+    else:
+        admittance[3] = 0
+    with pytest.raises(ModelError):
+        measure.fit_filter(f_hz, admittance, transfer)
+
+
+# ----------------------------------------------------------------------------
+# Pump fit
+# ----------------------------------------------------------------------------
+def currents(unit=50e-6, shares=None):
+    shares = shares or {}
+    table = {}
+    for trim in range(8):
+        mean = unit * (3 + trim)
+        share = shares.get(trim, 0.0)
+        table[trim] = (mean * (1 + share / 2), mean * (1 - share / 2))
+    return table
+
+
+def test_pump_unit_current():
+    values = measure.pump_fit(currents(unit=47e-6), [1e-9])
+    assert values["unit_a"] == pytest.approx(47e-6)
+    assert values["base_units"] == 3
+
+
+@pytest.mark.parametrize("shares, worst", [({1: 0.01, 5: -0.02}, -0.02), ({1: -0.01, 5: 0.02}, 0.02),
+                                           ({5: -0.02, 1: 0.01}, -0.02)])
+def test_pump_mismatch_keeps_sign_of_the_worst(shares, worst):
+    assert measure.pump_fit(currents(shares=shares), [1e-9])["mismatch"] == pytest.approx(worst, rel=1e-6)
+
+
+@pytest.mark.parametrize("off, worst", [([1e-10, -2e-9, 5e-10], -2e-9), ([-1e-10, 2e-9, -5e-10], 2e-9)])
+def test_pump_leakage_keeps_sign_of_the_worst(off, worst):
+    assert measure.pump_fit(currents(), off)["leak_a"] == worst
+
+
+@pytest.mark.parametrize("table, off", [({}, [1e-9]), ({0: (150e-6, 0.0)}, [1e-9]),
+                                        ({0: (np.nan, 150e-6)}, [1e-9]), (currents(), []),
+                                        (currents(), [np.nan])])
+def test_pump_fit_refuses_garbled_runs(table, off):
+    with pytest.raises(ModelError):
+        measure.pump_fit(table, off)
+
+
+# ----------------------------------------------------------------------------
+# Codes between 0 and 7
+# ----------------------------------------------------------------------------
+def tank(code, vtune):
+    """An LC tank whose capacitance rises by one bank step a code and falls with vtune."""
+    inductance, fixed, step, tuning = 0.5e-9, 1.0e-12, 0.05e-12, 0.2e-12
+    capacitance = fixed + step * code - tuning * (np.asarray(vtune) - 0.35)
+    return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+
+def test_codes_interpolate_exactly_for_a_linear_bank():
+    vtune = np.array(measure.FIT_POINTS)
+    table = measure.interpolate_codes({0: tank(0, vtune), 7: tank(7, vtune)})
+    for code in range(8):
+        assert table[code] == pytest.approx(tank(code, vtune), rel=1e-12)
+
+
+@pytest.mark.parametrize("ends", [{0: [6e9, np.nan], 7: [5e9, 5.1e9]}, {0: [6e9, 6.1e9], 7: [5e9]},
+                                  {0: [6e9, -6.1e9], 7: [5e9, 5.1e9]}, {7: [5e9, 5.1e9]}])
+def test_code_interpolation_refuses_garbled_ends(ends):
+    with pytest.raises((ModelError, KeyError)):
+        measure.interpolate_codes(ends)
+
+
+# ----------------------------------------------------------------------------
+# fit.json
+# ----------------------------------------------------------------------------
+def fit():
+    vtune = list(measure.FIT_POINTS)
+    modes = {}
+    for mode, ratio, scale in (("high", 32, 1.0), ("low", 16, 0.5)):
+        modes[mode] = {"ratio": ratio, "vtune": vtune,
+                       "frequency_hz": [list(tank(code, vtune) * scale) for code in range(8)],
+                       "trim": [3] * 8, "divider_delay_s": 150e-12}
+    return {"generator": "benches/model.py", "corner": "tt", "netlist": "schematic", "reference_hz": 2e8,
+            "modes": modes,
+            "pump": {"unit_a": 50e-6, "base_units": 3, "mismatch": 0.01, "reset_s": 150e-12, "leak_a": 1e-9},
+            "filter": {"r1": 5e3, "c1": 80e-12, "c2": 3.2e-12, "r3": 2e3, "c3": 0.5e-12, "c_load": 0.6e-12}}
+
+
+def test_parameters_from_a_fit():
+    good = fit()
+    p = measure.parameters(good, "high", 2, 5, 0.6)
+    assert p.icp_a == pytest.approx(400e-6)
+    assert p.ratio == 32
+    assert p.kvco_hz_v == pytest.approx(float(measure.curve(good, "high", 2).kvco(0.6)))
+    assert p.kvco_hz_v > 0
+
+
+def test_fit_file_round_trip(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fit()))
+    assert measure.read_fit(path)["pump"]["unit_a"] == 50e-6
+
+
+@pytest.mark.parametrize("damage", ["missing_code", "nan_frequency", "no_filter", "bad_trim", "bad_ratio",
+                                    "missing_point"])
+def test_garbled_fit_fails(damage, tmp_path):
+    broken = copy.deepcopy(fit())
+    high = broken["modes"]["high"]
+    if damage == "missing_code":
+        high["frequency_hz"].pop()
+    elif damage == "nan_frequency":
+        high["frequency_hz"][3][2] = float("nan")
+    elif damage == "no_filter":
+        del broken["filter"]
+    elif damage == "bad_trim":
+        high["trim"][0] = 9
+    elif damage == "bad_ratio":
+        high["ratio"] = 16
+    else:
+        high["frequency_hz"] = [row[:3] for row in high["frequency_hz"]]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(ModelError):
+        measure.read_fit(path)
+
+
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(ModelError):
+        measure.read_fit(tmp_path / "fit.json")
+
+
+# ----------------------------------------------------------------------------
+# Worst case over the operating points
+# ----------------------------------------------------------------------------
+def rows():
+    return [{"bw": 3e6, "pm": 60.0, "mode": "high"}, {"bw": 6e6, "pm": 48.0, "mode": "low"},
+            {"bw": 2e6, "pm": 55.0, "mode": "low"}]
+
+
+def test_worst_picks_each_extreme_in_both_orders():
+    for order in (rows(), rows()[::-1]):
+        verdict = BENCH.worst(order)
+        assert verdict["bw_min"]["bw"] == 2e6
+        assert verdict["bw_max"]["bw"] == 6e6
+        assert verdict["pm_min"]["pm"] == 48.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ModelError):
+        BENCH.worst([])
+
+
+def test_operating_points_hold_the_window_and_the_extremes():
+    curve = measure.curve(fit(), "high", 4)
+    points = BENCH.operating_points(curve)
+    vtunes = [vtune for vtune, _ in points]
+    assert vtunes[:3] == [0.35, 0.60, 0.85]
+    slopes = [kvco for _, kvco in points]
+    grid = np.linspace(0.35, 0.85, 501)
+    assert min(slopes) == pytest.approx(float(np.min(curve.kvco(grid))), rel=1e-3)
+    assert max(slopes) == pytest.approx(float(np.max(curve.kvco(grid))), rel=1e-3)
+
+
+def test_trim_table_follows_kvco():
+    table = BENCH.table_from_fit(fit())
+    high = table["high"]
+    assert len(high) == 8
+    # lower codes tune faster, so they take the same or a smaller trim
+    assert all(a <= b for a, b in zip(high, high[1:]))
+
+
+def test_garbled_trim_table_fails(tmp_path):
+    path = tmp_path / "trim_table.json"
+    path.write_text(json.dumps({"high": [3] * 7, "low": [3] * 8}))
+    with pytest.raises(ModelError):
+        BENCH.read_table(path)
+    path.write_text(json.dumps({"high": [3] * 8}))
+    with pytest.raises(ModelError):
+        BENCH.read_table(path)
+
+
+# ----------------------------------------------------------------------------
+# Divider delay and varactor load
+# ----------------------------------------------------------------------------
+def test_divider_delay_from_edges():
+    inputs = np.arange(400) / 6.4e9
+    outputs = inputs[32::32][:8] + 120e-12
+    assert measure.edge_delay(inputs, outputs, 32, 0.0) == pytest.approx(120e-12)
+
+
+def test_divider_delay_wraps_within_one_input_period():
+    inputs = np.arange(400) / 6.4e9
+    outputs = inputs[32::32][:8] + 400e-12
+    assert measure.edge_delay(inputs, outputs, 32, 0.0) == pytest.approx(400e-12 - 2 / 6.4e9)
+
+
+@pytest.mark.parametrize("outputs", [[], [3e-9]])
+def test_divider_without_edges_fails(outputs):
+    with pytest.raises(ModelError):
+        measure.edge_delay(np.arange(400) / 6.4e9, outputs, 32, 0.0)
+
+
+def test_load_capacitance_known_answer():
+    f_hz = np.array([2.7e6, 3.3e6])
+    assert measure.load_capacitance(f_hz, [1e-6, 1e-6], 2 * np.pi * f_hz * 1.8e-12) == pytest.approx(1.8e-12)
+
+
+@pytest.mark.parametrize("conductance, susceptance", [([1e-6], [-1e-5]), ([-1e-3], [1e-5]), ([np.nan], [1e-5]),
+                                                       ([1e-6, 1e-6], [1e-5])])
+def test_load_that_is_no_capacitance_fails(conductance, susceptance):
+    with pytest.raises(ModelError):
+        measure.load_capacitance([3e6], conductance, susceptance)
+
+
+# ----------------------------------------------------------------------------
+# Transistor cycles read for the replay
+# ----------------------------------------------------------------------------
+def pulses(time, starts, period, vdd, edge=30e-12):
+    """Clock of linear 30 ps edges rising at each start, high for half a period."""
+    value = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((time - start - period / 2) / edge, 0, 1)
+        value += vdd * (rise - fall)
+    return value
+
+
+def cycles_record(folder, lags, vdd=1.2):
+    period = 5e-9
+    time = np.arange(0, (len(lags) + 1) * period, 2e-12)
+    starts = 1e-9 + period * np.arange(len(lags))
+    reference = pulses(time, starts, period, vdd)
+    feedback = pulses(time, starts + np.array(lags), period, vdd)
+    np.savetxt(folder / "cycles_high.txt", np.column_stack([time, reference, feedback]))
+    (folder / "command.log").write_text("preset_code = 3\ntrim = 2\n")
+    (folder / "header.spice").write_text(f".param vdd={vdd}\n")
+
+
+def test_transistor_cycles_give_their_errors(tmp_path):
+    lags = [50e-12 - 2e-12 * k for k in range(13)]
+    cycles_record(tmp_path, lags)
+    found = BENCH.transistor_errors(tmp_path, "high")
+    assert found["errors"] == pytest.approx(lags[-11:], abs=0.3e-12)
+    assert (found["code"], found["trim"]) == (3, 2)
+
+
+def test_transistor_cycles_with_a_missing_edge_fail(tmp_path):
+    lags = [50e-12] * 5 + [3e-9] + [50e-12] * 6
+    cycles_record(tmp_path, lags)
+    with pytest.raises(ModelError):
+        BENCH.transistor_errors(tmp_path, "high")
+
+
+def test_transistor_cycles_absent_give_nothing(tmp_path):
+    assert BENCH.transistor_errors(tmp_path, "high") is None
+
+
+def test_kept_comparison_is_preferred(tmp_path):
+    errors = [50e-12 - 2e-12 * k for k in range(11)]
+    (tmp_path / "comparison_high.json").write_text(json.dumps(
+        {"code": 4, "trim": 1, "prerun_period_s": 5.001e-9, "start_vtune": 0.55, "cycle_errors_s": errors}))
+    found = BENCH.transistor_errors(tmp_path, "high")
+    assert found["errors"] == pytest.approx(errors)
+    assert (found["code"], found["trim"], found["period"], found["vtune"]) == (4, 1, 5.001e-9, 0.55)
+
+
+@pytest.mark.parametrize("content", [{"code": 4, "trim": 1, "prerun_period_s": 5e-9, "start_vtune": 0.5,
+                                      "cycle_errors_s": [1e-12] * 7},
+                                     {"code": 4, "trim": 1, "start_vtune": 0.5, "cycle_errors_s": [1e-12] * 11},
+                                     {"code": 4, "trim": 1, "prerun_period_s": 5e-9, "start_vtune": 0.5,
+                                      "cycle_errors_s": [1e-12] * 10 + [None]}])
+def test_garbled_comparison_fails(tmp_path, content):
+    (tmp_path / "comparison_high.json").write_text(json.dumps(content))
+    with pytest.raises(ModelError):
+        BENCH.transistor_errors(tmp_path, "high")
+
+
+def test_netlist_kind_names_drawn_cells(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "pfd"\nbench = "spur"\n')
+    assert BENCH.netlist_kind(config) == "schematic"
+    config.write_text('[[cell]]\nname = "bank"\nlayout = "layout/bank.gds"\n[[cell]]\nname = "pfd"\n')
+    assert BENCH.netlist_kind(config) == "extracted bank, other cells schematic"

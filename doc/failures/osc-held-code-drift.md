@@ -1,0 +1,18 @@
+# A held bank code drifts further than its reach over temperature and supply
+
+**What failed.** The band search picks a code once, so each code's reach on each side of its mid-window frequency must exceed half the step to that neighbour, the 0.4 % search resolution and the drift of the held code from -40 to 125 C at 1.14 and 1.26 V. The first osc bench with this row printed a least margin of -1.68 % in high mode and -1.79 % in low mode at tt (schematic), with a held drift of 1.22 % and 1.62 % at code 3 and vtune 0.60 V.
+
+**Cause.** Three effects add up. Scratch transients of the oscillator level at ss process, code 3 and vtune 0.60 V, split them:
+
+| Change | High mode | Low mode |
+|---|---|---|
+| Supply 1.14 to 1.26 V, gate biases from the ladder | -0.54 % | -1.34 % |
+| Supply 1.14 to 1.26 V, gate biases held at 0.8, 1.0 and 1.2 V | +0.10 % | -0.70 % |
+| Core supply alone 1.14 to 1.26 V, -40 C | | -0.73 % |
+| -40 to 125 C, gate biases held | -0.63 % | -0.30 % |
+
+The ladder taps are fractions of vdd, so a higher supply puts more of each slice into inversion. In low mode the core is limited by its headroom, and its amplitude grows from 1.05 to 1.19 V with its supply, which lowers the large-signal frequency. Over temperature the varactor threshold falls by about 0.1 V. A small-signal sweep of the port admittance does not show these shifts (it moves +0.3 % over temperature in high mode), so the drift must be taken from transients.
+
+**Fix, partial.** The bank step was cut to 0.55 of the first cut (about 1.5 % a code) and the varactor was enlarged, so one code now spans 3.4 to 3.7 %. The least margin rose to -1.16 % at tt, -1.17 % at ss and -1.30 % at ff (low mode worst, schematic, osc bench), but more span raises the drift with it (1.8 to 2.0 % in low mode), so the row is still missed. The remaining fix is a gate bias from a replica of the varactor threshold that does not follow vdd. It must reach the osc bench from the bias block, not from ideal sources, because its outputs follow the process and temperature of the corner. The low mode also needs a core amplitude that does not follow its supply.
+
+**Shown by.** Rows held_margin_pct, high_held_drift_pct and low_held_drift_pct of the osc bench, which runs code 3 at vtune 0.60 V at the four ends of temperature and supply with the corner's process.

@@ -1,0 +1,126 @@
+# Loop model
+
+## 1. Design
+
+The loop model replays the PLL one detector event at a time. At each reference
+edge the detector sets up, at each feedback edge it sets down, and both are
+cleared one reset pulse after the later of the two. The pump then delivers
+Icp (1 + m/2) on up, Icp (1 - m/2) on down and the tristate leakage always, so
+a phase error e gives a charge of Icp |e| plus the mismatch charge of the
+overlap. Between events the pump current is constant, and the filter's three
+capacitor voltages are advanced exactly through the eigenvalues of its state
+matrix (one of them is the integrator at zero). The oscillator phase is the
+integral of f(vtune(t)), taken with twelve Gauss-Legendre nodes a segment, and
+every N-th oscillator cycle gives a feedback edge one divider delay later.
+
+The linearised loop used for the rows is
+
+    G(f) = Icp / 2pi x Z(f) x Kvco / (j f) / N x exp(-j pi f / fref)
+
+where Z is the third-order filter with the varactors' load on vtune and the
+exponential is the detector's half-period sampling delay. Bandwidth is the
+last fall of |G / (1 + G)| through -3 dB, and phase margin is taken at the
+first crossing of |G| = 1 with the phase unwrapped from low frequency.
+
+## 2. Parameters at a corner
+
+The model bench (`signoff sim signoff/regainclock.toml model --corner C`)
+measures every parameter at the corner and writes them to fit.json in its run
+folder. The parameters come from these runs.
+
+| Parameter | Run |
+|---|---|
+| Icp per trim, mismatch, leakage | pump DC sweeps of the spur bench at trims 0, 3 and 7, vtune 0.35, 0.60, 0.85 V, enabled and tristated |
+| Reset pulse | detector and pump in lock, output held at 0.60 V, four reference periods |
+| R1, C1, C2, R3, C3 | AC run of the loop filter, fitted to the third-order network within 2 % |
+| Varactor load | AC run of both varactor blocks on vtune at 2.7 to 3.3 MHz, at 0.35, 0.60 and 0.85 V |
+| f(vtune) per code | oscillator transients of codes 0 and 7 at five vtune points (14 ns in high mode, 18 ns in low mode), other codes interpolated |
+| Divider delay | divider level driven at N x 200 MHz, input crossing to feedback edge |
+
+The tuning curve of a code is a monotone cubic (PCHIP) through its points,
+continued with its end slopes beyond the window. The codes between 0 and 7
+follow from 1/f^2, which the binary bank moves by one step a code, so
+
+    1 / f(code, vtune)^2 = (1 - code/7) / f(0, vtune)^2 + (code/7) / f(7, vtune)^2
+
+The varactor load falls with vtune and with frequency (the gates sit on
+50 kohm), so it is taken near the crossover. The rows use the load at each
+operating point, and fit.json holds the largest over the window.
+
+## 3. Interpolation check
+
+The interpolation was checked once at tt against a sweep of all eight codes at
+the five vtune points, one oscillator-bench transient a point (20 ns in high
+mode, 24 ns in low mode), run outside CI on 2026-12-22 on the schematic. The
+table gives the largest error of the interpolated codes against the measured
+ones, the local Kvco compared on a 10 mV grid of both curves.
+
+| Mode | Codes checked | Frequency error | Local Kvco error |
+|---|---|---|---|
+| high | 1 to 6 | 0.14 % | 1.0 % |
+| low  | 1 to 6 | 0.03 % | 0.7 % |
+
+The curves are taken with the oscillator bench's ideal bias sources. A scratch
+run of high mode, code 3, at tt with the bias block of the whole IP (the loop
+bench's oscillator deck) gave slopes within 2 % over 0.35 to 0.725 V and 12 %
+steeper over the last step to 0.85 V.
+
+## 4. Rows
+
+The bench prints bw_min_mhz, bw_max_mhz and pm_min_deg, the worst over both
+modes, all eight codes, and for each code vtune 0.35, 0.60, 0.85 V and the
+vtune of its curve's least and greatest local Kvco. Each code runs at the trim
+of the trim table, model/trim_table.json, which holds 8 entries a mode, each
+from that code's Kvco at mid-window at tt (pump.choose_trim). Every corner
+reads the same table, as the registers do.
+
+`make fits` runs the bench at tt, ss and ff, writes the trim table from the tt
+run and the fit of each corner to tb/fits/CORNER.json. `make model MODE=high`
+runs the bench at CORNER, replays a 50 ps phase step on the model at the code
+nearest the target and draws doc/model_high_CORNER.png, with the ten
+transistor cycles of the loop bench where that corner's run is in build/.
+
+## 5. Figures
+
+The figures below were printed by `signoff sim signoff/regainclock.toml model`
+on 2026-12-22, model fitted to the schematic. The varactor and core were being
+revised during these runs, so two sets are given. The first set (05:57 to 06:26
+UTC) has one circuit state throughout. In the second set, tt ran at 06:57 with
+the varactor of 06:52 and found 2 of the 16 trim-table entries changed, while
+the table, ss and ff came from the `make fits` run of 06:40 to 06:57.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_min_mhz, first set | 1.66 | 1.19 | 2.80 | at least 2.5 |
+| bw_max_mhz, first set | 5.55 | 4.94 | 5.95 | at most 7 |
+| pm_min_deg, first set | 48.4 | 48.4 | 50.2 | at least 50 |
+| bw_min_mhz, second set | 2.44 | 1.76 | 2.29 | at least 2.5 |
+| bw_max_mhz, second set | 5.47 | 4.73 | 6.41 | at most 7 |
+| pm_min_deg, second set | 50.0 | 50.2 | 48.8 | at least 50 |
+| Loop gain over every point, of the design, second set | 0.55 to 1.29 | 0.37 to 1.01 | 0.57 to 1.69 | 0.63 to 1.6 (plan) |
+| Pump unit current (uA) | 51.1 | 42.4 | 62.2 | |
+| Reset pulse (ps) | 181 | 255 | 134 | |
+
+The least bandwidth is set at a window end, where the local Kvco of a code
+falls to 0.4 to 0.6 of its value at 0.60 V, which sets the trim (high code 5 at
+0.35 V at tt, low code 3 at 0.35 V at ff in the second set). The least phase
+margin is set near the peak of a high-mode curve (0.53 to 0.68 V), with the
+varactors' 1.0 to 2.3 pF on vtune pulling the third pole down to 30 to 35 MHz
+where the plan counted 0.6 pF. The trim table cannot cure either, because it
+holds one trim a code. Flatter Kvco over the window (R13) and a smaller R3 or no
+C3 are needed.
+
+## 6. Ten-cycle correction on transistors
+
+In the signoff run of commit efa1288 the ten transistor cycles of the loop
+bench corrected 15 to 78 % of a 50 ps step over the corners, where the model of
+the first set, at each corner's loop gain, corrects 26 to 53 %. The model needs a loop gain of
+1.85 times its own for the 78 % of high mode at tt, and 0.27 times for the
+15 % of low mode at ff, which would give bandwidths of 7.4 and 1.5 MHz at those
+lock points. It meets both instead with a starting feedback period 0.038 %
+short and 0.046 % long, about 2 ps a period, which the ten cycles add to the
+correction as drift. So the spread comes from the start frequency, not from
+the loop gain, and the model is started from the feedback period of the loop
+bench's pre-run. In a loop bench run at tt on 2026-12-22 (pre-run period
+4.99862 ns) that raises the model's correction from 46 to 64 %, against 87 %
+on transistors.
