@@ -3,8 +3,11 @@
 # benches/loop.py   closed loop: settling run and ten cycles
 # ============================================================================
 import argparse
+import json
 import re
+import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from regainclock import lock, pump, sim, waves  # noqa: E402
+from regainclock import lock, oscillator, pump, sim, waves  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Loop settings
@@ -26,19 +29,23 @@ VMID            = 0.60
 FIT_POINTS      = (0.35, 0.475, 0.60, 0.725, 0.85)
 INACTIVE_CODE   = 3
 
-SETTLE_TIME     = 3e-6
+SETTLE_TIME     = 2.5e-6
+SETTLE_TAIL     = 0.5e-6
 SETTLE_STEP     = 20e-12
 START_ERROR     = 1e-9
 RELEASE         = 0.5e-9
+LOCK_BAND       = 20e-12
 
 WARM_UP         = 30e-9
+HOLD            = 30.2e-9
+ENABLE_LEAD     = 1e-9
 DIVIDER_RELEASE = 8e-9
-PRE_RUN         = 39e-9
 OFFSET          = 50e-12
 CYCLES          = 10
 STEPS_A_CYCLE   = 50
 EDGE            = 30e-12
 KICK            = 1e-3
+IN_LOCK         = 5e-4
 
 SOURCE_OHMS     = 1000
 LEVELS          = ROOT / "circuits" / "levels"
@@ -91,6 +98,10 @@ def internal_nodes(path, name):
     return nodes
 
 
+def filter_nodes():
+    return internal_nodes(ROOT / "circuits" / "loop_filter.sp", "loop_filter")
+
+
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
@@ -117,97 +128,131 @@ def bias_loads():
             "XLdrv  ib_drv  ib_drv  0       0       sg13_lv_nmos w=1u  l=0.3u"]
 
 
-# ----------------------------------------------------------------------------
-# Block measurements
-# ----------------------------------------------------------------------------
-def oscillator_curve(mode, pool):
-    """Preset code (window centre nearest N x 200 MHz) and f(vtune) at that code."""
-    from regainclock.oscillator import frequency
+def largest_step(mode):
+    """Largest time step of every run with the resonator. Trap integration runs an LC
+    tank slow by about (2 pi / steps a cycle)^2 / 12, 0.13 % at 50, so the fit and the
+    transistor runs share one step to share that error."""
+    return PERIOD / MODES[mode]["ratio"] / STEPS_A_CYCLE
 
+
+def tank_nodes(mode):
+    """Winding of the selected resonance inside the oscillator level."""
+    return ("s1", "s2") if MODES[mode]["hi"] else ("p1", "p2")
+
+
+# ----------------------------------------------------------------------------
+# Oscillator fit in the surroundings of the whole IP
+# ----------------------------------------------------------------------------
+# The oscillator is fitted on the bias block and behind the loop filter, as in
+# the pll level. Ideal bias sources left the fit 0.46 % off the whole IP at ff,
+# where the rppd reference gives more current, and an ideal vtune source hides
+# the ripple at twice the carrier that the varactors put on vtune.
+def oscillator_deck(mode, vdd, code, vtune, name):
+    setting = oscillator.MODES[mode]
+    plus, minus = tank_nodes(mode)
+    stop = setting["settle"] + setting["window"]
+    step = largest_step(mode)
+    return "\n".join([
+        f'.include "{LEVELS / "oscillator.sp"}"',
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        f"Vhi hi 0 {vdd * MODES[mode]['hi']:g}",
+        f"Vtune pump 0 {vtune:.6g}",
+        "Vpreset preset 0 0",
+        "Xlf pump vtune preset vmid 0 loop_filter",
+        "Cw_vtune vtune 0 10f",
+        *bank_sources(mode, code, vdd),
+        "Xbias en ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 0 bias",
+        "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_cml vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
+        "* Diodes of the divider, pump and driver on their bias lines",
+        "XLcml ib_cml ib_cml 0 0 sg13_lv_nmos w=8u l=0.5u ng=4",
+        "XLcp  ib_cp  ib_cp  0 0 sg13_lv_nmos w=20u l=1u ng=2",
+        "XLdrv ib_drv ib_drv 0 0 sg13_lv_nmos w=1u l=0.3u",
+        f"Cbp bp 0 {oscillator.BUFFER_LOAD:g}",
+        f"Cbn bn 0 {oscillator.BUFFER_LOAD:g}",
+        f"Ikickp xosc.p2 xosc.p1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
+        f"Ikicks xosc.s2 xosc.s1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
+        ".control",
+        f"tran {step:.4g} {stop:g} 0 {step:.4g}",
+        "set wr_singlescale",
+        f"wrdata {name}.txt v(xosc.{plus},xosc.{minus})",
+        ".endc",
+    ])
+
+
+def oscillator_point(mode, vdd, code, vtune):
+    """Frequency at one code and vtune."""
+    setting = oscillator.MODES[mode]
+    name = f"fit_{mode}_c{code}_v{vtune:.4f}"
+    where = sim.folder()
+    sim.run(name, oscillator_deck(mode, vdd, code, vtune, name), where, minutes=10)
+    time, wave = waves.read_wrdata(where / f"{name}.txt", ["tank"])
+    return oscillator.settled_frequency(time, wave["tank"], time[-1] - setting["window"])
+
+
+def tuning_points(mode, vdd, pool, points):
+    """{(code, vtune): Hz} over the given points, two at a time."""
+    found = list(pool.map(lambda point: oscillator_point(mode, vdd, *point), points))
+    for (code, vtune), value in zip(points, found):
+        if not np.isfinite(value) or value <= 0:
+            raise sim.SimulationError(f"oscillator gave {value} Hz at code {code}, vtune {vtune}")
+    return dict(zip(points, found))
+
+
+def preset_code(mode, vdd, pool):
+    """Bank code whose window centre is nearest N x 200 MHz, and the centres measured."""
     target = MODES[mode]["ratio"] * REFERENCE_HZ
     centre = {}
 
-    def measure(points):
-        found = list(pool.map(lambda point: frequency(mode, point[0], point[1]), points))
-        for (code, vtune), value in zip(points, found):
-            if not np.isfinite(value) or value <= 0:
-                raise sim.SimulationError(f"oscillator gave {value} Hz at code {code}, vtune {vtune}")
-        return found
-
-    # Code search
-    for code, value in zip((3, 4), measure([(3, VMID), (4, VMID)])):
-        centre[code] = value
-    while True:
-        slope = centre[4] - centre[3]
-        guess = int(np.clip(round(3 + (target - centre[3]) / slope), 0, 7)) if slope else 3
+    # Search until the nearest code and its neighbour toward the target are known
+    wanted = [3, 4]
+    while wanted:
+        found = tuning_points(mode, vdd, pool, [(code, VMID) for code in wanted])
+        centre |= {code: value for (code, _), value in found.items()}
+        codes = sorted(centre)
+        slope = (centre[codes[-1]] - centre[codes[0]]) / (codes[-1] - codes[0])
+        if slope == 0:
+            raise sim.SimulationError(f"bank codes do not move the frequency: {centre}")
+        guess = int(np.clip(round(codes[0] + (target - centre[codes[0]]) / slope), 0, 7))
         nearest = min(centre, key=lambda code: abs(centre[code] - target))
-        wanted = [code for code in {guess, nearest - 1, nearest + 1} if 0 <= code <= 7 and code not in centre]
-        if not wanted:
-            break
-        for code, value in zip(wanted, measure([(code, VMID) for code in wanted])):
-            centre[code] = value
+        side = nearest + (1 if (target - centre[nearest]) / slope > 0 else -1)
+        wanted = sorted(code for code in {guess, side} if 0 <= code <= 7 and code not in centre)
+    for measured, value in sorted(centre.items()):
+        print(f"# {mode} code {measured}: f({VMID:.3f} V) = {value / 1e9:.4f} GHz", file=sys.stderr)
     code = min(centre, key=lambda code: abs(centre[code] - target))
-    for found, value in sorted(centre.items()):
-        print(f"# {mode} code {found}: f({VMID:.3f} V) = {value / 1e9:.4f} GHz", file=sys.stderr)
-
-    # Tuning curve
-    others = [vtune for vtune in FIT_POINTS if vtune != VMID]
-    values = dict(zip(others, measure([(code, vtune) for vtune in others])))
-    values[VMID] = centre[code]
-    vtunes = np.array(FIT_POINTS)
-    return code, vtunes, np.array([values[vtune] for vtune in FIT_POINTS])
+    return code, centre[code]
 
 
-def divider_delay(mode, vdd):
-    """Delay from the last input rising crossing to each feedback edge, so modulo one input period."""
-    ratio, hi = MODES[mode]["ratio"], MODES[mode]["hi"]
-    frequency = ratio * REFERENCE_HZ
-    stop = 40e-9
-    body = f"""
-.include "{LEVELS / 'divider.sp'}"
-Vdd vdd 0 {{vdd}}
-Vhi hi 0 {vdd * hi:g}
-Ven en 0 {{vdd}}
-Vrst rst 0 PWL(0 {{vdd}} 5n {{vdd}} 5.05n 0)
-Iib vdd ib 100u
-XLbuf ib ib 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
-Vip sp 0 SIN({{vdd-0.3}} 0.3 {frequency:.6g} 0 0 0)
-Vin sn 0 SIN({{vdd-0.3}} 0.3 {frequency:.6g} 0 0 180)
-Rip sp ip 240
-Rin sn in 240
-Xdiv ip in fb rst hi en ib vdd 0 divider
-Cfb fb 0 10f
-.control
-tran 2p {stop:g} 0 2p
-set wr_singlescale
-wrdata divider_{mode}.txt v(ip,in) v(fb)
-.endc
-"""
-    where = sim.folder()
-    sim.run(f"divider_{mode}", body, where, minutes=10)
-    time, wave = waves.read_wrdata(where / f"divider_{mode}.txt", ["input", "fb"])
-    inputs = waves.crossings(time, wave["input"], 0.0)
-    outputs = waves.crossings(time, wave["fb"], vdd / 2)
-    outputs = outputs[outputs > 20e-9]
-    if outputs.size < 2 or inputs.size < ratio:
-        raise sim.SimulationError(f"divider gave {outputs.size} feedback edges after 20 ns")
-    delays = [edge - inputs[inputs < edge][-1] for edge in outputs]
-    return float(np.median(delays))
+def near_side(centre, target):
+    """Fit points on the side of VMID where the lock point lies, and the far end of the window."""
+    below = [vtune for vtune in FIT_POINTS if vtune < VMID]
+    above = [vtune for vtune in FIT_POINTS if vtune > VMID]
+    return (below, [max(above)]) if centre > target else (above, [min(below)])
 
 
-# ----------------------------------------------------------------------------
-# Settling run, behavioural oscillator and divider
-# ----------------------------------------------------------------------------
 def fit_curve(vtunes, frequencies):
-    """Cubic f(vtune) about VMID, lowest power first."""
-    if len(vtunes) < 4:
-        raise sim.SimulationError(f"{len(vtunes)} tuning points, four at least are needed for the fit")
-    return np.polyfit(np.asarray(vtunes) - VMID, frequencies, 3)[::-1]
+    """f(vtune) about VMID, lowest power first: cubic from four points on, quadratic from three."""
+    if len(vtunes) < 3:
+        raise sim.SimulationError(f"{len(vtunes)} tuning points, three at least are needed for the fit")
+    degree = min(3, len(vtunes) - 1)
+    fit = np.polyfit(np.asarray(vtunes) - VMID, frequencies, degree)[::-1]
+    return np.concatenate([fit, np.zeros(3 - degree)])
 
 
 def gain(fit, vtune):
     """Local Kvco of the fit in Hz/V."""
     return float(np.polynomial.polynomial.polyval(vtune - VMID, np.polynomial.polynomial.polyder(fit)))
+
+
+def secant_gain(values, vtune):
+    """Kvco between the two measured points nearest vtune, from {vtune: Hz}.
+
+    A quadratic through three points is good for the lock point but not for the
+    slope at the end of its span, where a lock point near VMID lies."""
+    if len(values) < 2:
+        raise sim.SimulationError("two tuning points at least are needed for a gain")
+    low, high = sorted(sorted(values, key=lambda point: abs(point - vtune))[:2])
+    return (values[high] - values[low]) / (high - low)
 
 
 def lock_point(fit, target):
@@ -217,14 +262,24 @@ def lock_point(fit, target):
     return float(grid[np.argmin(error)])
 
 
-def settling_run(mode, vdd, fit, delay, trim):
+# ----------------------------------------------------------------------------
+# Settling run, behavioural oscillator and divider
+# ----------------------------------------------------------------------------
+def vtune_load(vtune):
+    """Capacitance of both windings' varactors on vtune at this corner, at `vtune`."""
+    from model import measure as blocks
+
+    loads = blocks.varactor_load(sim.folder())
+    points = sorted(loads)
+    return float(np.interp(vtune, points, [loads[point] for point in points]))
+
+
+def settling_run(mode, vdd, fit, trim, load):
     ratio = MODES[mode]["ratio"]
     low, high = WINDOW
     slopes = (gain(fit, low), gain(fit, high))
-    filter_nodes = internal_nodes(ROOT / "circuits" / "loop_filter.sp", "loop_filter")
-    first_fb = (0.25 + REFERENCE_HZ * delay) * PERIOD
-    reference_delay = first_fb + START_ERROR - EDGE / 2
-    probes = ["v(ref_in)", "v(fb_in)", "v(vtune)", "v(cp_out)"] + [f"v(xlf.{node})" for node in filter_nodes]
+    reference_delay = 0.25 * PERIOD + START_ERROR - EDGE / 2
+    probes = ["v(ref_in)", "v(fb_in)", "v(vtune)", "v(cp_out)"] + [f"v(xlf.{node})" for node in filter_nodes()]
     body = "\n".join([
         f'.include "{MODEL}"',
         "Vana vdd_ana 0 {vdd}",
@@ -243,7 +298,7 @@ def settling_run(mode, vdd, fit, delay, trim):
         "Xlf cp_out vtune preset vmid 0 loop_filter",
         f"Xmodel vtune fb_in vdd_div 0 osc_divider_model c0={fit[0]:.9g} c1={fit[1]:.9g} c2={fit[2]:.9g}"
         f" c3={fit[3]:.9g} vc={VMID} vlo={low} vhi={high} slo={slopes[0]:.9g} shi={slopes[1]:.9g}"
-        f" ratio={ratio} fref={REFERENCE_HZ:g} delay={delay:.6g} phase=0.25",
+        f" ratio={ratio} fref={REFERENCE_HZ:g} phase=0.25 cload={load:.4g}",
         "Cw_ref ref_in 0 5f",
         "Cw_fb fb_in 0 5f",
         ".ic v(xmodel.excess)=0",
@@ -256,40 +311,92 @@ def settling_run(mode, vdd, fit, delay, trim):
         f"wrdata settle_{mode}.txt {' '.join(probes)}",
         ".endc",
     ])
-    sim.run(f"settle_{mode}", body, sim.folder(), minutes=20)
+    sim.run(f"settle_{mode}", body, sim.folder(), minutes=25)
     return settling_figures(sim.folder(), mode, vdd)
 
 
 def settling_figures(where, mode, vdd):
-    filter_nodes = internal_nodes(ROOT / "circuits" / "loop_filter.sp", "loop_filter")
-    names = ["ref", "fb", "vtune", "cp_out"] + filter_nodes
+    names = ["ref", "fb", "vtune", "cp_out"] + filter_nodes()
     time, wave = waves.read_wrdata(Path(where) / f"settle_{mode}.txt", names)
     reference = waves.crossings(time, wave["ref"], vdd / 2)
     feedback = waves.crossings(time, wave["fb"], vdd / 2)
-    # residual_ps is the largest |ref-to-fb error| over the last quarter of the run
-    residual = lock.residual(reference, feedback, PERIOD, 0.0, SETTLE_TIME, tail=0.25)
-    final = {"vtune": wave["vtune"][-1], "cp_out": wave["cp_out"][-1]}
-    final.update({f"xlf.{node}": wave[node][-1] for node in filter_nodes})
-    return {"residual": residual, "final": final, "time": time, "vtune": wave["vtune"],
-            "reference": reference, "feedback": feedback}
+    stop = float(time[-1])
+    residual = lock.residual(reference, feedback, PERIOD, 0.0, stop, tail=SETTLE_TAIL / stop)
+    settled = lock.lock_time(reference, feedback, PERIOD, LOCK_BAND)
+    if settled > stop - SETTLE_TAIL:
+        # The tail must lie after lock, or its largest error says nothing of the locked loop
+        print(f"# settling run: lock at {settled * 1e9:.0f} ns, inside the judged tail", file=sys.stderr)
+        residual = max(residual, PERIOD / 2)
+    return {"residual": residual, "lock_time": settled, "time": time, "vtune": wave["vtune"],
+            "final_vtune": float(wave["vtune"][-1]), "reference": reference, "feedback": feedback,
+            "errors": lock.phase_errors(reference, feedback, PERIOD)}
 
 
 # ----------------------------------------------------------------------------
 # Ten reference cycles, every block as transistors
 # ----------------------------------------------------------------------------
-def tank_nodes(mode):
-    """Winding of the selected resonance inside the oscillator level."""
-    return ("s1", "s2") if MODES[mode]["hi"] else ("p1", "p2")
+class Session:
+    """ngspice on a pipe, so that a transient can stop, be read and go on."""
+
+    def __init__(self, name, body, where, minutes):
+        self.where = Path(where)
+        self.where.mkdir(parents=True, exist_ok=True)
+        self.log = self.where / f"{name}.log"
+        deck = self.where / f"{name}.sp"
+        deck.write_text(f"* {name}\n.include \"{sim.header()}\"\n.include \"{sim.netlist()}\"\n{body}\n.end\n")
+        self.text = []
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.where, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.timer = threading.Timer(minutes * 60, self.process.kill)
+        self.timer.start()
+        self.marks = 0
+
+    def send(self, *commands):
+        """Run commands and wait until ngspice has done them all."""
+        self.marks += 1
+        mark = f"done_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        for line in self.process.stdout:
+            self.text.append(line)
+            if line.strip() == mark:
+                break
+        else:
+            self.text.append("Error: ngspice ended before the commands were done\n")
+        self.check()
+
+    def check(self):
+        text = "".join(self.text)
+        found = sim.ERROR.search(text)
+        if found or self.process.poll() not in (None, 0):
+            self.close()
+            line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n")[0] if found else "ngspice ended"
+            raise sim.SimulationError(f"{self.log.with_suffix('.sp')} failed: {line.strip()}; see {self.log}")
+
+    def close(self):
+        self.timer.cancel()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except OSError:
+                pass
+            try:
+                rest, _ = self.process.communicate(timeout=60)
+                self.text.append(rest or "")
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.write_text("".join(self.text))
 
 
-def transistor_deck(mode, vdd, code, trim, final, reference_delay, enable, stop, name):
+def transistor_deck(mode, vdd, code, trim, vtune, stop):
+    """Whole IP with every filter node at vtune, the detector held and the reference free."""
     hi = MODES[mode]["hi"]
-    plus, minus = tank_nodes(mode)
-    conditions = [f"v(xpll.{node})={value:.6g}" for node, value in final.items() if node.startswith("xlf.")]
-    conditions += [f"v(xpll.vtune)={final['vtune']:.6g}", f"v(xpll.cp_out)={final['cp_out']:.6g}"]
-    probes = ["v(ref)", "v(xpll.fb)", f"v(xpll.xosc.{plus},xpll.xosc.{minus})", "v(xpll.vtune)"]
-    probes += [f"i(v{supply})" for supply in SUPPLIES]
-    body = "\n".join([
+    nodes = ["vtune", "cp_out"] + [f"xlf.{node}" for node in filter_nodes()]
+    return "\n".join([
         f'.include "{LEVELS / "oscillator.sp"}"',
         f'.include "{LEVELS / "divider.sp"}"',
         f'.include "{LEVELS / "pll.sp"}"',
@@ -300,8 +407,8 @@ def transistor_deck(mode, vdd, code, trim, final, reference_delay, enable, stop,
         *bank_sources(mode, code, vdd),
         *trim_sources(vdd, trim),
         f"Vdivrst div_rst 0 PWL(0 {{vdd}} {DIVIDER_RELEASE:g} {{vdd}} {DIVIDER_RELEASE + EDGE:g} 0)",
-        f"Vpfdrst pfd_rst 0 PWL(0 {{vdd}} {enable:.6g} {{vdd}} {enable + EDGE:.6g} 0)",
-        f"Vref ref_src 0 PULSE(0 {{vdd}} {reference_delay:.6g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+        f"Vpfdrst pfd_rst 0 PULSE({vdd:g} 0 {stop:.6g} {EDGE:g} {EDGE:g} {stop:.6g} {2 * stop:.6g})",
+        f"Vref ref_src 0 PULSE(0 {vdd:g} {PERIOD / 4:.6g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
         f"Rref ref_src ref {SOURCE_OHMS}",
         "Xpll ref l0 l1 l2 h0 h1 h2 hi t0 t1 t2 en en en en en preset div_rst pfd_rst clk_p clk_n",
         "+ vdd_osc vdd_ana vdd_div vdd_dig vdd_drv 0 pll",
@@ -309,17 +416,57 @@ def transistor_deck(mode, vdd, code, trim, final, reference_delay, enable, stop,
         "* Start-up kick on both windings, as on the oscillator bench",
         f"Ikickp xpll.xosc.p2 xpll.xosc.p1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
         f"Ikicks xpll.xosc.s2 xpll.xosc.s1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
-        ".ic " + " ".join(conditions),
-        ".control",
-        f"tran 1p {stop:.6g} 0 {PERIOD / MODES[mode]['ratio'] / STEPS_A_CYCLE:.4g}",
-        "set wr_singlescale",
-        f"wrdata {name}.txt {' '.join(probes)}",
-        ".endc",
+        ".ic " + " ".join(f"v(xpll.{node})={vtune:.6g}" for node in nodes),
     ])
-    where = sim.folder()
-    sim.run(name, body, where, minutes=20)
+
+
+def transistor_run(mode, vdd, code, trim, vtune, name):
+    """Warm-up with the detector held, then, if the feedback clock is in lock, ten cycles.
+
+    The run stops at HOLD. The feedback edges so far place the reference OFFSET ahead
+    of a coming feedback edge and release the detector ENABLE_LEAD before it, and the
+    same transient goes on. Out of lock it ends at HOLD."""
+    plus, minus = tank_nodes(mode)
+    probes = ["v(ref)", "v(xpll.fb)", f"v(xpll.xosc.{plus},xpll.xosc.{minus})", "v(xpll.vtune)"]
+    probes += [f"i(v{supply})" for supply in SUPPLIES]
     names = ["ref", "fb", "tank", "vtune"] + [f"i_{supply}" for supply in SUPPLIES]
-    return waves.read_wrdata(where / f"{name}.txt", names)
+    stop = HOLD + ENABLE_LEAD + (CYCLES + 1.1) * PERIOD
+    step = largest_step(mode)
+    where = sim.folder()
+    session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop), where, minutes=25)
+    try:
+        session.send("set wr_singlescale", f"stop when time = {HOLD:g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                     f"wrdata {name}_hold.txt {' '.join(probes)}")
+        time, wave = waves.read_wrdata(where / f"{name}_hold.txt", names)
+        pre = {"time": time, "wave": wave, "vtune": vtune}
+        source = PERIOD / 4 + EDGE / 2 + PERIOD * np.arange(int(HOLD / PERIOD) + 1)
+        try:
+            feedback = waves.crossings(time, wave["fb"], vdd / 2)
+            pre["period"] = lock.feedback_period(feedback, WARM_UP / 2, HOLD)
+            pre["pin_lag"] = lock.pin_lag(source[source < HOLD - PERIOD], waves.crossings(time, wave["ref"], vdd / 2),
+                                          PERIOD)
+            where_to = lock.placement(feedback, HOLD, PERIOD, OFFSET, ENABLE_LEAD)
+        except lock.LockMeasureError as error:
+            print(f"# pre-run: {error}", file=sys.stderr)
+            return pre, None
+        pre["offset"] = PERIOD / pre["period"] - 1
+        print(f"# pre-run at {vtune:.4f} V: feedback {pre['offset'] * 100:+.4f} % from the reference",
+              file=sys.stderr)
+        if abs(pre["offset"]) > IN_LOCK:
+            return pre, None
+
+        # Ten cycles from the same warm-up
+        delay = where_to["reference"] - pre["pin_lag"] - EDGE / 2
+        end = min(where_to["target"] + (CYCLES + 0.1) * PERIOD, stop)
+        session.send(f"alter @vref[pulse] = [ 0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} "
+                     f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g} ]",
+                     f"alter @vpfdrst[pulse] = [ {vdd:g} 0 {where_to['enable']:.6g} {EDGE:g} {EDGE:g} "
+                     f"{stop:.6g} {2 * stop:.6g} ]",
+                     f"stop when time = {end:.6g}", "resume", f"wrdata {name}.txt {' '.join(probes)}")
+    finally:
+        session.close()
+    time, wave = waves.read_wrdata(where / f"{name}.txt", names)
+    return pre, {"time": time, "wave": wave, "enable": where_to["enable"], "stop": end}
 
 
 def supply_power(time, wave, vdd, start, stop):
@@ -332,78 +479,114 @@ def supply_power(time, wave, vdd, start, stop):
             for supply in SUPPLIES}
 
 
-def pre_run(mode, vdd, code, trim, final, name):
-    """Feedback edges and reference pin edges of the warm-up alone, with the detector held."""
-    source_delay = PERIOD / 4
-    time, wave = transistor_deck(mode, vdd, code, trim, final, source_delay, PRE_RUN + PERIOD, PRE_RUN, name)
-    feedback = waves.crossings(time, wave["fb"], vdd / 2)
-    reference = waves.crossings(time, wave["ref"], vdd / 2)
-    settled = feedback[feedback >= WARM_UP / 2]
-    period = float(np.median(np.diff(settled))) if settled.size > 2 else 0.0
-    return {"time": time, "wave": wave, "feedback": feedback, "period": period,
-            "pin_lag": float(np.median((reference - source_delay - EDGE / 2) % PERIOD)) if reference.size else None}
-
-
 def without_driver(power):
     return sum(value for supply, value in power.items() if supply != "drv")
 
 
-def free_run(mode, vdd, code, trim, fit):
-    """Pre-run with every filter node at the fit's lock point, to see where the transistors run."""
-    vtune = lock_point(fit, MODES[mode]["ratio"] * REFERENCE_HZ)
-    nodes = ["vtune", "cp_out"] + [f"xlf.{node}" for node in
-                                   internal_nodes(ROOT / "circuits" / "loop_filter.sp", "loop_filter")]
-    return pre_run(mode, vdd, code, trim, {node: vtune for node in nodes}, f"freerun_{mode}") | {"vtune": vtune}
-
-
-def ten_cycles(mode, vdd, code, trim, final, fit, free):
+def ten_cycles(mode, vdd, code, trim, fit):
+    """Transistor run from the fit's lock point; a second run from the corrected point if out of lock."""
     ratio = MODES[mode]["ratio"]
-    failing = {"count_errors": CYCLES, "correction_pct": 0.0, "slips": CYCLES, "free_run_pct": 100.0,
-               "start_vtune": final["vtune"]}
-    power = supply_power(free["time"], free["wave"], vdd, WARM_UP, PRE_RUN)
-    failing |= {"power_mw": without_driver(power), "driver_mw": power["drv"]}
-    if free["period"] == 0 or free["pin_lag"] is None:
-        print("# free run: the feedback clock or the reference does not run", file=sys.stderr)
-        return failing
-    offset = PERIOD / free["period"] - 1
-    failing["free_run_pct"] = offset * 100
+    vtune = lock_point(fit, ratio * REFERENCE_HZ)
+    pre, run = transistor_run(mode, vdd, code, trim, vtune, f"cycles_{mode}")
+    power = supply_power(pre["time"], pre["wave"], vdd, WARM_UP / 2, HOLD)
+    figures = {"count_errors": CYCLES, "correction_pct": 0.0, "slips": CYCLES, "free_run_pct": 100.0,
+               "start_vtune": vtune, "power_mw": without_driver(power), "driver_mw": power["drv"],
+               "prerun_period": pre.get("period", float("nan"))}
+    if "offset" not in pre:
+        return figures
+    figures["free_run_pct"] = pre["offset"] * 100
 
-    # The fitted oscillator and the transistors need not agree exactly. Every
-    # filter node is moved by one step to the transistors' own lock point, so the
-    # run starts in lock, and the disagreement is printed as free_run_pct.
-    locked = free["vtune"] - offset * ratio * REFERENCE_HZ / gain(fit, free["vtune"])
-    step = float(np.clip(locked, *WINDOW)) - final["vtune"]
-    final = {node: value + step for node, value in final.items()}
-    runs = pre_run(mode, vdd, code, trim, final, f"prerun_{mode}")
-    later = runs["feedback"][runs["feedback"] >= WARM_UP + PERIOD / 2]
-    if later.size == 0 or runs["period"] == 0 or runs["pin_lag"] is None:
-        print("# pre-run: no feedback edge after the warm-up", file=sys.stderr)
-        return failing
-    print(f"# pre-run from {final['vtune']:.4f} V: feedback {(PERIOD / runs['period'] - 1) * 100:+.4f} % "
-          f"from the reference", file=sys.stderr)
+    # The fit and the transistors need not agree exactly. Out of lock, every
+    # filter node moves by one step to the transistors' own lock point.
+    if run is None:
+        vtune = float(np.clip(vtune - pre["offset"] * ratio * REFERENCE_HZ / gain(fit, vtune), *WINDOW))
+        for path in sim.folder().glob(f"cycles_{mode}*"):
+            path.rename(path.with_name(path.name.replace("cycles_", "freerun_")))
+        pre, run = transistor_run(mode, vdd, code, trim, vtune, f"cycles_{mode}")
+        figures |= {"start_vtune": vtune, "prerun_period": pre.get("period", float("nan"))}
+        if run is None:
+            print("# pre-run from the corrected vtune is still out of lock", file=sys.stderr)
+            return figures
 
-    # Reference pin edge OFFSET ahead of the target feedback edge
-    target = later[0]
-    reference_delay = (target - OFFSET - runs["pin_lag"] - EDGE / 2) % PERIOD
-    enable = target - PERIOD / 2
-    stop = target + (CYCLES + 0.6) * PERIOD
-
-    # Main run
-    time, wave = transistor_deck(mode, vdd, code, trim, final, reference_delay, enable, stop, f"cycles_{mode}")
+    time, wave, enable = run["time"], run["wave"], run["enable"]
     reference = waves.crossings(time, wave["ref"], vdd / 2)
     feedback = waves.crossings(time, wave["fb"], vdd / 2)
-    oscillator = waves.crossings(time, wave["tank"], 0.0)
+    tank = waves.crossings(time, wave["tank"], 0.0)
     reference = reference[reference > enable + EDGE]
-    figures = failing | lock.ten_cycle_figures(reference, feedback, oscillator, ratio, PERIOD, CYCLES)
-    figures["start_vtune"] = final["vtune"]
+    figures |= lock.ten_cycle_figures(reference, feedback, tank, ratio, PERIOD, CYCLES)
 
     # Supply power over the ten cycles
     first = reference[0] if reference.size else enable
-    last = reference[CYCLES] if reference.size > CYCLES else stop
+    last = reference[CYCLES] if reference.size > CYCLES else run["stop"]
     power = supply_power(time, wave, vdd, first, last)
     figures["power_mw"] = without_driver(power)
     figures["driver_mw"] = power["drv"]
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Model against both runs
+# ----------------------------------------------------------------------------
+def comparison_inputs(mode, code, trim, settle, cycles, vtunes, frequencies):
+    """What the loop model needs to replay both runs, kept beside the run's other files."""
+    start = settle["reference"][0]
+    inputs = {
+        "mode": mode, "code": code, "trim": trim,
+        "tuning_vtune": [float(value) for value in vtunes],
+        "tuning_hz": [float(value) for value in frequencies],
+        "settle_start_vtune": float(np.interp(start, settle["time"], settle["vtune"])),
+        "settle_errors_s": [float(value) for value in settle["errors"]],
+        "prerun_period_s": float(cycles["prerun_period"]), "start_vtune": float(cycles["start_vtune"]),
+        "cycle_errors_s": [float(value) for value in cycles.get("errors", [])],
+    }
+    (sim.folder() / f"comparison_{mode}.json").write_text(json.dumps(inputs, indent=1))
+    return inputs
+
+
+def model_parameters(mode, trim, vtunes, frequencies, load):
+    """Loop model of this corner: pump, filter and divider from their own runs, and the
+    oscillator and its load on vtune as the settling run has them."""
+    from model import measure as blocks
+    from model.loop import Curve, Parameters
+
+    where = sim.folder()
+    cells = blocks.pump_values(where)
+    network = blocks.filter_values(where)
+    delay = blocks.divider_delay(mode, where)
+    curve = Curve(vtunes, frequencies)
+    locked = float(np.clip(curve.vtune_at(MODES[mode]["ratio"] * REFERENCE_HZ), *WINDOW))
+    return Parameters(mode=mode, ratio=MODES[mode]["ratio"], reference_hz=REFERENCE_HZ,
+                      icp_a=cells["unit_a"] * (cells["base_units"] + trim), mismatch=cells["mismatch"],
+                      reset_s=cells["reset_s"], leak_a=cells["leak_a"], **network, c_load=load,
+                      kvco_hz_v=float(curve.kvco(locked)), divider_delay_s=delay, curve=curve)
+
+
+def agreement(inputs, params):
+    """agreement_pct of the loop model against both runs, with each part.
+
+    The model starts from the run's own start: the settling run from its preset
+    vtune and step, the ten cycles from the pre-run's feedback period. The
+    settling run is judged in % of its initial step, the ten cycles in % of the
+    correction that the transistors made by the last edge."""
+    from model.loop import phase_errors
+
+    settle = np.asarray(inputs["settle_errors_s"], float)
+    if settle.size < 2 or not np.isfinite(settle[0]):
+        raise lock.LockMeasureError("the settling run has no first phase error")
+    valid = np.isfinite(settle)
+    count = int(np.argmin(valid)) if not np.all(valid) else settle.size
+    period = MODES[inputs["mode"]]["ratio"] / float(params.curve(inputs["settle_start_vtune"]))
+    replay = phase_errors(params, settle[0], period, count - 1, inputs["settle_start_vtune"])
+    settling = lock.disagreement_pct(replay, settle[:count], abs(settle[0]))
+    if count < settle.size:
+        settling = max(settling, 100.0)
+
+    cycles = np.asarray(inputs["cycle_errors_s"], float)
+    if cycles.size != CYCLES + 1:
+        raise lock.LockMeasureError(f"the ten-cycle run gave {cycles.size} phase errors")
+    replay = phase_errors(params, cycles[0], inputs["prerun_period_s"], CYCLES, inputs["start_vtune"])
+    ten = lock.disagreement_pct(replay, cycles, abs(cycles[0] - cycles[-1]))
+    return max(settling, ten), settling, ten
 
 
 # ----------------------------------------------------------------------------
@@ -414,11 +597,11 @@ def plot(path, mode, settle):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    reference, feedback = settle["reference"], settle["feedback"]
-    errors = lock.phase_errors(reference, feedback, PERIOD)
+    reference, errors = settle["reference"], settle["errors"]
+    stop = settle["time"][-1]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 3.6), sharex=True, dpi=110)
     upper.plot(reference * 1e6, errors * 1e12, ".", markersize=2)
-    upper.axvspan(0.75 * SETTLE_TIME * 1e6, SETTLE_TIME * 1e6, color="0.9", zorder=0)
+    upper.axvspan((stop - SETTLE_TAIL) * 1e6, stop * 1e6, color="0.9", zorder=0)
     upper.set_ylabel("phase error (ps)")
     upper.set_title(f"{mode} mode settling, behavioural oscillator and divider", fontsize=9)
     upper.grid(alpha=0.3)
@@ -450,25 +633,44 @@ def main():
     sim.header()
     sim.netlist()
 
-    # At most two simulations at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        delay_job = pool.submit(divider_delay, mode, vdd)
-        code, vtunes, frequencies = oscillator_curve(mode, pool)
-        delay = delay_job.result()
-    for vtune, value in zip(vtunes, frequencies):
-        print(f"# {mode} code {code}: f({vtune:.3f} V) = {value / 1e9:.4f} GHz", file=sys.stderr)
-    print(f"# divider delay {delay * 1e12:.1f} ps", file=sys.stderr)
-
-    fit = fit_curve(vtunes, frequencies)
+    # At most two simulations at once. In lock every filter node sits at vtune,
+    # so the transistor run needs nothing from the settling run. It starts as
+    # soon as three points near the lock point are known, and the rest of the
+    # curve and the settling run go beside it.
     target = MODES[mode]["ratio"] * REFERENCE_HZ
-    trim = pump.choose_trim(gain(fit, lock_point(fit, target)), mode)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        free_job = pool.submit(free_run, mode, vdd, code, trim, fit)
-        settle = settling_run(mode, vdd, fit, delay, trim)
-        free = free_job.result()
+        code, centre = preset_code(mode, vdd, pool)
+        near, far = near_side(centre, target)
+        values = {VMID: centre}
+        values |= {vtune: value for (_, vtune), value in tuning_points(mode, vdd, pool, [(code, v) for v in near]).items()}
+        local = fit_curve(list(values), list(values.values()))
+        trim = pump.choose_trim(secant_gain(values, lock_point(local, target)), mode)
+        cycles_job = pool.submit(ten_cycles, mode, vdd, code, trim, local)
+        values |= {vtune: value for (_, vtune), value in tuning_points(mode, vdd, pool, [(code, v) for v in far]).items()}
+        vtunes = np.array(sorted(values))
+        frequencies = np.array([values[vtune] for vtune in vtunes])
+        for vtune, value in zip(vtunes, frequencies):
+            print(f"# {mode} code {code}: f({vtune:.3f} V) = {value / 1e9:.4f} GHz", file=sys.stderr)
+        fit = fit_curve(vtunes, frequencies)
+        load = vtune_load(lock_point(fit, target))
+        settle = settling_run(mode, vdd, fit, trim, load)
+
+        # Model blocks in the slot that the settling run leaves free
+        try:
+            parameters = model_parameters(mode, trim, vtunes, frequencies, load)
+        except (RuntimeError, ValueError, KeyError, TypeError, ImportError, OSError) as error:
+            print(f"# loop model: {error}", file=sys.stderr)
+            parameters = None
+        cycles = cycles_job.result()
     if options.plot:
         plot(options.plot, mode, settle)
-    cycles = ten_cycles(mode, vdd, code, trim, settle["final"], fit, free)
+    inputs = comparison_inputs(mode, code, trim, settle, cycles, vtunes, frequencies)
+    share = None
+    if parameters is not None:
+        try:
+            share = agreement(inputs, parameters)
+        except (RuntimeError, ValueError, KeyError, TypeError) as error:
+            print(f"# model comparison: {error}", file=sys.stderr)
 
     for key in ("first_error", "last_error", "counts"):
         if key in cycles:
@@ -476,8 +678,7 @@ def main():
     figures = {
         "preset_code":      (code, "d"),
         "trim":             (trim, "d"),
-        "divider_delay_ps": (delay * 1e12, ".2f"),
-        "settled_vtune":    (settle["final"]["vtune"], ".4f"),
+        "settled_vtune":    (settle["final_vtune"], ".4f"),
         "residual_ps":      (settle["residual"] * 1e12, ".2f"),
         "free_run_pct":     (abs(cycles["free_run_pct"]), ".4f"),
         "start_vtune":      (cycles["start_vtune"], ".4f"),
@@ -487,8 +688,15 @@ def main():
         "power_mw":         (cycles["power_mw"], ".3f"),
         "driver_mw":        (cycles["driver_mw"], ".3f"),
     }
+    if np.isfinite(settle["lock_time"]):
+        figures["lock_time_ns"] = (settle["lock_time"] * 1e9, ".1f")
+    if share is not None:
+        figures["agreement_pct"] = (share[0], ".2f")
+        figures["settle_agreement_pct"] = (share[1], ".2f")
+        figures["cycle_agreement_pct"] = (share[2], ".2f")
     for name, (value, form) in figures.items():
         print(f"{name} = {value:{form}}")
+
 
 if __name__ == "__main__":
     try:

@@ -5,12 +5,12 @@
 * between vlo and vhi and continued outside with the slope at either end.
 .subckt osc_divider_model vtune fb vdd vss
 + c0=6.4e9 c1=0.384e9 c2=0 c3=0 vc=0.6 vlo=0.35 vhi=0.85 slo=0.384e9 shi=0.384e9
-+ ratio=32 fref=200e6 delay=0 phase=0
++ ratio=32 fref=200e6 phase=0 cload=0.6p
 
 * ----------------------------------------------------------------------------
-* Varactor load on vtune
+* Varactor load on vtune, both windings
 * ----------------------------------------------------------------------------
-Cvar   vtune  vss  0.6p
+Cvar   vtune  vss  {cload}
 
 * ----------------------------------------------------------------------------
 * Oscillator frequency
@@ -29,9 +29,9 @@ Bint   vss    excess  I = 1e-9*(v(fosc)*1e9/ratio - fref)
 Cint   excess vss     1n
 
 * ----------------------------------------------------------------------------
-* Feedback clock after the divider delay
+* Feedback clock
 * ----------------------------------------------------------------------------
-* Rising edges fall where fref*time + excess - phase - fref*delay is an integer.
-Bfb    fbsrc  vss  V = v(vdd)*(0.5 + 0.5*tanh(40*sin(2*pi*(fref*time + v(excess) - phase - fref*delay))))
+* Rising edges fall where fref*time + excess - phase is an integer.
+Bfb    fbsrc  vss  V = v(vdd)*(0.5 + 0.5*tanh(40*sin(2*pi*(fref*time + v(excess) - phase))))
 Rfb    fbsrc  fb   1k
 .ends osc_divider_model

@@ -70,16 +70,17 @@ fix taken and the run that covers it.
        crossover 2.6 MHz, Icp 300 uA, R1 5 kohm, C1 80 pF, C2 3.2 pF,
        R3 2 kohm, C3 0.5 pF, varactors in three staggered slices, trim table
        from the Kvco at the target frequency.
-     - rows bandwidth_low_limit, bandwidth_high_limit and phase_margin (model
-       not built yet), own rows on the local Kvco spread of the osc bench
+     - rows bandwidth_low_limit, bandwidth_high_limit and phase_margin on the
+       model bench, own rows high_kvco_spread and low_kvco_spread on the osc
+       bench (see R13)
    * - R5
      - A 64-cycle count resolves 1.56 %, more than the reach of one code, so
        26 to 51 % of starts kept a code whose window missed the target.
      - high
      - Nearest-code decision at 0.4 % resolution or better, a post-close
        check that steps one code, no_band only at code 0 or 7.
-     - The band search belongs to the logic, which is not built yet; the case
-       stands in its description and on the pending list.
+     - cocotb cases code_boundary, beyond_reach and no_band at the fitted
+       model of tt, ss and ff (row logic_bench)
    * - R6
      - Feedback at 196.9 MHz sampled by the 200 MHz reference shows only the
        beat, and a binary count read across domains can read anything.
@@ -87,17 +88,19 @@ fix taken and the run that covers it.
      - Counter clocked by fb with a synchronised reset release, a window
        through two flops, the count frozen before it is read, a timeout for
        missing fb, and the two clocks asynchronous in the SDC.
-     - The counter belongs to the logic, which is not built yet; the case
-       stands in its description and on the pending list.
+     - cocotb cases fb_absent and fb_offset with fb as an independent clock
+       (row logic_bench), Icarus reset test with fb stopped (row
+       logic_reset)
    * - R7
      - Switching from low to high mode while running asks the high mode to
        grow against a saturated low mode.
      - medium
      - The core is held off for at least two reference cycles on every mode
        change and wake, then restarted.
-     - The sequence belongs to the logic (not built yet). The oscillator side
-       is exercised by the osc bench, whose rejection runs start from a kick
-       in both resonances.
+     - cocotb cases mode_change (both ways) and standby_wake check at least
+       two reference cycles with the core off (row logic_bench). The
+       oscillator side is exercised by the osc bench, whose rejection runs
+       start from a kick in both resonances.
    * - R8
      - Counting oscillator cycles a reference window gives 31 or 33 when an
        edge sits near the window edge, a tank started at rest uses up the
@@ -128,8 +131,9 @@ fix taken and the run that covers it.
        secondary (320 um on 7 mA) beside the antiphase pair (80 um on 3 mA),
        and the core's high-mode leg was cut to about 0.16 mA. High-mode loop
        gain is 2.32 at tt, 2.07 at ss and 2.52 at ff. The low resonance still
-       has a loop gain of 0.54 at tt and 0.64 at ff in high mode against 0.5,
-       which is listed, while its rejection stays above 80 dB.
+       had a loop gain of 0.54 at tt and 0.64 at ff in high mode against 0.5.
+       The core's high-mode leg was then cut to about 0.1 mA, which brings it
+       to 0.42 at ff (osc bench, schematic).
      - own rows high_mode_gain and high_mode_other_gain, rows
        high_mode_rejection and low_mode_rejection
    * - R11
@@ -138,11 +142,13 @@ fix taken and the run that covers it.
        needs 0.896 V at 125 C, 46 mV outside the tuning window. Every row
        starts fresh at one temperature, so none of them shows it.
      - high
-     - Not fixed yet. The fix needs a budget for the drift of a held code in
-       both directions, temperature-compensated varactor bias or more code
-       overlap, and a temperature sweep as a row of its own.
-     - Three-point runs of the oscillator level at -40 C and 125 C (osc
-       bench code path). Listed as open.
+     - Budgeted per side in R16. The code span was raised from 2.6 to 3.4 %
+       or more, but the held drift of 1.4 to 2.0 % still leaves the margin
+       negative. A varactor gate bias that tracks the threshold and does not
+       follow vdd is the remaining fix.
+     - own row held_code_margin on the osc bench at every corner, which
+       measures the drift at the corner's process from -40 to 125 C at 1.14
+       and 1.26 V. Listed as open.
    * - R12
      - The drawn bank and secondary driver would be judged only as schematics
        in the one configuration of kind models, so a layout slip (a shorted
@@ -151,4 +157,81 @@ fix taken and the run that covers it.
      - A second configuration of kind analog holding bank and sec_driver,
        with the range and overlap rows run on their extracted netlists and
        the layout fault entry placed there. It comes with the layout.
-     - Listed as not built yet.
+     - signoff/bank.toml and signoff/sec_driver.toml exist with layout "";
+       their rows are listed as not built yet.
+
+3. Second round
+===============
+
+The as-built circuits and the plan for the model, the logic, the held code
+and the layout were read again after the first loop landed. Each case below
+was worked through with the linear loop model or the first loop's own figures
+before the plan was changed. The table gives each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - The trim is set from the Kvco at mid-window. At ss the local Kvco at
+       a window end was 0.58 of mid (42 % spread), which with trim rounding
+       gives a loop gain of 0.53 and a -3 dB bandwidth of 2.27 MHz.
+     - high
+     - The varactor was redrawn as 64 and 24 um slices at 0.18 um plus a
+       50 um slice at 0.35 um, whose lower threshold moves its step toward
+       the window top. The spread fell to 19 to 28 % in high mode and 10 to
+       28 % in low mode, still above 15 %. The model bench takes bandwidth
+       and phase margin over every code and the whole window with the trim
+       table, and the least bandwidth still falls under 2.5 MHz at a window
+       end. Open, with its attempts on the pending list.
+     - rows bandwidth_low_limit, bandwidth_high_limit and phase_margin on the
+       model bench; own rows high_kvco_spread and low_kvco_spread
+   * - R14
+     - A model with 1.5 or 0.6 times the transistors' loop gain still agrees
+       within 20 % of a 50 ps step over ten cycles, and a start-frequency
+       error of 0.02 % alone adds about 8 ps.
+     - high
+     - agreement_pct is the worse of the settling-run comparison, in percent
+       of the initial step, and the ten-cycle comparison, in percent of the
+       correction that the transistors made. The model starts from the fb
+       period of the pre-run. Run with the model, the spread of the first
+       loop's ten-cycle corrections (15 to 78 %) is explained by start
+       periods 0.04 % short or long, not by the loop gain.
+     - rows model_agreement_high and model_agreement_low
+   * - R15
+     - A nearest-code decision with 256-cycle counts of both bracketing codes
+       takes 3.8 to 5.1 us with a binary search, so cold start takes 4 to
+       6.6 us.
+     - medium
+     - Three short counts of 64 cycles and two to four long counts of 256
+       cycles. The counter takes both fb edges, so 256 cycles resolve 0.39 %
+       without reading the divider's state. The search takes 3.6 to 5 us,
+       over the 3 us of R5, and lock is flagged about 5.7 us after reset in
+       the cocotb runs.
+     - cocotb cases of row logic_bench; stretch row cold_start is not built
+       yet
+   * - R16
+     - The held-code rule sized the average span and not each half. A code
+       chosen at -40 C with the target 1.55 % from its mid toward the short
+       half needed 2.25 % of reach after warming and had 2.06 %.
+     - medium
+     - Each code's reach on each side of its mid-window frequency must
+       exceed half the step to that neighbour, plus the 0.4 % search
+       resolution, plus the held drift. The margin is -1.2 to -1.3 % at
+       every corner (see R11).
+     - own row held_code_margin on the osc bench; listed as open
+   * - R17
+     - A target 0.1 to 0.36 % outside the chosen code's reach lets vtune run
+       to the window end while 256-cycle counts still differ by under one.
+     - medium
+     - The lock detector compares the detector pulses against a window of
+       one delay cell on the reference and one on fb over consecutive
+       cycles, and accumulates the reference-minus-fb count across windows
+       without reset. A slow slip clears lock and steps the code.
+     - cocotb cases beyond_reach and drift_beyond_reach at 0.1 and 0.3 %
+       (row logic_bench)

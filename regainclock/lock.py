@@ -80,6 +80,75 @@ def residual(reference, feedback, period, start, stop, tail=0.25, least=10):
     return float(np.max(np.abs(errors[inside])))
 
 
+def lock_time(reference, feedback, period, band):
+    """First reference edge from which every phase error stays within +-band.
+
+    An edge without exactly one feedback edge counts as outside the band. A run that
+    ends outside the band returns infinity."""
+    reference = edge_times(reference, "reference")
+    if not band > 0:
+        raise LockMeasureError(f"lock band must be positive, not {band}")
+    if reference.size == 0:
+        raise LockMeasureError("no reference edge")
+    errors = phase_errors(reference, feedback, period)
+    outside = np.flatnonzero(~(np.abs(errors) <= band))
+    if outside.size == 0:
+        return float(reference[0])
+    if outside[-1] == reference.size - 1:
+        return float("inf")
+    return float(reference[outside[-1] + 1])
+
+
+# ----------------------------------------------------------------------------
+# Pre-run: feedback period and reference placement
+# ----------------------------------------------------------------------------
+def feedback_period(feedback, start, stop, least=3):
+    """Median spacing of the feedback edges in [start, stop]; fewer than `least` edges raise."""
+    feedback = edge_times(feedback, "feedback")
+    inside = feedback[(feedback >= start) & (feedback <= stop)]
+    if inside.size < least:
+        raise LockMeasureError(f"{inside.size} feedback edges between {start:g} and {stop:g} s, "
+                               f"{least} at least are needed")
+    return float(np.median(np.diff(inside)))
+
+
+def pin_lag(source_edges, pin_edges, period):
+    """Median delay from each reference source edge to the next edge at the detector pin."""
+    source_edges = edge_times(source_edges, "reference source")
+    pin_edges = edge_times(pin_edges, "reference pin")
+    period = checked_period(period)
+    lags = []
+    for edge in source_edges:
+        later = pin_edges[(pin_edges >= edge) & (pin_edges < edge + period / 2)]
+        if later.size:
+            lags.append(later[0] - edge)
+    if not lags:
+        raise LockMeasureError("no reference edge reached the detector pin")
+    return float(np.median(lags))
+
+
+def placement(feedback, hold, period, offset, lead, least=2):
+    """Target feedback edge and detector enable time for a run continued from `hold`.
+
+    The feedback edges up to `hold` are extended at their last spacing. The target is the
+    first predicted edge whose enable point, `lead` ahead of it, falls after `hold`; the
+    reference edge then goes `offset` ahead of the target."""
+    feedback = edge_times(feedback, "feedback")
+    period = checked_period(period)
+    if not offset < lead < period:
+        raise LockMeasureError(f"the detector must be enabled between the offset and one period ahead, not {lead}")
+    before = feedback[(feedback <= hold) & (feedback > hold - 3 * period)]
+    if before.size < least:
+        raise LockMeasureError(f"{before.size} feedback edges in the last three reference periods "
+                               f"before {hold:g} s")
+    spacing = before[-1] - before[-2]
+    if not 0.8 * period < spacing < 1.2 * period:
+        raise LockMeasureError(f"feedback spacing {spacing:g} s is far from the reference period")
+    count = int(np.floor((hold + lead - before[-1]) / spacing)) + 1
+    target = before[-1] + count * spacing
+    return {"target": target, "enable": target - lead, "reference": target - offset}
+
+
 # ----------------------------------------------------------------------------
 # Oscillator count between feedback edges
 # ----------------------------------------------------------------------------
@@ -139,4 +208,27 @@ def ten_cycle_figures(reference, feedback, oscillator, ratio, period, cycles=10,
         share = correction(errors[0], errors[cycles])
     return {"count_errors": int(np.count_nonzero(bad)), "correction_pct": share, "slips": slips,
             "first_error": float(errors[0]), "last_error": float(errors[cycles]),
-            "counts": counts.tolist()}
+            "errors": errors.tolist(), "counts": counts.tolist()}
+
+
+# ----------------------------------------------------------------------------
+# Model against a run
+# ----------------------------------------------------------------------------
+def disagreement_pct(model_errors, errors, scale):
+    """Largest |model - run| phase error over the run's edges, in % of scale.
+
+    A missing edge on either side, fewer model edges than run edges, or a scale that
+    is not positive leaves nothing to compare and raises."""
+    try:
+        model_errors = np.asarray(model_errors, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise LockMeasureError("phase errors are not numbers") from None
+    if errors.ndim != 1 or model_errors.ndim != 1 or errors.size < 2 or model_errors.size < errors.size:
+        raise LockMeasureError(f"{errors.size} run edges against {model_errors.size} model edges")
+    model_errors = model_errors[:errors.size]
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(model_errors))):
+        raise LockMeasureError("a phase error is missing, so the runs can't be compared")
+    if not (np.isfinite(scale) and scale > 0):
+        raise LockMeasureError(f"nothing to compare against: scale {scale}")
+    return float(np.max(np.abs(model_errors - errors)) / scale * 100)

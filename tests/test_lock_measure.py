@@ -183,3 +183,128 @@ def test_correction_of_either_sign_and_garbage():
         lock.correction(0.0, 1e-12)
     with pytest.raises(lock.LockMeasureError):
         lock.correction(np.nan, 1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Lock time of the settling run
+# ----------------------------------------------------------------------------
+def test_lock_time_is_the_first_edge_of_the_kept_band():
+    errors = np.concatenate([[-1e-9, -300e-12, 60e-12, -25e-12, 12e-12], np.full(20, 4e-12)])
+    reference, feedback, _ = clocks(errors=errors, cycles=errors.size)
+    assert lock.lock_time(reference, feedback, PERIOD, 20e-12) == pytest.approx(reference[4])
+    assert lock.lock_time(reference, feedback, PERIOD, 40e-12) == pytest.approx(reference[3])
+
+
+def test_lock_time_of_a_run_ending_outside_the_band_is_infinite():
+    errors = np.concatenate([np.full(10, 4e-12), [30e-12]])
+    reference, feedback, _ = clocks(errors=errors, cycles=errors.size)
+    assert lock.lock_time(reference, feedback, PERIOD, 20e-12) == np.inf
+
+
+def test_lock_time_counts_a_slip_as_outside():
+    reference, feedback, _ = clocks(errors=np.full(20, 4e-12), cycles=20)
+    feedback = np.delete(feedback, 12)
+    assert lock.lock_time(reference, feedback, PERIOD, 20e-12) == pytest.approx(reference[13])
+
+
+@pytest.mark.parametrize("band", [0.0, -1e-12])
+def test_lock_time_needs_a_band(band):
+    reference, feedback, _ = clocks(errors=np.full(5, 4e-12), cycles=5)
+    with pytest.raises(lock.LockMeasureError):
+        lock.lock_time(reference, feedback, PERIOD, band)
+
+
+# ----------------------------------------------------------------------------
+# Pre-run: feedback period, pin delay and reference placement
+# ----------------------------------------------------------------------------
+def test_feedback_period_is_the_median_spacing():
+    feedback = 9e-9 + 5.01e-9 * np.arange(6)
+    assert lock.feedback_period(feedback, 10e-9, 40e-9) == pytest.approx(5.01e-9)
+
+
+def test_feedback_period_with_too_few_edges_fails():
+    with pytest.raises(lock.LockMeasureError):
+        lock.feedback_period([20e-9, 25e-9], 10e-9, 40e-9)
+    with pytest.raises(lock.LockMeasureError):
+        lock.feedback_period([], 10e-9, 40e-9)
+    with pytest.raises(lock.LockMeasureError):
+        lock.feedback_period([25e-9, 20e-9, 30e-9], 10e-9, 40e-9)
+
+
+def test_pin_lag_of_a_late_pin():
+    source = 1.25e-9 + PERIOD * np.arange(5)
+    assert lock.pin_lag(source, source + 21e-12, PERIOD) == pytest.approx(21e-12)
+
+
+def test_pin_lag_with_swapped_edges_or_no_pin_fails():
+    source = 1.25e-9 + PERIOD * np.arange(5)
+    with pytest.raises(lock.LockMeasureError):
+        lock.pin_lag(source + 21e-12, source, PERIOD)
+    with pytest.raises(lock.LockMeasureError):
+        lock.pin_lag(source, [], PERIOD)
+
+
+@pytest.mark.parametrize("spacing", [4.99e-9, 5.02e-9])
+def test_placement_extends_the_last_spacing(spacing):
+    feedback = 12.3e-9 + spacing * np.arange(4)
+    hold = 31e-9
+    found = lock.placement(feedback, hold, PERIOD, 50e-12, 1e-9)
+    expected = feedback[-1] + spacing
+    assert found["target"] == pytest.approx(expected)
+    assert found["enable"] == pytest.approx(expected - 1e-9)
+    assert found["reference"] == pytest.approx(expected - 50e-12)
+    assert found["enable"] > hold
+    later = lock.placement(feedback, hold, PERIOD, 50e-12, PERIOD / 2)
+    assert later["target"] == pytest.approx(feedback[-1] + 2 * spacing)
+
+
+def test_placement_with_a_halved_or_dead_feedback_fails():
+    with pytest.raises(lock.LockMeasureError):
+        lock.placement(12.3e-9 + 10e-9 * np.arange(3), 31e-9, PERIOD, 50e-12, 1e-9)
+    with pytest.raises(lock.LockMeasureError):
+        lock.placement([12.3e-9], 31e-9, PERIOD, 50e-12, 1e-9)
+    with pytest.raises(lock.LockMeasureError):
+        lock.placement(12.3e-9 + 2.5e-9 * np.arange(8), 31e-9, PERIOD, 50e-12, 1e-9)
+
+
+def test_placement_with_an_enable_behind_the_reference_fails():
+    with pytest.raises(lock.LockMeasureError):
+        lock.placement(12.3e-9 + 5e-9 * np.arange(4), 31e-9, PERIOD, 50e-12, 20e-12)
+
+
+def test_ten_cycle_figures_keep_every_error():
+    errors = 50e-12 * 0.9 ** np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
+    assert figures["errors"] == pytest.approx(errors[:11].tolist())
+
+
+# ----------------------------------------------------------------------------
+# Model against a run
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_disagreement_is_the_largest_difference_in_both_orders(order):
+    run = np.array([50e-12, 40e-12, 30e-12, 25e-12])[::order]
+    model = run + np.array([1e-12, -6e-12, 2e-12, 0.0])[::order]
+    assert lock.disagreement_pct(model, run, 25e-12) == pytest.approx(24.0)
+
+
+def test_disagreement_ignores_extra_model_edges():
+    run = np.array([50e-12, 40e-12, 30e-12])
+    model = np.append(run + 1e-12, 1e-9)
+    assert lock.disagreement_pct(model, run, 50e-12) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "scale", "text"])
+def test_disagreement_without_a_comparison_fails(case):
+    run, model, scale = np.array([50e-12, 40e-12, 30e-12]), np.array([50e-12, 41e-12, 30e-12]), 20e-12
+    if case == "short":
+        model = model[:2]
+    elif case == "nan":
+        run[1] = np.nan
+    elif case == "scale":
+        scale = 0.0
+    else:
+        model = ["a", "b", "c"]
+    with pytest.raises(lock.LockMeasureError):
+        lock.disagreement_pct(model, run, scale)

@@ -26,7 +26,9 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in
 circuits/, one block a file, with the reason for each size beside the device
 and estimated wire loads as named capacitors. The levels above the blocks
 (oscillator, divider, pll) are in circuits/levels/. The logic (sequencer, band
-search, lock detector, registers) is not built yet.
+search, fb-clocked counter, lock detector, registers with the trim table) is
+SystemVerilog in rtl/. The loop model in model/ is an edge-by-edge loop and
+its linearisation, fitted at each corner to block runs of the same netlists.
 
 ## 2. Results
 
@@ -133,19 +135,22 @@ commit, schematic.
 
 ## 3. Use
 
-Two commands serve daily work:
+The commands below serve daily work. Times are wall minutes on 8 cores.
 
-| Command | What it does |
-|---|---|
-| `make loop` | Settles the loop in high mode at `CORNER` (tt by default) with the oscillator and divider behavioural and fitted to their benches at that corner, then runs ten reference cycles with every block as transistors, started in lock, and prints residual, count, correction and power. `make loop-low` does the same in low mode. |
-| `make check` | Runs the unit tests and `signoff run signoff/regainclock.toml`, as CI does. |
+| Command | What it does | Time |
+|---|---|---|
+| `make loop` | Settles the loop in high mode at `CORNER` (tt by default) with the oscillator and divider behavioural and fitted to the oscillator level at that corner, runs ten reference cycles with every block as transistors beside it, started in lock, and compares both with the model. `make loop-low` does the same in low mode. | 12 to 18 |
+| `make model MODE=high` | Fits the model to the block runs at `CORNER`, prints bandwidth, phase margin and the jitter estimate, replays a 50 ps phase step and draws doc/model_high_CORNER.png, against the transistors where `make loop` has run. | 7 |
+| `make fits` | Runs the model bench at tt, ss and ff and writes tb/fits/CORNER.json and model/trim_table.json (generated files, committed). `rtl/trim_table.py` then writes rtl/trim_table.svh. | 20 |
+| `make cocotb` | Runs the logic's cocotb cases around the fitted plant of every corner and the Icarus reset test. | 2 |
+| `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 40 |
 
 `make osc`, `make spur`, `make driver` and `make divider` run one block bench at
 `CORNER`. The lock transient of `make loop` is drawn to doc/lock_high_CORNER.png.
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK
-under `$PDK_ROOT`, Python 3.11 (the Makefile installs numpy, scipy, matplotlib
-and pytest into .venv), and `signoff`, the sign-off command of the design
+under `$PDK_ROOT`, Python 3.11 (the Makefile installs numpy, scipy, matplotlib,
+pytest and cocotb into .venv), Icarus Verilog 13, Yosys with read_slang, and `signoff`, the sign-off command of the design
 flow. `signoff run` judges every row of the specification at the typical, slow
 and fast corners and prints its verdict on its last line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -158,8 +163,11 @@ The folders below hold the design and its verification.
 | Path | Contents |
 |---|---|
 | circuits/ | one leaf block a file; levels/ holds the oscillator, divider and pll levels |
-| benches/ | ngspice decks and the Python command benches (osc, spur, loop) |
+| benches/ | ngspice decks and the Python command benches (osc, spur, model, loop, logic) |
 | regainclock/ | measurement code shared by the benches |
-| signoff/ | regainclock.toml, the locked limits and the pending list |
+| model/ | loop model, its fit to the blocks, the jitter and supply-jitter estimates, the trim table |
+| rtl/ | logic in SystemVerilog on sg13g2_stdcell |
+| tb/ | cocotb cases, the behavioural plant, the Icarus reset test, the fitted plant of each corner |
+| signoff/ | regainclock.toml, bank.toml and sec_driver.toml, the locked limits and the pending list |
 | doc/ | design review, design failures, plots |
-| tests/ | unit tests of the measurement code; tests/cases/ holds their inputs |
+| tests/ | unit tests of the measurement code and the model; tests/cases/ holds their inputs, tests/faults/ the planted faults |

@@ -7,3 +7,5 @@
 **Fix.** The pre-run now lasts 39 ns, which holds at least one whole reference period after 32.5 ns.
 
 **Run.** benches/loop.py in high mode at tt with stand-ins for the filter and bias block.
+
+**Later change.** The pre-run is no longer a run of its own. The ten-cycle transient stops after the 30 ns warm-up, the feedback edges so far place the reference and the detector release, and the same transient goes on (see the note on the loop's run time).
