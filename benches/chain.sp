@@ -92,6 +92,8 @@ Ikicks_l xosc_l.s2 xosc_l.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
 * with it, so the ratio reads 31 or 33 when the divider drops or adds a cycle
 * and the oscillator's settling drift stays out of it. The swing is taken
 * over the last 4 ns, after the tank amplitude has settled.
+* KLU, as on the oscillator bench
+.option klu
 .tran 3p 30n 0 3p
 
 .control

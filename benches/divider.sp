@@ -91,7 +91,10 @@ Xfastt   fy run fq vdd_edge 0 tspc_div2
 .ic v(xslow.mp)=1.2 v(xslow.mn)=0.8
 .ic v(xfast.mp)=1.2 v(xfast.mn)=0.8
 
-.tran 2p 26n
+* A 4 ps largest step (15 steps a period at 7 GHz) gave the ratios of a 2 ps
+* step and a delay 0.3 ps apart; KLU solves the four dividers' matrix faster.
+.option klu
+.tran 2p 26n 0 4p
 
 * ----------------------------------------------------------------------------
 * Measurements

@@ -31,7 +31,12 @@ INACTIVE_CODE   = 3
 
 SETTLE_TIME     = 2.5e-6
 SETTLE_TAIL     = 0.5e-6
-SETTLE_STEP     = 20e-12
+# Largest step of the settling run. Scratch runs of the high-mode settling deck at
+# tt (2026-12-22) against a 20 ps step: 50 ps moved no phase error by more than
+# 11.5 ps of the 1003 ps start and took 0.68 of the time, 100 ps 25 ps and 0.57,
+# and the judged tail read 4.5 ps at both against 4.0 ps; the run's own truncation
+# error sets most steps.
+SETTLE_STEP     = 100e-12
 START_ERROR     = 1e-9
 RELEASE         = 0.5e-9
 LOCK_BAND       = 20e-12
@@ -172,6 +177,8 @@ def oscillator_deck(mode, vdd, code, vtune, name):
         f"Cbn bn 0 {oscillator.BUFFER_LOAD:g}",
         f"Ikickp xosc.p2 xosc.p1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
         f"Ikicks xosc.s2 xosc.s1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
+        "* KLU, as on the oscillator bench",
+        ".option klu",
         ".control",
         f"tran {step:.4g} {stop:g} 0 {step:.4g}",
         "set wr_singlescale",
@@ -304,7 +311,7 @@ def settling_run(mode, vdd, fit, trim, load):
         ".ic v(xmodel.excess)=0",
         # Trap stopped on a too-small time step in the detector's supply at ss.
         # No resonator is simulated in this run, so Gear's damping costs nothing.
-        ".option method=gear",
+        ".option method=gear klu",
         ".control",
         f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
         "set wr_singlescale",

@@ -32,6 +32,11 @@ CONFIG       = ROOT / "signoff" / "regainclock.toml"
 STEP         = 50e-12
 CYCLES       = 10
 REPLAY       = 300
+# Two simulations at once: the jitter runs at tt make this the longest bench
+# after the loop benches, and one at a time took 10.2 minutes of its 20 in a
+# whole signoff run (2026-12-22). More ngspice runs than cores slowed every
+# run of an earlier CI run by two to three times, so the other command benches
+# run one or two at a time.
 WORKERS      = 2
 
 

@@ -16,7 +16,9 @@ from regainclock import oscillator, sim  # noqa: E402
 CODES = range(8)
 KVCO_CODE = 3
 KVCO_POINTS = (0.35, 0.475, 0.60, 0.725, 0.85)
-PROCESSES = 3
+# Two simulations at once, so the bench ends within half of its limit at ss,
+# where the pushing run is added; signoff gives a command bench one core.
+PROCESSES = 2
 PUSHING_CORNERS = ("ss",)
 
 

@@ -2,6 +2,7 @@
 # ============================================================================
 # benches/spur.py   detector, pump and filter in lock, reference spur
 # ============================================================================
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,7 +27,8 @@ PERIODS     = 10
 MEASURED    = 4
 SEARCH_RUNS = 4
 CLOSE       = 2e-12        # residual charge, as seconds of pump current, that ends the search
-WORKERS     = 2
+# One simulation at a time: signoff gives a command bench one core
+WORKERS     = 1
 
 
 # ----------------------------------------------------------------------------
@@ -156,13 +158,13 @@ def lock(trim):
 # ----------------------------------------------------------------------------
 # Oscillator gain at the code nearest the target
 # ----------------------------------------------------------------------------
-def oscillator_gains(pool):
+def oscillator_gains(pool, modes=tuple(TARGET)):
     """{mode: (code, Kvco in Hz/V)}, every run of a stage submitted at once."""
     where = sim.folder()
     around = {(mode, code): pool.submit(oscillator.frequency, mode, code, LOCK_POINT, where)
-              for mode in TARGET for code in (3, 4)}
+              for mode in modes for code in (3, 4)}
     codes = {}
-    for mode in TARGET:
+    for mode in modes:
         middle, next_up = around[mode, 3].result(), around[mode, 4].result()
         if next_up == middle:
             raise pump.MeasureError(f"{mode}: bank codes 3 and 4 give one frequency")
@@ -170,9 +172,9 @@ def oscillator_gains(pool):
         codes[mode] = pump.nearest_code(estimate, TARGET[mode])
     points = {(mode, sign): pool.submit(oscillator.frequency, mode, codes[mode],
                                         LOCK_POINT + sign * KVCO_STEP, where)
-              for mode in TARGET for sign in (-1, 1)}
+              for mode in modes for sign in (-1, 1)}
     gains = {}
-    for mode in TARGET:
+    for mode in modes:
         low = (LOCK_POINT - KVCO_STEP, points[mode, -1].result())
         high = (LOCK_POINT + KVCO_STEP, points[mode, 1].result())
         gains[mode] = (codes[mode], pump.fit_kvco(low, high))
@@ -182,7 +184,28 @@ def oscillator_gains(pool):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+def sampled():
+    """A mismatch sample run: signoff sets SIGNOFF_SEED for those alone."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
+def sample_main():
+    """The one sampled row, spur_high_mismatch, needs the high-mode spur alone."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        code, gain = oscillator_gains(pool, ("high",))["high"]
+    trim = pump.choose_trim(gain, "high")
+    result = lock(trim)
+    figures = {"high_dbc": pump.spur_dbc(gain, result["ripple"], REFERENCE),
+               "high_ripple_mv": result["ripple"] * 1e3, "high_kvco_mhz_per_v": gain / 1e6,
+               "high_code": code, "high_trim": trim}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
+    if sampled():
+        sample_main()
+        return
     figures = {}
     with ThreadPoolExecutor(WORKERS) as pool:
         gains = oscillator_gains(pool)

@@ -255,12 +255,14 @@ def interpolate_codes(ends, codes=CODES):
     return table
 
 
-# Each point runs shorter than on the oscillator bench (14 ns against 20 ns in
-# high mode, 18 ns against 24 ns in low mode), which leaves the frequency
-# 0.02 to 0.04 % low at tt, nearly alike over the window, and saves a quarter
-# of the run. A staircase of vtune in one run was tried and read up to 20 %
-# off in Kvco, because the varactor gates settle through 50 kohm.
-POINT_RUN = {"high": {"stop": 14e-9, "window": 5e-9}, "low": {"stop": 18e-9, "window": 8e-9}}
+# Each point is one of the oscillator bench's quick points (10 ns in high mode,
+# 13 ns in low mode, against its 20 ns and 24 ns long runs). The 14 ns and
+# 18 ns points used before left the frequency 0.02 to 0.04 % low at tt, nearly
+# alike over the window, so Kvco and the bandwidth follow the long runs. A
+# staircase of vtune in one run was tried and read up to 20 % off in Kvco,
+# because the varactor gates settle through 50 kohm.
+POINT_RUN = {mode: {"stop": oscillator.MODES[mode]["quick_settle"] + oscillator.MODES[mode]["quick_window"],
+                    "window": oscillator.MODES[mode]["quick_window"]} for mode in RATIOS}
 
 
 def frequency_point(mode, code, vtune, where=None):
@@ -307,7 +309,7 @@ Cfb      fb       0  10f
 .ic v(xdiv.xprescale.mp)={{vdd}} v(xdiv.xprescale.mn)={{vdd-0.4}}
 .control
 set wr_singlescale
-tran 2p {DIVIDER_STOP:g} 0 2p
+tran 2p {DIVIDER_STOP:g} 0 4p
 wrdata {name}.txt v(ip)-v(in) v(fb)
 .endc
 """

@@ -291,7 +291,9 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=Non
     # Kick both windings, so both resonances start and the weaker one must die out.
     kick = ("Ikickp  xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
             "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n")
-    control = (".control\nset wr_singlescale\n"
+    # KLU solves the oscillator level's matrix about 1.4 times faster than the
+    # default sparse solver here, with the frequency equal to 1 ppm.
+    control = (".option klu\n.control\nset wr_singlescale\n"
                f"tran {setting['step']:g} {stop:g} 0 {setting['step']:g}\n"
                f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)\n.endc\n")
     return _bench(mode, code, vtune, tone=tone, conditions=conditions) + kick + control

@@ -3,7 +3,9 @@
 # ============================================================================
 import os
 import re
+import signal
 import subprocess
+import threading
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
@@ -42,6 +44,27 @@ def vdd():
     return float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
+def ngspice(command, where, minutes):
+    """Run ngspice to its end: (output, exit status or None on time-out, CPU seconds).
+
+    The child is reaped with wait4 so that its own user and system time is known
+    while other runs go on in other threads."""
+    process = subprocess.Popen(command, cwd=where, text=True, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
+    try:
+        text = process.stdout.read()
+        _, code, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    process.returncode = os.waitstatus_to_exitcode(code)
+    if os.WIFSIGNALED(code) and os.WTERMSIG(code) == signal.SIGKILL:
+        return text, None, usage.ru_utime + usage.ru_stime
+    return text, process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(name, body, where=None, minutes=20):
     """Run one deck body under the corner's header and the cells' netlist; return the log text."""
     where = Path(where or folder())
@@ -49,16 +72,14 @@ def run(name, body, where=None, minutes=20):
     deck = where / f"{name}.sp"
     log = where / f"{name}.log"
     deck.write_text(f"* {name}\n.include \"{header()}\"\n.include \"{netlist()}\"\n{body}\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
+    text, status, seconds = ngspice(["ngspice", "-b", deck.name], where, minutes)
+    if status is None:
+        log.write_text(text)
         raise SimulationError(f"{deck} ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    log.write_text(f"{text}\n* cpu seconds of this run: {seconds:.1f}\n")
     found = ERROR.search(text)
-    if done.returncode != 0 or found:
-        reason = f"exit {done.returncode}"
+    if status != 0 or found:
+        reason = f"exit {status}"
         if found:
             end = text.find("\n", found.end())
             reason = text[text.rfind("\n", 0, found.start()) + 1:end if end >= 0 else None].strip()

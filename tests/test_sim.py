@@ -40,7 +40,17 @@ def test_environment_naming_no_file_raises(signoff_files, monkeypatch, tmp_path)
 def test_divider_runs_with_the_header_supply(signoff_files, tmp_path):
     text = sim.run("divider", DIVIDER, tmp_path)
     assert sim.measures(text)["middle_v"] == pytest.approx(0.9, rel=1e-6)
-    assert (tmp_path / "divider.log").read_text() == text
+    log = (tmp_path / "divider.log").read_text()
+    assert log.startswith(text)
+    seconds = float(log.rsplit("cpu seconds of this run:", 1)[1])
+    assert 0 <= seconds < 60
+
+
+def test_run_past_its_minutes_raises(signoff_files, tmp_path):
+    # 1e11 time points of a one-femtosecond step: far longer than the 0.6 s allowed
+    body = "V1 top 0 sin(0 1 1g)\nR1 top 0 1k\n.tran 1f 100u 0 1f\n.meas tran top_v avg v(top)"
+    with pytest.raises(sim.SimulationError, match="ran past"):
+        sim.run("slow", body, tmp_path, minutes=0.01)
 
 
 def test_relative_environment_paths_work_from_another_folder(monkeypatch, tmp_path):

@@ -25,3 +25,29 @@ The runs below were made on the shared 8-core machine with a load average of 8 t
 | loop_low, 2 us settling | ss | 12.6 min | 19.4 min |
 
 **Run.** loop_high and loop_low through `signoff sim`, timed with the shell's time.
+
+## Second failure: CI over its CPU budget, loop benches past their limit again
+
+**Failure.** The clean-clone CI run of the earlier session's last commit took 66.4 wall minutes and 411.1 CPU minutes and ended SIGNOFF FAIL: the loop benches passed their 30-minute limit, and the fault bias_pump_reference_doubled could not be judged because bandwidth_high_limit gave no value at one corner without the fault.
+
+**Cause.** signoff gives a command bench one core, but the osc bench ran three ngspice processes at once and the model, spur and loop benches two each, so up to 20 simulations shared 8 cores. Every run then took two to three times the CPU time that it takes alone: the settling run of loop_high at tt took 840 CPU seconds in that load and 194 alone (at a 100 ps largest step, below). The settling run's 20 ps largest step and the oscillator decks' default sparse solver added to it, and every spur mismatch sample repeated the whole bench although its one row needs the high-mode spur alone.
+
+**Fix.**
+
+1. One simulation at a time in the spur bench, two in the osc, model and loop benches.
+2. KLU (`.option klu`) in every transient deck of the oscillator level, the divider and the chain, and in the settling run; not in .noise decks, which KLU breaks.
+3. The settling run's largest step is 100 ps in place of 20 ps (judged tail 4.5 ps against 4.0 ps at tt, high mode).
+4. The divider decks take a 4 ps largest step; the model bench's oscillator points are the osc bench's quick points (10 ns and 13 ns).
+5. A spur mismatch sample run (SIGNOFF_SEED set) measures the high-mode spur alone.
+
+| Run (2026-12-22, schematic) | Wall | CPU |
+|---|---|---|
+| osc at tt, `signoff sim`, machine otherwise idle | 2.9 min | 6.9 min |
+| spur at tt with its five samples, idle | 2.0 min | 9.1 min |
+| loop_high at tt, beside model and loop_low | 5.2 min | 9.8 min |
+| loop_low at tt, beside model and loop_high | 4.8 min | 8.9 min |
+| whole `signoff run signoff/regainclock.toml`, working tree | 25.1 min | 151.1 min |
+
+In the whole run the longest bench runs were loop_high at tt (11.5 min of its 30), loop_high at ff (11.1 min) and the model bench at tt (10.2 min of its 20, one simulation at a time then; it now runs two).
+
+**Run.** Each bench through `signoff sim signoff/regainclock.toml BENCH --corner tt`, and the whole run through `signoff run`, timed with GNU time; run times from the run folders' first and last files.
