@@ -9,8 +9,8 @@
 XR1  in   zero vss  rppd     w=1u    l=19.19u     ; 5 kohm, rppd at 257 ohm/um plus 70 ohm of heads
 XC1  zero vss       cap_cmim w=230.9u l=230.9u    ; 80 pF
 XC2  in   vss       cap_cmim w=46.13u l=46.13u    ; 3.2 pF
-XR3  in   out  vss  rppd     w=1u    l=7.51u      ; 2 kohm
-XC3  out  vss       cap_cmim w=18.2u  l=18.2u     ; 0.5 pF, the varactors add their own load on vtune
+XR3  in   out  vss  rppd     w=1u    l=3.62u      ; 1 kohm: the varactors' 1 to 2.3 pF on vtune put the third pole near 30 MHz at 2 kohm
+XC3  out  vss       cap_cmim w=12.44u l=12.44u    ; 0.25 pF, the varactors' own load on vtune is the rest of the third pole
 
 * ----------------------------------------------------------------------------
 * Preset switches to vmid

@@ -107,8 +107,11 @@ falls to 0.4 to 0.6 of its value at 0.60 V, which sets the trim (high code 5 at
 margin is set near the peak of a high-mode curve (0.53 to 0.68 V), with the
 varactors' 1.0 to 2.3 pF on vtune pulling the third pole down to 30 to 35 MHz
 where the plan counted 0.6 pF. The trim table cannot cure either, because it
-holds one trim a code. Flatter Kvco over the window (R13) and a smaller R3 or no
-C3 are needed.
+holds one trim a code. Flatter Kvco over the window (R13) is needed for the
+least bandwidth. For the phase margin R3 was halved to 1 kohm and C3 to 0.25 pF,
+which the varactors' own load on vtune outweighs: the model bench at tt then
+printed 53.6 deg (signoff sim of 2026-12-22, schematic), and the linear model on
+that day's ss and ff fits 52.2 and 52.3 deg, against 49.1 and 49.3 deg before.
 
 ## 6. Ten-cycle correction on transistors
 
