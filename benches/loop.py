@@ -43,13 +43,14 @@ LOCK_BAND       = 20e-12
 
 WARM_UP         = 30e-9
 HOLD            = 30.2e-9
-ENABLE_LEAD     = 1e-9
 DIVIDER_RELEASE = 8e-9
 OFFSET          = 50e-12
 CYCLES          = 10
 STEPS_A_CYCLE   = 50
 EDGE            = 30e-12
 KICK            = 1e-3
+HOLD_OHMS       = 100
+OPEN_OHMS       = 1e12
 IN_LOCK         = 5e-4
 
 SOURCE_OHMS     = 1000
@@ -400,7 +401,7 @@ class Session:
 
 
 def transistor_deck(mode, vdd, code, trim, vtune, stop):
-    """Whole IP with every filter node at vtune, the detector held and the reference free."""
+    """Whole IP with every filter node at vtune, held there, and the reference following fb."""
     hi = MODES[mode]["hi"]
     nodes = ["vtune", "cp_out"] + [f"xlf.{node}" for node in filter_nodes()]
     return "\n".join([
@@ -414,8 +415,12 @@ def transistor_deck(mode, vdd, code, trim, vtune, stop):
         *bank_sources(mode, code, vdd),
         *trim_sources(vdd, trim),
         f"Vdivrst div_rst 0 PWL(0 {{vdd}} {DIVIDER_RELEASE:g} {{vdd}} {DIVIDER_RELEASE + EDGE:g} 0)",
-        f"Vpfdrst pfd_rst 0 PULSE({vdd:g} 0 {stop:.6g} {EDGE:g} {EDGE:g} {stop:.6g} {2 * stop:.6g})",
-        f"Vref ref_src 0 PULSE(0 {vdd:g} {PERIOD / 4:.6g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+        f"Vpfdrst pfd_rst 0 PWL(0 {{vdd}} {DIVIDER_RELEASE:g} {{vdd}} {DIVIDER_RELEASE + EDGE:g} 0)",
+        "* Bench fixture: through the warm-up the reference pin follows the feedback",
+        "* clock, so the detector and pump run as in lock; at the switch the copy",
+        "* stops and the pulse source places the reference ahead of a feedback edge.",
+        f"Vref ref_src ref_copy PULSE(0 0 {PERIOD / 4:.6g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+        "Ecopy ref_copy 0 xpll.fb 0 1",
         f"Rref ref_src ref {SOURCE_OHMS}",
         "Xpll ref l0 l1 l2 h0 h1 h2 hi t0 t1 t2 en en en en en preset div_rst pfd_rst clk_p clk_n",
         "+ vdd_osc vdd_ana vdd_div vdd_dig vdd_drv 0 pll",
@@ -423,21 +428,29 @@ def transistor_deck(mode, vdd, code, trim, vtune, stop):
         "* Start-up kick on both windings, as on the oscillator bench",
         f"Ikickp xpll.xosc.p2 xpll.xosc.p1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
         f"Ikicks xpll.xosc.s2 xpll.xosc.s1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
+        "* Bench fixture: the filter input held at vtune through the warm-up, as the",
+        "* fit deck holds it, and opened at HOLD. Without it the varactors' charge at",
+        "* full swing pulled vtune down by about 20 mV at start-up, and C1 recharged",
+        "* it through R1 during the ten cycles, a frequency ramp that the loop did not make.",
+        f"Vhold hold 0 {vtune:.6g}",
+        f"Rhold hold xpll.cp_out {HOLD_OHMS:g}",
         ".ic " + " ".join(f"v(xpll.{node})={vtune:.6g}" for node in nodes),
     ])
 
 
 def transistor_run(mode, vdd, code, trim, vtune, name):
-    """Warm-up with the detector held, then, if the feedback clock is in lock, ten cycles.
+    """Warm-up in lock, then, if the feedback clock is in lock, ten cycles from a phase step.
 
-    The run stops at HOLD. The feedback edges so far place the reference OFFSET ahead
-    of a coming feedback edge and release the detector ENABLE_LEAD before it, and the
+    Through the warm-up the reference pin follows the feedback clock, so the detector
+    and pump run as they do in lock, and the filter input is held at vtune. The run
+    stops at HOLD, and again midway between two feedback edges; there the copy and the
+    hold stop, the reference is placed OFFSET ahead of the next feedback edge, and the
     same transient goes on. Out of lock it ends at HOLD."""
     plus, minus = tank_nodes(mode)
     probes = ["v(ref)", "v(xpll.fb)", f"v(xpll.xosc.{plus},xpll.xosc.{minus})", "v(xpll.vtune)"]
     probes += [f"i(v{supply})" for supply in SUPPLIES]
     names = ["ref", "fb", "tank", "vtune"] + [f"i_{supply}" for supply in SUPPLIES]
-    stop = HOLD + ENABLE_LEAD + (CYCLES + 1.1) * PERIOD
+    stop = HOLD + (CYCLES + 2.2) * PERIOD
     step = largest_step(mode)
     where = sim.folder()
     session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop), where, minutes=25)
@@ -446,13 +459,13 @@ def transistor_run(mode, vdd, code, trim, vtune, name):
                      f"wrdata {name}_hold.txt {' '.join(probes)}")
         time, wave = waves.read_wrdata(where / f"{name}_hold.txt", names)
         pre = {"time": time, "wave": wave, "vtune": vtune}
-        source = PERIOD / 4 + EDGE / 2 + PERIOD * np.arange(int(HOLD / PERIOD) + 1)
         try:
-            feedback = waves.crossings(time, wave["fb"], vdd / 2)
+            feedback = waves.crossings(time, wave["fb"], vdd / 2, "rise")
             pre["period"] = lock.feedback_period(feedback, WARM_UP / 2, HOLD)
-            pre["pin_lag"] = lock.pin_lag(source[source < HOLD - PERIOD], waves.crossings(time, wave["ref"], vdd / 2),
-                                          PERIOD)
-            where_to = lock.placement(feedback, HOLD, PERIOD, OFFSET, ENABLE_LEAD)
+            # The pin lags its copy of fb as it lags the pulse source: both drive Rref
+            pre["pin_lag"] = lock.pin_lag(feedback[feedback > DIVIDER_RELEASE],
+                                          waves.crossings(time, wave["ref"], vdd / 2, "rise"), PERIOD)
+            switch = lock.switch_point(feedback, HOLD, PERIOD)
         except lock.LockMeasureError as error:
             print(f"# pre-run: {error}", file=sys.stderr)
             return pre, None
@@ -463,17 +476,17 @@ def transistor_run(mode, vdd, code, trim, vtune, name):
             return pre, None
 
         # Ten cycles from the same warm-up
-        delay = where_to["reference"] - pre["pin_lag"] - EDGE / 2
-        end = min(where_to["target"] + (CYCLES + 0.1) * PERIOD, stop)
-        session.send(f"alter @vref[pulse] = [ 0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} "
+        delay = switch["target"] - OFFSET - pre["pin_lag"] - EDGE / 2
+        end = min(switch["target"] + (CYCLES + 0.1) * PERIOD, stop)
+        session.send(f"stop when time = {switch['time']:.6g}", "resume",
+                     f"alter rhold = {OPEN_OHMS:g}", "alter @ecopy[gain] = 0",
+                     f"alter @vref[pulse] = [ 0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} "
                      f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g} ]",
-                     f"alter @vpfdrst[pulse] = [ {vdd:g} 0 {where_to['enable']:.6g} {EDGE:g} {EDGE:g} "
-                     f"{stop:.6g} {2 * stop:.6g} ]",
                      f"stop when time = {end:.6g}", "resume", f"wrdata {name}.txt {' '.join(probes)}")
     finally:
         session.close()
     time, wave = waves.read_wrdata(where / f"{name}.txt", names)
-    return pre, {"time": time, "wave": wave, "enable": where_to["enable"], "stop": end}
+    return pre, {"time": time, "wave": wave, "enable": switch["time"], "stop": end}
 
 
 def supply_power(time, wave, vdd, start, stop):

@@ -127,16 +127,12 @@ def pin_lag(source_edges, pin_edges, period):
     return float(np.median(lags))
 
 
-def placement(feedback, hold, period, offset, lead, least=2):
-    """Target feedback edge and detector enable time for a run continued from `hold`.
-
-    The feedback edges up to `hold` are extended at their last spacing. The target is the
-    first predicted edge whose enable point, `lead` ahead of it, falls after `hold`; the
-    reference edge then goes `offset` ahead of the target."""
+def switch_point(feedback, hold, period, least=2):
+    """Time, midway between two feedback edges from `hold` on, to place the reference, and the
+    feedback edge that follows it, with the feedback edges up to `hold` extended at their
+    last spacing. Midway, the detector has ended its last pulse and the next is far off."""
     feedback = edge_times(feedback, "feedback")
     period = checked_period(period)
-    if not offset < lead < period:
-        raise LockMeasureError(f"the detector must be enabled between the offset and one period ahead, not {lead}")
     before = feedback[(feedback <= hold) & (feedback > hold - 3 * period)]
     if before.size < least:
         raise LockMeasureError(f"{before.size} feedback edges in the last three reference periods "
@@ -144,9 +140,10 @@ def placement(feedback, hold, period, offset, lead, least=2):
     spacing = before[-1] - before[-2]
     if not 0.8 * period < spacing < 1.2 * period:
         raise LockMeasureError(f"feedback spacing {spacing:g} s is far from the reference period")
-    count = int(np.floor((hold + lead - before[-1]) / spacing)) + 1
-    target = before[-1] + count * spacing
-    return {"target": target, "enable": target - lead, "reference": target - offset}
+    time = before[-1] + spacing / 2
+    if time < hold:
+        time += spacing
+    return {"time": time, "target": time + spacing / 2}
 
 
 # ----------------------------------------------------------------------------

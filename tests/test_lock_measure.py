@@ -244,32 +244,29 @@ def test_pin_lag_with_swapped_edges_or_no_pin_fails():
         lock.pin_lag(source, [], PERIOD)
 
 
-@pytest.mark.parametrize("spacing", [4.99e-9, 5.02e-9])
-def test_placement_extends_the_last_spacing(spacing):
+@pytest.mark.parametrize("spacing", [4.98e-9, 5.02e-9])
+def test_switch_point_lies_midway_after_hold(spacing):
     feedback = 12.3e-9 + spacing * np.arange(4)
-    hold = 31e-9
-    found = lock.placement(feedback, hold, PERIOD, 50e-12, 1e-9)
-    expected = feedback[-1] + spacing
-    assert found["target"] == pytest.approx(expected)
-    assert found["enable"] == pytest.approx(expected - 1e-9)
-    assert found["reference"] == pytest.approx(expected - 50e-12)
-    assert found["enable"] > hold
-    later = lock.placement(feedback, hold, PERIOD, 50e-12, PERIOD / 2)
+    # hold 1 ns after the last edge: the midpoint of the coming period
+    found = lock.switch_point(feedback, feedback[-1] + 1e-9, PERIOD)
+    assert found["time"] == pytest.approx(feedback[-1] + spacing / 2)
+    assert found["target"] == pytest.approx(feedback[-1] + spacing)
+    # hold past the midpoint: the midpoint of the period after
+    later = lock.switch_point(feedback, feedback[-1] + 3e-9, PERIOD)
+    assert later["time"] == pytest.approx(feedback[-1] + 1.5 * spacing)
     assert later["target"] == pytest.approx(feedback[-1] + 2 * spacing)
+    assert later["time"] > feedback[-1] + 3e-9
 
 
-def test_placement_with_a_halved_or_dead_feedback_fails():
+def test_switch_point_with_a_halved_or_dead_feedback_fails():
     with pytest.raises(lock.LockMeasureError):
-        lock.placement(12.3e-9 + 10e-9 * np.arange(3), 31e-9, PERIOD, 50e-12, 1e-9)
+        lock.switch_point(12.3e-9 + 10e-9 * np.arange(3), 31e-9, PERIOD)
     with pytest.raises(lock.LockMeasureError):
-        lock.placement([12.3e-9], 31e-9, PERIOD, 50e-12, 1e-9)
+        lock.switch_point([12.3e-9], 31e-9, PERIOD)
     with pytest.raises(lock.LockMeasureError):
-        lock.placement(12.3e-9 + 2.5e-9 * np.arange(8), 31e-9, PERIOD, 50e-12, 1e-9)
-
-
-def test_placement_with_an_enable_behind_the_reference_fails():
+        lock.switch_point(12.3e-9 + 2.5e-9 * np.arange(8), 31e-9, PERIOD)
     with pytest.raises(lock.LockMeasureError):
-        lock.placement(12.3e-9 + 5e-9 * np.arange(4), 31e-9, PERIOD, 50e-12, 20e-12)
+        lock.switch_point([], 31e-9, PERIOD)
 
 
 def test_ten_cycle_figures_keep_every_error():
