@@ -4,36 +4,17 @@
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
 * ----------------------------------------------------------------------------
-* Input buffers, one the same for each input
-* ----------------------------------------------------------------------------
-* The TSPC flops take their input on four gates, and their delay follows the
-* input's edge: with the divider's 143 ps fb edge against a 50 ps reference
-* edge the loop's zero-charge point moved 45 ps (PFD, pump and filter at tt,
-* 180 ps against 40 ps source edges). Each input now passes two inverters, so
-* both flops see an edge of about the same shape whatever drives the pin.
-* The same test then moved it 36 ps, so the divider's output gate was also
-* widened for a fast fb edge.
-XMia1 refn ref  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u    ; first stage, switching near vdd/2, light load on the pin
-XMia2 refn ref  vss  vss  sg13_lv_nmos w=1u   l=0.13u
-XMia3 refc refn vdd  vdd  sg13_lv_pmos w=4u   l=0.13u    ; drives the flop's four input gates with a sharp edge
-XMia4 refc refn vss  vss  sg13_lv_nmos w=2u   l=0.13u
-XMib1 fbn  fb   vdd  vdd  sg13_lv_pmos w=2u   l=0.13u    ; the same for fb
-XMib2 fbn  fb   vss  vss  sg13_lv_nmos w=1u   l=0.13u
-XMib3 fbc  fbn  vdd  vdd  sg13_lv_pmos w=4u   l=0.13u
-XMib4 fbc  fbn  vss  vss  sg13_lv_nmos w=2u   l=0.13u
-
-* ----------------------------------------------------------------------------
 * Reference flip-flop, data tied high
 * ----------------------------------------------------------------------------
 XMa1  axa  res  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u    ; precharge stage, minimum
-XMa2  ax   refc  axa  vdd  sg13_lv_pmos w=1u   l=0.2u     ; long, holds ax low through a 2.5 ns high phase at 125 C
+XMa2  ax   ref  axa  vdd  sg13_lv_pmos w=1u   l=0.2u     ; long, holds ax low through a 2.5 ns high phase at 125 C
 XMa3  ax   res  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMa4  ay   refc  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u    ; evaluate stage, minimum
+XMa4  ay   ref  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u    ; evaluate stage, minimum
 XMa5  ay   ax   aya  vss  sg13_lv_nmos w=1u   l=0.13u
-XMa6  aya  refc  vss  vss  sg13_lv_nmos w=1u   l=0.13u
+XMa6  aya  ref  vss  vss  sg13_lv_nmos w=1u   l=0.13u
 XMa7  ay   resb vdd  vdd  sg13_lv_pmos w=1u   l=0.13u    ; lifts ay on reset so aq is pulled low
 XMa8  aq   ay   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u    ; output stage drives the buffer and the reset NAND
-XMa9  aq   refc  aqa  vss  sg13_lv_nmos w=3u   l=0.13u
+XMa9  aq   ref  aqa  vss  sg13_lv_nmos w=3u   l=0.13u
 XMa10 aqa  ay   vss  vss  sg13_lv_nmos w=3u   l=0.13u
 XMa11 aq   res  vss  vss  sg13_lv_nmos w=3u   l=0.13u    ; reset pull-down, as strong as the stack
 XMa12 upb  aq   vdd  vdd  sg13_lv_pmos w=6u   l=0.13u    ; drives 10 um of pump gates
@@ -45,14 +26,14 @@ XMa15 up   upb  vss  vss  sg13_lv_nmos w=3u   l=0.13u
 * Feedback flip-flop, same as the reference one
 * ----------------------------------------------------------------------------
 XMb1  bxa  res  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
-XMb2  bx   fbc  bxa  vdd  sg13_lv_pmos w=1u   l=0.2u
+XMb2  bx   fb   bxa  vdd  sg13_lv_pmos w=1u   l=0.2u
 XMb3  bx   res  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMb4  by   fbc  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+XMb4  by   fb   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
 XMb5  by   bx   bya  vss  sg13_lv_nmos w=1u   l=0.13u
-XMb6  bya  fbc  vss  vss  sg13_lv_nmos w=1u   l=0.13u
+XMb6  bya  fb   vss  vss  sg13_lv_nmos w=1u   l=0.13u
 XMb7  by   resb vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
 XMb8  bq   by   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u
-XMb9  bq   fbc  bqa  vss  sg13_lv_nmos w=3u   l=0.13u
+XMb9  bq   fb   bqa  vss  sg13_lv_nmos w=3u   l=0.13u
 XMb10 bqa  by   vss  vss  sg13_lv_nmos w=3u   l=0.13u
 XMb11 bq   res  vss  vss  sg13_lv_nmos w=3u   l=0.13u
 XMb12 dnb  bq   vdd  vdd  sg13_lv_pmos w=6u   l=0.13u
@@ -91,7 +72,5 @@ Cw_res  res  vss 3f   ; wire estimate
 Cw_resb resb vss 3f   ; wire estimate
 Cw_ref  ref  vss 2f   ; wire estimate
 Cw_fb   fb   vss 2f   ; wire estimate
-Cw_refc refc vss 2f   ; wire estimate
-Cw_fbc  fbc  vss 2f   ; wire estimate
 
 .ends pfd

@@ -201,7 +201,16 @@ before the plan was changed. The table gives each finding with its cover.
        correction that the transistors made. The model starts from the fb
        period of the pre-run. Run with the model, the spread of the first
        loop's ten-cycle corrections (15 to 78 %) is explained by start
-       periods 0.04 % short or long, not by the loop gain.
+       periods 0.04 % short or long, not by the loop gain. The transistors
+       later corrected 1.6 to 2 times faster than the model at tt; the cause
+       was the detector's flops, which timed the divider's slow fb edge
+       (143 ps against 50 ps at the reference pin) about 45 ps late, so the
+       ten cycles started far from the loop's own lock point. With the
+       detector inputs buffered and fb rising in 60 ps, loop_high at tt
+       agreed within 19.7 %, but the low-mode ten cycles then lost their
+       correction to the oscillator's slow start (varactor gate bias, about
+       100 ns), so that change waits for a settled start and is not landed
+       (see the failure note on the ten-cycle gain). Open.
      - rows model_agreement_high and model_agreement_low
    * - R15
      - A nearest-code decision with 256-cycle counts of both bracketing codes

@@ -135,15 +135,15 @@ commit, schematic.
 
 ## 3. Use
 
-The commands below serve daily work. Times are wall minutes on 8 cores.
+The commands below serve daily work. Times are wall minutes on 8 cores, from runs of 2026-12-22.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make loop` | Settles the loop in high mode at `CORNER` (tt by default) with the oscillator and divider behavioural and fitted to the oscillator level at that corner, runs ten reference cycles with every block as transistors beside it, started in lock, and compares both with the model. `make loop-low` does the same in low mode. | 12 to 18 |
-| `make model MODE=high` | Fits the model to the block runs at `CORNER`, prints bandwidth, phase margin and the jitter estimate, replays a 50 ps phase step and draws doc/model_high_CORNER.png, against the transistors where `make loop` has run. | 7 |
-| `make fits` | Runs the model bench at tt, ss and ff and writes tb/fits/CORNER.json and model/trim_table.json (generated files, committed). `rtl/trim_table.py` then writes rtl/trim_table.svh. | 20 |
+| `make loop` | Settles the loop in high mode at `CORNER` (tt by default) with the oscillator and divider behavioural and fitted to the oscillator level at that corner, runs ten reference cycles with every block as transistors beside it, started in lock, and compares both with the model. `make loop-low` does the same in low mode. | 5 to 7 |
+| `make model MODE=high` | Fits the model to the block runs at `CORNER`, prints bandwidth, phase margin and the jitter estimate, replays a 50 ps phase step and draws doc/model_high_CORNER.png, against the transistors where `make loop` has run. | 3 to 4 |
+| `make fits` | Runs the model bench at tt, ss and ff and writes tb/fits/CORNER.json and model/trim_table.json (generated files, committed). `rtl/trim_table.py` then writes rtl/trim_table.svh. | 8 to 12 |
 | `make cocotb` | Runs the logic's cocotb cases around the fitted plant of every corner and the Icarus reset test. | 2 |
-| `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 40 |
+| `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 25 to 30 |
 
 `make osc`, `make spur`, `make driver` and `make divider` run one block bench at
 `CORNER`. The lock transient of `make loop` is drawn to doc/lock_high_CORNER.png.

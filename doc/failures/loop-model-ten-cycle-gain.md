@@ -2,10 +2,15 @@
 
 **Failure.** loop_high at tt printed agreement_pct 26.3 % against 20 %. The settling run agreed with the edge-by-edge model to 6.3 % of its 1 ns step, but over the ten transistor cycles the model's phase error fell from 51.9 to 18.7 ps where the transistors' fell to 6.7 ps. The largest difference, 11.9 ps at the last edge, is 26 % of the 45 ps that the transistors corrected.
 
-**Cause.** Not found yet. The model takes the pump current from the spur bench's static sweep (51.1 uA a unit, 255 uA at trim 2), the filter from an AC fit, the vtune load at 3 MHz (1.65 pF) and the oscillator from the loop bench's own tuning curve, and it starts from the pre-run's feedback period. Replayed with the pump current scaled by 1.6, it follows the transistors to within 2.1 ps at every edge. In the whole IP the tank frequency rose by 3.5 MHz over the ten cycles while the period-averaged vtune rose by 8.9 mV, about 0.40 GHz/V against the fit's static 0.49 GHz/V. The transistors therefore put more charge on the filter than the static pump current gives, or the vtune load seen by the pump pulses is well below the 3 MHz figure (the varactor gates float on their 50 kohm bias resistors above a few MHz). Both are open.
+**Cause.** The detector's flops time an input edge later the slower it is, and the feedback clock reached the detector with a 143 ps rise (10 to 90 %) against 50 ps at the reference pin. The loop's zero-charge point therefore lay about 45 ps away from zero phase error at the pins, so the ten cycles, started at a 50 ps error measured at the pins, began about 95 ps from the loop's own lock point, and their correction carried a push that the model does not have. The steps that found it, all scratch runs at tt on 2026-12-22 (schematic):
 
-The same shape was seen with 2 us settling runs: cycle_agreement_pct 43.9 % at tt (after a later varactor revision), 65.98 % at ss and 23.2 % at ff in high mode, and 26.8 % at tt and 19.9 % at ss in low mode, while settle_agreement_pct stayed between 1.6 and 7.2 %.
+1. The ten cycles from a 0 ps and a -50 ps step, beside the +50 ps step of the bench: from 0 ps the error moved to -17.4 ps in ten cycles, from -50 ps only 11.7 % was corrected against 90 % from +50 ps; half the difference of the two steps, 51 %, is near the model's 47 %.
+2. The filter input held at vtune through the warm-up (as the fit deck holds it) and the detector run in lock through the warm-up, with the reference pin following fb: the correction stayed at 88 to 90 %, so neither the start-up of the pump nor a recovery of the filter made the push.
+3. With the filter nodes probed, the filter took 14 to 24 fC a cycle of up charge at errors of +4.5 to -13 ps, where the pump current gives 1 fC or less, and 4.2 fC of down charge in the warm-up where the pin lagged fb by 17.9 ps, as the pump current gives.
+4. The detector, pump and filter alone with a 180 ps source edge on fb against 40 ps on the reference moved the zero-charge offset from +2.0 ps to -43.4 ps, and the same edges swapped to +46.2 ps.
 
-**Fix.** None in the bench. The comparison stays as specified: the model starts from the pre-run's feedback period, and the ten cycles are judged in percent of the transistors' own correction.
+The earlier readings (pump current scaled by 1.6 matched the cycles; the tank's frequency rose faster than the static Kvco gives for the mean vtune) were this push seen through the model.
 
-**Run.** loop_high at tt through `signoff sim` (trim 2, code 3, start 0.598 V), and the model replayed offline from the run's comparison file with the pump current scaled by 1.2, 1.4 and 1.6.
+**Fix, tried and not landed.** Each detector input was given two inverters, the same for both, and the divider's output gate was widened (6 um pull-ups, 1.5 um input gates), so fb rose in 60 ps against 37 ps at the reference pin; with the buffers alone the test of step 4 still moved the offset 36 ps, so the edge itself had to be faster. loop_high at tt then corrected 61.0 % of the step, the model agreed within 19.7 % of that correction, and the settling run's tail fell from 4.56 to 1.79 ps (signoff sim of 2026-12-22, schematic). In the whole signoff run of that change (commit 07a065a, working tree, 2026-12-22) high mode agreed within 19.7 % at tt and 18.5 % at ff, but the low-mode ten cycles corrected only 8.1 % at tt, 0.15 % at ss and -2.2 % at ff, under the 1 % of the correction_low row that these runs had met. The push had hidden a second start effect: 30 ns after a cold start the low-mode oscillator's frequency still falls by about 0.03 MHz a nanosecond (ss, code 3, 0.60 V, oscillator level on the bias block: 3.1785 GHz at 5 ns, 3.1760 GHz at 95 ns, 3.1747 GHz at 175 ns), because the start-up displaces the DC of the varactor gates, which return to their bias through 50 kohm with a time constant near 100 ns. Setting those twelve gate nodes by .ic to values from a long run did not help, since the start-up displaces them again. The change was therefore taken back: the ten-cycle run must first start from a settled oscillator (a warm-up or an initial state that includes the gates' settled charge), and then the detector and divider change can land. The bench keeps the warm-up of step 2, which is the nearer start to a loop in lock.
+
+**Run.** loop_high at tt through `signoff sim`, and scratch runs of its ten-cycle deck and of the spur bench's lock deck, as listed.

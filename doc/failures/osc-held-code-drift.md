@@ -15,4 +15,6 @@ The ladder taps are fractions of vdd, so a higher supply puts more of each slice
 
 **Fix, partial.** The bank step was cut to 0.55 of the first cut (about 1.5 % a code) and the varactor was enlarged, so one code now spans 3.4 to 3.7 %. The least margin rose to -1.16 % at tt, -1.17 % at ss and -1.30 % at ff (low mode worst, schematic, osc bench), but more span raises the drift with it (1.8 to 2.0 % in low mode), so the row is still missed. The remaining fix is a gate bias from a replica of the varactor threshold that does not follow vdd. It must reach the osc bench from the bias block, not from ideal sources, because its outputs follow the process and temperature of the corner. The low mode also needs a core amplitude that does not follow its supply.
 
+**Attempt, scratch (2026-12-22).** Before drawing a threshold-tracking bias, its best case was simulated with ideal sources, at tt, low mode, code 3 and vtune 0.60 V at the four ends of temperature and supply: gate biases held at 0.80, 1.00 and 1.20 V whatever the supply gave a drift of 1.12 % (3.211 GHz at -40 C and 1.14 V, 3.176 GHz at 125 C and 1.26 V), and the same biases also falling 0.6 mV/K, as a threshold replica would move them, 1.08 %. The low-mode margin before drift is 0.82 % at tt (the osc bench's -1.16 % plus its 1.98 % drift), so even an ideal supply-independent, threshold-tracking bias leaves about -0.26 %. The supply dependence of the low-mode core amplitude (0.6 to 0.8 % alone) must go as well, by a core supply or amplitude loop that does not follow vdd, and neither is drawn yet.
+
 **Shown by.** Rows held_margin_pct, high_held_drift_pct and low_held_drift_pct of the osc bench, which runs code 3 at vtune 0.60 V at the four ends of temperature and supply with the corner's process.
