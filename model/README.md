@@ -127,3 +127,15 @@ the loop gain, and the model is started from the feedback period of the loop
 bench's pre-run. In a loop bench run at tt on 2026-12-22 (pre-run period
 4.99862 ns) that raises the model's correction from 46 to 64 %, against 87 %
 on transistors.
+
+The rest of that gap is not the loop gain either. Scratch runs at tt on
+2026-12-22 moved the ten cycles' start: from a 0 ps step the transistors' error
+drifted to -17.4 ps in ten cycles, and from -50 ps they corrected 11.7 % against
+90 % from +50 ps, so half the difference, 51 %, is near the model's 47 %. The
+push comes from the detector, whose flops time the divider's 143 ps fb edge
+about 45 ps later than the reference pin's 50 ps edge, so the loop's own lock
+point lies about 45 ps from zero error at the pins. With buffered detector
+inputs and a 60 ps fb edge the model agreed within 19.7 % in high mode at tt,
+but in low mode the ten cycles then carried the oscillator's slow start (its
+frequency still falling about 0.03 MHz a nanosecond 30 ns after start at ss),
+so that change is not landed yet; see the failure note on the ten-cycle gain.
