@@ -189,15 +189,19 @@ def sampled():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
+def spur_figures(mode, code, gain, trim, result):
+    """Spur of one mode and what it rests on: code, Kvco, trim and vtune ripple."""
+    return {f"{mode}_dbc": pump.spur_dbc(gain, result["ripple"], REFERENCE),
+            f"{mode}_ripple_mv": result["ripple"] * 1e3, f"{mode}_kvco_mhz_per_v": gain / 1e6,
+            f"{mode}_code": code, f"{mode}_trim": trim}
+
+
 def sample_main():
     """The one sampled row, spur_high_mismatch, needs the high-mode spur alone."""
     with ThreadPoolExecutor(WORKERS) as pool:
         code, gain = oscillator_gains(pool, ("high",))["high"]
     trim = pump.choose_trim(gain, "high")
-    result = lock(trim)
-    figures = {"high_dbc": pump.spur_dbc(gain, result["ripple"], REFERENCE),
-               "high_ripple_mv": result["ripple"] * 1e3, "high_kvco_mhz_per_v": gain / 1e6,
-               "high_code": code, "high_trim": trim}
+    figures = spur_figures("high", code, gain, trim, lock(trim))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -218,11 +222,7 @@ def main():
     for mode in TARGET:
         code, gain = gains[mode]
         result = locks[mode]
-        figures[f"{mode}_dbc"] = pump.spur_dbc(gain, result["ripple"], REFERENCE)
-        figures[f"{mode}_ripple_mv"] = result["ripple"] * 1e3
-        figures[f"{mode}_kvco_mhz_per_v"] = gain / 1e6
-        figures[f"{mode}_code"] = code
-        figures[f"{mode}_trim"] = trims[mode]
+        figures |= spur_figures(mode, code, gain, trims[mode], result)
         figures[f"{mode}_offset_ps"] = result["zero"] * 1e12
         figures[f"{mode}_vtune"] = result["vtune"]
         figures[f"{mode}_supply_ma"] = result["supply"] * 1e3

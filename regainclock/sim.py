@@ -59,10 +59,10 @@ def ngspice(command, where, minutes):
     finally:
         timer.cancel()
         process.stdout.close()
-    process.returncode = os.waitstatus_to_exitcode(code)
+    seconds = usage.ru_utime + usage.ru_stime
     if os.WIFSIGNALED(code) and os.WTERMSIG(code) == signal.SIGKILL:
-        return text, None, usage.ru_utime + usage.ru_stime
-    return text, process.returncode, usage.ru_utime + usage.ru_stime
+        return text, None, seconds
+    return text, os.waitstatus_to_exitcode(code), seconds
 
 
 def run(name, body, where=None, minutes=20):
