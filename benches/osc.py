@@ -2,7 +2,6 @@
 # benches/osc.py   oscillator tuning, mode rejection and loop gain
 # ============================================================================
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -32,14 +31,6 @@ def points():
     return sorted(wanted)
 
 
-def corner_conditions():
-    """The corner's own temperature and supply, so a held-code run there is not repeated."""
-    try:
-        return float(os.environ["SIGNOFF_TEMP"]), sim.vdd()
-    except (KeyError, ValueError):
-        return None
-
-
 def band_edge_points(runs, mode):
     low, high = oscillator.WINDOW
     ends = [(mode, code, vtune) for code in CODES for vtune in (low, high)]
@@ -55,14 +46,16 @@ def expected_edges():
 
 def sweep(where):
     middle = KVCO_POINTS[2]
-    own = corner_conditions()
     with ThreadPoolExecutor(PROCESSES) as pool:
         gains = pool.submit(oscillator.loop_gains, where)
         push = None
         if sim.corner() in PUSHING_CORNERS:
             push = pool.submit(oscillator.pushing, "high", KVCO_CODE, middle, where)
-        held = {(mode, pair): pool.submit(oscillator.run_point, mode, KVCO_CODE, middle, where, conditions=pair)
-                for mode in oscillator.MODES for pair in oscillator.HELD_CONDITIONS if pair != own}
+        # The held runs are long, because a cold start at low supply is slow and a
+        # quick run there can still be settling.
+        held = {(mode, pair): pool.submit(oscillator.run_point, mode, KVCO_CODE, middle, where, long=True,
+                                          conditions=pair)
+                for mode in oscillator.MODES for pair in oscillator.HELD_CONDITIONS}
 
         # The band-edge runs are long, for the rejection, and also give those points' frequency.
         long_points = expected_edges()
@@ -74,8 +67,7 @@ def sweep(where):
 
         extra = dict(gains.result())
         for mode in oscillator.MODES:
-            found = [held[mode, pair].result()["frequency"] if pair != own
-                     else runs[mode, KVCO_CODE, middle]["frequency"] for pair in oscillator.HELD_CONDITIONS]
+            found = [held[mode, pair].result()["frequency"] for pair in oscillator.HELD_CONDITIONS]
             extra[f"{mode}_held_drift_pct"] = oscillator.spread_pct(found)
         if push is not None:
             extra["high_push_mhz_v"] = push.result() / 1e6
@@ -87,6 +79,7 @@ def figures(runs, long, extra):
     middle = KVCO_POINTS[2]
     printed = {}
     margins = []
+    resolution = oscillator.search_resolution_pct()
     for mode in oscillator.MODES:
         ends = {code: [runs[mode, code, low]["frequency"], runs[mode, code, high]["frequency"]] for code in CODES}
         fmin, fmax = oscillator.band_edges(ends)
@@ -105,7 +98,7 @@ def figures(runs, long, extra):
         # held code against its neighbours
         curves = {code: [runs[mode, code, vtune]["frequency"] for vtune in (low, middle, high)] for code in CODES}
         drift = extra[f"{mode}_held_drift_pct"]
-        least = min(oscillator.held_margins(curves, drift).values())
+        least = min(oscillator.held_margins(curves, drift, resolution).values())
         printed[f"{mode}_held_margin_pct"] = least
         margins.append(least)
 
@@ -120,6 +113,7 @@ def figures(runs, long, extra):
         printed[f"{mode}_primary_mv"] = centre["primary_swing"] * 1e3
         printed[f"{mode}_secondary_mv"] = centre["secondary_swing"] * 1e3
     printed["held_margin_pct"] = min(margins)
+    printed["search_resolution_pct"] = resolution
     printed.update(extra)
     return printed
 

@@ -144,8 +144,11 @@ fix taken and the run that covers it.
      - high
      - Budgeted per side in R16. The code span was raised from 2.6 to 3.4 %
        or more, but the held drift of 1.4 to 2.0 % still leaves the margin
-       negative. A varactor gate bias that tracks the threshold and does not
-       follow vdd is the remaining fix.
+       negative. Varactor channels on a follower of vtune with gate biases
+       from a bandgap reference cut the drift to about 0.5 % and met the
+       margin at tt and ff in the osc bench, but cost code span or low-mode Q
+       and left the high mode weak at ss, -40 C, 1.14 V, so it is not landed
+       (osc-held-code-drift.md).
      - own row held_code_margin on the osc bench at every corner, which
        measures the drift at the corner's process from -40 to 125 C at 1.14
        and 1.26 V. Listed as open.
@@ -230,9 +233,10 @@ before the plan was changed. The table gives each finding with its cover.
        half needed 2.25 % of reach after warming and had 2.06 %.
      - medium
      - Each code's reach on each side of its mid-window frequency must
-       exceed half the step to that neighbour, plus the 0.4 % search
-       resolution, plus the held drift. The margin is -1.2 to -1.3 % at
-       every corner (see R11).
+       exceed half the step to that neighbour, plus the search resolution
+       (one count of the long count of feedback half periods, 0.195 %), plus
+       the held drift, taken from long runs. The margin is negative at every
+       corner (see R11 and signoff/pending).
      - own row held_code_margin on the osc bench; listed as open
    * - R17
      - A target 0.1 to 0.36 % outside the chosen code's reach lets vtune run

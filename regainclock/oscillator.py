@@ -1,6 +1,7 @@
 # ============================================================================
 # regainclock/oscillator.py   oscillator runs and tuning measurements
 # ============================================================================
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,7 @@ from . import sim, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL = ROOT / "circuits" / "levels" / "oscillator.sp"
+SEARCH_RTL = ROOT / "rtl" / "band_search.sv"
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -30,8 +32,7 @@ MODES = {
              "quick_settle": 5e-9, "quick_window": 8e-9},
 }
 
-# held code: band search resolution and the temperature and supply ends
-RESOLUTION_PCT = 0.4
+# held code: the temperature and supply ends
 HELD_CONDITIONS = ((-40, 1.26), (-40, 1.14), (125, 1.14), (125, 1.26))
 
 SETTLED      = 1e-3
@@ -180,7 +181,22 @@ def spread_pct(frequency_hz):
     return float((frequency_hz.max() / frequency_hz.min() - 1) * 100)
 
 
-def held_margins(curves, drift_pct, resolution_pct=RESOLUTION_PCT):
+def search_resolution_pct(source=SEARCH_RTL):
+    """Resolution of the band search's final choice, in %, from its long count.
+
+    The counter sums feedback half periods, so a long count of LONG reference
+    cycles reads 2 * LONG at the target, to within one."""
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise ValueError(f"band search source not readable: {error}") from None
+    found = re.findall(r"parameter\s+int\s+LONG\s*=\s*(\d+)\s*[,)]", text)
+    if len(found) != 1 or int(found[0]) < 1:
+        raise ValueError(f"{source}: no single LONG parameter")
+    return 100.0 / (2 * int(found[0]))
+
+
+def held_margins(curves, drift_pct, resolution_pct):
     """Margin in % of each code side that has a neighbour, from {code: (f_low, f_mid, f_high)}.
 
     f_low, f_mid and f_high are taken at the bottom, middle and top of the window.

@@ -203,15 +203,15 @@ def test_spread_rejects_bad_input():
 
 
 def test_held_margins_known_answer():
-    margins = oscillator.held_margins(HELD, 0.1)
+    margins = oscillator.held_margins(HELD, 0.1, 0.4)
     assert margins[1, "up"] == pytest.approx(1.6 - 1.0 - 0.4 - 0.1, abs=1e-9)
     assert margins[0, "down"] == pytest.approx((1 - 1.003 / 1.02) * 100 - (1 - 1 / 1.02) * 50 - 0.5, abs=1e-9)
     assert set(margins) == {(1, "up"), (0, "down")}
 
 
 def test_held_margins_drift_and_resolution_count_once():
-    base = oscillator.held_margins(HELD, 0.1)
-    doubled = oscillator.held_margins(HELD, 0.2)
+    base = oscillator.held_margins(HELD, 0.1, 0.4)
+    doubled = oscillator.held_margins(HELD, 0.2, 0.4)
     finer = oscillator.held_margins(HELD, 0.1, resolution_pct=0.2)
     for side in base:
         assert doubled[side] == pytest.approx(base[side] - 0.1)
@@ -219,28 +219,28 @@ def test_held_margins_drift_and_resolution_count_once():
 
 
 def test_held_margins_same_in_both_orders():
-    forward = oscillator.held_margins(dict(HELD), 0.1)
-    backward = oscillator.held_margins(dict(reversed(list(HELD.items()))), 0.1)
+    forward = oscillator.held_margins(dict(HELD), 0.1, 0.4)
+    backward = oscillator.held_margins(dict(reversed(list(HELD.items()))), 0.1, 0.4)
     assert forward == pytest.approx(backward)
     # a short half is found on either side
-    short_up = oscillator.held_margins({1: (0.985e9, 1.0e9, 1.012e9), 0: HELD[0]}, 0.0)
+    short_up = oscillator.held_margins({1: (0.985e9, 1.0e9, 1.012e9), 0: HELD[0]}, 0.0, 0.4)
     assert short_up[1, "up"] < 0 < short_up[0, "down"]
-    short_down = oscillator.held_margins({1: HELD[1], 0: (1.012e9, 1.020e9, 1.035e9)}, 0.0)
+    short_down = oscillator.held_margins({1: HELD[1], 0: (1.012e9, 1.020e9, 1.035e9)}, 0.0, 0.4)
     assert short_down[0, "down"] < 0 < short_down[1, "up"]
 
 
 def test_held_margins_reject_bad_input():
     with pytest.raises(ValueError):
-        oscillator.held_margins({0: HELD[0]}, 0.1)
+        oscillator.held_margins({0: HELD[0]}, 0.1, 0.4)
     with pytest.raises(ValueError):
-        oscillator.held_margins({**HELD, 0: (1.035e9, 1.020e9, 1.003e9)}, 0.1)
+        oscillator.held_margins({**HELD, 0: (1.035e9, 1.020e9, 1.003e9)}, 0.1, 0.4)
     with pytest.raises(ValueError):
-        oscillator.held_margins({**HELD, 0: (1.003e9, np.nan, 1.035e9)}, 0.1)
+        oscillator.held_margins({**HELD, 0: (1.003e9, np.nan, 1.035e9)}, 0.1, 0.4)
     with pytest.raises(ValueError):
-        oscillator.held_margins({**HELD, 0: (1.003e9, 1.020e9)}, 0.1)
+        oscillator.held_margins({**HELD, 0: (1.003e9, 1.020e9)}, 0.1, 0.4)
     for drift in (-0.1, np.nan):
         with pytest.raises(ValueError):
-            oscillator.held_margins(HELD, drift)
+            oscillator.held_margins(HELD, drift, 0.4)
 
 
 def test_conditions_follow_the_header():
@@ -252,3 +252,28 @@ def test_conditions_follow_the_header():
     for bad in ((125, 12), (1250, 1.14)):
         with pytest.raises(ValueError):
             oscillator.transient_deck("low", 3, 0.6, "held", conditions=bad)
+
+
+def test_search_resolution_from_the_long_count(tmp_path):
+    source = tmp_path / "band_search.sv"
+    source.write_text("module band_search #(\n    parameter int SHORT  = 64,\n    parameter int LONG   = 256,\n"
+                      "    parameter int SETTLE = 8\n) ();\nendmodule\n")
+    assert oscillator.search_resolution_pct(source) == pytest.approx(100 / 512)
+    source.write_text(source.read_text().replace("LONG   = 256", "LONG   = 128"))
+    assert oscillator.search_resolution_pct(source) == pytest.approx(100 / 256)
+
+
+def test_search_resolution_of_the_logic_as_built():
+    assert oscillator.search_resolution_pct() == pytest.approx(100 / 512)
+
+
+def test_search_resolution_rejects_missing_or_garbled_source(tmp_path):
+    with pytest.raises(ValueError):
+        oscillator.search_resolution_pct(tmp_path / "absent.sv")
+    garbled = tmp_path / "band_search.sv"
+    garbled.write_text("module band_search #(parameter int SHORT = 64) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        oscillator.search_resolution_pct(garbled)
+    garbled.write_text("parameter int LONG = 256,\nparameter int LONG = 512)\n")
+    with pytest.raises(ValueError):
+        oscillator.search_resolution_pct(garbled)

@@ -18,3 +18,13 @@ The ladder taps are fractions of vdd, so a higher supply puts more of each slice
 **Attempt, scratch (2026-12-22).** Before drawing a threshold-tracking bias, its best case was simulated with ideal sources, at tt, low mode, code 3 and vtune 0.60 V at the four ends of temperature and supply: gate biases held at 0.80, 1.00 and 1.20 V whatever the supply gave a drift of 1.12 % (3.211 GHz at -40 C and 1.14 V, 3.176 GHz at 125 C and 1.26 V), and the same biases also falling 0.6 mV/K, as a threshold replica would move them, 1.08 %. The low-mode margin before drift is 0.82 % at tt (the osc bench's -1.16 % plus its 1.98 % drift), so even an ideal supply-independent, threshold-tracking bias leaves about -0.26 %. The supply dependence of the low-mode core amplitude (0.6 to 0.8 % alone) must go as well, by a core supply or amplitude loop that does not follow vdd, and neither is drawn yet.
 
 **Shown by.** Rows held_margin_pct, high_held_drift_pct and low_held_drift_pct of the osc bench, which runs code 3 at vtune 0.60 V at the four ends of temperature and supply with the corner's process.
+
+**Attempt, not landed (2026-12-22).** The varactor channels were moved onto an NMOS source follower of vtune (the slices' own 0.18 um device, 120 um at 62 uA), so they sit one threshold below vtune and the step of each slice falls at a fixed vtune whatever the threshold does. The gate biases then drop to 0.38, 0.55 and 0.80 V, which a current-mode bandgap reference (npn13G2 diodes, rppd string with one rsil segment for +0.35 mV/K) gives at 1.14 V as well, flat to 2.7 mV over supply. The same reference gave the bias block's current reference in place of the ladder tap, the low-mode core went to 2 mA so that its amplitude is set by current and not by vdd, and the band search resolution was taken as one count of its long count (0.195 %). Osc bench at tt, ss and ff (schematic, `signoff sim` of the work in progress, the last row with the held runs long):
+
+| Slices (um) | Taps (V) | Held margin tt / ss / ff | Held drift high, low (tt) | Rows that moved out of their limits |
+|---|---|---|---|---|
+| 64/24/50 | 0.38/0.55/0.80 | -0.01 / -0.52 / -0.02 % | 0.49, 0.69 % | high_code_span 2.85 %, low_code_span 2.99 %, low_mode_other_gain 0.53 at ff |
+| 74/28/58 | 0.38/0.55/0.80 | +0.22 / no value / +0.19 % | 0.46, 0.62 % | low_modal_q 7.92 at tt |
+| 64/24/50 | 0.45/0.65/0.85 | +0.20 / -0.49 / +0.21 % | 0.42, 0.58 % | high_code_span 2.96 %, low_kvco_spread 17.1 % at ss |
+
+The held drift fell from 1.6 to 2.0 % to about 0.5 to 0.7 % at tt, and the margin was met at tt and ff. The follower's gain of about 0.86 (body effect) costs code span, more varactor costs the low-mode Q, and at ss the high mode runs weak at -40 C and 1.14 V (primary swing 72 mV in a long run), which leaves a drift of 1.1 % there. None of these was resolved in the time, so the circuit change was not landed and the circuits stay as in the rows above this attempt. The next step is a varactor with less channel loss at the top slice, so that span and Q can both be kept, and a look at the high mode's start at -40 C, 1.14 V, ss.
