@@ -8,6 +8,7 @@ regainclock clock chain bench: oscillator, tank buffer, driver and divider
 .include ../circuits/transformer.sp
 .include ../circuits/vco_core.sp
 .include ../circuits/varactor.sp
+.include ../circuits/tune_follower.sp
 .include ../circuits/bank.sp
 .include ../circuits/sec_driver.sp
 .include ../circuits/tank_buffer.sp
@@ -16,6 +17,8 @@ regainclock clock chain bench: oscillator, tank buffer, driver and divider
 .include ../circuits/tspc_div2.sp
 .include ../circuits/div_mux.sp
 .include ../circuits/cml_driver.sp
+.include ../circuits/reference.sp
+.include ../circuits/bias.sp
 .include ../circuits/levels/oscillator.sp
 .include ../circuits/levels/divider.sp
 
@@ -31,19 +34,15 @@ Vone     one      0  {vdd}
 Vzero    zero     0  0
 Vtune    vtune    0  {vtune}
 Vrst     rst      0  pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
-Vvar0    vvar0    0  {0.667*vdd}
-Vvar1    vvar1    0  {0.833*vdd}
-Vvar2    vvar2    0  {vdd}
-Vsec     vsec     0  0.15
+
+* bias blocks for the core, secondary and varactor gates, as in the IP
+Xbias_h  one ib_core_h ib_sec_h ib_cml_h ib_cp_h ib_drv_bh vmid_h vvar0_h vvar1_h vvar2_h vsec_h vdd 0 bias
+Xbias_l  one ib_core_l ib_sec_l ib_cml_l ib_cp_l ib_drv_bl vmid_l vvar0_l vvar1_l vvar2_l vsec_l vdd 0 bias
 
 * reference currents
-Icore_h  ib_core_h 0        50u
-Isec_h   ib_sec_h  0        50u
 Ibuf_h   vdd       ib_buf_h 50u
 Idiv_h   vdd       ib_div_h 50u
 Idrv_h   vdd       ib_drv_h 50u
-Icore_l  ib_core_l 0        50u
-Isec_l   ib_sec_l  0        50u
 Ibuf_l   vdd       ib_buf_l 50u
 Idiv_l   vdd       ib_div_l 50u
 Idrv_l   vdd       ib_drv_l 50u
@@ -53,7 +52,7 @@ Idrv_l   vdd       ib_drv_l 50u
 * ----------------------------------------------------------------------------
 * Both banks hold code 3 in either mode.
 Xosc_h   bp_h bn_h vtune one one zero one one zero one one ib_core_h ib_sec_h ib_buf_h
-+        vvar0 vvar1 vvar2 vsec vdd 0 oscillator
++        vvar0_h vvar1_h vvar2_h vsec_h vdd 0 oscillator
 Xdiv_h   bp_h bn_h fb_h rst one one ib_div_h vdd 0 divider
 Xdrv_h   bp_h bn_h op_h on_h one ib_drv_h vdd 0 cml_driver
 Rt_h     op_h on_h 100
@@ -65,7 +64,7 @@ Cfb_h    fb_h 0    10f   ; detector input
 * Low mode
 * ----------------------------------------------------------------------------
 Xosc_l   bp_l bn_l vtune one one zero one one zero one zero ib_core_l ib_sec_l ib_buf_l
-+        vvar0 vvar1 vvar2 vsec vdd 0 oscillator
++        vvar0_l vvar1_l vvar2_l vsec_l vdd 0 oscillator
 Xdiv_l   bp_l bn_l fb_l rst zero one ib_div_l vdd 0 divider
 Xdrv_l   bp_l bn_l op_l on_l one ib_drv_l vdd 0 cml_driver
 Rt_l     op_l on_l 100
@@ -92,8 +91,6 @@ Ikicks_l xosc_l.s2 xosc_l.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
 * with it, so the ratio reads 31 or 33 when the divider drops or adds a cycle
 * and the oscillator's settling drift stays out of it. The swing is taken
 * over the last 4 ns, after the tank amplitude has settled.
-* KLU, as on the oscillator bench
-.option klu
 .tran 3p 30n 0 3p
 
 .control

@@ -178,8 +178,6 @@ def oscillator_deck(mode, vdd, code, vtune, name):
         f"Cbn bn 0 {oscillator.BUFFER_LOAD:g}",
         f"Ikickp xosc.p2 xosc.p1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
         f"Ikicks xosc.s2 xosc.s1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
-        "* KLU, as on the oscillator bench",
-        ".option klu",
         ".control",
         f"tran {step:.4g} {stop:g} 0 {step:.4g}",
         "set wr_singlescale",
@@ -312,7 +310,7 @@ def settling_run(mode, vdd, fit, trim, load):
         ".ic v(xmodel.excess)=0",
         # Trap stopped on a too-small time step in the detector's supply at ss.
         # No resonator is simulated in this run, so Gear's damping costs nothing.
-        ".option method=gear klu",
+        ".option method=gear",
         ".control",
         f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
         "set wr_singlescale",

@@ -11,7 +11,7 @@
 * bit 0, one LSB
 XCa0  a    xa0  cap_cmim w=6.38u l=6.38u        ; sized for a 25 fF net step
 XCb0  b    xb0  cap_cmim w=6.38u l=6.38u
-XS0   xa0  b0   xb0  vss sg13_lv_nmos w=26u l=0.13u ng=13  ; bank Q of 25 at 6.4 GHz
+XS0   xa0  b0   xb0  vss sg13_lv_nmos w=52u l=0.13u ng=26  ; bank Q of about 50 at 6.4 GHz; the low-mode modal Q needs it, the off capacitance costs no span
 XRa0  xa0  nb0  vss rppd w=0.5u l=38u           ; 20 kohm
 XRb0  xb0  nb0  vss rppd w=0.5u l=38u
 XIp0  nb0  b0   vdd  vdd sg13_lv_pmos w=1u l=0.13u
@@ -20,7 +20,7 @@ XIn0  nb0  b0   vss  vss sg13_lv_nmos w=0.5u l=0.13u
 * bit 1, two LSB
 XCa1  a    xa1  cap_cmim w=9.05u l=9.05u
 XCb1  b    xb1  cap_cmim w=9.05u l=9.05u
-XS1   xa1  b1   xb1  vss sg13_lv_nmos w=52u l=0.13u ng=26
+XS1   xa1  b1   xb1  vss sg13_lv_nmos w=104u l=0.13u ng=52
 XRa1  xa1  nb1  vss rppd w=0.5u l=38u
 XRb1  xb1  nb1  vss rppd w=0.5u l=38u
 XIp1  nb1  b1   vdd  vdd sg13_lv_pmos w=1u l=0.13u
@@ -29,7 +29,7 @@ XIn1  nb1  b1   vss  vss sg13_lv_nmos w=0.5u l=0.13u
 * bit 2, four LSB
 XCa2  a    xa2  cap_cmim w=12.76u l=12.76u
 XCb2  b    xb2  cap_cmim w=12.76u l=12.76u
-XS2   xa2  b2   xb2  vss sg13_lv_nmos w=106u l=0.13u ng=53
+XS2   xa2  b2   xb2  vss sg13_lv_nmos w=212u l=0.13u ng=106
 XRa2  xa2  nb2  vss rppd w=0.5u l=38u
 XRb2  xb2  nb2  vss rppd w=0.5u l=38u
 XIp2  nb2  b2   vdd  vdd sg13_lv_pmos w=1u l=0.13u

@@ -12,27 +12,32 @@ XMe2  enb  en   vss vss  sg13_lv_nmos w=0.5u l=0.13u
 * ----------------------------------------------------------------------------
 * Voltage ladder, 100 uA
 * ----------------------------------------------------------------------------
-* The ladder sets every tap as a share of vdd. Its 3 kohm source impedance at
-* vmid charges the filter's 84 pF in about 1 us through the preset switches.
-XRl0  vdd   vvar2 vss rppd w=1u l=5.57u      ; no ladder current, so vvar2 sits at vdd
-XRl1  vdd   vvar1 vss rppd w=1u l=7.5u       ; 2 kohm, 1.00 V
-XRl2  vvar1 vvar0 vss rppd w=1u l=7.5u       ; 2 kohm, 0.80 V
-XRl3  vvar0 vmid  vss rppd w=1u l=7.5u       ; 2 kohm, 0.60 V
-XRl5  vmid  vref  vss rppd w=1u l=11.4u      ; 3 kohm, 0.30 V
-XRl6  vref  vsec  vss rppd w=1u l=5.57u      ; 1.5 kohm, 0.15 V
+* The ladder sets the filter preset and the secondary bias as shares of vdd.
+* Its 3 kohm source impedance at vmid charges the filter's 84 pF in about
+* 1 us through the preset switches.
+XRl1  vdd   vmid  vss rppd w=1u l=22.5u      ; 6 kohm, 0.60 V
+XRl5  vmid  ltap  vss rppd w=1u l=11.4u      ; 3 kohm
+XRl6  ltap  vsec  vss rppd w=1u l=5.57u      ; 1.5 kohm, 0.15 V
 XRl7  vsec  lbot  vss rppd w=1u l=5.41u      ; 1.5 kohm less the switch
 XMl   lbot  en    vss vss sg13_lv_nmos w=20u l=0.13u ng=4   ; about 40 ohm on
 
 * ----------------------------------------------------------------------------
-* Current reference, 0.30 V tap over an rppd resistor
+* Supply-independent reference and varactor gate biases
+* ----------------------------------------------------------------------------
+* The gate biases and the current reference must not follow vdd, because a
+* held bank code has to keep its reach from 1.14 to 1.26 V.
+Xref  en    vvar0 vvar1 vvar2 vref vdd vss  reference
+
+* ----------------------------------------------------------------------------
+* Current reference, 0.25 V over an rppd resistor
 * ----------------------------------------------------------------------------
 * The reference resistor is rppd like R1 of the filter, so the pump current
 * times R1 holds over the resistor corners.
 XMref pb    og   src  vss sg13_lv_nmos w=20u l=0.5u ng=2   ; low gate voltage leaves the amplifier pair in saturation
-XRref src   vss  vss  rppd w=1u l=23.08u     ; 6 kohm, 50 uA from 0.30 V
+XRref src   vss  vss  rppd w=1u l=19.17u     ; 5 kohm, 50 uA from 0.25 V
 XMd   pb    pb   vdd  vdd sg13_lv_pmos w=20u l=1u ng=2    ; unit PMOS, 50 uA
 
-XMa1  oa    vref tail vdd sg13_lv_pmos w=32u l=2u         ; PMOS pair, input at 0.30 V, long for gain
+XMa1  oa    vref tail vdd sg13_lv_pmos w=32u l=2u         ; PMOS pair, input at 0.25 V, long for gain
 XMa2  og    src  tail vdd sg13_lv_pmos w=32u l=2u
 XMa3  oa    oa   vss  vss sg13_lv_nmos w=4u  l=4u
 XMa4  og    oa   vss  vss sg13_lv_nmos w=4u  l=4u
@@ -69,7 +74,7 @@ XMo4  ns     pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2      ; feeds the sink mirro
 * ----------------------------------------------------------------------------
 XMn0  ns      ns vss vss sg13_lv_nmos w=10u l=1u ng=2
 XMn1  ib_core ns vss vss sg13_lv_nmos w=10u l=1u ng=2
-XMn2  ib_sec  ns vss vss sg13_lv_nmos w=10u l=1u ng=2
+XMn2  ib_sec  ns vss vss sg13_lv_nmos w=12u l=1u ng=2      ; 1.2 units, high-mode loop gain at ss
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -3,8 +3,9 @@
 * ============================================================================
 * The antiphase pair senses the primary and drives the secondary, and the
 * cross-coupled pair adds negative conductance on the secondary itself. Each
-* has its own tail. With en low the mirror is cut from ibias and its gate
-* line is pulled to vdd, leaving only the tails' leakage.
+* has its own tail. The mirror takes its current from ibias through a pass
+* gate; with en low the gate opens and XUd pulls the mirror's gate line to
+* vdd, leaving only the tails' leakage.
 
 .subckt sec_driver gp gn dp dn en ibias vbias vdd vss
 
@@ -30,7 +31,8 @@ XMtx  sx   gd   vdd  vdd  sg13_lv_pmos w=2240u l=0.25u ng=560 ; 140x, 7 mA
 * enable
 XIen_p enb en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XIen_n enb en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XSd   ibias enb gd   vdd  sg13_lv_pmos w=4u l=0.13u
+XSn   ibias en  gd   vss  sg13_lv_nmos w=4u l=0.13u       ; pass gate, NMOS half: about 0.6 V of drive at -40 C and 1.14 V
+XSd   ibias enb gd   vdd  sg13_lv_pmos w=4u l=0.13u       ; pass gate, PMOS half: only conducts while gd sits a threshold above vss
 XUd   gd   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 
 * wire estimates

@@ -2,46 +2,51 @@
 * varactor.sp   three-slice MOS varactor on one winding
 * ============================================================================
 * Each slice is an inversion-mode NMOS whose gate is AC-coupled to the tank
-* and biased from its own vb line, while source and drain sit on vtune. The
-* three gate biases are staggered, so the slices switch over in turn and the
-* slope of C against vtune stays nearly flat across the window.
-* The back bias from vtune puts the capacitance step at about 0.5 V of
-* gate-to-vtune voltage, so the biases sit high (2/3, 5/6 and 1 times vdd).
-* No bias can rise above vdd, so the top slice is 0.35 um long instead: its
-* threshold is about 80 mV lower than at 0.18 um, which moves its step up
-* toward the top of the window.
+* and biased from its own vb line. Source and drain sit on vch, the tune
+* follower's output one threshold below vtune, so the gate biases are low
+* fixed taps of the reference (0.38, 0.55 and 0.80 V). They are staggered,
+* so the slices switch over in turn and the slope of C against vtune stays
+* nearly flat across the window. The top slice is 0.35 um long, and its
+* lower threshold puts its step at the top of the window.
+*
+* Most of the tank's loss outside the coil sits in these slices, and most of
+* it in the long top slice, whose loss and tuning come together. Port
+* admittance sweeps at tt (low mode, code 3, vtune 0.60 V) gave the sizes:
+* 4 um fingers on the bottom slice raise the modal Q and keep its span, while
+* wider fingers on the top slice trade span for Q one for one; a larger
+* coupling capacitor adds span to every slice at some Q.
 
-.subckt varactor a b vtune vb0 vb1 vb2 vss
+.subckt varactor a b vch vb0 vb1 vb2 vss
 
 * slice 0, side a
-XCa0  a    ga0  cap_cmim w=26u l=26u            ; coupling, 1 pF
-XMa0  vtune ga0 vtune vss sg13_lv_nmos w=64u l=0.18u ng=64 rfmode=1 ; bottom of the window, also at ff
-XRa0  ga0  vb0  vss rppd w=0.5u l=96u           ; 50 kohm, light tank load
+XCa0  a    ga0  cap_cmim w=32u l=32u            ; coupling, 1.5 pF: more of each slice's step reaches the tank
+XMa0  vch  ga0 vch  vss sg13_lv_nmos w=64u l=0.18u ng=16 rfmode=1 ; bottom of the window, also at ff; 4 um fingers, fewer drains to lose through
+XRa0  ga0  vb0  vss rhigh w=0.5u l=33.8u         ; 100 kohm, light tank load; short rhigh, little capacitance on the gate
 
 * slice 1, side a
-XCa1  a    ga1  cap_cmim w=26u l=26u
-XMa1  vtune ga1 vtune vss sg13_lv_nmos w=24u l=0.18u ng=24 rfmode=1 ; small, the slices overlap mid-window
-XRa1  ga1  vb1  vss rppd w=0.5u l=96u
+XCa1  a    ga1  cap_cmim w=32u l=32u
+XMa1  vch  ga1 vch  vss sg13_lv_nmos w=40u l=0.18u ng=40 rfmode=1 ; small, the slices overlap mid-window; the cheapest span in Q
+XRa1  ga1  vb1  vss rhigh w=0.5u l=33.8u
 
 * slice 2, side a
-XCa2  a    ga2  cap_cmim w=26u l=26u
-XMa2  vtune ga2 vtune vss sg13_lv_nmos w=50u l=0.35u ng=50 rfmode=1 ; long for a lower threshold
-XRa2  ga2  vb2  vss rppd w=0.5u l=96u
+XCa2  a    ga2  cap_cmim w=32u l=32u
+XMa2  vch  ga2 vch  vss sg13_lv_nmos w=50u l=0.35u ng=50 rfmode=1 ; long for a lower threshold
+XRa2  ga2  vb2  vss rhigh w=0.5u l=33.8u
 
 * slice 0, side b
-XCb0  b    gb0  cap_cmim w=26u l=26u
-XMb0  vtune gb0 vtune vss sg13_lv_nmos w=64u l=0.18u ng=64 rfmode=1
-XRb0  gb0  vb0  vss rppd w=0.5u l=96u
+XCb0  b    gb0  cap_cmim w=32u l=32u
+XMb0  vch  gb0 vch  vss sg13_lv_nmos w=64u l=0.18u ng=16 rfmode=1
+XRb0  gb0  vb0  vss rhigh w=0.5u l=33.8u
 
 * slice 1, side b
-XCb1  b    gb1  cap_cmim w=26u l=26u
-XMb1  vtune gb1 vtune vss sg13_lv_nmos w=24u l=0.18u ng=24 rfmode=1
-XRb1  gb1  vb1  vss rppd w=0.5u l=96u
+XCb1  b    gb1  cap_cmim w=32u l=32u
+XMb1  vch  gb1 vch  vss sg13_lv_nmos w=40u l=0.18u ng=40 rfmode=1
+XRb1  gb1  vb1  vss rhigh w=0.5u l=33.8u
 
 * slice 2, side b
-XCb2  b    gb2  cap_cmim w=26u l=26u
-XMb2  vtune gb2 vtune vss sg13_lv_nmos w=50u l=0.35u ng=50 rfmode=1
-XRb2  gb2  vb2  vss rppd w=0.5u l=96u
+XCb2  b    gb2  cap_cmim w=32u l=32u
+XMb2  vch  gb2 vch  vss sg13_lv_nmos w=50u l=0.35u ng=50 rfmode=1
+XRb2  gb2  vb2  vss rhigh w=0.5u l=33.8u
 
 * wire estimates
 Cw_a  a    vss  6f                              ; wire estimate

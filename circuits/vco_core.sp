@@ -11,8 +11,8 @@
 .subckt vco_core tp tn en hi ibias vdd vss
 
 * cross-coupled pairs
-XMn1  tp   tn   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=20   ; wide for 3 mA within the headroom
-XMn2  tn   tp   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=20
+XMn1  tp   tn   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=24   ; low-mode loop gain at ss on 2 mA
+XMn2  tn   tp   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=24
 XMp1  tp   tn   ts   ts   sg13_lv_pmos w=80u l=0.13u ng=40   ; own well on ts for headroom
 XMp2  tn   tp   ts   ts   sg13_lv_pmos w=80u l=0.13u ng=40
 
@@ -21,8 +21,8 @@ XCpad tp   tn   cap_cmim w=10.26u l=10.26u
 
 * tail mirror, 50 uA reference
 XMd   ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; low overdrive for the tail headroom
-XMlo  ts   glo  vdd  vdd  sg13_lv_pmos w=960u l=0.25u ng=240 ; 60x, 3 mA in low mode
-XMhi  ts   ghi  vdd  vdd  sg13_lv_pmos w=32u l=0.25u ng=8    ; 2x, about 0.1 mA in high mode
+XMlo  ts   glo  vdd  vdd  sg13_lv_pmos w=640u l=0.25u ng=160 ; 40x, 2 mA, amplitude set by current, not by vdd
+XMhi  ts   ghi  vdd  vdd  sg13_lv_pmos w=24u l=0.25u ng=6    ; 1.5x, about 75 uA in high mode, low resonance held under 0.5
 XCglo glo  vdd  cap_cmim w=10u l=10u                          ; tail noise filter
 XCghi ghi  vdd  cap_cmim w=10u l=10u
 

@@ -101,19 +101,20 @@ def filter_values(where=None):
 # Varactor load on vtune
 # ----------------------------------------------------------------------------
 # At loop frequencies the windings short each tank node to its neighbour, so
-# both varactor blocks are placed with their tank sides at ground. The gate
-# resistors make the load fall with frequency (2.2 pF at 1 MHz, 1.9 pF at
-# 10 MHz, tt, 0.35 V), so it is taken near the loop's crossover.
+# both varactor blocks are placed with their tank sides at ground. Since the
+# varactor channels hang on the follower's source, vtune sees the follower's
+# gate alone, with the core's reference diode and the bias block beside it.
 def load_deck(name, vdd):
-    biases = "\n".join(f"Vvar{k}    vvar{k}    0  {fraction * vdd:.6g}"
-                       for k, fraction in enumerate(oscillator.VARACTOR_BIAS))
     sweeps = "\n".join(f"alter Vtune dc = {vtune}\nac lin 3 {LOAD_HZ * 0.9:g} {LOAD_HZ * 1.1:g}\n"
                        f"wrdata {name}_{k}.txt real(-i(Vtune)) imag(-i(Vtune))"
                        for k, vtune in enumerate(LOAD_POINTS))
-    return f"""{biases}
+    return f"""Vdd      vdd      0  {vdd:.6g}
+Xbias    vdd ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 0 bias
+Xcore    0 0 0 0 ib_core vdd 0 vco_core
 Vtune    vtune    0  dc {VMID} ac 1
-Xvarp    0 0 vtune vvar0 vvar1 vvar2 0 varactor
-Xvars    0 0 vtune vvar0 vvar1 vvar2 0 varactor
+Xfol     vtune vch ib_core vdd 0 tune_follower
+Xvarp    0 0 vch vvar0 vvar1 vvar2 0 varactor
+Xvars    0 0 vch vvar0 vvar1 vvar2 0 varactor
 .control
 set wr_singlescale
 {sweeps}
@@ -122,7 +123,7 @@ set wr_singlescale
 
 
 def load_capacitance(f_hz, conductance, susceptance):
-    """Mean capacitance (F) of an admittance that must be capacitive and lossy at most."""
+    """Mean capacitance (F) of an admittance that must be capacitive."""
     try:
         f_hz, conductance, susceptance = (np.atleast_1d(np.asarray(value, float))
                                           for value in (f_hz, conductance, susceptance))
@@ -132,13 +133,15 @@ def load_capacitance(f_hz, conductance, susceptance):
         raise ModelError("the load admittance needs equal columns")
     if not all(np.all(np.isfinite(value)) for value in (f_hz, conductance, susceptance)) or np.any(f_hz <= 0):
         raise ModelError("the load admittance is missing or garbled")
-    if np.any(susceptance <= 0) or np.any(conductance < 0):
-        raise ModelError(f"the load is not a lossy capacitance: G {conductance} S, B {susceptance} S")
+    # A follower's gate shows a small negative conductance, which the model
+    # leaves out; one as large as a tenth of the susceptance is no capacitance.
+    if np.any(susceptance <= 0) or np.any(conductance < -0.1 * susceptance):
+        raise ModelError(f"the load is not a capacitance: G {conductance} S, B {susceptance} S")
     return float(np.mean(susceptance / (2 * np.pi * f_hz)))
 
 
 def varactor_load(where=None):
-    """Capacitance (F) on vtune of both varactor blocks near the crossover, {vtune: C}."""
+    """Capacitance (F) on vtune of the varactors' follower near the crossover, {vtune: C}."""
     where = Path(where or sim.folder())
     sim.run("model_load", load_deck("model_load", sim.vdd()), where, minutes=5)
     loads = {}

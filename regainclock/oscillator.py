@@ -16,8 +16,6 @@ SEARCH_RTL = ROOT / "rtl" / "band_search.sv"
 # Operating point
 # ----------------------------------------------------------------------------
 # Varactor gate biases as fractions of vdd, as a resistor string gives them.
-VARACTOR_BIAS  = (0.667, 0.833, 1.0)
-SECONDARY_BIAS = 0.15
 INACTIVE_CODE  = 3
 WINDOW         = (0.35, 0.85)
 BUFFER_LOAD    = 30e-15
@@ -293,9 +291,11 @@ def _bench(mode, code, vtune, enable=1, tone=None, conditions=None):
     for bank, bits in (("l", low_bits), ("h", high_bits)):
         for bit, on in enumerate(bits):
             lines.append(f"V{bank}{bit}     {bank}{bit}      0  {'{vdd}' if on else 0}")
-    lines += ["Icore   ib_core 0    50u", "Isec    ib_sec  0    50u", "Ibuf    vdd     ib_buf 50u",
-              f"Vvar0   vvar0   0  {{{VARACTOR_BIAS[0]:g}*vdd}}", f"Vvar1   vvar1   0  {{{VARACTOR_BIAS[1]:g}*vdd}}",
-              f"Vvar2   vvar2   0  {{{VARACTOR_BIAS[2]:g}*vdd}}", f"Vsec    vsec    0  {SECONDARY_BIAS}",
+    # The bias block sits on its own quiet supply, as vdd_ana does in the IP,
+    # so a tone on vdd reaches only the oscillator level.
+    lines += ["Vana    vana    0  {vdd}",
+              "Xbias   vana ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vana 0 bias",
+              "Ibuf    vdd     ib_buf 50u",
               "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
               f"Cbp     bp      0  {BUFFER_LOAD:g}", f"Cbn     bn      0  {BUFFER_LOAD:g}"]
     return "\n".join(lines) + "\n"
@@ -307,9 +307,9 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=Non
     # Kick both windings, so both resonances start and the weaker one must die out.
     kick = ("Ikickp  xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
             "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n")
-    # KLU solves the oscillator level's matrix about 1.4 times faster than the
-    # default sparse solver here, with the frequency equal to 1 ppm.
-    control = (".option klu\n.control\nset wr_singlescale\n"
+    # No KLU: with the bandgap of the bias block in the deck, KLU's operating
+    # point fails at some points, and the default solver is as fast.
+    control = (".control\nset wr_singlescale\n"
                f"tran {setting['step']:g} {stop:g} 0 {setting['step']:g}\n"
                f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)\n.endc\n")
     return _bench(mode, code, vtune, tone=tone, conditions=conditions) + kick + control

@@ -250,7 +250,14 @@ def test_load_capacitance_known_answer():
     assert measure.load_capacitance(f_hz, [1e-6, 1e-6], 2 * np.pi * f_hz * 1.8e-12) == pytest.approx(1.8e-12)
 
 
-@pytest.mark.parametrize("conductance, susceptance", [([1e-6], [-1e-5]), ([-1e-3], [1e-5]), ([np.nan], [1e-5]),
+def test_load_of_a_follower_gate_is_read_as_its_capacitance():
+    f_hz = np.array([2.7e6, 3.0e6, 3.3e6])
+    susceptance = 2 * np.pi * f_hz * 79e-15
+    assert measure.load_capacitance(f_hz, -0.01 * susceptance, susceptance) == pytest.approx(79e-15)
+
+
+@pytest.mark.parametrize("conductance, susceptance", [([1e-6], [-1e-5]), ([-1e-3], [1e-5]), ([-2e-6], [1e-5]),
+                                                       ([np.nan], [1e-5]),
                                                        ([1e-6, 1e-6], [1e-5])])
 def test_load_that_is_no_capacitance_fails(conductance, susceptance):
     with pytest.raises(ModelError):

@@ -7,8 +7,8 @@
 
 * resonator
 Xtf    p1  p2  s1  s2  vss vss  transformer
-Xvarp  p1  p2  vtune vvar0 vvar1 vvar2 vss  varactor
-Xvars  s1  s2  vtune vvar0 vvar1 vvar2 vss  varactor
+Xvarp  p1  p2  vch vvar0 vvar1 vvar2 vss  varactor
+Xvars  s1  s2  vch vvar0 vvar1 vvar2 vss  varactor
 Xbankp p1  p2  l0  l1  l2  vdd vss  bank
 Xbanks s1  s2  h0  h1  h2  vdd vss  bank
 
@@ -19,6 +19,9 @@ XNa_n  nsec en  nx  vss sg13_lv_nmos w=1u l=0.13u
 XNb_n  nx   hi  vss vss sg13_lv_nmos w=1u l=0.13u
 XIs_p  ensec nsec vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIs_n  ensec nsec vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* varactor channel level
+Xfol   vtune vch ib_core vdd vss  tune_follower
 
 * active devices
 Xcore  p1  p2  en  hi  ib_core vdd vss  vco_core

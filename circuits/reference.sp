@@ -1,0 +1,112 @@
+* ============================================================================
+* reference.sp   current-mode bandgap with varactor bias taps
+* ============================================================================
+.subckt reference en vb0 vb1 vb2 vref vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+XMe1  enb   en    vdd  vdd  sg13_lv_pmos w=1u   l=0.13u          ; minimum logic, static input
+XMe2  enb   en    vss  vss  sg13_lv_nmos w=0.5u l=5u             ; long, its leakage sets standby current at 125 C
+
+* ----------------------------------------------------------------------------
+* Bandgap core, 15.7 uA a branch
+* ----------------------------------------------------------------------------
+* Each branch carries dVbe/R1 through its diode and Vbe/R2 through its R2, so
+* the sum is flat over temperature. The amplifier holds da and db equal.
+XM1   pa    g     vdd  vdd  sg13_lv_pmos w=48u l=2u ng=4         ; moderate inversion, same cell as XM3
+XM2   pb    g     vdd  vdd  sg13_lv_pmos w=48u l=2u ng=4
+XMc1  da    vc    pa   pa   sg13_lv_pmos w=48u l=2u ng=4         ; wide, has only 0.08 V across it at -40 C
+XMc2  db    vc    pb   pb   sg13_lv_pmos w=48u l=2u ng=4
+XQ1   da    da    vss  vss  npn13G2 Nx=1                         ; unit diode, lowest Vbe of the kit devices
+XQ2   dq    dq    vss  vss  npn13G2 Nx=8                         ; 8:1 area, dVbe 54 mV at 27 C
+XR1   db    dq    vss  rppd w=1u l=41.3u                         ; 10.7 kohm, sets the PTAT share (5 uA)
+XR2a  da    vss   vss  rppd w=1u l=257.9u                        ; 66.5 kohm, CTAT share, ratio to R1 sets the TC
+XR2b  db    vss   vss  rppd w=1u l=257.9u                        ; matches XR2a
+
+* ----------------------------------------------------------------------------
+* Cascode bias
+* ----------------------------------------------------------------------------
+* vc is taken from the string top through a replica of the cascodes, so pa
+* and pb sit at top and XM1, XM2 and XM3 see the same drain voltage. This
+* keeps the taps flat over supply. vc must never be pulled above top, because
+* the XMcr well is tied to top.
+XMcr  vc    vc    top  top  sg13_lv_pmos w=3u  l=2u              ; cascode current density at 1 uA
+XMk   vc    nbias vss  vss  sg13_lv_nmos w=1u  l=4u              ; 1 uA, copy of XMnb
+
+* ----------------------------------------------------------------------------
+* Amplifier, 1 uA tail
+* ----------------------------------------------------------------------------
+XMi1  om    db    tail vss  sg13_lv_nmos w=2u  l=4u              ; narrow pair, keeps the tail below g at -40 C
+XMi2  g     da    tail vss  sg13_lv_nmos w=2u  l=4u
+XMl1  om    om    vdd  vdd  sg13_lv_pmos w=3u  l=4u              ; mirror current density, so om sits at g
+XMl2  g     om    vdd  vdd  sg13_lv_pmos w=3u  l=4u
+XMt   tail  nbias vss  vss  sg13_lv_nmos w=1u  l=4u              ; long for low leakage in standby
+XM4   nbias g     vdd  vdd  sg13_lv_pmos w=3u  l=2u              ; 1 uA, 1/16 of XM1
+XMnb  nbias nbias vss  vss  sg13_lv_nmos w=1u  l=4u
+XCc   g     vdd   cap_cmim w=26u l=26u                           ; 1 pF dominant pole, about 90 deg margin
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* The core also balances with both diodes off and only R2a and R2b carrying
+* current, so the start-up watches the diode current itself. XQ3 copies the
+* XQ1 current, and st pulls g and vc down until it exceeds about 1 uA. The
+* PMOS diode on sc keeps XQ3 out of saturation, where it would load da.
+XQ3   sc    da    vss  vss  npn13G2 Nx=1                         ; same size as XQ1
+XMq1  sc    sc    vdd  vdd  sg13_lv_pmos w=4u   l=2u
+XMq2  sd    sc    vdd  vdd  sg13_lv_pmos w=8u   l=2u             ; 2x copy of the diode current
+XMw   sd    en    vss  vss  sg13_lv_nmos w=0.5u l=40u            ; 1.2 to 2.5 uA, release at a quarter of the XQ1 current
+XMsp  sv    enb   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u           ; cuts the inverter supply in standby
+XMs1  st    sd    sv   vdd  sg13_lv_pmos w=1u   l=0.13u
+XMs2  st    sd    vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMs3  g     st    vss  vss  sg13_lv_nmos w=0.5u l=8u             ; weak pull-down limits the tap overshoot
+XMs4  vc    st    vss  vss  sg13_lv_nmos w=0.5u l=1u             ; opens the core cascodes at start
+
+* ----------------------------------------------------------------------------
+* Disable
+* ----------------------------------------------------------------------------
+XMx1  g     en    vdd  vdd  sg13_lv_pmos w=1u l=1u               ; long, its leakage into g offsets the loop at 125 C
+XMx2  nbias enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
+XMx3  st    enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Tap string, 14.7 uA
+* ----------------------------------------------------------------------------
+* The string current is fixed by the core, so resizing one resistor shifts
+* the tap at its top and every tap above it by the same amount, and leaves
+* the taps below it alone. XRt is silicided poly, whose drop rises by about
+* 3 mV/K per volt against the flat rppd drops, so vb0, vb1 and vb2 share
+* one positive slope while vref stays flat.
+*
+* XRh lifts the cascode bias above vb2 to win back the core cascode headroom
+* that the slope of vb2 costs at -40 C. More lift starves XM1 and XM3 at
+* 125 C and 1.14 V, which shows up first as supply sensitivity of vb2.
+XM3   ps    g     vdd  vdd  sg13_lv_pmos w=48u l=2u ng=4         ; unit copy of XM1, also feeds XMcr
+XMsw  top   enb   ps   vdd  sg13_lv_pmos w=8u  l=0.13u           ; 9 mV drop, stacks with XM3 in standby
+XRh   top   vb2   vss  rppd w=1u l=20.5u                         ; 5.3 kohm, lifts the cascode bias 79 mV above vb2
+XRs3  vb2   vb1   vss  rppd w=1u l=65.7u                         ; 16.9 kohm, vb2 - vb1 = 0.25 V
+XRs2  vb1   vb0   vss  rppd w=1u l=44.6u                         ; 11.5 kohm, vb1 - vb0 = 0.17 V
+XRs1  vb0   tilt  vss  rppd w=1u l=3.2u                          ; 0.9 kohm, trims vb0 - vref to 0.13 V
+XRt   tilt  vref  vss  rsil w=0.5u l=592u                        ; 7.9 kohm, +0.35 mV/K on every tap above vref
+XRs0  vref  vss   vss  rppd w=1u l=65.7u                         ; 16.9 kohm, vref = 0.25 V
+
+* ----------------------------------------------------------------------------
+* Tap filters, 1 pF each
+* ----------------------------------------------------------------------------
+XCb2  vb2   vss   cap_cmim w=26u l=26u
+XCb1  vb1   vss   cap_cmim w=26u l=26u
+XCb0  vb0   vss   cap_cmim w=26u l=26u
+XCr   vref  vss   cap_cmim w=26u l=26u
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+Cw_g    g    vss 10f  ; wire estimate
+Cw_vc   vc   vss 10f  ; wire estimate
+Cw_vb0  vb0  vss 20f  ; wire estimate
+Cw_vb1  vb1  vss 20f  ; wire estimate
+Cw_vb2  vb2  vss 20f  ; wire estimate
+Cw_vref vref vss 20f  ; wire estimate
+
+.ends reference

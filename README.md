@@ -19,8 +19,14 @@ in the tank for the mode.
    div mux <-- TSPC/2 x4 <-- CML-to-CMOS <-- CML /2 <-- tank buffer <-- oscillator: core, varactors,
    (bypasses the fourth stage in low mode)               |                banks, transformer, sec. driver
                                                          +--> CML driver --> clk_p/clk_n, 100 ohm
- bias generator --> every tail current and bias voltage
+ bandgap reference --> bias generator --> every tail current and the varactor gate biases
 ```
+
+The varactor channels sit on a source follower of vtune (circuits/tune_follower.sp), one
+threshold below it, so their gate biases are low, fixed voltages from the bandgap reference
+(circuits/reference.sp) and do not follow vdd. The follower is the varactor's own device, so
+the step of each varactor slice stays at a fixed vtune over process and temperature, and a
+bank code chosen at start-up holds over temperature and supply.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices in
 circuits/, one block a file, with the reason for each size beside the device

@@ -17,7 +17,7 @@ The linearised loop used for the rows is
 
     G(f) = Icp / 2pi x Z(f) x Kvco / (j f) / N x exp(-j pi f / fref)
 
-where Z is the third-order filter with the varactors' load on vtune and the
+where Z is the third-order filter with the load on vtune and the
 exponential is the detector's half-period sampling delay. Bandwidth is the
 last fall of |G / (1 + G)| through -3 dB, and phase margin is taken at the
 first crossing of |G| = 1 with the phase unwrapped from low frequency.
@@ -33,7 +33,7 @@ folder. The parameters come from these runs.
 | Icp per trim, mismatch, leakage | pump DC sweeps of the spur bench at trims 0, 3 and 7, vtune 0.35, 0.60, 0.85 V, enabled and tristated |
 | Reset pulse | detector and pump in lock, output held at 0.60 V, four reference periods |
 | R1, C1, C2, R3, C3 | AC run of the loop filter, fitted to the third-order network within 2 % |
-| Varactor load | AC run of both varactor blocks on vtune at 2.7 to 3.3 MHz, at 0.35, 0.60 and 0.85 V |
+| Load on vtune | AC run of the varactor follower with both varactor blocks on its source, at 2.7 to 3.3 MHz, at 0.35, 0.60 and 0.85 V |
 | f(vtune) per code | oscillator transients of codes 0 and 7 at five vtune points (14 ns in high mode, 18 ns in low mode), other codes interpolated |
 | Divider delay | divider level driven at N x 200 MHz, input crossing to feedback edge |
 
@@ -43,8 +43,8 @@ follow from 1/f^2, which the binary bank moves by one step a code, so
 
     1 / f(code, vtune)^2 = (1 - code/7) / f(0, vtune)^2 + (code/7) / f(7, vtune)^2
 
-The varactor load falls with vtune and with frequency (the gates sit on
-50 kohm), so it is taken near the crossover. The rows use the load at each
+Since the varactor channels sit on the follower's source, vtune carries only
+the follower's gate. The load is still taken near the crossover at each
 operating point, and fit.json holds the largest over the window.
 
 ## 3. Interpolation check

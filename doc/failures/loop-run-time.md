@@ -35,7 +35,7 @@ The runs below were made on the shared 8-core machine with a load average of 8 t
 **Fix.**
 
 1. One simulation at a time in the spur bench, two in the osc, model and loop benches.
-2. KLU (`.option klu`) in every transient deck of the oscillator level, the divider and the chain, and in the settling run; not in .noise decks, which KLU breaks.
+2. KLU (`.option klu`) in every transient deck of the oscillator level, the divider and the chain, and in the settling run; not in .noise decks, which KLU breaks. Once the bias block with its bandgap reference entered the oscillator, chain and loop decks, KLU's operating point failed at some points (singular matrix in the reference's amplifier during gmin stepping) while the default solver converged and ran an oscillator deck in 12 s against 14 s. KLU was then kept in the divider decks alone.
 3. The settling run's largest step is 100 ps in place of 20 ps (judged tail 4.5 ps against 4.0 ps at tt, high mode).
 4. The divider decks take a 4 ps largest step; the model bench's oscillator points are the osc bench's quick points (10 ns and 13 ns).
 5. A spur mismatch sample run (SIGNOFF_SEED set) measures the high-mode spur alone.
