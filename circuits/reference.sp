@@ -71,8 +71,13 @@ XMx2  nbias enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
 XMx3  st    enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
 
 * ----------------------------------------------------------------------------
-* Tap string, 14.7 uA
+* Tap string, 118 uA
 * ----------------------------------------------------------------------------
+* The string carries eight copies of the core current through resistors an
+* eighth of the first cut's (eight times as wide, same length, so the taps
+* keep their voltages), so each tap's source resistance is 1 to 3 kohm. With
+* 14.7 uA and 8 to 20 kohm the taps sagged by 13 to 17 mV for 50 ns while
+* the varactor gates recharged after the oscillator started.
 * The string current is fixed by the core, so resizing one resistor shifts
 * the tap at its top and every tap above it by the same amount, and leaves
 * the taps below it alone. XRt is silicided poly, whose drop rises by about
@@ -82,14 +87,14 @@ XMx3  st    enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
 * XRh lifts the cascode bias above vb2 to win back the core cascode headroom
 * that the slope of vb2 costs at -40 C. More lift starves XM1 and XM3 at
 * 125 C and 1.14 V, which shows up first as supply sensitivity of vb2.
-XM3   ps    g     vdd  vdd  sg13_lv_pmos w=48u l=2u ng=4         ; unit copy of XM1, also feeds XMcr
-XMsw  top   enb   ps   vdd  sg13_lv_pmos w=8u  l=0.13u           ; 9 mV drop, stacks with XM3 in standby
-XRh   top   vb2   vss  rppd w=1u l=20.5u                         ; 5.3 kohm, lifts the cascode bias 79 mV above vb2
-XRs3  vb2   vb1   vss  rppd w=1u l=65.7u                         ; 16.9 kohm, vb2 - vb1 = 0.25 V
-XRs2  vb1   vb0   vss  rppd w=1u l=44.6u                         ; 11.5 kohm, vb1 - vb0 = 0.17 V
-XRs1  vb0   tilt  vss  rppd w=1u l=3.2u                          ; 0.9 kohm, trims vb0 - vref to 0.13 V
-XRt   tilt  vref  vss  rsil w=0.5u l=592u                        ; 7.9 kohm, +0.35 mV/K on every tap above vref
-XRs0  vref  vss   vss  rppd w=1u l=65.7u                         ; 16.9 kohm, vref = 0.25 V
+XM3   ps    g     vdd  vdd  sg13_lv_pmos w=384u l=2u ng=32       ; 8 copies of XM1, 118 uA, also feeds XMcr
+XMsw  top   enb   ps   vdd  sg13_lv_pmos w=64u l=0.13u ng=8      ; 9 mV drop, stacks with XM3 in standby
+XRh   top   vb2   vss  rppd w=8u l=19.03u                        ; 0.66 kohm, lifts the cascode bias 79 mV above vb2
+XRs3  vb2   vb1   vss  rppd w=8u l=61u                           ; 2.1 kohm, vb2 - vb1 = 0.25 V
+XRs2  vb1   vb0   vss  rppd w=8u l=41.41u                        ; 1.4 kohm, vb1 - vb0 = 0.17 V
+XRs1  vb0   tilt  vss  rppd w=8u l=2.97u                         ; 0.11 kohm, trims vb0 - vref to 0.13 V
+XRt   tilt  vref  vss  rsil w=4u l=538.13u                        ; 1 kohm, +0.35 mV/K on every tap above vref
+XRs0  vref  vss   vss  rppd w=8u l=61u                           ; 2.1 kohm, vref = 0.25 V
 
 * ----------------------------------------------------------------------------
 * Tap filters, 1 pF each

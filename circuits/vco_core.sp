@@ -33,14 +33,14 @@ XIhi_p hib  hi   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XIhi_n hib  hi   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * low leg on when en and not hi
-XPlo1 ibias enb  plo  vdd  sg13_lv_pmos w=2u l=0.13u
-XPlo2 plo  hi   glo  vdd  sg13_lv_pmos w=2u l=0.13u
+XPlo1 ibias enb  plo  vdd  sg13_lv_pmos w=20u l=0.13u ng=4 ; low on-resistance, the tail's drain kick on glo recovers in a few ns
+XPlo2 plo  hi   glo  vdd  sg13_lv_pmos w=20u l=0.13u ng=4
 XUlo1 glo  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XUlo2 glo  hib  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 
 * high leg on when en and hi
-XPhi1 ibias enb  phi  vdd  sg13_lv_pmos w=2u l=0.13u
-XPhi2 phi  hib  ghi  vdd  sg13_lv_pmos w=2u l=0.13u
+XPhi1 ibias enb  phi  vdd  sg13_lv_pmos w=20u l=0.13u ng=4
+XPhi2 phi  hib  ghi  vdd  sg13_lv_pmos w=20u l=0.13u ng=4
 XUhi1 ghi  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XUhi2 ghi  hi   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 

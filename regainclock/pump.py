@@ -14,7 +14,12 @@ UNIT_CURRENT   = 50e-6
 BASE_UNITS     = 3
 TRIMS          = range(8)
 DESIGN_CURRENT = 300e-6
-DESIGN_GAIN    = 12e6          # Kvco / N in Hz/V at the design current
+# Kvco / N in Hz/V at the design current, for the code's mid-window Kvco. The
+# plan's 12 MHz/V centres the bandwidth at mid-window; the local Kvco falls to
+# about 0.6 of its mid-window value at the window top (R13), so the target is
+# 15 % higher and the window ends keep the bandwidth above 2.5 MHz (fits of
+# 2026-12-23: 2.75 to 6.23 MHz over the three corners, model).
+DESIGN_GAIN    = 13.8e6
 DIVIDE         = {"high": 32, "low": 16}
 HARMONICS      = 8
 

@@ -235,10 +235,12 @@ def test_fit_kvco_bad_points_raise():
 
 
 def test_choose_trim_holds_the_design_gain():
-    assert pump.choose_trim(384e6, "high") == 3
-    assert pump.choose_trim(192e6, "low") == 3
-    assert pump.choose_trim(384e6 * 300 / 450, "high") == 6
-    assert pump.choose_trim(192e6 * 300 / 200, "low") == 1
+    # Kvco / N at the design value takes the design current, 300 uA at trim 3
+    high, low = pump.DESIGN_GAIN * 32, pump.DESIGN_GAIN * 16
+    assert pump.choose_trim(high, "high") == 3
+    assert pump.choose_trim(low, "low") == 3
+    assert pump.choose_trim(high * 300 / 450, "high") == 6
+    assert pump.choose_trim(low * 300 / 200, "low") == 1
     assert pump.choose_trim(100e6, "high") == 7
     assert pump.choose_trim(2e9, "low") == 0
 
