@@ -142,16 +142,17 @@ fix taken and the run that covers it.
        needs 0.896 V at 125 C, 46 mV outside the tuning window. Every row
        starts fresh at one temperature, so none of them shows it.
      - high
-     - Budgeted per side in R16. The code span was raised from 2.6 to 3.4 %
-       or more, but the held drift of 1.4 to 2.0 % still leaves the margin
-       negative. Varactor channels on a follower of vtune with gate biases
-       from a bandgap reference cut the drift to about 0.5 % and met the
-       margin at tt and ff in the osc bench, but cost code span or low-mode Q
-       and left the high mode weak at ss, -40 C, 1.14 V, so it is not landed
-       (osc-held-code-drift.md).
+     - Budgeted per side in R16. The varactor channels sit on a source
+       follower of vtune, the slices' own device, so each slice's step stays
+       at a fixed vtune as the threshold moves, and the gate biases and the
+       bias block's current reference come from a bandgap reference, not
+       from vdd. The low-mode core runs on 2 mA, so its amplitude is set by
+       current. The held drift fell from 1.4 to 2.0 % to 0.52 to 0.60 % and
+       the least margin is +0.34 % tt, +0.26 % ss and +0.32 % ff (osc bench,
+       schematic, signoff sim of 2026-12-23; osc-held-code-drift.md).
      - own row held_code_margin on the osc bench at every corner, which
        measures the drift at the corner's process from -40 to 125 C at 1.14
-       and 1.26 V. Listed as open.
+       and 1.26 V.
    * - R12
      - The drawn bank and secondary driver would be judged only as schematics
        in the one configuration of kind models, so a layout slip (a shorted
@@ -235,9 +236,9 @@ before the plan was changed. The table gives each finding with its cover.
      - Each code's reach on each side of its mid-window frequency must
        exceed half the step to that neighbour, plus the search resolution
        (one count of the long count of feedback half periods, 0.195 %), plus
-       the held drift, taken from long runs. The margin is negative at every
-       corner (see R11 and signoff/pending).
-     - own row held_code_margin on the osc bench; listed as open
+       the held drift, taken from long runs. The margin is met at every
+       corner (see R11).
+     - own row held_code_margin on the osc bench
    * - R17
      - A target 0.1 to 0.36 % outside the chosen code's reach lets vtune run
        to the window end while 256-cycle counts still differ by under one.

@@ -259,7 +259,7 @@ def interpolate_codes(ends, codes=CODES):
 
 
 # Each point is one of the oscillator bench's quick points (10 ns in high mode,
-# 13 ns in low mode, against its 20 ns and 24 ns long runs). The 14 ns and
+# 20 ns in low mode, against its 20 ns and 36 ns long runs). The 14 ns and
 # 18 ns points used before left the frequency 0.02 to 0.04 % low at tt, nearly
 # alike over the window, so Kvco and the bandwidth follow the long runs. A
 # staircase of vtune in one run was tried and read up to 20 % off in Kvco,

@@ -23,11 +23,15 @@ BUFFER_LOAD    = 30e-15
 # Step, settling time and measured window of each mode. A frequency point
 # stops early; the band-edge runs that judge rejection keep the long settle,
 # so the inactive resonance has died down by many time constants.
+# In low mode the core's tail bias and its reference diode move by about 19
+# and 7 mV over the first 30 ns of oscillation (time constant near 10 ns), and the
+# frequency with them by up to 0.2 % at ss, -40 C, 1.26 V, so both low-mode
+# runs settle longer (doc/failures/osc-start-tap-sag.md).
 MODES = {
     "high": {"hi": 1, "nominal": 6.4e9, "step": 3e-12, "settle": 12e-9, "window": 8e-9,
              "quick_settle": 6e-9, "quick_window": 4e-9},
-    "low":  {"hi": 0, "nominal": 3.2e9, "step": 6e-12, "settle": 12e-9, "window": 12e-9,
-             "quick_settle": 5e-9, "quick_window": 8e-9},
+    "low":  {"hi": 0, "nominal": 3.2e9, "step": 6e-12, "settle": 24e-9, "window": 12e-9,
+             "quick_settle": 12e-9, "quick_window": 8e-9},
 }
 
 # held code: the temperature and supply ends

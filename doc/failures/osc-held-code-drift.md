@@ -27,4 +27,21 @@ The ladder taps are fractions of vdd, so a higher supply puts more of each slice
 | 74/28/58 | 0.38/0.55/0.80 | +0.22 / no value / +0.19 % | 0.46, 0.62 % | low_modal_q 7.92 at tt |
 | 64/24/50 | 0.45/0.65/0.85 | +0.20 / -0.49 / +0.21 % | 0.42, 0.58 % | high_code_span 2.96 %, low_kvco_spread 17.1 % at ss |
 
-The held drift fell from 1.6 to 2.0 % to about 0.5 to 0.7 % at tt, and the margin was met at tt and ff. The follower's gain of about 0.86 (body effect) costs code span, more varactor costs the low-mode Q, and at ss the high mode runs weak at -40 C and 1.14 V (primary swing 72 mV in a long run), which leaves a drift of 1.1 % there. None of these was resolved in the time, so the circuit change was not landed and the circuits stay as in the rows above this attempt. The next step is a varactor with less channel loss at the top slice, so that span and Q can both be kept, and a look at the high mode's start at -40 C, 1.14 V, ss.
+The held drift fell from 1.6 to 2.0 % to about 0.5 to 0.7 % at tt, and the margin was met at tt and ff. The follower's gain of about 0.86 (body effect) costs code span, more varactor costs the low-mode Q, and at ss the high mode runs weak at -40 C and 1.14 V (primary swing 72 mV in a long run), which leaves a drift of 1.1 % there. None of these was resolved in the time, so the circuit change was not landed then; the fix below completes it.
+
+**Fix (2026-12-23).** The attempt above is landed, with three more changes. The secondary driver's enable switch became a pass gate (osc-secondary-enable-switch.md), which cured the weak high mode at ss, -40 C, 1.14 V. Port admittance sweeps at tt (low mode, code 3, vtune 0.60 V, drive off, schematic) then split the tank's loss outside the coil: the varactor slices hold most of it, and in the kit's RF model of the slice device (rfmode=1) a slice loses mostly through its drains, so fewer and wider fingers raise the Q; but on the long top slice loss and tuning come together, and wider fingers there cut the span as much as they raise the Q. Each row below is the osc bench at tt, ss and ff (schematic, `signoff sim signoff/regainclock.toml osc --corner tt,ss,ff` of a copy of the working tree on 2026-12-23, high and low code span, low-mode modal Q at tt, least held margin):
+
+| Varactor and bank | High span tt / ss / ff | Low span tt / ss / ff | Low Q (tt) | Held margin tt / ss / ff |
+|---|---|---|---|---|
+| attempt 5 slices 64/24/50 um, 1 um fingers, 1 pF coupling, pass gate | 2.85 / 2.87 / 2.87 % | 3.01 / 2.99 / 3.03 % | 8.31 | +0.10 / +0.03 / +0.09 % |
+| the same with the follower's body on its source (isolated p-well) | 3.04 / 3.09 / 3.12 % | 3.22 / 3.23 / 3.11 % | 8.33 | -0.02 / -0.07 / -0.23 % |
+| 1.25 pF coupling | 2.95 / 2.97 / 2.96 % | 3.09 / 3.09 / 3.11 % | 8.16 | +0.15 / +0.07 / +0.15 % |
+| 1.5 pF coupling | 3.02 / 3.05 / 3.02 % | 3.16 / 3.17 / 3.17 % | 8.06 | +0.19 / +0.11 / +0.20 % |
+| 2 um fingers on every slice, 1 pF coupling | 2.51 / 2.49 / 2.54 % | 2.58 / 2.54 / 2.62 % | 8.83 | -0.16 / -0.24 / -0.19 % |
+| 4 um fingers on every slice, 1 pF coupling | 2.27 / 2.24 / 2.30 % | 2.32 / 2.28 / 2.37 % | 9.15 | -0.33 / -0.39 / -0.35 % |
+| 1.5 pF, bottom slice 4 um fingers, middle slice 28 um, bank switches twice as wide, 100 kohm rhigh gate resistors | 3.00 / 2.99 / 3.02 % | 3.09 / 3.10 / 3.07 % | 8.36 | +0.27 / +0.20 / +0.24 % |
+| the same with 200 kohm gate resistors | 2.99 / 2.98 / 3.01 % | 3.07 / 3.08 / 3.05 % | 8.39 | +0.27 / +0.20 / +0.22 % |
+| the same with 100 kohm and a 34 um middle slice | 3.07 / 3.07 / 3.09 % | 3.16 / 3.18 / 3.15 % | 8.33 | +0.30 / +0.23 / +0.28 % |
+| kept: 40 um middle slice | 3.14 / 3.15 / 3.16 % | 3.23 / 3.25 / 3.22 % | 8.30 | +0.34 / +0.26 / +0.32 % |
+
+The follower with its body on its source (gain 0.97 in place of 0.88) gave span, but its gate-source voltage no longer carries the body effect that the slices' thresholds carry, and the low-mode drift rose to 0.73 to 1.07 %, so the body stays at vss. The kept sizes meet the held margin at every corner with a low-mode drift of 0.52 to 0.60 % (1.6 to 2.0 % before), and keep both code spans above 3 % and the low-mode modal Q above 8.2. The padding capacitor was left alone: a smaller one would centre the bands higher (the low band's top is 3.303 GHz at ss against 3.28), but in a port admittance sweep at tt it cost 0.18 of low-mode Q for 10.5 um in place of 12.1 um.

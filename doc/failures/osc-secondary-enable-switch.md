@@ -8,6 +8,6 @@
 
 **Fix.** The switch is a pass gate: the 4 um PMOS XSd with its gate at enb beside a 4 um NMOS XSn with its gate at en, so the NMOS half carries the current whenever the PMOS half runs out of gate drive. The bias block sinks 1.2 units for ib_sec, so the secondary tails reach their planned currents at ss, where the bias block's unit is 47 uA. The osc and chain benches now take the core, secondary and varactor biases from the bias block, as the IP does, and the fixed 50 uA sources are gone from them.
 
-**Result.** Osc bench, schematic, `signoff sim signoff/regainclock.toml osc --corner tt,ss,ff` of the working tree on 2026-12-23, fed by the bias block: high_mode_gain 2.18 at ss (3.27 at tt), low_mode_gain 2.11 at ss; the held runs at ss, -40 C, 1.14 V now start and settle in both modes.
+**Result.** Osc bench, schematic, `signoff sim signoff/regainclock.toml osc --corner tt,ss,ff` of a copy of the working tree with the kept varactor sizes (osc-held-code-drift.md) on 2026-12-23, fed by the bias block: high_mode_gain 2.17 at ss (3.19 at tt), low_mode_gain 2.10 at ss, and the held runs at ss, -40 C, 1.14 V start and settle in both modes. With the pass gate and the first varactor sizes of that round the figures were 2.18 and 2.11.
 
 **Shown by.** Rows high_mode_gain and low_mode_gain of the osc bench at every corner, and the held-code row, whose runs include -40 C at 1.14 V.
