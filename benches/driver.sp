@@ -11,9 +11,10 @@ Vsup_low  vdd_low  0  {vdd}
 Vload     vload    0  {vdd}
 
 * bias blocks, other outputs loaded by their diodes
-* Each driver is fed from a bias block as in the IP, because that current is a
-* 0.30 V tap over rppd and runs 17 % low at ss 125 C. A fixed 50 uA source hid
-* a swing of 373 mV there.
+* Each driver is fed from a bias block as in the IP, because that current is the
+* reference's 0.25 V over rppd and runs about 13 % low at ss 125 C (44.7 uA
+* against 51.2 uA at tt, model bench fits of 2026-12-23). A fixed 50 uA source
+* once hid a swing of 373 mV there.
 Xbias_h   vdd ib_core_h ib_sec_h ib_cml_h ib_cp_h ib_high vmid_h vvar0_h vvar1_h vvar2_h vsec_h vdd 0 bias
 Xbias_l   vdd ib_core_l ib_sec_l ib_cml_l ib_cp_l ib_low  vmid_l vvar0_l vvar1_l vvar2_l vsec_l vdd 0 bias
 XLcore_h  ib_core_h ib_core_h vload vload sg13_lv_pmos w=16u l=0.25u ng=4

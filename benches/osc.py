@@ -15,9 +15,10 @@ from regainclock import oscillator, sim  # noqa: E402
 CODES = range(8)
 KVCO_CODE = 3
 KVCO_POINTS = (0.35, 0.475, 0.60, 0.725, 0.85)
-# Two simulations at once, so the bench ends within half of its limit at ss,
-# where the pushing run is added; signoff gives a command bench one core.
-PROCESSES = 2
+# Three simulations at once, so the bench ends within half of its limit at ss,
+# where the pushing run is added; signoff gives a command bench one core. Two
+# took 8 to 9 minutes a corner once the low-mode runs settled longer.
+PROCESSES = 3
 PUSHING_CORNERS = ("ss",)
 
 

@@ -188,11 +188,15 @@ before the plan was changed. The table gives each finding with its cover.
      - high
      - The varactor was redrawn as 64 and 24 um slices at 0.18 um plus a
        50 um slice at 0.35 um, whose lower threshold moves its step toward
-       the window top. The spread fell to 19 to 28 % in high mode and 10 to
-       28 % in low mode, still above 15 %. The model bench takes bandwidth
-       and phase margin over every code and the whole window with the trim
-       table, and the least bandwidth still falls under 2.5 MHz at a window
-       end. Open, with its attempts on the pending list.
+       the window top, and later put on a follower of vtune with its gate
+       biases from a bandgap (R11), with a 40 um middle slice. The high-mode
+       spread is still 17 to 24 % and the low-mode spread 9 to 13 %. The
+       model bench takes bandwidth and phase margin over every code and the
+       whole window with the trim table, so the loop's design gain (Kvco / N
+       times Icp) was set 15 % above the plan's mid-window value, and the
+       least bandwidth, at the top of the window, is 2.75 MHz or more at
+       every corner with the greatest 6.24 MHz (model, fits of 2026-12-23).
+       The high-mode spread row stays open.
      - rows bandwidth_low_limit, bandwidth_high_limit and phase_margin on the
        model bench; own rows high_kvco_spread and low_kvco_spread
    * - R14
