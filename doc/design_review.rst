@@ -147,9 +147,10 @@ fix taken and the run that covers it.
        at a fixed vtune as the threshold moves, and the gate biases and the
        bias block's current reference come from a bandgap reference, not
        from vdd. The low-mode core runs on 2 mA, so its amplitude is set by
-       current. The held drift fell from 1.4 to 2.0 % to 0.52 to 0.60 % and
-       the least margin is +0.34 % tt, +0.26 % ss and +0.32 % ff (osc bench,
-       schematic, signoff sim of 2026-12-23; osc-held-code-drift.md).
+       current. The held drift fell from 1.4 to 2.0 % to 0.1 to 0.75 % and
+       the least margin is +0.23 % tt, +0.47 % ss and +0.10 % ff (osc bench,
+       schematic, signoff sim of commit 6294c18 on 2026-12-23;
+       osc-held-code-drift.md).
      - own row held_code_margin on the osc bench at every corner, which
        measures the drift at the corner's process from -40 to 125 C at 1.14
        and 1.26 V.

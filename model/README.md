@@ -34,7 +34,7 @@ folder. The parameters come from these runs.
 | Reset pulse | detector and pump in lock, output held at 0.60 V, four reference periods |
 | R1, C1, C2, R3, C3 | AC run of the loop filter, fitted to the third-order network within 2 % |
 | Load on vtune | AC run of the varactor follower with both varactor blocks on its source, at 2.7 to 3.3 MHz, at 0.35, 0.60 and 0.85 V |
-| f(vtune) per code | oscillator transients of codes 0 and 7 at five vtune points (14 ns in high mode, 18 ns in low mode), other codes interpolated |
+| f(vtune) per code | oscillator transients of codes 0 and 7 at five vtune points (10 ns in high mode, 20 ns in low mode, the osc bench's quick points), other codes interpolated |
 | Divider delay | divider level driven at N x 200 MHz, input crossing to feedback edge |
 
 The tuning curve of a code is a monotone cubic (PCHIP) through its points,

@@ -44,4 +44,4 @@ The held drift fell from 1.6 to 2.0 % to about 0.5 to 0.7 % at tt, and the margi
 | the same with 100 kohm and a 34 um middle slice | 3.07 / 3.07 / 3.09 % | 3.16 / 3.18 / 3.15 % | 8.33 | +0.30 / +0.23 / +0.28 % |
 | kept: 40 um middle slice | 3.14 / 3.15 / 3.16 % | 3.23 / 3.25 / 3.22 % | 8.30 | +0.34 / +0.26 / +0.32 % |
 
-The follower with its body on its source (gain 0.97 in place of 0.88) gave span, but its gate-source voltage no longer carries the body effect that the slices' thresholds carry, and the low-mode drift rose to 0.73 to 1.07 %, so the body stays at vss. The kept sizes meet the held margin at every corner with a low-mode drift of 0.52 to 0.60 % (1.6 to 2.0 % before), and keep both code spans above 3 % and the low-mode modal Q above 8.2. The padding capacitor was left alone: a smaller one would centre the bands higher (the low band's top is 3.303 GHz at ss against 3.28), but in a port admittance sweep at tt it cost 0.18 of low-mode Q for 10.5 um in place of 12.1 um.
+The follower with its body on its source (gain 0.97 in place of 0.88) gave span, but its gate-source voltage no longer carries the body effect that the slices' thresholds carry, and the low-mode drift rose to 0.73 to 1.07 %, so the body stays at vss. The kept sizes meet the held margin at every corner with a low-mode drift of 0.52 to 0.60 % (1.6 to 2.0 % before), and keep both code spans above 3 % and the low-mode modal Q above 8.2. The start-up fix that followed (osc-start-tap-sag.md: stiffer reference taps, strong tail-bias pass switches, low-mode runs settled 12 and 24 ns) moved the figures of the kept sizes to a held margin of +0.23 % tt, +0.47 % ss and +0.10 % ff, a low-mode drift of 0.60, 0.23 and 0.75 %, code spans of 3.15 to 3.17 % (high) and 3.24 to 3.26 % (low) and a low-mode modal Q of 8.31 (osc bench, schematic, `signoff sim` of commit 6294c18 on 2026-12-23). The padding capacitor was left alone: a smaller one would centre the bands higher (the low band's top is 3.303 GHz at ss against 3.28), but in a port admittance sweep at tt it cost 0.18 of low-mode Q for 10.5 um in place of 12.1 um.
