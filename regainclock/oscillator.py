@@ -15,7 +15,8 @@ SEARCH_RTL = ROOT / "rtl" / "band_search.sv"
 # ----------------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------------
-# Varactor gate biases as fractions of vdd, as a resistor string gives them.
+# The other winding's bank holds code 3; vtune spans the window; each tank
+# output carries the tank buffer's input load.
 INACTIVE_CODE  = 3
 WINDOW         = (0.35, 0.85)
 BUFFER_LOAD    = 30e-15
@@ -311,8 +312,9 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=Non
     # Kick both windings, so both resonances start and the weaker one must die out.
     kick = ("Ikickp  xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
             "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n")
-    # No KLU: with the bandgap of the bias block in the deck, KLU's operating
-    # point fails at some points, and the default solver is as fast.
+    # No KLU: with the bias block's bandgap in the deck its operating point
+    # failed at some points of the first reference, and with today's reference
+    # a long run at ss took 35 s with either solver (2026-12-23).
     control = (".control\nset wr_singlescale\n"
                f"tran {setting['step']:g} {stop:g} 0 {setting['step']:g}\n"
                f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)\n.endc\n")
