@@ -507,7 +507,7 @@ def ten_cycles(mode, vdd, code, trim, fit):
     vtune = lock_point(fit, ratio * REFERENCE_HZ)
     pre, run = transistor_run(mode, vdd, code, trim, vtune, f"cycles_{mode}")
     power = supply_power(pre["time"], pre["wave"], vdd, WARM_UP / 2, HOLD)
-    figures = {"count_errors": CYCLES, "correction_pct": 0.0, "slips": CYCLES, "free_run_pct": 100.0,
+    figures = {"count_errors": CYCLES, "correction_pct": 0.0, "free_run_pct": 100.0,
                "start_vtune": vtune, "power_mw": without_driver(power), "driver_mw": power["drv"],
                "prerun_period": pre.get("period", float("nan"))}
     if "offset" not in pre:
@@ -526,12 +526,15 @@ def ten_cycles(mode, vdd, code, trim, fit):
             print("# pre-run from the corrected vtune is still out of lock", file=sys.stderr)
             return figures
 
+    # Signed, from the pre-run whose drift is taken out of the ten cycles
+    figures["free_run_offset_pct"] = pre["offset"] * 100
+
     time, wave, enable = run["time"], run["wave"], run["enable"]
     reference = waves.crossings(time, wave["ref"], vdd / 2)
     feedback = waves.crossings(time, wave["fb"], vdd / 2)
     tank = waves.crossings(time, wave["tank"], 0.0)
     reference = reference[reference > enable + EDGE]
-    figures |= lock.ten_cycle_figures(reference, feedback, tank, ratio, PERIOD, CYCLES)
+    figures |= lock.ten_cycle_figures(reference, feedback, tank, ratio, PERIOD, pre["period"], CYCLES)
 
     # Supply power over the ten cycles
     first = reference[0] if reference.size else enable
@@ -605,6 +608,18 @@ def agreement(inputs, params):
     replay = phase_errors(params, cycles[0], inputs["prerun_period_s"], CYCLES, inputs["start_vtune"])
     ten = lock.disagreement_pct(replay, cycles, abs(cycles[0] - cycles[-1]))
     return max(settling, ten), settling, ten
+
+
+def model_correction(inputs, params):
+    """The model's own ten-cycle correction, from the transistors' start, drift taken out
+    as it is from theirs."""
+    from model.loop import phase_errors
+
+    cycles = np.asarray(inputs["cycle_errors_s"], float)
+    if cycles.size != CYCLES + 1 or not np.isfinite(cycles[0]):
+        raise lock.LockMeasureError(f"the ten-cycle run gave no start for the model ({cycles.size} errors)")
+    replay = phase_errors(params, cycles[0], inputs["prerun_period_s"], CYCLES, inputs["start_vtune"])
+    return lock.loop_correction(replay[:CYCLES + 1], inputs["prerun_period_s"], PERIOD)
 
 
 # ----------------------------------------------------------------------------
@@ -689,8 +704,14 @@ def main():
             share = agreement(inputs, parameters)
         except (RuntimeError, ValueError, KeyError, TypeError) as error:
             print(f"# model comparison: {error}", file=sys.stderr)
+    own = None
+    if parameters is not None:
+        try:
+            own = model_correction(inputs, parameters)
+        except (RuntimeError, ValueError, KeyError, TypeError) as error:
+            print(f"# model correction: {error}", file=sys.stderr)
 
-    for key in ("first_error", "last_error", "counts"):
+    for key in ("first_error", "last_error", "loop_errors", "counts"):
         if key in cycles:
             print(f"# ten cycles {key}: {cycles[key]}", file=sys.stderr)
     figures = {
@@ -701,11 +722,16 @@ def main():
         "free_run_pct":     (abs(cycles["free_run_pct"]), ".4f"),
         "start_vtune":      (cycles["start_vtune"], ".4f"),
         "count_errors":     (cycles["count_errors"], "d"),
-        "slips":            (cycles["slips"], "d"),
         "correction_pct":   (cycles["correction_pct"], ".2f"),
         "power_mw":         (cycles["power_mw"], ".3f"),
         "driver_mw":        (cycles["driver_mw"], ".3f"),
     }
+    if "free_run_offset_pct" in cycles:
+        figures["free_run_offset_pct"] = (cycles["free_run_offset_pct"], ".4f")
+    if "drift_s" in cycles:
+        figures["drift_ps"] = (cycles["drift_s"] * 1e12, ".2f")
+    if own is not None:
+        figures["model_correction_pct"] = (own, ".2f")
     if np.isfinite(settle["lock_time"]):
         figures["lock_time_ns"] = (settle["lock_time"] * 1e9, ".1f")
     if share is not None:

@@ -324,7 +324,8 @@ def replay(mode, source, plot_path, transistors=None):
         start = STEP
     p, errors, share = step_correction(fit, table, mode, code, trim, start, REPLAY, period, vtune)
     print(f"model {mode}, code {code}, trim {trim}: {share:.1f} % of a {start * 1e12:.1f} ps step "
-          f"corrected in {REPLAY} cycles, {lock.correction(errors[0], errors[CYCLES]):.1f} % in {CYCLES}")
+          f"corrected in {REPLAY} cycles, {lock.loop_correction(errors[:CYCLES + 1], period, PERIOD):.1f} % "
+          f"in {CYCLES}")
 
     figure, (whole, first) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=110)
     cycles = np.arange(errors.size)
@@ -337,7 +338,8 @@ def replay(mode, source, plot_path, transistors=None):
     if measured:
         first.plot(np.arange(CYCLES + 1), measured["errors"] * 1e12, "s--", markersize=3,
                    label=f"transistors ({fit['netlist']})")
-        print(f"transistors: {lock.correction(measured['errors'][0], measured['errors'][CYCLES]):.1f} % in {CYCLES}")
+        print(f"transistors: {lock.loop_correction(measured['errors'][:CYCLES + 1], period, PERIOD):.1f} % "
+              f"in {CYCLES}")
     first.set_xlabel("reference cycle")
     first.set_title("first ten cycles", fontsize=9)
     first.legend(fontsize=8)

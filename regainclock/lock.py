@@ -158,28 +158,70 @@ def cycle_counts(feedback, oscillator):
 
 
 def correction(first_error, last_error):
-    """Share in percent of the starting error magnitude removed (positive when it shrank)."""
+    """Share in percent of the starting error removed, signed: (e0 - e_last) / e0.
+
+    An error that crosses zero reads more than 100 %, and one that grows or moves
+    away from zero reads below zero."""
     if not (np.isfinite(first_error) and np.isfinite(last_error)):
         raise LockMeasureError("phase errors must be finite")
     if first_error == 0:
         raise LockMeasureError("no starting phase error to correct")
-    return 100.0 * (1.0 - abs(last_error) / abs(first_error))
+    return 100.0 * (first_error - last_error) / first_error
+
+
+# ----------------------------------------------------------------------------
+# Free-running drift
+# ----------------------------------------------------------------------------
+def drift_per_cycle(feedback_period, period):
+    """Change of the phase error a reference cycle with no loop action (positive when fb is slow)."""
+    period = checked_period(period)
+    try:
+        feedback_period = float(feedback_period)
+    except (TypeError, ValueError):
+        raise LockMeasureError(f"feedback period is not a number: {feedback_period!r}") from None
+    if not np.isfinite(feedback_period) or feedback_period <= 0:
+        raise LockMeasureError(f"feedback period must be positive, not {feedback_period}")
+    return feedback_period - period
+
+
+def without_drift(errors, feedback_period, period):
+    """Phase errors less the drift that a free-running fb of feedback_period makes by each edge."""
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise LockMeasureError("phase errors are not numbers") from None
+    if errors.ndim != 1:
+        raise LockMeasureError("phase errors must be a flat list")
+    return errors - np.arange(errors.size) * drift_per_cycle(feedback_period, period)
+
+
+def loop_correction(errors, feedback_period, period):
+    """Signed correction in percent from the first to the last error, drift taken out."""
+    errors = without_drift(errors, feedback_period, period)
+    if errors.size < 2:
+        raise LockMeasureError(f"{errors.size} phase errors, two at least are needed")
+    return correction(errors[0], errors[-1])
 
 
 # ----------------------------------------------------------------------------
 # Ten-cycle run on transistors
 # ----------------------------------------------------------------------------
-def ten_cycle_figures(reference, feedback, oscillator, ratio, period, cycles=10, resolution=0.5e-12):
-    """count_errors, correction_pct and slips of a run started in lock.
+def ten_cycle_figures(reference, feedback, oscillator, ratio, period, feedback_period, cycles=10,
+                      resolution=0.5e-12):
+    """count_errors and correction_pct of a run started in lock.
 
-    reference holds the edges from the first comparison on. Missing edges or a starting
-    error below `resolution` give the failing values (count_errors = cycles, correction 0).
+    reference holds the edges from the first comparison on, and feedback_period is
+    the pre-run's, whose drift is taken out of every error before the correction.
+    Missing edges or a starting error below `resolution` give the failing values
+    (count_errors = cycles, correction 0). A reference window without exactly one
+    feedback edge counts as a count error.
     """
     reference = edge_times(reference, "reference")
     feedback = edge_times(feedback, "feedback")
     oscillator = edge_times(oscillator, "oscillator")
     period = checked_period(period)
-    failing = {"count_errors": cycles, "correction_pct": 0.0, "slips": cycles}
+    drift = drift_per_cycle(feedback_period, period)
+    failing = {"count_errors": cycles, "correction_pct": 0.0}
     if reference.size < cycles + 1 or feedback.size < cycles + 1:
         return failing
 
@@ -197,15 +239,14 @@ def ten_cycle_figures(reference, feedback, oscillator, ratio, period, cycles=10,
         return failing
     counts = cycle_counts(paired, oscillator)
     bad = (counts != ratio) | (windows[1:] != 1)
-    slips = int(np.count_nonzero(windows != 1))
 
-    if np.isnan(errors[cycles]):
-        share = 0.0
-    else:
-        share = correction(errors[0], errors[cycles])
-    return {"count_errors": int(np.count_nonzero(bad)), "correction_pct": share, "slips": slips,
+    # Correction of the loop alone
+    loop_errors = without_drift(errors, feedback_period, period)
+    share = 0.0 if np.isnan(errors[cycles]) else correction(loop_errors[0], loop_errors[cycles])
+    return {"count_errors": int(np.count_nonzero(bad)), "correction_pct": share,
             "first_error": float(errors[0]), "last_error": float(errors[cycles]),
-            "errors": errors.tolist(), "counts": counts.tolist()}
+            "drift_s": float(drift * cycles), "errors": errors.tolist(),
+            "loop_errors": loop_errors.tolist(), "counts": counts.tolist()}
 
 
 # ----------------------------------------------------------------------------

@@ -109,7 +109,7 @@ def test_count_between_feedback_edges():
 def test_oscillator_edge_on_the_feedback_edge_counts_once(nudge):
     reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12), delay=0.0)
     assert oscillator[0] == feedback[0]
-    figures = lock.ten_cycle_figures(reference, feedback + nudge, oscillator, 32, PERIOD)
+    figures = lock.ten_cycle_figures(reference, feedback + nudge, oscillator, 32, PERIOD, PERIOD)
     assert figures["count_errors"] == 0
     assert figures["counts"] == [32] * 10
 
@@ -117,62 +117,70 @@ def test_oscillator_edge_on_the_feedback_edge_counts_once(nudge):
 def test_locked_run_with_shrinking_error():
     errors = 50e-12 * 0.9 ** np.arange(12)
     reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
-    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, PERIOD)
     assert figures["count_errors"] == 0
-    assert figures["slips"] == 0
     assert figures["correction_pct"] == pytest.approx(100 * (1 - 0.9 ** 10))
 
 
 def test_growing_error_gives_negative_correction():
     errors = -50e-12 * 1.05 ** np.arange(12)
     reference, feedback, oscillator = clocks(ratio=16, errors=errors, delay=3e-12)
-    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 16, PERIOD)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 16, PERIOD, PERIOD)
     assert figures["count_errors"] == 0
     assert figures["correction_pct"] == pytest.approx(100 * (1 - 1.05 ** 10))
 
 
 def test_wrong_ratio_is_counted():
     reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12), delay=3e-12)
-    assert lock.ten_cycle_figures(reference, feedback, oscillator, 16, PERIOD)["count_errors"] == 10
-    assert lock.ten_cycle_figures(reference, feedback, oscillator, 33, PERIOD)["count_errors"] == 10
+    assert lock.ten_cycle_figures(reference, feedback, oscillator, 16, PERIOD, PERIOD)["count_errors"] == 10
+    assert lock.ten_cycle_figures(reference, feedback, oscillator, 33, PERIOD, PERIOD)["count_errors"] == 10
 
 
 def test_one_extra_oscillator_edge():
     reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12), delay=3e-12)
     oscillator = np.sort(np.append(oscillator, feedback[4] + 1e-12))
-    assert lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)["count_errors"] == 1
+    assert lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, PERIOD)["count_errors"] == 1
 
 
 def test_dead_oscillator_fails():
     reference, feedback, _ = clocks(ratio=32, errors=np.full(12, 50e-12))
-    figures = lock.ten_cycle_figures(reference, feedback, [], 32, PERIOD)
+    figures = lock.ten_cycle_figures(reference, feedback, [], 32, PERIOD, PERIOD)
     assert figures["count_errors"] == 10
 
 
 def test_missing_feedback_edges_fail():
     reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12))
-    figures = lock.ten_cycle_figures(reference, feedback[:9], oscillator, 32, PERIOD)
-    assert figures == {"count_errors": 10, "correction_pct": 0.0, "slips": 10}
+    figures = lock.ten_cycle_figures(reference, feedback[:9], oscillator, 32, PERIOD, PERIOD)
+    assert figures == {"count_errors": 10, "correction_pct": 0.0}
 
 
 def test_missing_reference_edges_fail():
     reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12))
-    figures = lock.ten_cycle_figures(reference[:5], feedback, oscillator, 32, PERIOD)
+    figures = lock.ten_cycle_figures(reference[:5], feedback, oscillator, 32, PERIOD, PERIOD)
     assert figures["count_errors"] == 10 and figures["correction_pct"] == 0.0
 
 
-def test_dropped_feedback_edge_is_a_slip():
+def test_dropped_feedback_edge_is_a_count_error():
     reference, feedback, oscillator = clocks(ratio=32, errors=np.full(14, 50e-12), cycles=14)
     feedback = np.delete(feedback, 5)
-    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
-    assert figures["slips"] == 1
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, PERIOD)
+    assert figures["count_errors"] >= 1
+
+
+def test_window_without_its_feedback_edge_is_a_count_error_with_right_counts():
+    # fb runs 10 % slow with 32 oscillator cycles each: every count is right, but the
+    # error walks out of the reference window after five cycles
+    errors = 2.0e-9 + 0.1 * PERIOD * np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, 1.1 * PERIOD)
+    assert figures["counts"] == [32] * 10
     assert figures["count_errors"] >= 1
 
 
 def test_no_measurable_error_fails():
     reference, feedback, oscillator = clocks(ratio=32)
-    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
-    assert figures == {"count_errors": 10, "correction_pct": 0.0, "slips": 10}
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, PERIOD)
+    assert figures == {"count_errors": 10, "correction_pct": 0.0}
 
 
 def test_correction_of_either_sign_and_garbage():
@@ -183,6 +191,105 @@ def test_correction_of_either_sign_and_garbage():
         lock.correction(0.0, 1e-12)
     with pytest.raises(lock.LockMeasureError):
         lock.correction(np.nan, 1e-12)
+
+
+def test_overshoot_through_zero_reads_more_than_all_of_the_step():
+    assert lock.correction(54e-12, -32e-12) == pytest.approx(100 * 86 / 54)
+    assert lock.correction(-54e-12, 32e-12) == pytest.approx(100 * 86 / 54)
+    assert lock.correction(54e-12, 32e-12) == pytest.approx(100 * 22 / 54)
+
+
+# ----------------------------------------------------------------------------
+# Drift of the pre-run's feedback period
+# ----------------------------------------------------------------------------
+FAST = PERIOD / 1.0004          # fb 0.04 % above the reference
+
+
+def test_drift_sign_follows_the_phase_error():
+    assert lock.drift_per_cycle(FAST, PERIOD) == pytest.approx(-PERIOD * 0.0004 / 1.0004)
+    assert lock.drift_per_cycle(1.0004 * PERIOD, PERIOD) == pytest.approx(0.0004 * PERIOD)
+    reference, _, _ = clocks(errors=np.zeros(3))
+    slow = reference[0] + 1.0004 * PERIOD * np.arange(3)
+    assert np.all(np.diff(lock.phase_errors(reference, slow, PERIOD)) > 0)
+
+
+@pytest.mark.parametrize("start", [50e-12, -50e-12])
+@pytest.mark.parametrize("feedback_period", [FAST, 2 * PERIOD - FAST])
+def test_free_run_without_loop_action_corrects_nothing(start, feedback_period):
+    # Every edge lies exactly on the free-running line, so only rounding of
+    # edge times near 20 ns (about 1e-24 s against a 50 ps step) is left:
+    # 1e-6 % is ten orders above it and far below the 1 % row. Before the
+    # drift was taken out, the fast case read 40 %.
+    drift = feedback_period - PERIOD
+    errors = start + drift * np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, feedback_period)
+    assert figures["count_errors"] == 0
+    assert figures["correction_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["drift_s"] == pytest.approx(10 * drift)
+    assert abs(figures["drift_s"]) == pytest.approx(20e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("start", [50e-12, -50e-12])
+@pytest.mark.parametrize("feedback_period", [PERIOD, FAST, 2 * PERIOD - FAST])
+def test_linear_correction_gives_its_own_share(start, feedback_period):
+    # The loop removes 3 ps a cycle toward zero, 30 ps of 50 ps in ten cycles
+    pull = -np.sign(start) * 3e-12 * np.arange(12)
+    errors = start + pull + (feedback_period - PERIOD) * np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=16, errors=errors, delay=3e-12)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 16, PERIOD, feedback_period)
+    assert figures["correction_pct"] == pytest.approx(60.0)
+    assert figures["loop_errors"] == pytest.approx((start + pull)[:11].tolist())
+
+
+@pytest.mark.parametrize("start", [54e-12, -54e-12])
+def test_overshoot_in_a_run_reads_more_than_all_of_the_step(start):
+    # 86 ps moved in ten cycles, from +54 through zero to -32 ps
+    errors = start * (1 - 86 / 54 * np.arange(12) / 10)
+    reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, PERIOD)
+    assert figures["correction_pct"] == pytest.approx(100 * 86 / 54)
+    assert figures["correction_pct"] > 100
+
+
+def test_drift_taken_the_wrong_way_would_show():
+    # The same run judged with the fast and the slow pre-run period must differ by
+    # twice the drift: 40 % of the step each way
+    errors = 50e-12 + (FAST - PERIOD) * np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
+    right = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, FAST)["correction_pct"]
+    wrong = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, 2 * PERIOD - FAST)["correction_pct"]
+    assert right == pytest.approx(0.0, abs=1e-6)
+    assert wrong == pytest.approx(80.0, rel=1e-3)
+
+
+def test_missing_last_edge_gives_the_failing_correction():
+    errors = 50e-12 + (FAST - PERIOD) * np.arange(12)
+    reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
+    feedback = np.delete(feedback, 10)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, FAST)
+    assert figures["correction_pct"] == 0.0
+    assert figures["count_errors"] >= 1
+
+
+@pytest.mark.parametrize("feedback_period", [0.0, -PERIOD, np.nan, "fast", None])
+def test_garbled_feedback_period_raises(feedback_period):
+    reference, feedback, oscillator = clocks(ratio=32, errors=np.full(12, 50e-12), delay=3e-12)
+    with pytest.raises(lock.LockMeasureError):
+        lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, feedback_period)
+    with pytest.raises(lock.LockMeasureError):
+        lock.loop_correction([50e-12, 40e-12], feedback_period, PERIOD)
+
+
+def test_loop_correction_of_a_model_run():
+    errors = 50e-12 + (np.array([0.0, -1.0, -2.0]) * 5e-12) + (FAST - PERIOD) * np.arange(3)
+    assert lock.loop_correction(errors, FAST, PERIOD) == pytest.approx(20.0)
+    with pytest.raises(lock.LockMeasureError):
+        lock.loop_correction([50e-12], FAST, PERIOD)
+    with pytest.raises(lock.LockMeasureError):
+        lock.loop_correction([50e-12, np.nan], FAST, PERIOD)
+    with pytest.raises(lock.LockMeasureError):
+        lock.loop_correction([[50e-12, 40e-12]], FAST, PERIOD)
 
 
 # ----------------------------------------------------------------------------
@@ -272,7 +379,7 @@ def test_switch_point_with_a_halved_or_dead_feedback_fails():
 def test_ten_cycle_figures_keep_every_error():
     errors = 50e-12 * 0.9 ** np.arange(12)
     reference, feedback, oscillator = clocks(ratio=32, errors=errors, delay=3e-12)
-    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD)
+    figures = lock.ten_cycle_figures(reference, feedback, oscillator, 32, PERIOD, PERIOD)
     assert figures["errors"] == pytest.approx(errors[:11].tolist())
 
 
