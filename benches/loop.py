@@ -577,7 +577,8 @@ def model_parameters(mode, trim, vtunes, frequencies, load):
     curve = Curve(vtunes, frequencies)
     locked = float(np.clip(curve.vtune_at(MODES[mode]["ratio"] * REFERENCE_HZ), *WINDOW))
     return Parameters(mode=mode, ratio=MODES[mode]["ratio"], reference_hz=REFERENCE_HZ,
-                      icp_a=cells["unit_a"] * (cells["base_units"] + trim), mismatch=cells["mismatch"],
+                      icp_a=cells["unit_a"] * (cells["base_units"] + trim),
+                      mismatch=blocks.trim_mismatch(cells, trim),
                       reset_s=cells["reset_s"], leak_a=cells["leak_a"], **network, c_load=load,
                       kvco_hz_v=float(curve.kvco(locked)), divider_delay_s=delay, curve=curve)
 

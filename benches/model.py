@@ -86,7 +86,8 @@ def measure_blocks(pool):
     load = loads.result()
     return {"generator": measure.GENERATOR, "corner": sim.corner(), "netlist": netlist_kind(),
             "reference_hz": REFERENCE_HZ, "modes": modes,
-            "pump": {key: values[key] for key in ("unit_a", "base_units", "mismatch", "reset_s", "leak_a")},
+            "pump": {key: values[key] for key in ("unit_a", "base_units", "mismatch", "mismatch_by_trim", "reset_s",
+                                                  "leak_a")},
             "filter": {**network.result(), "c_load": max(load.values())}}, values, load
 
 

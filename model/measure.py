@@ -22,7 +22,7 @@ VMID         = 0.60
 LOAD_POINTS  = (0.35, 0.60, 0.85)
 LOAD_HZ      = 3e6
 RESET_TRIM   = 3
-PUMP_TRIMS   = (0, 3, 7)
+PUMP_TRIMS   = tuple(pump.TRIMS)
 GENERATOR    = "benches/model.py"
 
 # Filter sweep, and the design values that start the fit
@@ -173,23 +173,35 @@ def pump_currents(where, trims):
 
 
 def pump_fit(currents, off):
-    """unit_a, signed mismatch and signed leakage from per-trim (source, sink) magnitudes."""
+    """unit_a, signed mismatch of each trim and the worst, and signed leakage, from per-trim
+    (source, sink) magnitudes."""
     if not currents:
         raise ModelError("no pump trim was measured")
-    units = []
-    mismatch = 0.0
+    units, shares = [], {}
     for trim, (source, sink) in sorted(currents.items()):
         if not (math.isfinite(source) and math.isfinite(sink)) or source <= 0 or sink <= 0:
             raise ModelError(f"trim {trim}: a pump branch gives no current")
         units.append((source + sink) / 2 / (pump.BASE_UNITS + trim))
-        share = (source - sink) / ((source + sink) / 2)
-        if abs(share) > abs(mismatch):
-            mismatch = share
+        shares[int(trim)] = float((source - sink) / ((source + sink) / 2))
     if not off or not np.all(np.isfinite(off)):
         raise ModelError("no off-state current was measured")
+    worst = max(shares.values(), key=abs)
     leak = float(off[int(np.argmax(np.abs(off)))])
-    return {"unit_a": float(np.mean(units)), "base_units": pump.BASE_UNITS, "mismatch": float(mismatch),
-            "leak_a": leak, "unit_spread": float(np.ptp(units) / np.mean(units))}
+    return {"unit_a": float(np.mean(units)), "base_units": pump.BASE_UNITS, "mismatch": worst,
+            "mismatch_by_trim": shares, "leak_a": leak, "unit_spread": float(np.ptp(units) / np.mean(units))}
+
+
+def trim_mismatch(values, trim):
+    """Signed mismatch of the trim in use. A fit read back from JSON keys its trims as text."""
+    try:
+        table = {int(key): float(value) for key, value in values["mismatch_by_trim"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise ModelError("the pump fit holds no mismatch for each trim") from None
+    if trim not in table:
+        raise ModelError(f"trim {trim!r} was not measured: the pump fit holds trims {sorted(table)}")
+    if not abs(table[trim]) < 1:
+        raise ModelError(f"trim {trim}: mismatch {table[trim]} is not a fraction of the mean current")
+    return table[trim]
 
 
 # The reset pulse is taken with the pump's output held at mid-window, so no
@@ -364,6 +376,8 @@ def check_fit(fit):
                 raise ModelError(f"{mode}: a trim lies outside 0 to 7")
             if not float(entry["divider_delay_s"]) >= 0:
                 raise ModelError(f"{mode}: the divider delay is missing or negative")
+        for trim in pump.TRIMS:
+            trim_mismatch(fit["pump"], trim)
         numbers = [fit["reference_hz"]] + [fit["pump"][key] for key in ("unit_a", "mismatch", "reset_s", "leak_a")]
         numbers += [fit["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "c_load")]
         if not all(math.isfinite(float(number)) for number in numbers):
@@ -397,7 +411,8 @@ def parameters(fit, mode, code, trim, vtune=VMID, kvco=None):
     entry, cells = fit["modes"][mode], fit["pump"]
     tuning = curve(fit, mode, code)
     return Parameters(mode=mode, ratio=entry["ratio"], reference_hz=fit["reference_hz"],
-                      icp_a=cells["unit_a"] * (cells["base_units"] + trim), mismatch=cells["mismatch"],
+                      icp_a=cells["unit_a"] * (cells["base_units"] + trim),
+                      mismatch=trim_mismatch(cells, trim),
                       reset_s=cells["reset_s"], leak_a=cells["leak_a"],
                       **{key: fit["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "c_load")},
                       kvco_hz_v=float(tuning.kvco(vtune)) if kvco is None else kvco,

@@ -78,6 +78,28 @@ def test_pump_mismatch_keeps_sign_of_the_worst(shares, worst):
     assert measure.pump_fit(currents(shares=shares), [1e-9])["mismatch"] == pytest.approx(worst, rel=1e-6)
 
 
+@pytest.mark.parametrize("shares", [{0: 0.02, 3: -0.005, 7: 0.01}, {0: -0.01, 3: 0.005, 7: -0.02}])
+def test_pump_mismatch_of_the_trim_in_use(shares):
+    values = measure.pump_fit(currents(shares=shares), [1e-9])
+    for trim in range(8):
+        assert measure.trim_mismatch(values, trim) == pytest.approx(shares.get(trim, 0.0), abs=1e-12)
+    assert measure.trim_mismatch(values, 3) != values["mismatch"]
+
+
+def test_pump_mismatch_survives_a_json_round_trip():
+    values = json.loads(json.dumps(measure.pump_fit(currents(shares={2: -0.015}), [1e-9])))
+    assert measure.trim_mismatch(values, 2) == pytest.approx(-0.015)
+
+
+@pytest.mark.parametrize("values, trim", [({}, 3), ({"mismatch_by_trim": {"0": 0.01}}, 3),
+                                          ({"mismatch_by_trim": {"3": "x"}}, 3),
+                                          ({"mismatch_by_trim": {"3": 1.5}}, 3),
+                                          ({"mismatch_by_trim": None}, 3)])
+def test_pump_mismatch_of_an_unmeasured_or_garbled_trim_fails(values, trim):
+    with pytest.raises(ModelError):
+        measure.trim_mismatch(values, trim)
+
+
 @pytest.mark.parametrize("off, worst", [([1e-10, -2e-9, 5e-10], -2e-9), ([-1e-10, 2e-9, -5e-10], 2e-9)])
 def test_pump_leakage_keeps_sign_of_the_worst(off, worst):
     assert measure.pump_fit(currents(), off)["leak_a"] == worst
@@ -127,7 +149,8 @@ def fit():
                        "trim": [3] * 8, "divider_delay_s": 150e-12}
     return {"generator": "benches/model.py", "corner": "tt", "netlist": "schematic", "reference_hz": 2e8,
             "modes": modes,
-            "pump": {"unit_a": 50e-6, "base_units": 3, "mismatch": 0.01, "reset_s": 150e-12, "leak_a": 1e-9},
+            "pump": {"unit_a": 50e-6, "base_units": 3, "mismatch": 0.01, "reset_s": 150e-12, "leak_a": 1e-9,
+                     "mismatch_by_trim": {str(trim): 0.001 * (trim - 4) for trim in range(8)}},
             "filter": {"r1": 5e3, "c1": 80e-12, "c2": 3.2e-12, "r3": 2e3, "c3": 0.5e-12, "c_load": 0.6e-12}}
 
 
@@ -135,6 +158,8 @@ def test_parameters_from_a_fit():
     good = fit()
     p = measure.parameters(good, "high", 2, 5, 0.6)
     assert p.icp_a == pytest.approx(400e-6)
+    assert p.mismatch == pytest.approx(0.001)
+    assert measure.parameters(good, "high", 2, 0, 0.6).mismatch == pytest.approx(-0.004)
     assert p.ratio == 32
     assert p.kvco_hz_v == pytest.approx(float(measure.curve(good, "high", 2).kvco(0.6)))
     assert p.kvco_hz_v > 0
@@ -147,7 +172,8 @@ def test_fit_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing_code", "nan_frequency", "no_filter", "bad_trim", "bad_ratio",
-                                    "missing_point"])
+                                    "missing_point", "no_trim_mismatch", "missing_trim_mismatch",
+                                    "nan_trim_mismatch"])
 def test_garbled_fit_fails(damage, tmp_path):
     broken = copy.deepcopy(fit())
     high = broken["modes"]["high"]
@@ -161,6 +187,12 @@ def test_garbled_fit_fails(damage, tmp_path):
         high["trim"][0] = 9
     elif damage == "bad_ratio":
         high["ratio"] = 16
+    elif damage == "no_trim_mismatch":
+        del broken["pump"]["mismatch_by_trim"]
+    elif damage == "missing_trim_mismatch":
+        del broken["pump"]["mismatch_by_trim"]["5"]
+    elif damage == "nan_trim_mismatch":
+        broken["pump"]["mismatch_by_trim"]["2"] = float("nan")
     else:
         high["frequency_hz"] = [row[:3] for row in high["frequency_hz"]]
     path = tmp_path / "fit.json"
