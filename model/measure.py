@@ -294,13 +294,26 @@ def frequency_point(mode, code, vtune, where=None):
 
 
 # ----------------------------------------------------------------------------
-# Divider delay
+# Divider latency
 # ----------------------------------------------------------------------------
 # The prescaler's latch gets a kick, because a noiseless CML divider stays in
 # its balanced state.
 DIVIDER_STOP    = 26e-9
 DIVIDER_SETTLED = 12e-9
 DIVIDER_SWING   = 0.4
+
+# Path of a feedback edge back to the divider input, as (signal, edge) from the
+# output on. TSPC stages, the fourth stage's clock gate and the mux pass rising
+# edges, the converter follows cqp, and the prescaler's slave latch opens as ip
+# falls below in.
+DIVIDER_PROBES = {"input": "v(ip)-v(in)", "fb": "v(fb)", "cq": "v(xdiv.cqp)-v(xdiv.cqn)",
+                  "ck1": "v(xdiv.ck1)", "q1": "v(xdiv.q1)", "q2": "v(xdiv.q2)", "q3": "v(xdiv.q3)",
+                  "ck4": "v(xdiv.ck4)", "q4": "v(xdiv.q4)"}
+DIFFERENTIAL   = ("input", "cq")
+LOW_PATH       = (("fb", "rise"), ("q3", "rise"), ("q2", "rise"), ("q1", "rise"), ("ck1", "rise"),
+                  ("cq", "rise"), ("input", "fall"))
+DIVIDER_PATHS  = {"high": (("fb", "rise"), ("q4", "rise"), ("ck4", "rise")) + LOW_PATH[1:],
+                  "low":  LOW_PATH}
 
 
 def divider_deck(mode, name):
@@ -325,35 +338,64 @@ Cfb      fb       0  10f
 .control
 set wr_singlescale
 tran 2p {DIVIDER_STOP:g} 0 4p
-wrdata {name}.txt v(ip)-v(in) v(fb)
+wrdata {name}.txt {" ".join(DIVIDER_PROBES.values())}
 .endc
 """
 
 
-def edge_delay(inputs, outputs, ratio, settled):
-    """Median delay from the last input rising crossing to each output edge after settled."""
-    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
-    outputs = outputs[outputs > settled]
-    if outputs.size < 2 or inputs.size < ratio:
+def edge_list(name, edges):
+    try:
+        edges = np.asarray(edges, float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: edge times are not numbers") from None
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ModelError(f"{name}: edge times must be a flat, finite, rising list")
+    return edges
+
+
+def chain_latency(path, settled):
+    """Median latency from the input edge that starts each output edge after `settled`,
+    and the median delay of each stage, output first.
+
+    path holds the edge times of each signal from the output back to the input, each
+    of the edge that moves the stage after it. Every stage is taken to answer the last
+    edge of its clock before its own edge, as each stage of a working divider answers
+    within one period of its clock. The sum is whole, not modulo an input period."""
+    if len(path) < 2:
+        raise ModelError("a divider path needs an output and an input")
+    path = [edge_list(f"divider path signal {k}", edges) for k, edges in enumerate(path)]
+    outputs = path[0][path[0] > settled]
+    if outputs.size < 2:
         raise ModelError(f"the divider gave {outputs.size} feedback edges after {settled * 1e9:g} ns")
     delays = []
     for edge in outputs:
-        earlier = inputs[inputs < edge]
-        if earlier.size == 0:
-            raise ModelError("a feedback edge has no input edge before it")
-        delays.append(edge - earlier[-1])
-    return float(np.median(delays))
+        here, hops = edge, []
+        for stage, clock in enumerate(path[1:], 1):
+            earlier = clock[clock < here]
+            if earlier.size == 0:
+                raise ModelError(f"divider path signal {stage - 1} at {here:g} s has no edge of "
+                                 f"signal {stage} before it")
+            hops.append(here - earlier[-1])
+            here = earlier[-1]
+        delays.append(hops)
+    delays = np.asarray(delays)
+    return float(np.median(delays.sum(axis=1))), [float(value) for value in np.median(delays, axis=0)]
 
 
-def divider_delay(mode, where=None):
-    """Delay from an input rising crossing to the feedback edge it clocks, modulo one input period."""
+def divider_stages(mode, where=None):
+    """Latency of the divider level from the input crossing that clocks a feedback edge to
+    that edge, and each stage's share, output first, as named in DIVIDER_PATHS."""
     where = Path(where or sim.folder())
     name = f"model_divider_{mode}"
     sim.run(name, divider_deck(mode, name), where, minutes=10)
-    time, columns = waves.read_wrdata(where / f"{name}.txt", ["input", "fb"])
-    inputs = waves.crossings(time, columns["input"], 0.0)
-    outputs = waves.crossings(time, columns["fb"], sim.vdd() / 2)
-    return edge_delay(inputs, outputs, RATIOS[mode], DIVIDER_SETTLED)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", list(DIVIDER_PROBES))
+    path = [waves.crossings(time, columns[signal], 0.0 if signal in DIFFERENTIAL else sim.vdd() / 2, edge)
+            for signal, edge in DIVIDER_PATHS[mode]]
+    return chain_latency(path, DIVIDER_SETTLED)
+
+
+def divider_delay(mode, where=None):
+    return divider_stages(mode, where)[0]
 
 
 # ----------------------------------------------------------------------------

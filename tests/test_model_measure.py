@@ -259,22 +259,79 @@ def test_garbled_trim_table_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Divider delay and varactor load
 # ----------------------------------------------------------------------------
-def test_divider_delay_from_edges():
-    inputs = np.arange(400) / 6.4e9
-    outputs = inputs[32::32][:8] + 120e-12
-    assert measure.edge_delay(inputs, outputs, 32, 0.0) == pytest.approx(120e-12)
+INPUT = 1 / 6.4e9
 
 
-def test_divider_delay_wraps_within_one_input_period():
-    inputs = np.arange(400) / 6.4e9
-    outputs = inputs[32::32][:8] + 400e-12
-    assert measure.edge_delay(inputs, outputs, 32, 0.0) == pytest.approx(400e-12 - 2 / 6.4e9)
+def chain(stages, first=0.0, count=2000):
+    """Edges of a divider path built forward from input falling edges: each stage is
+    (delay, keep every n-th clock edge, offset), and the path comes back output first."""
+    edges = first + INPUT * np.arange(count)
+    path = [edges]
+    for delay, every, offset in stages:
+        edges = edges[offset::every] + delay
+        path.append(edges)
+    return path[::-1]
 
 
-@pytest.mark.parametrize("outputs", [[], [3e-9]])
-def test_divider_without_edges_fails(outputs):
+HIGH = [(25e-12, 2, 1), (90e-12, 1, 0), (70e-12, 2, 0), (70e-12, 2, 1), (70e-12, 2, 0), (40e-12, 1, 0),
+        (70e-12, 2, 0), (60e-12, 1, 0)]
+
+
+def test_divider_latency_beyond_an_input_period_comes_out_whole():
+    total, stages = measure.chain_latency(chain(HIGH), 12e-9)
+    assert total == pytest.approx(495e-12)
+    assert total > 3 * INPUT
+    assert stages == pytest.approx([delay for delay, _, _ in HIGH][::-1])
+
+
+def test_divider_latency_of_the_low_mode_path():
+    low = [(30e-12, 2, 0), (110e-12, 1, 0), (80e-12, 2, 1), (80e-12, 2, 0), (80e-12, 2, 1), (65e-12, 1, 0)]
+    total, _ = measure.chain_latency(chain(low, first=3e-12), 12e-9)
+    assert total == pytest.approx(445e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_divider_latency_is_the_median_over_feedback_edges(order):
+    path = chain(HIGH)
+    late = np.arange(path[0].size) % 2 == (0 if order > 0 else 1)
+    path[0] = path[0] + np.where(late, 4e-12, 0.0)
+    outputs = path[0][path[0] > 12e-9]
+    expected = np.median(np.where(late[path[0] > 12e-9], 499e-12, 495e-12))
+    assert outputs.size >= 3
+    assert measure.chain_latency(path, 12e-9)[0] == pytest.approx(expected)
+
+
+def test_divider_paths_follow_the_level():
+    assert [signal for signal, _ in measure.DIVIDER_PATHS["high"]] == [
+        "fb", "q4", "ck4", "q3", "q2", "q1", "ck1", "cq", "input"]
+    assert [signal for signal, _ in measure.DIVIDER_PATHS["low"]] == ["fb", "q3", "q2", "q1", "ck1", "cq", "input"]
+    assert measure.DIVIDER_PATHS["high"][-1] == ("input", "fall")
+    assert set(signal for mode in ("high", "low") for signal, _ in measure.DIVIDER_PATHS[mode]) <= set(
+        measure.DIVIDER_PROBES)
+
+
+@pytest.mark.parametrize("damage", ["no_outputs", "one_output", "no_input", "late_input", "nan", "text",
+                                    "falling_time", "short"])
+def test_divider_latency_without_its_edges_fails(damage):
+    path = chain(HIGH)
+    if damage == "no_outputs":
+        path[0] = np.array([])
+    elif damage == "one_output":
+        path[0] = path[0][path[0] > 12e-9][:1]
+    elif damage == "no_input":
+        path[-1] = np.array([])
+    elif damage == "late_input":
+        path[-1] = path[-1][path[-1] > 20e-9]
+    elif damage == "nan":
+        path[3] = np.append(path[3], np.nan)
+    elif damage == "text":
+        path[2] = ["a", "b"]
+    elif damage == "falling_time":
+        path[1] = path[1][::-1]
+    else:
+        path = path[:1]
     with pytest.raises(ModelError):
-        measure.edge_delay(np.arange(400) / 6.4e9, outputs, 32, 0.0)
+        measure.chain_latency(path, 12e-9)
 
 
 def test_load_capacitance_known_answer():
