@@ -137,7 +137,10 @@ specification allows. The residual phase error comes from the settling run, in
 which the oscillator and dividers are behavioural and fitted to transistor
 runs at that corner, and the detector, pump, filter and bias are transistors.
 Count, correction and power come from ten reference cycles with every block as
-transistors, started in lock after a 30 ns warm-up. The bandwidth, phase-margin
+transistors, started in lock after a 30 ns warm-up. The correction counts the loop
+alone and keeps its sign. The drift that the pre-run's feedback period gives with
+no loop action is taken out of each edge's error, and (e0 - e10) / e0 reads an
+overshoot through zero as more than the whole step. The bandwidth, phase-margin
 and jitter rows are the loop model's, fitted at each corner to block runs of
 the schematic; the jitter figures are an estimate from .noise and the impulse
 sensitivity function, shaped by the loop, not the jitter of a noiseless run

@@ -30,12 +30,44 @@ folder. The parameters come from these runs.
 
 | Parameter | Run |
 |---|---|
-| Icp per trim, mismatch, leakage | pump DC sweeps of the spur bench at trims 0, 3 and 7, vtune 0.35, 0.60, 0.85 V, enabled and tristated |
+| Icp per trim, mismatch of each trim, leakage | pump DC sweeps of the spur bench at every trim, vtune 0.35, 0.60, 0.85 V, enabled and tristated |
 | Reset pulse | detector and pump in lock, output held at 0.60 V, four reference periods |
 | R1, C1, C2, R3, C3 | AC run of the loop filter, fitted to the third-order network within 2 % |
 | Load on vtune | AC run of the varactor follower with both varactor blocks on its source, at 2.7 to 3.3 MHz, at 0.35, 0.60 and 0.85 V |
 | f(vtune) per code | oscillator transients of codes 0 and 7 at five vtune points (10 ns in high mode, 20 ns in low mode, the osc bench's quick points), other codes interpolated |
-| Divider delay | divider level driven at N x 200 MHz, input crossing to feedback edge |
+| Divider latency | divider level driven at N x 200 MHz, each feedback edge tracked back to the input crossing that clocked it |
+
+The pump's mismatch moves the detector's zero-charge point, and it differs
+from trim to trim, so fit.json keeps the signed mismatch of every trim and the
+model takes that of the trim in use (pump_fit, trim_mismatch). The worst of
+them is kept beside the table and printed as pump_mismatch_pct.
+
+The divider latency is a physical delay, not one taken modulo an input period.
+Each feedback edge is followed back one stage at a time, to the last edge of
+that stage's clock before it: the output mux, the TSPC stages (rising edges),
+the fourth stage's clock gate in high mode, the converter (which follows cqp)
+and the prescaler, whose slave latch opens as ip falls below in. Every stage of
+a working divider answers within one period of its own clock, so each step
+back finds the edge that clocked it. A scratch run of the model bench's
+divider deck at tt (schematic, 2026-12-23) gave the delays below, in ps.
+
+| Stage | High mode | Low mode |
+|---|---|---|
+| prescaler, ip falling to cqp - cqn | 36.5 | 60.6 |
+| converter, cqp to ck1 | 149.9 | 137.0 |
+| TSPC stage 1, ck1 to q1 | 85.1 | 86.3 |
+| TSPC stage 2, q1 to q2 | 98.8 | 99.5 |
+| TSPC stage 3, q2 to q3 | 93.3 | 93.7 |
+| clock gate, q3 to ck4 | 129.1 | |
+| TSPC stage 4, ck4 to q4 | 98.5 | |
+| output mux to fb | 134.2 | 129.7 |
+| whole latency | 825.4 | 606.7 |
+
+The modulo figure used before read 122.2 and 137.9 ps, that is 4.5 and 1.5
+input periods short, the half period coming from the rising input crossing it
+was taken from. With the whole latency, the oscillator edge behind a feedback
+edge that lags its reference edge by less than the latency lies before that
+reference edge, so the pump pulse of that cycle can no longer move it.
 
 The tuning curve of a code is a monotone cubic (PCHIP) through its points,
 continued with its end slopes beyond the window. The codes between 0 and 7
