@@ -171,3 +171,14 @@ inputs and a 60 ps fb edge the model agreed within 19.7 % in high mode at tt,
 but in low mode the ten cycles then carried the oscillator's slow start (its
 frequency still falling about 0.03 MHz a nanosecond 30 ns after start at ss),
 so that change is not landed yet; see the failure note on the ten-cycle gain.
+
+The correction rows now count the loop alone. The drift that the pre-run's
+feedback period gives with no loop action, k (T_fb - T_ref) by edge k, is taken
+out of every error, and the correction is (e0 - e10) / e0 of what is left, so an
+overshoot through zero reads more than 100 %. The bench prints the model's own
+ten-cycle correction (model_correction_pct), taken the same way from the same
+start. In loop_high at tt through `signoff sim` on 2026-12-23 (schematic, code 2,
+trim 2) the pre-run's feedback ran 0.0482 % fast, 24.1 ps of drift over the ten
+cycles. The transistors corrected 114.7 % and the model 50.8 %, with agreement_pct
+40.1 %. The agreement is still scaled by the transistors' correction as
+measured (86.2 ps, drift included), not by the 62.0 ps of the loop alone.
