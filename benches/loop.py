@@ -210,8 +210,9 @@ def preset_code(mode, vdd, pool):
     target = MODES[mode]["ratio"] * REFERENCE_HZ
     centre = {}
 
-    # Search until the nearest code and its neighbour toward the target are known
-    wanted = [3, 4]
+    # Search until the nearest code and its neighbour toward the target are known,
+    # from the pair that the committed fit of this corner points to
+    wanted = sorted(oscillator.committed_codes(mode, target) or (3, 4))
     while wanted:
         found = tuning_points(mode, vdd, pool, [(code, VMID) for code in wanted])
         centre |= {code: value for (code, _), value in found.items()}

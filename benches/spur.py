@@ -159,12 +159,21 @@ def lock(trim):
 # Oscillator gain at the code nearest the target
 # ----------------------------------------------------------------------------
 def oscillator_gains(pool, modes=tuple(TARGET)):
-    """{mode: (code, Kvco in Hz/V)}, every run of a stage submitted at once."""
+    """{mode: (code, Kvco in Hz/V)}, every run of a stage submitted at once.
+
+    The code is the committed fit's nearest one where this corner has a fit,
+    since only Kvco at that code is judged; without a fit codes 3 and 4 are run."""
     where = sim.folder()
-    around = {(mode, code): pool.submit(oscillator.frequency, mode, code, LOCK_POINT, where)
-              for mode in modes for code in (3, 4)}
     codes = {}
     for mode in modes:
+        committed = oscillator.committed_codes(mode, TARGET[mode])
+        if committed is not None:
+            codes[mode] = committed[0]
+    around = {(mode, code): pool.submit(oscillator.frequency, mode, code, LOCK_POINT, where)
+              for mode in modes if mode not in codes for code in (3, 4)}
+    for mode in modes:
+        if mode in codes:
+            continue
         middle, next_up = around[mode, 3].result(), around[mode, 4].result()
         if next_up == middle:
             raise pump.MeasureError(f"{mode}: bank codes 3 and 4 give one frequency")

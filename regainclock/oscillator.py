@@ -11,6 +11,7 @@ from . import sim, waves
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL = ROOT / "circuits" / "levels" / "oscillator.sp"
 SEARCH_RTL = ROOT / "rtl" / "band_search.sv"
+FITS       = ROOT / "tb" / "fits"
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -197,6 +198,31 @@ def search_resolution_pct(source=SEARCH_RTL):
     if len(found) != 1 or int(found[0]) < 1:
         raise ValueError(f"{source}: no single LONG parameter")
     return 100.0 / (2 * int(found[0]))
+
+
+def committed_codes(mode, target, corner=None, folder=FITS, vtune=0.60):
+    """(nearest, neighbour toward the target) of the committed fit of this corner, or None.
+
+    The pair only starts a bench's own search: every frequency judged is still
+    simulated. A corner without a committed fit returns None; a garbled one raises."""
+    path = Path(folder) / f"{corner if corner is not None else sim.corner()}.json"
+    if not path.is_file():
+        return None
+    try:
+        import json
+        entry = json.loads(path.read_text())["modes"][mode]
+        points = np.asarray(entry["vtune"], float)
+        table = np.asarray(entry["frequency_hz"], float)
+        if table.ndim != 2 or table.shape[1] != points.size or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+            raise ValueError("the frequency table does not match its vtune points")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no usable {mode} tuning table ({error})") from None
+    centres = [float(np.interp(vtune, points, row)) for row in table]
+    nearest = int(np.argmin([abs(value - target) for value in centres]))
+    # Codes add capacitance, so a higher code is lower in frequency.
+    step = 1 if centres[nearest] > target else -1
+    neighbour = int(np.clip(nearest + step, 0, len(centres) - 1))
+    return nearest, neighbour
 
 
 def held_margins(curves, drift_pct, resolution_pct):

@@ -277,3 +277,49 @@ def test_search_resolution_rejects_missing_or_garbled_source(tmp_path):
     garbled.write_text("parameter int LONG = 256,\nparameter int LONG = 512)\n")
     with pytest.raises(ValueError):
         oscillator.search_resolution_pct(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Committed fit as the start of a code search
+# ----------------------------------------------------------------------------
+def write_fit(folder, corner, table, vtune=(0.35, 0.60, 0.85)):
+    import json
+    path = folder / f"{corner}.json"
+    path.write_text(json.dumps({"modes": {"high": {"vtune": list(vtune), "frequency_hz": table}}}))
+    return path
+
+
+def test_committed_codes_picks_nearest_and_neighbour_toward_target(tmp_path):
+    # code k centre 6.5 - 0.07 k GHz: code 1 (6.43) is nearest 6.4 and lies above it
+    table = [[f - 0.1e9, f, f + 0.1e9] for f in (6.5e9 - 0.07e9 * k for k in range(8))]
+    write_fit(tmp_path, "tt", table)
+    assert oscillator.committed_codes("high", 6.4e9, "tt", tmp_path) == (1, 2)
+    # 6.45 GHz: code 1 again, now below the target, so the neighbour is code 0
+    assert oscillator.committed_codes("high", 6.45e9, "tt", tmp_path) == (1, 0)
+
+
+def test_committed_codes_interpolates_at_mid_window(tmp_path):
+    # the centre of code 0 is read at 0.60 V, not at a window end
+    table = [[6.0e9, 6.40e9, 6.9e9], [5.9e9, 6.33e9, 6.8e9]]
+    write_fit(tmp_path, "ss", table)
+    assert oscillator.committed_codes("high", 6.4e9, "ss", tmp_path)[0] == 0
+    assert oscillator.committed_codes("high", 6.33e9, "ss", tmp_path)[0] == 1
+
+
+def test_committed_codes_end_codes_stay_in_range(tmp_path):
+    table = [[f - 0.1e9, f, f + 0.1e9] for f in (6.5e9 - 0.07e9 * k for k in range(8))]
+    write_fit(tmp_path, "tt", table)
+    assert oscillator.committed_codes("high", 5.0e9, "tt", tmp_path) == (7, 7)
+    assert oscillator.committed_codes("high", 7.0e9, "tt", tmp_path) == (0, 0)
+
+
+def test_committed_codes_missing_fit_returns_none(tmp_path):
+    assert oscillator.committed_codes("high", 6.4e9, "tt", tmp_path) is None
+
+
+@pytest.mark.parametrize("text", ["{", '{"modes": {}}', '{"modes": {"high": {"vtune": [0.6], "frequency_hz": [1, 2]}}}',
+                                  '{"modes": {"high": {"vtune": [0.35, 0.6], "frequency_hz": [[1, "x"], [2, 3]]}}}'])
+def test_committed_codes_garbled_fit_raises(tmp_path, text):
+    (tmp_path / "tt.json").write_text(text)
+    with pytest.raises(ValueError):
+        oscillator.committed_codes("high", 6.4e9, "tt", tmp_path)
