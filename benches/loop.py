@@ -572,7 +572,8 @@ def model_parameters(mode, trim, vtunes, frequencies, load):
     from model.loop import Curve, Parameters
 
     where = sim.folder()
-    cells = blocks.pump_values(where)
+    # The trim in use alone: its own unit current and mismatch
+    cells = blocks.pump_values(where, (trim,))
     network = blocks.filter_values(where)
     delay = blocks.divider_delay(mode, where)
     curve = Curve(vtunes, frequencies)

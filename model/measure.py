@@ -239,11 +239,11 @@ def reset_pulse(spur, where):
                for signal in ("up", "dn"))
 
 
-def pump_values(where=None):
+def pump_values(where=None, trims=PUMP_TRIMS):
     where = Path(where or sim.folder())
     spur = bench_module("spur")
-    spur.static_figures(list(PUMP_TRIMS))
-    currents, off = pump_currents(where, PUMP_TRIMS)
+    spur.static_figures(list(trims))
+    currents, off = pump_currents(where, trims)
     values = pump_fit(currents, off)
     values["reset_s"] = reset_pulse(spur, where)
     return values
