@@ -68,7 +68,7 @@ def read_table(path=None):
 def measure_blocks(pool):
     where = sim.folder()
     points = {(mode, code, vtune): pool.submit(measure.frequency_point, mode, code, vtune, where)
-              for mode in RATIOS for code in measure.END_CODES for vtune in measure.FIT_POINTS}
+              for mode in RATIOS for code in measure.MEASURED_CODES for vtune in measure.FIT_POINTS}
     cells = pool.submit(measure.pump_values, where)
     delays = {mode: pool.submit(measure.divider_delay, mode, where) for mode in RATIOS}
     network = pool.submit(measure.filter_values, where)
@@ -77,7 +77,7 @@ def measure_blocks(pool):
     modes = {}
     for mode in RATIOS:
         ends = {code: [points[mode, code, vtune].result() for vtune in measure.FIT_POINTS]
-                for code in measure.END_CODES}
+                for code in measure.MEASURED_CODES}
         table = measure.interpolate_codes(ends)
         modes[mode] = {"ratio": RATIOS[mode], "vtune": list(measure.FIT_POINTS),
                        "frequency_hz": [[float(value) for value in table[code]] for code in measure.CODES],

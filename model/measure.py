@@ -15,8 +15,10 @@ from .loop import RATIOS, Curve, ModelError, Parameters
 
 ROOT         = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 200e6
-FIT_POINTS   = (0.35, 0.475, 0.60, 0.725, 0.85)
-END_CODES    = (0, 7)
+# Four points a code: a monotone cubic needs four, and the model's runs are
+# among the costliest of CI because a planted fault reruns them
+FIT_POINTS   = (0.35, 0.35 + 0.5 / 3, 0.35 + 1.0 / 3, 0.85)
+MEASURED_CODES = (0, 3, 7)
 CODES        = range(8)
 VMID         = 0.60
 LOAD_POINTS  = (0.35, 0.60, 0.85)
@@ -250,23 +252,29 @@ def pump_values(where=None, trims=PUMP_TRIMS):
 
 
 # ----------------------------------------------------------------------------
-# Oscillator: codes 0 and 7 over the window, other codes by 1/f^2 in code
+# Oscillator: codes 0, 3 and 7 over the window, the others by 1/f^2 in code
 # ----------------------------------------------------------------------------
-def interpolate_codes(ends, codes=CODES):
-    """Frequencies of every code from those of codes 0 and 7, linear in 1/f^2.
+def interpolate_codes(measured, codes=CODES):
+    """Frequencies of every code from those of the measured codes, linear in 1/f^2
+    between the two measured codes on either side.
 
     The bank is binary-weighted, so its capacitance and with it 1/f^2 of the
-    tank rise by one step a code."""
-    low, high = (np.asarray(ends[code], float) for code in END_CODES)
-    if low.shape != high.shape or low.size == 0 or not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise ModelError("codes 0 and 7 need finite frequencies at the same points")
-    if np.any(low <= 0) or np.any(high <= 0):
-        raise ModelError("a measured frequency is not positive")
-    span = END_CODES[1] - END_CODES[0]
+    tank rise by one step a code; code 3 carries the step into the MSB."""
+    known = sorted(measured)
+    if len(known) < 2 or known[0] > min(codes) or known[-1] < max(codes):
+        raise ModelError(f"measured codes {known} do not bracket codes {min(codes)} to {max(codes)}")
+    curves = {code: np.asarray(measured[code], float) for code in known}
+    shapes = {curve.shape for curve in curves.values()}
+    if len(shapes) != 1 or curves[known[0]].size == 0 or curves[known[0]].ndim != 1:
+        raise ModelError("the measured codes need frequencies at the same points")
+    if not all(np.all(np.isfinite(curve)) and np.all(curve > 0) for curve in curves.values()):
+        raise ModelError("a measured frequency is missing or not positive")
     table = {}
     for code in codes:
-        weight = (code - END_CODES[0]) / span
-        table[code] = 1 / np.sqrt((1 - weight) / low ** 2 + weight / high ** 2)
+        upper = next(index for index, value in enumerate(known) if value >= code)
+        below, above = known[max(upper - 1, 0)], known[upper]
+        weight = 0.0 if above == below else (code - below) / (above - below)
+        table[code] = 1 / np.sqrt((1 - weight) / curves[below] ** 2 + weight / curves[above] ** 2)
     return table
 
 

@@ -114,7 +114,7 @@ def test_pump_fit_refuses_garbled_runs(table, off):
 
 
 # ----------------------------------------------------------------------------
-# Codes between 0 and 7
+# Codes between the measured ones
 # ----------------------------------------------------------------------------
 def tank(code, vtune):
     """An LC tank whose capacitance rises by one bank step a code and falls with vtune."""
@@ -125,15 +125,28 @@ def tank(code, vtune):
 
 def test_codes_interpolate_exactly_for_a_linear_bank():
     vtune = np.array(measure.FIT_POINTS)
-    table = measure.interpolate_codes({0: tank(0, vtune), 7: tank(7, vtune)})
+    table = measure.interpolate_codes({code: tank(code, vtune) for code in measure.MEASURED_CODES})
     for code in range(8):
         assert table[code] == pytest.approx(tank(code, vtune), rel=1e-12)
 
 
+def test_codes_follow_a_measured_code_three():
+    # a larger MSB step (code 3 measured as if it were 3.5) moves codes 1, 2 toward it
+    # and codes 4 to 6 away from it, and leaves the measured codes exact
+    vtune = np.array(measure.FIT_POINTS)
+    measured = {0: tank(0, vtune), 3: tank(3.5, vtune), 7: tank(7, vtune)}
+    table = measure.interpolate_codes(measured)
+    assert table[3] == pytest.approx(tank(3.5, vtune), rel=1e-12)
+    assert table[2] == pytest.approx(tank(2 + 1 / 3, vtune), rel=1e-12)
+    assert table[5] == pytest.approx(tank(3.5 + 3.5 * 2 / 4, vtune), rel=1e-12)
+    assert np.all(table[5] > tank(5.5, vtune)) and np.all(table[5] < tank(5, vtune))
+
+
 @pytest.mark.parametrize("ends", [{0: [6e9, np.nan], 7: [5e9, 5.1e9]}, {0: [6e9, 6.1e9], 7: [5e9]},
-                                  {0: [6e9, -6.1e9], 7: [5e9, 5.1e9]}, {7: [5e9, 5.1e9]}])
+                                  {0: [6e9, -6.1e9], 7: [5e9, 5.1e9]}, {7: [5e9, 5.1e9]},
+                                  {0: [6e9, 6.1e9], 3: [5.5e9, 5.6e9]}])
 def test_code_interpolation_refuses_garbled_ends(ends):
-    with pytest.raises((ModelError, KeyError)):
+    with pytest.raises(ModelError):
         measure.interpolate_codes(ends)
 
 

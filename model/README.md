@@ -34,7 +34,7 @@ folder. The parameters come from these runs.
 | Reset pulse | detector and pump in lock, output held at 0.60 V, four reference periods |
 | R1, C1, C2, R3, C3 | AC run of the loop filter, fitted to the third-order network within 2 % |
 | Load on vtune | AC run of the varactor follower with both varactor blocks on its source, at 2.7 to 3.3 MHz, at 0.35, 0.60 and 0.85 V |
-| f(vtune) per code | oscillator transients of codes 0 and 7 at five vtune points (10 ns in high mode, 20 ns in low mode, the osc bench's quick points), other codes interpolated |
+| f(vtune) per code | oscillator transients of codes 0, 3 and 7 at four vtune points, 0.35 to 0.85 V (10 ns in high mode, 20 ns in low mode, the osc bench's quick points), other codes interpolated |
 | Divider latency | divider level driven at N x 200 MHz, each feedback edge tracked back to the input crossing that clocked it |
 
 The pump's mismatch moves the detector's zero-charge point, and it differs
@@ -70,10 +70,13 @@ edge that lags its reference edge by less than the latency lies before that
 reference edge, so the pump pulse of that cycle can no longer move it.
 
 The tuning curve of a code is a monotone cubic (PCHIP) through its points,
-continued with its end slopes beyond the window. The codes between 0 and 7
-follow from 1/f^2, which the binary bank moves by one step a code, so
+continued with its end slopes beyond the window. The other codes follow
+from 1/f^2, which the binary bank moves by one step a code, linearly between
+the measured codes a and b on either side (0 and 3, or 3 and 7), so
 
-    1 / f(code, vtune)^2 = (1 - code/7) / f(0, vtune)^2 + (code/7) / f(7, vtune)^2
+    1 / f(code, vtune)^2 = (1 - w) / f(a, vtune)^2 + w / f(b, vtune)^2,   w = (code - a) / (b - a)
+
+Code 3 is measured because the step from 3 to 4 is the bank's MSB transition.
 
 Since the varactor channels sit on the follower's source, vtune carries only
 the follower's gate. The load is still taken near the crossover at each
