@@ -66,6 +66,12 @@ cocotb: tools
 osc spur driver divider: tools
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# Crossings outside the three corners, runs A to D of doc/crossings.rst
+.PHONY: crossings
+BENCH ?= divider
+crossings: tools
+	$(PYTHON) scripts/crossings.py $(BENCH)
+
 # ----------------------------------------------------------------------------
 # Unit tests and sign-off
 # ----------------------------------------------------------------------------
