@@ -23,7 +23,7 @@ CROSSINGS = {
     "C": {"corner": "ss", "passives": "bcs", "about": "ss with bcs passives, 125 C, 1.14 V"},
     "D": {"corner": "ff", "passives": "wcs", "about": "ff with wcs passives, -40 C, 1.26 V"},
 }
-FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 def bench_entry(name):
@@ -39,11 +39,11 @@ def signoff_run(bench, corner, at):
     for setting in at:
         command += ["--at", setting]
     subprocess.run(command, cwd=ROOT, check=False)
-    suffix = "_".join(part for setting in at for part in setting.split("="))
-    folder = ROOT / "build" / "signoff" / f"regainclock.sim.{bench}" / "spec" / bench / (
-        f"{corner}_{suffix}" if suffix else corner)
+    runs = ROOT / "build" / "signoff" / f"regainclock.sim.{bench}" / "spec" / bench
+    found = [runs / corner] if not at else sorted(runs.glob(f"{corner}_*"), key=lambda path: path.stat().st_mtime)
+    folder = found[-1] if found else runs / corner
     if not folder.is_dir():
-        raise SystemExit(f"signoff sim left no run folder {folder}")
+        raise SystemExit(f"signoff sim left no run folder for {bench} at {corner}")
     return folder
 
 
@@ -63,13 +63,18 @@ def passive_run(bench, corner, passives):
     folder.mkdir(exist_ok=True)
     (folder / "cells.spice").write_text((source / "cells.spice").read_text())
     entry = bench_entry(bench)
+    # the start-up file that signoff wrote for its own runs of this bench
+    startup = {"SPICE_USERINIT_DIR": str(source.parents[2] / "spice"), "PDK": "ihp-sg13g2"}
+    if not (source.parents[2] / "spice" / ".spiceinit").is_file():
+        raise SystemExit(f"no .spiceinit beside {source}")
     if "deck" in entry:
         (folder / "run.sp").write_text(swapped((source / "run.sp").read_text(), passives))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | startup)
     else:
         header = folder / "header.spice"
         header.write_text(swapped((source / "header.spice").read_text(), passives))
-        environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+        environment = os.environ | startup | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                                     "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner,
                                     "SIGNOFF_RES": passives, "SIGNOFF_CAP": passives,
                                     "SIGNOFF_VDD": "1.14" if corner == "ss" else "1.26",
