@@ -2,9 +2,9 @@ regainclock divider bench: ratio, delay and supply current in both modes
 * ============================================================================
 * divider.sp   divider level in high and low mode
 * ============================================================================
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../circuits/cml_div2.sp
 .include ../circuits/cml_to_cmos.sp
 .include ../circuits/tspc_div2.sp
@@ -134,6 +134,12 @@ meas tran high_cq when v(xhigh.cqp)=v(xhigh.cqn) rise=last from=$&t_from to=$&hi
 let t_from = high_cq - 0.3n
 meas tran high_in when v(hp)=v(hn) fall=last from=$&t_from to=$&high_cq
 let high_delay_ps = 1e12*(high_fb1 - high_in)
+let low_mark = v(vdd_high)[1]/10
+let high_mark = 9*v(vdd_high)[1]/10
+meas tran high_fb_rise trig v(fb_high) val=$&low_mark rise=3 targ v(fb_high) val=$&high_mark rise=3
+meas tran high_fb_fall trig v(fb_high) val=$&high_mark fall=3 targ v(fb_high) val=$&low_mark fall=3
+let high_rise_ps = 1e12*high_fb_rise
+let high_fall_ps = 1e12*high_fb_fall
 meas tran high_amps avg i(vhigh) from=$&high_fb0 to=$&high_fb2
 let high_ma = -1000*high_amps
 
@@ -159,6 +165,10 @@ meas tran low_cq when v(xlow.cqp)=v(xlow.cqn) rise=last from=$&t_from to=$&low_c
 let t_from = low_cq - 0.6n
 meas tran low_in when v(lp)=v(ln) fall=last from=$&t_from to=$&low_cq
 let low_delay_ps = 1e12*(low_fb1 - low_in)
+meas tran low_fb_rise trig v(fb_low) val=$&low_mark rise=3 targ v(fb_low) val=$&high_mark rise=3
+meas tran low_fb_fall trig v(fb_low) val=$&high_mark fall=3 targ v(fb_low) val=$&low_mark fall=3
+let low_rise_ps = 1e12*low_fb_rise
+let low_fall_ps = 1e12*low_fb_fall
 meas tran low_amps avg i(vlow) from=$&low_fb0 to=$&low_fb2
 let low_ma = -1000*low_amps
 
@@ -189,6 +199,7 @@ let fast_tspc_ratio = abs(fast_t1 - 4) gt abs(fast_t2 - 4) ? fast_t1 : fast_t2
 
 print high_ratio low_ratio slow_ratio fast_ratio fast_tspc_ratio
 print high_delay_ps low_delay_ps high_ma low_ma
+print high_rise_ps high_fall_ps low_rise_ps low_fall_ps
 .endc
 
 .end
