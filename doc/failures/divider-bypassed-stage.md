@@ -12,8 +12,8 @@ stage, transparent while the clock is low, passes that undriven level to node a.
 mode. In low mode the stage now sits in reset, with q4 and a pulled low and b held high by the
 reset devices. The only node between two off devices is the inner node of the evaluation stack,
 whose level the two devices' leakage sets, as in any off NMOS stack. In high mode the stage
-leaves reset one mux delay after the others, well before its first clock edge, which comes at
-least four prescaler periods later.
+leaves reset one mux delay (about 50 ps) after the others, and its first clock edge must first
+ripple through the three stages before it (about 400 ps from the converter's edge at tt).
 
 A scratch run of the last two TSPC stages and the three muxes (tt, 15 ns in low mode) showed q4
 at most 4 mV and a under 0.1 mV, and the inner node at 50 mV (57 mV at ss, -40 C, 1.14 V). The
