@@ -24,7 +24,7 @@ regainclock clock chain bench: oscillator, tank buffer, driver and divider
 
 .param vdd     = 1.2
 .param vtune   = 0.6
-.param release = 6n
+.param release = 1n
 
 * ----------------------------------------------------------------------------
 * Supplies, codes and bias
@@ -89,39 +89,44 @@ Ikicks_l xosc_l.s2 xosc_l.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
 * ----------------------------------------------------------------------------
 * Each fb period is divided by the span of N oscillator periods that starts
 * with it, so the ratio reads 31 or 33 when the divider drops or adds a cycle
-* and the oscillator's settling drift stays out of it. The swing is taken
-* over the last 4 ns, after the tank amplitude has settled.
-.tran 3p 30n 0 3p
+* and the oscillator's frequency drift stays out of it. The divider's delay
+* still drifts for about 10 ns after the tanks start (a low-mode period from
+* 6 ns read 16.010 at tt), so both periods start after 10.5 ns. One starts on
+* a rising and one on a falling edge, so they overlap and end by 21 ns
+* wherever the edges fall. The swing is taken over the last 4 ns.
+.tran 3p 21n 0 3p
 
 .control
 run
 let half = v(vdd)[1]/2
 
-meas tran high_fb0 when v(fb_h)=$&half rise=2
-meas tran high_fb1 when v(fb_h)=$&half rise=3
-meas tran high_fb2 when v(fb_h)=$&half rise=4
-meas tran high_in0 when v(bp_h)=v(bn_h) rise=1 from=$&high_fb0
-meas tran high_in1 when v(bp_h)=v(bn_h) rise=33 from=$&high_fb0
-meas tran high_in2 when v(bp_h)=v(bn_h) rise=1 from=$&high_fb1
-meas tran high_in3 when v(bp_h)=v(bn_h) rise=33 from=$&high_fb1
-let high_r1 = 32*(high_fb1 - high_fb0)/(high_in1 - high_in0)
-let high_r2 = 32*(high_fb2 - high_fb1)/(high_in3 - high_in2)
+meas tran high_rise0 when v(fb_h)=$&half rise=1 from=10.5n
+meas tran high_rise1 when v(fb_h)=$&half rise=2 from=10.5n
+meas tran high_fall0 when v(fb_h)=$&half fall=1 from=10.5n
+meas tran high_fall1 when v(fb_h)=$&half fall=2 from=10.5n
+meas tran high_in0 when v(bp_h)=v(bn_h) rise=1 from=$&high_rise0
+meas tran high_in1 when v(bp_h)=v(bn_h) rise=33 from=$&high_rise0
+meas tran high_in2 when v(bp_h)=v(bn_h) rise=1 from=$&high_fall0
+meas tran high_in3 when v(bp_h)=v(bn_h) rise=33 from=$&high_fall0
+let high_r1 = 32*(high_rise1 - high_rise0)/(high_in1 - high_in0)
+let high_r2 = 32*(high_fall1 - high_fall0)/(high_in3 - high_in2)
 let chain_high_ratio = abs(high_r1 - 32) gt abs(high_r2 - 32) ? high_r1 : high_r2
 let high_out = 1000*(v(op_h) - v(on_h))
-meas tran chain_high_mvpp pp high_out from=26n to=30n
+meas tran chain_high_mvpp pp high_out from=17n to=21n
 
-meas tran low_fb0 when v(fb_l)=$&half rise=2
-meas tran low_fb1 when v(fb_l)=$&half rise=3
-meas tran low_fb2 when v(fb_l)=$&half rise=4
-meas tran low_in0 when v(bp_l)=v(bn_l) rise=1 from=$&low_fb0
-meas tran low_in1 when v(bp_l)=v(bn_l) rise=17 from=$&low_fb0
-meas tran low_in2 when v(bp_l)=v(bn_l) rise=1 from=$&low_fb1
-meas tran low_in3 when v(bp_l)=v(bn_l) rise=17 from=$&low_fb1
-let low_r1 = 16*(low_fb1 - low_fb0)/(low_in1 - low_in0)
-let low_r2 = 16*(low_fb2 - low_fb1)/(low_in3 - low_in2)
+meas tran low_rise0 when v(fb_l)=$&half rise=1 from=10.5n
+meas tran low_rise1 when v(fb_l)=$&half rise=2 from=10.5n
+meas tran low_fall0 when v(fb_l)=$&half fall=1 from=10.5n
+meas tran low_fall1 when v(fb_l)=$&half fall=2 from=10.5n
+meas tran low_in0 when v(bp_l)=v(bn_l) rise=1 from=$&low_rise0
+meas tran low_in1 when v(bp_l)=v(bn_l) rise=17 from=$&low_rise0
+meas tran low_in2 when v(bp_l)=v(bn_l) rise=1 from=$&low_fall0
+meas tran low_in3 when v(bp_l)=v(bn_l) rise=17 from=$&low_fall0
+let low_r1 = 16*(low_rise1 - low_rise0)/(low_in1 - low_in0)
+let low_r2 = 16*(low_fall1 - low_fall0)/(low_in3 - low_in2)
 let chain_low_ratio = abs(low_r1 - 16) gt abs(low_r2 - 16) ? low_r1 : low_r2
 let low_out = 1000*(v(op_l) - v(on_l))
-meas tran chain_low_mvpp pp low_out from=26n to=30n
+meas tran chain_low_mvpp pp low_out from=17n to=21n
 
 print chain_high_mvpp chain_high_ratio chain_low_mvpp chain_low_ratio
 .endc
