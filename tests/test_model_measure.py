@@ -29,6 +29,22 @@ def test_filter_fit_recovers_the_values():
         assert fitted[name] == pytest.approx(value, rel=1e-4)
 
 
+@pytest.mark.parametrize("resistance, capacitance", [(1.12, 1.1), (0.89, 0.9)])
+def test_filter_fit_tells_c2_from_c3_at_the_corners(resistance, capacitance):
+    values = {name: value * (resistance if name.startswith("r") else capacitance)
+              for name, value in measure.DESIGN.items()}
+    fitted = measure.fit_filter(*sweep(values))
+    for name, value in values.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4)
+
+
+def test_filter_fit_catches_swapped_c2_and_c3():
+    values = {**measure.DESIGN, "c2": measure.DESIGN["c3"], "c3": measure.DESIGN["c2"]}
+    fitted = measure.fit_filter(*sweep(values))
+    assert fitted["c2"] == pytest.approx(measure.DESIGN["c3"], rel=1e-4)
+    assert fitted["c3"] == pytest.approx(measure.DESIGN["c2"], rel=1e-4)
+
+
 def test_filter_fit_catches_a_halved_resistor():
     fitted = measure.fit_filter(*sweep({**VALUES, "r1": VALUES["r1"] / 2}))
     assert fitted["r1"] == pytest.approx(VALUES["r1"] / 2, rel=1e-4)
