@@ -27,7 +27,7 @@ GENERATOR    = "benches/model.py"
 
 # Filter sweep, and the design values that start the fit
 FILTER_SWEEP = (1e4, 1e9, 10)
-DESIGN       = {"r1": 5e3, "c1": 80e-12, "c2": 1.2e-12, "r3": 3.5e3, "c3": 0.95e-12}
+DESIGN       = {"r1": 5e3, "c1": 80e-12, "c2": 0.9e-12, "r3": 2.25e3, "c3": 1.5e-12}
 FIT_LIMIT    = 0.02
 
 
