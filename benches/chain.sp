@@ -25,64 +25,50 @@ regainclock clock chain bench: oscillator, tank buffer, driver and divider
 .param vdd     = 1.2
 .param vtune   = 0.6
 .param release = 1n
+.param high    = 1
 
 * ----------------------------------------------------------------------------
 * Supplies, codes and bias
 * ----------------------------------------------------------------------------
+* Each mode is its own run, set by the rows' high parameter, so that the two
+* runs go side by side.
 Vdd      vdd      0  {vdd}
 Vone     one      0  {vdd}
 Vzero    zero     0  0
+Vmode    hi       0  {high*vdd}
+Vratio   ratio    0  {16 + 16*high}
 Vtune    vtune    0  {vtune}
 Vrst     rst      0  pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
 
-* bias blocks for the core, secondary and varactor gates, as in the IP
-Xbias_h  one ib_core_h ib_sec_h ib_cml_h ib_cp_h ib_drv_bh vmid_h vvar0_h vvar1_h vvar2_h vsec_h vdd 0 bias
-Xbias_l  one ib_core_l ib_sec_l ib_cml_l ib_cp_l ib_drv_bl vmid_l vvar0_l vvar1_l vvar2_l vsec_l vdd 0 bias
+* bias block for the core, secondary and varactor gates, as in the IP
+Xbias    one ib_core ib_sec ib_cml ib_cp ib_drv_b vmid vvar0 vvar1 vvar2 vsec vdd 0 bias
 
 * reference currents
-Ibuf_h   vdd       ib_buf_h 50u
-Idiv_h   vdd       ib_div_h 50u
-Idrv_h   vdd       ib_drv_h 50u
-Ibuf_l   vdd       ib_buf_l 50u
-Idiv_l   vdd       ib_div_l 50u
-Idrv_l   vdd       ib_drv_l 50u
+Ibuf     vdd      ib_buf   50u
+Idiv     vdd      ib_div   50u
+Idrv     vdd      ib_drv   50u
 
 * ----------------------------------------------------------------------------
-* High mode
+* Oscillator, divider and driver
 * ----------------------------------------------------------------------------
 * Both banks hold code 3 in either mode.
-Xosc_h   bp_h bn_h vtune one one zero one one zero one one ib_core_h ib_sec_h ib_buf_h
-+        vvar0_h vvar1_h vvar2_h vsec_h vdd 0 oscillator
-Xdiv_h   bp_h bn_h fb_h rst one one ib_div_h vdd 0 divider
-Xdrv_h   bp_h bn_h op_h on_h one ib_drv_h vdd 0 cml_driver
-Rt_h     op_h on_h 100
-Cw_bp_h  bp_h 0    12f   ; wire estimate, buffer to divider and driver
-Cw_bn_h  bn_h 0    12f   ; wire estimate
-Cfb_h    fb_h 0    10f   ; detector input
-
-* ----------------------------------------------------------------------------
-* Low mode
-* ----------------------------------------------------------------------------
-Xosc_l   bp_l bn_l vtune one one zero one one zero one zero ib_core_l ib_sec_l ib_buf_l
-+        vvar0_l vvar1_l vvar2_l vsec_l vdd 0 oscillator
-Xdiv_l   bp_l bn_l fb_l rst zero one ib_div_l vdd 0 divider
-Xdrv_l   bp_l bn_l op_l on_l one ib_drv_l vdd 0 cml_driver
-Rt_l     op_l on_l 100
-Cw_bp_l  bp_l 0    12f   ; wire estimate
-Cw_bn_l  bn_l 0    12f   ; wire estimate
-Cfb_l    fb_l 0    10f   ; detector input
+Xosc     bp bn vtune one one zero one one zero one hi ib_core ib_sec ib_buf
++        vvar0 vvar1 vvar2 vsec vdd 0 oscillator
+Xdiv     bp bn fb rst hi one ib_div vdd 0 divider
+Xdrv     bp bn op on one ib_drv vdd 0 cml_driver
+Rt       op on 100
+Cw_bp    bp 0     12f   ; wire estimate, buffer to divider and driver
+Cw_bn    bn 0     12f   ; wire estimate
+Cfb      fb 0     10f   ; detector input
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* A noiseless run would leave the tanks and the prescalers balanced, so the
-* tanks get a short current kick and each prescaler one unequal latch state.
-Ikick_h  xosc_h.p2 xosc_h.p1 pwl(0 0 20p 1m 120p 1m 140p 0)
-Ikicks_h xosc_h.s2 xosc_h.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
-Ikick_l  xosc_l.p2 xosc_l.p1 pwl(0 0 20p 1m 120p 1m 140p 0)
-Ikicks_l xosc_l.s2 xosc_l.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
-.ic v(xdiv_h.xprescale.mp)=1.2 v(xdiv_h.xprescale.mn)=0.8
-.ic v(xdiv_l.xprescale.mp)=1.2 v(xdiv_l.xprescale.mn)=0.8
+* A noiseless run would leave the tank and the prescaler balanced, so the
+* tank gets a short current kick and the prescaler one unequal latch state.
+Ikick    xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)
+Ikicks   xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
+.ic v(xdiv.xprescale.mp)=1.2 v(xdiv.xprescale.mn)=0.8
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -99,36 +85,24 @@ Ikicks_l xosc_l.s2 xosc_l.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
 .control
 run
 let half = v(vdd)[1]/2
+let count = v(ratio)[1]
+let last = count + 1
 
-meas tran high_rise0 when v(fb_h)=$&half rise=1 from=10.5n
-meas tran high_rise1 when v(fb_h)=$&half rise=2 from=10.5n
-meas tran high_fall0 when v(fb_h)=$&half fall=1 from=10.5n
-meas tran high_fall1 when v(fb_h)=$&half fall=2 from=10.5n
-meas tran high_in0 when v(bp_h)=v(bn_h) rise=1 from=$&high_rise0
-meas tran high_in1 when v(bp_h)=v(bn_h) rise=33 from=$&high_rise0
-meas tran high_in2 when v(bp_h)=v(bn_h) rise=1 from=$&high_fall0
-meas tran high_in3 when v(bp_h)=v(bn_h) rise=33 from=$&high_fall0
-let high_r1 = 32*(high_rise1 - high_rise0)/(high_in1 - high_in0)
-let high_r2 = 32*(high_fall1 - high_fall0)/(high_in3 - high_in2)
-let chain_high_ratio = abs(high_r1 - 32) gt abs(high_r2 - 32) ? high_r1 : high_r2
-let high_out = 1000*(v(op_h) - v(on_h))
-meas tran chain_high_mvpp pp high_out from=17n to=21n
+meas tran rise0 when v(fb)=$&half rise=1 from=10.5n
+meas tran rise1 when v(fb)=$&half rise=2 from=10.5n
+meas tran fall0 when v(fb)=$&half fall=1 from=10.5n
+meas tran fall1 when v(fb)=$&half fall=2 from=10.5n
+meas tran in0 when v(bp)=v(bn) rise=1 from=$&rise0
+meas tran in1 when v(bp)=v(bn) rise=$&last from=$&rise0
+meas tran in2 when v(bp)=v(bn) rise=1 from=$&fall0
+meas tran in3 when v(bp)=v(bn) rise=$&last from=$&fall0
+let ratio1 = count*(rise1 - rise0)/(in1 - in0)
+let ratio2 = count*(fall1 - fall0)/(in3 - in2)
+let chain_ratio = abs(ratio1 - count) gt abs(ratio2 - count) ? ratio1 : ratio2
+let out = 1000*(v(op) - v(on))
+meas tran chain_mvpp pp out from=17n to=21n
 
-meas tran low_rise0 when v(fb_l)=$&half rise=1 from=10.5n
-meas tran low_rise1 when v(fb_l)=$&half rise=2 from=10.5n
-meas tran low_fall0 when v(fb_l)=$&half fall=1 from=10.5n
-meas tran low_fall1 when v(fb_l)=$&half fall=2 from=10.5n
-meas tran low_in0 when v(bp_l)=v(bn_l) rise=1 from=$&low_rise0
-meas tran low_in1 when v(bp_l)=v(bn_l) rise=17 from=$&low_rise0
-meas tran low_in2 when v(bp_l)=v(bn_l) rise=1 from=$&low_fall0
-meas tran low_in3 when v(bp_l)=v(bn_l) rise=17 from=$&low_fall0
-let low_r1 = 16*(low_rise1 - low_rise0)/(low_in1 - low_in0)
-let low_r2 = 16*(low_fall1 - low_fall0)/(low_in3 - low_in2)
-let chain_low_ratio = abs(low_r1 - 16) gt abs(low_r2 - 16) ? low_r1 : low_r2
-let low_out = 1000*(v(op_l) - v(on_l))
-meas tran chain_low_mvpp pp low_out from=17n to=21n
-
-print chain_high_mvpp chain_high_ratio chain_low_mvpp chain_low_ratio
+print chain_mvpp chain_ratio
 .endc
 
 .end
