@@ -77,7 +77,7 @@ Ikicks   xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)
 * with it, so the ratio reads 31 or 33 when the divider drops or adds a cycle
 * and the oscillator's frequency drift stays out of it. The divider's delay
 * still drifts for about 10 ns after the tanks start (a low-mode period from
-* 6 ns read 16.010 at tt), so both periods start after 10.5 ns. One starts on
+* 6 ns read 16.011 at tt), so both periods start after 10.5 ns. One starts on
 * a rising and one on a falling edge, so they overlap and end by 21 ns
 * wherever the edges fall. The swing is taken over the last 4 ns.
 .tran 3p 21n 0 3p

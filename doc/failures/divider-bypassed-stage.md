@@ -15,10 +15,11 @@ whose level the two devices' leakage sets, as in any off NMOS stack. In high mod
 leaves reset one mux delay (about 50 ps) after the others, and its first clock edge must first
 ripple through the three stages before it (about 400 ps from the converter's edge at tt).
 
-A scratch run of the last two TSPC stages and the three muxes (tt, 15 ns in low mode) showed q4
-at most 4 mV and a under 0.1 mV, and the inner node at 50 mV (57 mV at ss, -40 C, 1.14 V). The
-divider bench printed divide_high 32.0008 and divide_low 16.0008 at tt, and met every ratio row
-at ss and ff and at the crossings (divider-output-edge.md).
+The divider bench's tt deck, run outside CI with probes on the low-mode divider from 6 to 26 ns,
+showed the stage held as intended: rst4 at least 1.19995 V, ck4 at most 0.7 mV, q4 at most
+4.2 mV, a at most 0.09 mV and b at least 1.1998 V, with the inner node at 50 mV. The same run
+gave ratios of 32.0008 and 16.0008. The divider bench met every ratio row at tt, ss and ff and at
+the crossings (divider-output-edge.md).
 
-**Run.** `signoff sim signoff/regainclock.toml divider` at tt, ss and ff, schematic; the scratch
-deck with ngspice outside CI.
+**Run.** `signoff sim signoff/regainclock.toml divider` at tt, ss and ff, schematic, and the
+probed copy of its tt deck with ngspice.
