@@ -12,7 +12,7 @@ stage, transparent while the clock is low, passes that undriven level to node a.
 mode. In low mode the stage now sits in reset, with q4 and a pulled low and b held high by the
 reset devices. The only node between two off devices is the inner node of the evaluation stack,
 whose level the two devices' leakage sets, as in any off NMOS stack. In high mode the stage
-leaves reset one mux delay (about 50 ps) after the others, and its first clock edge must first
+leaves reset one mux delay after the others, and its first clock edge must first
 ripple through the three stages before it (about 400 ps from the converter's edge at tt).
 
 The divider bench's tt deck, run outside CI with probes on the low-mode divider from 6 to 26 ns,
