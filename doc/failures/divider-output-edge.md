@@ -39,7 +39,9 @@ current).
 | ff | 33.4 ps | 35.6 ps | 29.3 ps | 39.3 ps | 2.972 mA | 1.842 mA |
 | ff, 125 C, 1.14 V | 45.7 ps | 50.8 ps | 39.9 ps | 56.0 ps | 2.713 mA | 1.707 mA |
 
-The current rows are judged at tt. The divider's delay from its input to fb fell from 825 to
+The same scratch deck with fb driving the detector as it is drawn today (inputs not buffered)
+and the top level's 5 fF of wire gave a rise of 143.8 ps with the old gates, as in the loop
+bench, and 51.3 ps (fall 52.5 ps) with the new ones, at tt. The current rows are judged at tt. The divider's delay from its input to fb fell from 825 to
 747 ps in high mode at tt.
 
 **Run.** `signoff sim signoff/regainclock.toml divider` at tt, ss and ff, with the crossing rows
