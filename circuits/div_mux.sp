@@ -6,8 +6,8 @@
 * ----------------------------------------------------------------------------
 * Select inverter
 * ----------------------------------------------------------------------------
-XMsp     selb  sel   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMsn     selb  sel   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMsp     selb  sel   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; static logic, small
+XMsn     selb  sel   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; static logic, small
 
 * ----------------------------------------------------------------------------
 * Input gates
