@@ -134,6 +134,8 @@ meas tran high_cq when v(xhigh.cqp)=v(xhigh.cqn) rise=last from=$&t_from to=$&hi
 let t_from = high_cq - 0.3n
 meas tran high_in when v(hp)=v(hn) fall=last from=$&t_from to=$&high_cq
 let high_delay_ps = 1e12*(high_fb1 - high_in)
+
+* fb edge, 10 to 90 %
 let low_mark = v(vdd_high)[1]/10
 let high_mark = 9*v(vdd_high)[1]/10
 meas tran high_fb_rise trig v(fb_high) val=$&low_mark rise=3 targ v(fb_high) val=$&high_mark rise=3
