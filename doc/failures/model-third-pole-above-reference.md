@@ -18,13 +18,15 @@ The candidates are compared in the table below (linear model on the fits, filter
 
 The third row keeps 57.3 deg at tt but gives 54.7 deg at ss, where the R1-C2 and third poles sit 18 % lower. The fourth row filters the reference 1.6 dB better than the built filter, but it takes R1 and R3 to 0.104 ps together. The built filter's transimpedance to vtune at 200 MHz is 2.4 dB under that of the filter before. The smaller sum of capacitance gives back part of what the third pole takes off.
 
-The model and spur benches gave the figures below with the built filter (schematic). The bandwidth and phase margin are the worst over both modes, every code and the window.
+The model and spur benches gave the figures below with the built filter (schematic). The bandwidth and phase margin are the worst over both modes, every code and the window, and they agree with the derivation's figures within 0.01 MHz and 0.1 deg.
 
 | Bench | Corner | Bandwidth (MHz) | Phase margin (deg) | R1, R3 jitter (ps) | Spur high, low (dBc) |
 |---|---|---|---|---|---|
 | model, spur | tt | 2.75 to 6.31 | 60.5 | 0.078, 0.053 | -73.7, -79.7 |
 | model, spur | ss | 2.99 to 6.16 | 58.4 | | -73.2, -79.3 |
-| model, spur | ff | 2.80 to 6.36 | 62.3 | | SPURFF |
+| model, spur | ff | 2.80 to 6.36 | 62.3 | | -76.6, -82.4 |
+
+The spur bench still places 0.6 pF on vtune for the varactors, where the follower's gate is about 80 fF. That lowers the built filter's transimpedance at 200 MHz by 2.3 dB (2.9 dB for the filter before), so with the follower's load the spur would be about 2.3 dB higher than printed. The first spur run at ff passed the bench's 20 minutes on a loaded machine before its lock search ended, and the second run gave the figures above.
 
 With the pump reference doubled in the bias block (the planted fault of that name), the model bench at ff, the corner of the highest bandwidth, gave 5.50 to 11.90 MHz and 51.9 deg. bandwidth_high_limit still fails against its 7 MHz.
 
