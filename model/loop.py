@@ -109,6 +109,7 @@ class Parameters:
     kvco_hz_v: float                   # local Kvco at the operating point
     divider_delay_s: float
     curve: Optional[Callable] = None   # f(vtune) in Hz of the code in use
+    zero_offset_s: float = 0.0         # fb minus reference at zero net charge a period
 
     def __post_init__(self):
         if self.mode not in RATIOS:
@@ -125,6 +126,8 @@ class Parameters:
         if not abs(_finite("mismatch", self.mismatch)) < 1:
             raise ModelError(f"mismatch is a signed fraction of the mean current, not {self.mismatch!r}")
         _finite("leak_a", self.leak_a)
+        if not abs(_finite("zero_offset_s", self.zero_offset_s)) < self.period_s / 4:
+            raise ModelError(f"the zero-charge offset must lie within a quarter period, not {self.zero_offset_s!r}")
         if self.curve is not None and not callable(self.curve):
             raise ModelError("curve must be f(vtune) in Hz")
 
@@ -244,6 +247,11 @@ def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
     phase = (time - (start_error_s - p.divider_delay_s)) * start_hz
     pending, threshold = [start_error_s], float(p.ratio)
 
+    # The detector sees the later input of the zero-charge point delayed by the
+    # offset, so that its net charge is zero at an error of zero_offset_s.
+    reference_delay = max(p.zero_offset_s, 0.0)
+    feedback_delay = max(-p.zero_offset_s, 0.0)
+
     references, feedback, trace = [], [], [(time, vtune)]
     up = down = False
     reset_at = math.inf
@@ -254,7 +262,8 @@ def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
         if limit < 0:
             raise ModelError("the run did not reach its last edge")
         current = p.up_a * up - p.down_a * down + p.leak_a
-        stop = min(next_reference * period, reset_at, pending[0] if pending else math.inf)
+        stop = min(next_reference * period + reference_delay, reset_at,
+                   pending[0] + feedback_delay if pending else math.inf)
         span = stop - time
 
         # Oscillator edges within the span put fb edges one delay later
@@ -264,9 +273,9 @@ def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
             pending.append(edge + p.divider_delay_s)
             pending.sort()
             threshold += p.ratio
-            if edge + p.divider_delay_s < stop:
+            if edge + p.divider_delay_s + feedback_delay < stop:
                 break
-        if pending and pending[0] < stop:
+        if pending and pending[0] + feedback_delay < stop:
             continue
         x = filter_.step(x, current, span) if span > 0 else x
         phase += gained
@@ -274,11 +283,11 @@ def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
         trace.append((time, x[2]))
 
         # Detector events at this instant
-        if time == next_reference * period:
-            references.append(time)
+        if time == next_reference * period + reference_delay:
+            references.append(next_reference * period)
             up = True
             next_reference += 1
-        if pending and pending[0] == time:
+        if pending and pending[0] + feedback_delay == time:
             feedback.append(pending.pop(0))
             down = True
         if time == reset_at:

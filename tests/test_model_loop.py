@@ -60,6 +60,22 @@ def test_divider_delay_past_the_error(start):
     assert errors == pytest.approx(expected, rel=1e-4)
 
 
+def test_zero_charge_offset_moves_the_decay():
+    p = proportional(zero_offset_s=20e-12)
+    errors = loop.phase_errors(p, 50e-12, PERIOD, 10)
+    share = step_share(p)
+    expected = 20e-12 + 30e-12 * (1 - share) / (1 + share) ** np.arange(11)
+    expected[0] = 50e-12
+    assert errors == pytest.approx(expected, rel=1e-4)
+
+
+def test_negative_zero_charge_offset_moves_the_decay():
+    p = proportional(zero_offset_s=-20e-12)
+    errors = loop.phase_errors(p, -50e-12, PERIOD, 10)
+    expected = -20e-12 - 30e-12 * (1 - step_share(p)) ** np.arange(11)
+    assert errors == pytest.approx(expected, rel=1e-4)
+
+
 def test_double_current_doubles_the_step():
     single = loop.phase_errors(proportional(divider_delay_s=1e-9), 50e-12, PERIOD, 1)
     double = loop.phase_errors(proportional(divider_delay_s=1e-9, icp_a=600e-6), 50e-12, PERIOD, 1)
@@ -74,6 +90,12 @@ def test_static_offset_from_mismatch():
     p = params(mismatch=mismatch, reset_s=reset)
     errors = loop.phase_errors(p, -2e-12, PERIOD, 400)
     assert errors[-1] == pytest.approx(-mismatch * reset / (1 - mismatch / 2), abs=0.05e-12)
+
+
+@pytest.mark.parametrize("offset", [8e-12, -8e-12])
+def test_loop_settles_to_the_zero_charge_offset(offset):
+    errors = loop.phase_errors(params(zero_offset_s=offset), 0.0, PERIOD, 400)
+    assert errors[-1] == pytest.approx(offset, abs=0.05e-12)
 
 
 def test_offset_frequency_drifts_before_the_loop_answers():
@@ -146,6 +168,12 @@ def test_garbled_run_fails(start, period, cycles):
 def test_run_without_curve_fails():
     with pytest.raises(ModelError):
         loop.phase_errors(params(curve=None), 50e-12, PERIOD, 10)
+
+
+@pytest.mark.parametrize("offset", [np.nan, 2e-9, -2e-9, "late"])
+def test_garbled_zero_charge_offset_fails(offset):
+    with pytest.raises(ModelError):
+        params(zero_offset_s=offset)
 
 
 def test_negative_current_fails():
