@@ -562,21 +562,25 @@ def comparison_inputs(mode, code, trim, settle, cycles, vtunes, frequencies):
 
 
 def model_parameters(mode, trim, vtunes, frequencies, load):
-    """Loop model of this corner: pump, filter and divider from their own runs, and the
-    oscillator and its load on vtune as the settling run has them."""
+    """Loop model of this corner: detector, pump, filter and divider from their own runs,
+    and the oscillator and its load on vtune as the settling run has them."""
     from model import measure as blocks
     from model.loop import Curve, Parameters
 
     where = sim.folder()
     cells = blocks.pump_values(where)
+    offsets = blocks.detector_offsets(mode, trim, where)
     network = blocks.filter_values(where)
     delay = blocks.divider_delay(mode, where)
     curve = Curve(vtunes, frequencies)
     locked = float(np.clip(curve.vtune_at(MODES[mode]["ratio"] * REFERENCE_HZ), *WINDOW))
+    for vtune, offset in offsets.items():
+        print(f"# detector zero-charge offset at {vtune:.2f} V: {offset * 1e12:+.2f} ps", file=sys.stderr)
     return Parameters(mode=mode, ratio=MODES[mode]["ratio"], reference_hz=REFERENCE_HZ,
                       icp_a=cells["unit_a"] * (cells["base_units"] + trim), mismatch=cells["mismatch"],
                       reset_s=cells["reset_s"], leak_a=cells["leak_a"], **network, c_load=load,
-                      kvco_hz_v=float(curve.kvco(locked)), divider_delay_s=delay, curve=curve)
+                      kvco_hz_v=float(curve.kvco(locked)), divider_delay_s=delay, curve=curve,
+                      zero_offset_s=blocks.offset_at(offsets, locked), zero_offsets=offsets)
 
 
 def agreement(inputs, params):
@@ -585,9 +589,18 @@ def agreement(inputs, params):
     The model starts from the run's own start: the settling run from its preset
     vtune and step, the ten cycles from the pre-run's feedback period. The
     settling run is judged in % of its initial step, the ten cycles in % of the
-    correction that the transistors made by the last edge."""
+    correction that the transistors made by the last edge. The detector's
+    zero-charge offset is taken at the lock vtune that the pre-run found."""
+    from dataclasses import replace
+
+    from model import measure as blocks
     from model.loop import phase_errors
 
+    if params.zero_offsets:
+        offset = blocks.offset_at(params.zero_offsets, inputs["start_vtune"])
+        print(f"# model zero-charge offset at {inputs['start_vtune']:.4f} V: {offset * 1e12:+.2f} ps",
+              file=sys.stderr)
+        params = replace(params, zero_offset_s=offset)
     settle = np.asarray(inputs["settle_errors_s"], float)
     if settle.size < 2 or not np.isfinite(settle[0]):
         raise lock.LockMeasureError("the settling run has no first phase error")

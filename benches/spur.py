@@ -7,9 +7,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from regainclock import oscillator, pump, sim, waves  # noqa: E402
+from regainclock import lock as edges, oscillator, pump, sim, waves  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -27,8 +29,27 @@ PERIODS     = 10
 MEASURED    = 4
 SEARCH_RUNS = 4
 CLOSE       = 2e-12        # residual charge, as seconds of pump current, that ends the search
-# One simulation at a time: signoff gives a command bench one core
-WORKERS     = 1
+WORKERS     = 2
+
+# Detector inputs as the IP drives them: the reference pin through its source
+# and wire, fb from the divider's last TSPC stage and output mux
+PIN_OHMS    = 1000
+PIN_EDGE    = 30e-12
+WIRE        = 5e-15
+SELECT      = {"high": 1, "low": 0}
+
+# Zero-charge offset. The error dwells at two values about a first guess, and
+# each is read in the second period of its dwell, because the charge in the
+# period after a step still carries the step. The charge's slope changes where
+# the two inputs cross inside the detector, so a dwell run must straddle the
+# offset to read it well: mid-window a dwell run about the guess places the
+# lock search, whose run gives the offset there, and the dwell runs at the
+# window ends are centred on that.
+OFFSET_POINTS = (0.35, 0.60, 0.85)
+SWEPT_POINTS  = (0.35, 0.85)
+SWEEP         = (0.0, -5e-12, -5e-12, 5e-12, 5e-12)
+# Runs end just past midway between edges, so that the last period's window fits
+STOP_MARGIN   = 0.1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -101,58 +122,178 @@ def static_figures(trims):
 
 
 # ----------------------------------------------------------------------------
-# Lock deck: open loop at a fixed phase offset
+# Detector inputs
 # ----------------------------------------------------------------------------
-def lock_deck(name, trim, offset):
+def divider_stage(mode, suffix=""):
+    """The divider's last TSPC stage, clocked at twice the reference, behind its output mux.
+
+    In high mode the fourth stage drives the mux's b input. In low mode the third
+    stage drives its a input and the b input of the mux that gates the fourth
+    stage's clock."""
     period = 1 / REFERENCE
-    high = period / 2 - EDGE
-    stop = FIRST_EDGE + PERIODS * period
-    return (bias_and_loads() + trim_sources(trim) + f"""
-Vref     ref_src  0  pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {high:g} {period:g})
-Rref     ref_src  ref  {SOURCE_OHMS}
-Vfb      fb_src   0  pulse(0 {{vdd}} {FIRST_EDGE + offset:g} {EDGE:g} {EDGE:g} {high:g} {period:g})
-Rfb      fb_src   fb   {SOURCE_OHMS}
+    lines = [f"Vclk{suffix}    clk{suffix}_src  0  pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} "
+             f"{period / 4 - EDGE:g} {period / 2:g})",
+             f"Rclk{suffix}    clk{suffix}_src  clk{suffix}  {SOURCE_OHMS}",
+             f"Xstage{suffix}  clk{suffix} div_rst q{suffix} vdd 0 tspc_div2"]
+    if SELECT[mode]:
+        lines.append(f"Xselect{suffix} 0 q{suffix} vdd fb{suffix} vdd 0 div_mux")
+    else:
+        lines += [f"Xselect{suffix} q{suffix} 0 0 fb{suffix} vdd 0 div_mux",
+                  f"Xgate{suffix}   0 q{suffix} 0 ck4{suffix} vdd 0 div_mux"]
+    lines.append(f"Cw_fb{suffix}   fb{suffix}  0  {WIRE:g}")
+    return "\n".join(lines) + "\n"
+
+
+def reference_pin(times, suffix=""):
+    """Reference pulses that start at each of times, through the pin's source and wire."""
+    period = 1 / REFERENCE
+    points = ["0 0"]
+    for start in times:
+        points += [f"{start:.6g} 0", f"{start + PIN_EDGE:.6g} {{vdd}}",
+                   f"{start + period / 2:.6g} {{vdd}}", f"{start + period / 2 + PIN_EDGE:.6g} 0"]
+    return (f"Vref{suffix}    ref{suffix}_src  0  pwl({' '.join(points)})\n"
+            f"Rref{suffix}    ref{suffix}_src  ref{suffix}  {PIN_OHMS}\n"
+            f"Cw_ref{suffix}  ref{suffix}  0  {WIRE:g}\n")
+
+
+def pins_deck(name):
+    """Both modes' fb stages and a reference pin, each on a detector, for their edge times."""
+    period = 1 / REFERENCE
+    body = ["Vdd      vdd      0  {vdd}",
+            f"Vdivrst  div_rst  0  pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + 50e-12:g} 0)"]
+    for mode in SELECT:
+        body += [divider_stage(mode, f"_{mode}"), reference_pin([FIRST_EDGE, FIRST_EDGE + period], f"_{mode}"),
+                 f"Xpfd_{mode} ref_{mode} fb_{mode} div_rst up_{mode} upb_{mode} dn_{mode} dnb_{mode} vdd 0 pfd"]
+    probes = " ".join(f"v({signal}_{mode})" for mode in SELECT for signal in PIN_SIGNALS)
+    return "\n".join(body) + f"""
+.control
+set wr_singlescale
+tran 5p {FIRST_EDGE + 1.5 * period:g} 0 5p
+wrdata {name}.txt {probes}
+.endc
+"""
+
+
+PIN_SIGNALS = ("fb", "ref", "dn", "up")
+
+
+def pin_timing():
+    """{mode: (fb delay from the divider clock's edge, reference pin lag, first guess of the
+    zero-charge offset)} in seconds.
+
+    The second fb edge is taken, because the first one after reset comes about
+    4 ps earlier (tt). The guess is the error at which up and dn would rise
+    together."""
+    where = sim.folder()
+    sim.run("spur_pins", pins_deck("spur_pins"), where)
+    names = [f"{signal}_{mode}" for mode in SELECT for signal in PIN_SIGNALS]
+    time, columns = waves.read_wrdata(where / "spur_pins.txt", names)
+    second = FIRST_EDGE + 1 / REFERENCE
+    timing = {}
+    for mode in SELECT:
+        found = {}
+        for signal in PIN_SIGNALS:
+            rises = waves.crossings(time, columns[f"{signal}_{mode}"], sim.vdd() / 2, "rise")
+            rises = rises[rises > second]
+            if rises.size == 0:
+                raise pump.MeasureError(f"{mode}: no {signal} edge after the second reference period in the pin run")
+            found[signal] = float(rises[0]) - second
+        guess = (found["up"] - found["ref"]) - (found["dn"] - found["fb"])
+        timing[mode] = (found["fb"], found["ref"], guess)
+    return timing
+
+
+# ----------------------------------------------------------------------------
+# Detector, pump and filter at a preset vtune
+# ----------------------------------------------------------------------------
+def detector_deck(name, mode, trim, vtune, timing, errors):
+    """The reference placed errors[k] ahead of fb edge k, the filter preset to vtune."""
+    period = 1 / REFERENCE
+    delay, lag, _ = timing
+    starts = [FIRST_EDGE + k * period + delay - lag - error for k, error in enumerate(errors)]
+    stop = FIRST_EDGE + delay + (len(errors) - 0.5) * period + STOP_MARGIN
+    return (bias_and_loads() + trim_sources(trim) + divider_stage(mode) + reference_pin(starts) + f"""
+Vdivrst  div_rst  0  pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + 50e-12:g} 0)
 Vrst     rst      0  0
 Vpre     preset   0  pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + 50e-12:g} 0)
+Vpoint   point    0  {vtune:g}
 Xpfd     ref fb rst up upb dn dnb vdd 0 pfd
 Xcp      up upb dn dnb t0 t1 t2 vdd pump_out ib_cp vdd 0 cp
 Vmeter   pump_out in  0
-Xfilter  in vtune preset vmid 0 loop_filter
+Xfilter  in vtune preset point 0 loop_filter
 XCvar    vtune 0 cap_cmim w=20u l=20u
 .control
 set wr_singlescale
 tran 5p {stop:g} 0 5p
-wrdata {name}.txt v(vtune) i(Vmeter) i(Vdd) v(up) v(dn)
+wrdata {name}.txt v(vtune) i(Vmeter) i(Vdd) v(up) v(dn) v(ref) v(fb)
 .endc
 """)
 
 
-def lock_run(trim, offset):
+def run_name(kind, mode, trim, vtune, error=None):
+    name = f"spur_{kind}_{mode}_t{trim}_v{vtune:.2f}"
+    if error is not None:
+        name += f"_{error * 1e12:+.2f}ps"
+    return name.replace("+", "p").replace("-", "m").replace(".", "_")
+
+
+SIGNALS = ["vtune", "current", "supply", "up", "dn", "ref", "fb"]
+
+
+def sweep_run(mode, trim, vtune, timing, centre, where=None):
+    """Zero-charge offset (fb minus reference at the pins, s) at a preset vtune."""
+    where = Path(where or sim.folder())
+    name = run_name("sweep", mode, trim, vtune)
+    sim.run(name, detector_deck(name, mode, trim, vtune, timing, [centre + step for step in SWEEP]), where)
+    return sweep_offset(where / f"{name}.txt", trim)
+
+
+def sweep_offset(path, trim):
+    time, columns = waves.read_wrdata(path, SIGNALS)
+    reference = waves.crossings(time, columns["ref"], sim.vdd() / 2, "rise")
+    feedback = waves.crossings(time, columns["fb"], sim.vdd() / 2, "rise")
+    if reference.size != len(SWEEP):
+        raise pump.MeasureError(f"{path.name}: {reference.size} reference edges, not {len(SWEEP)}")
+    errors = edges.phase_errors(reference, feedback, 1 / REFERENCE)
+    charges = pump.period_charges(time, columns["current"], reference, 1 / REFERENCE)
+    steady = [k for k in range(1, len(SWEEP)) if SWEEP[k] == SWEEP[k - 1]]
+    return pump.swept_offset(errors[steady], charges[steady], pump.pump_current(trim))
+
+
+def lock_offset(result, trim):
+    """Zero-charge offset at the lock search's best run, one step along the pump current."""
+    return result["error"] - result["charge"] / pump.pump_current(trim)
+
+
+def lock_run(mode, trim, timing, error):
     where = sim.folder()
-    name = f"spur_t{trim}_{offset * 1e12:+.2f}ps".replace("+", "p").replace("-", "m").replace(".", "_")
-    sim.run(name, lock_deck(name, trim, offset), where)
-    time, columns = waves.read_wrdata(where / f"{name}.txt", ["vtune", "current", "supply", "up", "dn"])
-    charge = pump.net_charge(time, columns["current"], REFERENCE, MEASURED)
+    name = run_name("lock", mode, trim, LOCK_POINT, error)
+    sim.run(name, detector_deck(name, mode, trim, LOCK_POINT, timing, [error] * PERIODS), where)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", SIGNALS)
+    reference = waves.crossings(time, columns["ref"], sim.vdd() / 2, "rise")[-MEASURED:]
+    errors = edges.phase_errors(reference, waves.crossings(time, columns["fb"], sim.vdd() / 2, "rise"),
+                                1 / REFERENCE)
+    charge = float(np.mean(pump.period_charges(time, columns["current"], reference, 1 / REFERENCE)))
     ripple = pump.tone_amplitude(time, columns["vtune"], REFERENCE, MEASURED)
     supply = -pump.net_charge(time, columns["supply"], REFERENCE, MEASURED) * REFERENCE
     overlap = min(pump.pulse_width(time, columns[signal], sim.vdd() / 2, REFERENCE, MEASURED)
                   for signal in ("up", "dn"))
-    return {"offset": offset, "charge": charge, "ripple": ripple, "supply": supply,
+    return {"offset": error, "error": float(np.mean(errors)), "charge": charge,
+            "ripple": ripple, "supply": supply,
             "overlap": overlap, "vtune": float(columns["vtune"][-1])}
 
 
-def lock(trim):
-    """Short secant search for the phase offset with zero net charge a period."""
+def lock(mode, trim, timing, start):
+    """Short secant search, from start, for the reference placement with zero net charge a period."""
     current = pump.pump_current(trim)
-    runs = [lock_run(trim, 0.0)]
+    runs = [lock_run(mode, trim, timing, start)]
     while abs(runs[-1]["charge"]) > current * CLOSE and len(runs) < SEARCH_RUNS:
         offset = pump.next_offset([(run["offset"], run["charge"]) for run in runs], current)
-        runs.append(lock_run(trim, offset))
+        runs.append(lock_run(mode, trim, timing, offset))
     best = min(runs, key=lambda run: abs(run["charge"]))
     if abs(best["charge"]) > current * 4 * CLOSE:
-        raise pump.MeasureError(f"trim {trim}: no zero-charge offset within {len(runs)} runs: {runs}")
-    zero = pump.zero_offset([(run["offset"], run["charge"]) for run in runs], current)
-    return {**best, "zero": zero}
+        raise pump.MeasureError(f"{mode} trim {trim}: no zero-charge placement within {len(runs)} runs: {runs}")
+    return best
 
 
 # ----------------------------------------------------------------------------
@@ -201,9 +342,35 @@ def sample_main():
     with ThreadPoolExecutor(WORKERS) as pool:
         code, gain = oscillator_gains(pool, ("high",))["high"]
     trim = pump.choose_trim(gain, "high")
-    figures = spur_figures("high", code, gain, trim, lock(trim))
+    _, result = middle_offset("high", trim, pin_timing()["high"])
+    figures = spur_figures("high", code, gain, trim, result)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def point_name(mode, vtune):
+    return f"{mode}_offset_{round(vtune * 100):03d}_ps"
+
+
+def middle_offset(mode, trim, timing):
+    """Zero-charge offset at LOCK_POINT in s, and the lock search's best run."""
+    start = sweep_run(mode, trim, LOCK_POINT, timing, timing[2])
+    result = lock(mode, trim, timing, start)
+    return lock_offset(result, trim), result
+
+
+def detector_offsets(pool, trims, timing):
+    """{mode: {vtune: zero-charge offset in s}} and {mode: lock search's best run}."""
+    searches = {mode: pool.submit(middle_offset, mode, trims[mode], timing[mode]) for mode in TARGET}
+    middle, locks = {}, {}
+    for mode, search in searches.items():
+        middle[mode], locks[mode] = search.result()
+    ends = {(mode, vtune): pool.submit(sweep_run, mode, trims[mode], vtune, timing[mode], middle[mode])
+            for mode in TARGET for vtune in SWEPT_POINTS}
+    offsets = {mode: {LOCK_POINT: middle[mode]} for mode in TARGET}
+    for (mode, vtune), run in ends.items():
+        offsets[mode][vtune] = run.result()
+    return {mode: dict(sorted(points.items())) for mode, points in offsets.items()}, locks
 
 
 def main():
@@ -212,21 +379,24 @@ def main():
         return
     figures = {}
     with ThreadPoolExecutor(WORKERS) as pool:
+        timing_job = pool.submit(pin_timing)
         gains = oscillator_gains(pool)
         trims = {mode: pump.choose_trim(gains[mode][1], mode) for mode in TARGET}
-        searches = {trim: pool.submit(lock, trim) for trim in sorted(set(trims.values()))}
-        statics = pool.submit(static_figures, sorted(searches))
-        locks = {mode: searches[trims[mode]].result() for mode in TARGET}
+        statics = pool.submit(static_figures, sorted(set(trims.values())))
+        offsets, locks = detector_offsets(pool, trims, timing_job.result())
         mismatch, leakage = statics.result()
 
     for mode in TARGET:
         code, gain = gains[mode]
         result = locks[mode]
         figures |= spur_figures(mode, code, gain, trims[mode], result)
-        figures[f"{mode}_offset_ps"] = result["zero"] * 1e12
+        figures[f"{mode}_offset_ps"] = offsets[mode][LOCK_POINT] * 1e12
+        for vtune, offset in offsets[mode].items():
+            figures[point_name(mode, vtune)] = offset * 1e12
         figures[f"{mode}_vtune"] = result["vtune"]
         figures[f"{mode}_supply_ma"] = result["supply"] * 1e3
-    figures["offset_abs_ps"] = pump.offset_magnitude_ps({mode: locks[mode]["zero"] for mode in TARGET})
+    worst = {mode: max(offsets[mode].values(), key=abs) for mode in TARGET}
+    figures["offset_abs_ps"] = pump.offset_magnitude_ps(worst)
     figures["pfd_reset_min_ps"] = min(result["overlap"] for result in locks.values()) * 1e12
     figures["pfd_reset_max_ps"] = max(result["overlap"] for result in locks.values()) * 1e12
     figures["cp_mismatch_pct"] = mismatch
@@ -239,6 +409,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, waves.WaveformError, pump.MeasureError, oscillator.OscillatorError) as error:
+    except (sim.SimulationError, waves.WaveformError, pump.MeasureError, oscillator.OscillatorError,
+            edges.LockMeasureError) as error:
         print(f"spur: {error}", file=sys.stderr)
         sys.exit(1)

@@ -110,6 +110,7 @@ class Parameters:
     divider_delay_s: float
     curve: Optional[Callable] = None   # f(vtune) in Hz of the code in use
     zero_offset_s: float = 0.0         # fb minus reference at zero net charge a period
+    zero_offsets: Optional[dict] = None  # {vtune: zero-charge offset in s} as measured
 
     def __post_init__(self):
         if self.mode not in RATIOS:

@@ -238,6 +238,34 @@ def pump_values(where=None):
 
 
 # ----------------------------------------------------------------------------
+# Detector zero-charge offset, through the spur bench's runs
+# ----------------------------------------------------------------------------
+def detector_offsets(mode, trim, where=None):
+    """{vtune: zero-charge offset in s} at one mode's trim, one simulation at a time."""
+    spur = bench_module("spur")
+    timing = spur.pin_timing()[mode]
+    middle, _ = spur.middle_offset(mode, trim, timing)
+    offsets = {spur.LOCK_POINT: middle}
+    offsets |= {vtune: spur.sweep_run(mode, trim, vtune, timing, middle, where) for vtune in spur.SWEPT_POINTS}
+    return dict(sorted(offsets.items()))
+
+
+def offset_at(offsets, vtune):
+    """Zero-charge offset at vtune, linear between the measured points and held beyond them."""
+    try:
+        points = sorted((float(point), float(value)) for point, value in offsets.items())
+        vtune = float(vtune)
+    except (AttributeError, TypeError, ValueError):
+        raise ModelError(f"the offsets must be {{vtune: seconds}}, not {offsets!r}") from None
+    if len(points) < 2 or not all(math.isfinite(value) for point in points for value in point):
+        raise ModelError(f"the offset needs two finite points or more, got {offsets!r}")
+    if not math.isfinite(vtune) or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ModelError(f"vtune {vtune!r} or the points {offsets!r} are garbled")
+    voltages, values = zip(*points)
+    return float(np.interp(vtune, voltages, values))
+
+
+# ----------------------------------------------------------------------------
 # Oscillator: codes 0 and 7 over the window, other codes by 1/f^2 in code
 # ----------------------------------------------------------------------------
 def interpolate_codes(ends, codes=CODES):

@@ -135,6 +135,44 @@ def zero_offset(points, slope):
     return float(-start / rise)
 
 
+def period_charges(time, current, centres, period):
+    """Charge delivered in the one-period window centred on each of centres."""
+    time, current = _trace(time, current)
+    try:
+        centres = np.atleast_1d(np.asarray(centres, float))
+    except (TypeError, ValueError):
+        raise MeasureError("the window centres must be numbers") from None
+    _finite("window centre", centres, period)
+    if centres.ndim != 1 or centres.size == 0 or not period > 0:
+        raise MeasureError("the charge needs window centres and a positive period")
+    starts, stops = centres - period / 2, centres + period / 2
+    if starts.min() < time[0] or stops.max() > time[-1]:
+        raise MeasureError("a charge window reaches past the record")
+    total = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    return np.interp(stops, time, total) - np.interp(starts, time, total)
+
+
+def swept_offset(errors, charges, current):
+    """Phase error of zero net charge from the (error, charge) pairs of a swept run.
+
+    A straight line is fitted through the pairs. Its slope is the charge a
+    second of error, the pump current, and one outside half to twice the
+    nominal current means a garbled run."""
+    try:
+        errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    except (TypeError, ValueError):
+        raise MeasureError("errors and charges must be numbers") from None
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise MeasureError("the sweep needs two (error, charge) pairs or more")
+    _finite("sweep point", errors, charges, current)
+    if np.ptp(errors) == 0 or not current > 0:
+        raise MeasureError("the sweep holds one error only, or the pump current is not positive")
+    slope, start = np.polyfit(errors, charges, 1)
+    if not 0.5 * current <= slope <= 2 * current:
+        raise MeasureError(f"the charge rises by {slope * 1e6:.1f} uA of error, against {current * 1e6:.1f} uA")
+    return float(-start / slope)
+
+
 def pulse_width(time, value, level, frequency_hz, periods=4):
     """Mean width of the high pulses that start within the last whole periods."""
     time, value = _trace(time, value)

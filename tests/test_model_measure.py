@@ -225,6 +225,28 @@ def test_garbled_trim_table_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Detector zero-charge offset
+# ----------------------------------------------------------------------------
+OFFSETS = {0.35: -6e-12, 0.60: 1e-12, 0.85: 5e-12}
+
+
+@pytest.mark.parametrize("vtune, offset", [(0.475, -2.5e-12), (0.60, 1e-12), (0.80, 4.2e-12),
+                                           (0.20, -6e-12), (0.95, 5e-12)])
+def test_offset_interpolates_in_both_orders(vtune, offset):
+    assert measure.offset_at(OFFSETS, vtune) == pytest.approx(offset, abs=1e-18)
+    assert measure.offset_at(dict(reversed(list(OFFSETS.items()))), vtune) == pytest.approx(offset, abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, vtune", [
+    ({}, 0.6), ({0.6: 1e-12}, 0.6), ({0.35: np.nan, 0.85: 1e-12}, 0.6), (OFFSETS, np.nan),
+    (OFFSETS, "mid"), ([1e-12, 2e-12], 0.6), ({0.35: 1e-12, "0.35": 2e-12}, 0.6),
+])
+def test_garbled_offsets_fail(offsets, vtune):
+    with pytest.raises(ModelError):
+        measure.offset_at(offsets, vtune)
+
+
+# ----------------------------------------------------------------------------
 # Divider delay and varactor load
 # ----------------------------------------------------------------------------
 def test_divider_delay_from_edges():

@@ -75,7 +75,7 @@ def test_spur_bad_input_raises():
 
 
 # ----------------------------------------------------------------------------
-# Charge balance and the zero-charge search
+# Charge balance and the zero-charge offset
 # ----------------------------------------------------------------------------
 def pulses(up_width, down_width, current=300e-6, periods=8, points=2000):
     time = np.linspace(0, periods / REFERENCE, periods * points + 1)
@@ -144,6 +144,62 @@ def test_zero_offset_bad_points_raise():
         pump.zero_offset([(0.0, 1e-15), (-5e-12, 2e-15)], 250e-6)
     with pytest.raises(pump.MeasureError):
         pump.zero_offset([(0.0, float("nan")), (-5e-12, 2e-15)], 250e-6)
+
+
+def test_period_charges_known_answer_and_sign():
+    centres = np.arange(1, 8) / REFERENCE
+    time, current = pulses(200e-12, 150e-12)
+    charges = pump.period_charges(time, current, centres, 1 / REFERENCE)
+    assert charges == pytest.approx(np.full(7, 300e-6 * 50e-12), rel=0.02)
+    time, current = pulses(150e-12, 200e-12)
+    charges = pump.period_charges(time, current, centres, 1 / REFERENCE)
+    assert charges == pytest.approx(np.full(7, -300e-6 * 50e-12), rel=0.02)
+
+
+def test_period_charges_outside_the_record_or_garbled_raise():
+    time, current = pulses(200e-12, 150e-12)
+    with pytest.raises(pump.MeasureError, match="past the record"):
+        pump.period_charges(time, current, [0.0, 1 / REFERENCE], 1 / REFERENCE)
+    with pytest.raises(pump.MeasureError):
+        pump.period_charges(time, current, [], 1 / REFERENCE)
+    with pytest.raises(pump.MeasureError):
+        pump.period_charges(time, current, [np.nan], 1 / REFERENCE)
+    current[5] = np.nan
+    with pytest.raises(pump.MeasureError):
+        pump.period_charges(time, current, [1 / REFERENCE], 1 / REFERENCE)
+
+
+def sweep_line(zero, slope=250e-6, errors=(-10e-12, 10e-12, -5e-12, 5e-12)):
+    errors = np.array(errors)
+    return errors, slope * (errors - zero)
+
+
+@pytest.mark.parametrize("zero", [-5e-12, 5e-12, -20e-12])
+def test_swept_offset_known_answer_in_both_orders(zero):
+    errors, charges = sweep_line(zero)
+    assert pump.swept_offset(errors, charges, 300e-6) == pytest.approx(zero, abs=1e-16)
+    assert pump.swept_offset(errors[::-1], charges[::-1], 300e-6) == pytest.approx(zero, abs=1e-16)
+
+
+def test_swept_offset_slope_far_from_the_pump_current_raises():
+    errors, charges = sweep_line(-5e-12, slope=250e-6)
+    with pytest.raises(pump.MeasureError, match="rises by"):
+        pump.swept_offset(errors, charges, 600e-6)
+    with pytest.raises(pump.MeasureError, match="rises by"):
+        pump.swept_offset(errors, -charges, 300e-6)
+
+
+def test_swept_offset_garbled_raises():
+    errors, charges = sweep_line(-5e-12)
+    with pytest.raises(pump.MeasureError):
+        pump.swept_offset(errors[:1], charges[:1], 300e-6)
+    with pytest.raises(pump.MeasureError, match="one error"):
+        pump.swept_offset(np.full(4, 1e-12), charges, 300e-6)
+    charges[1] = np.nan
+    with pytest.raises(pump.MeasureError):
+        pump.swept_offset(errors, charges, 300e-6)
+    with pytest.raises(pump.MeasureError):
+        pump.swept_offset(errors, charges[:3], 300e-6)
 
 
 def test_pulse_width_known_answer():
