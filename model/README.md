@@ -4,14 +4,18 @@
 
 The loop model replays the PLL one detector event at a time. At each reference
 edge the detector sets up, at each feedback edge it sets down, and both are
-cleared one reset pulse after the later of the two. The pump then delivers
-Icp (1 + m/2) on up, Icp (1 - m/2) on down and the tristate leakage always, so
-a phase error e gives a charge of Icp |e| plus the mismatch charge of the
-overlap. Between events the pump current is constant, and the filter's three
-capacitor voltages are advanced exactly through the eigenvalues of its state
-matrix (one of them is the integrator at zero). The oscillator phase is the
-integral of f(vtune(t)), taken with twelve Gauss-Legendre nodes a segment, and
-every N-th oscillator cycle gives a feedback edge one divider delay later.
+cleared one reset pulse after the later of the two. The pump then delivers Icp
+(1 + m/2) on up, Icp (1 - m/2) on down and the tristate leakage always, so a
+phase error e gives a charge of Icp |e| plus the mismatch charge of the
+overlap. The detector's zero-charge offset delays the earlier of its two
+inputs, so that the net charge a period is zero at an error (fb minus
+reference at the pins) equal to the offset. The loop bench takes it at the
+lock vtune of its pre-run, linear between the measured points. Between events
+the pump current is constant, and the filter's three capacitor voltages are
+advanced exactly through the eigenvalues of its state matrix (one of them is
+the integrator at zero). The oscillator phase is the integral of f(vtune(t)),
+taken with twelve Gauss-Legendre nodes a segment, and every N-th oscillator
+cycle gives a feedback edge one divider delay later.
 
 The linearised loop used for the rows is
 
@@ -32,6 +36,7 @@ folder. The parameters come from these runs.
 |---|---|
 | Icp per trim, mismatch, leakage | pump DC sweeps of the spur bench at trims 0, 3 and 7, vtune 0.35, 0.60, 0.85 V, enabled and tristated |
 | Reset pulse | detector and pump in lock, output held at 0.60 V, four reference periods |
+| Zero-charge offset | detector, pump and filter of the spur bench at the trim in use, fb from the divider's last TSPC stage and output mux, the reference through its pin's source and wire, at vtune 0.35, 0.60 and 0.85 V |
 | R1, C1, C2, R3, C3 | AC run of the loop filter, fitted to the third-order network within 2 % |
 | Load on vtune | AC run of the varactor follower with both varactor blocks on its source, at 2.7 to 3.3 MHz, at 0.35, 0.60 and 0.85 V |
 | f(vtune) per code | oscillator transients of codes 0 and 7 at five vtune points (10 ns in high mode, 20 ns in low mode, the osc bench's quick points), other codes interpolated |
