@@ -47,7 +47,7 @@ SELECT      = {"high": 1, "low": 0}
 # window ends are centred on that.
 OFFSET_POINTS = (0.35, 0.60, 0.85)
 SWEPT_POINTS  = (0.35, 0.85)
-SWEEP         = (0.0, -5e-12, -5e-12, 5e-12, 5e-12)
+SWEEP         = (-5e-12, -5e-12, 5e-12, 5e-12)
 # Runs end just past midway between edges, so that the last period's window fits
 STOP_MARGIN   = 0.1e-9
 
