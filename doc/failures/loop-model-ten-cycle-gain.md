@@ -13,4 +13,11 @@ The earlier readings (pump current scaled by 1.6 matched the cycles; the tank's 
 
 **Fix, tried and not landed.** Each detector input was given two inverters, the same for both, and the divider's output gate was widened (6 um pull-ups, 1.5 um input gates), so fb rose in 60 ps against 37 ps at the reference pin; with the buffers alone the test of step 4 still moved the offset 36 ps, so the edge itself had to be faster. loop_high at tt then corrected 61.0 % of the step, the model agreed within 19.7 % of that correction, and the settling run's tail fell from 4.56 to 1.79 ps (signoff sim of 2026-12-22, schematic). In the whole signoff run of that change (commit 07a065a, working tree, 2026-12-22) high mode agreed within 19.7 % at tt and 18.5 % at ff, but the low-mode ten cycles corrected only 8.1 % at tt, 0.15 % at ss and -2.2 % at ff, under the 1 % of the correction_low row that these runs had met. The push had hidden a second start effect: 30 ns after a cold start the low-mode oscillator's frequency still falls by about 0.03 MHz a nanosecond (ss, code 3, 0.60 V, oscillator level on the bias block: 3.1785 GHz at 5 ns, 3.1760 GHz at 95 ns, 3.1747 GHz at 175 ns), because the start-up displaces the DC of the varactor gates, which return to their bias through 50 kohm with a time constant near 100 ns. Setting those twelve gate nodes by .ic to values from a long run did not help, since the start-up displaces them again. The change was therefore taken back: the ten-cycle run must first start from a settled oscillator (a warm-up or an initial state that includes the gates' settled charge), and then the detector and divider change can land. The bench keeps the warm-up of step 2, which is the nearer start to a loop in lock.
 
+
+**Offset in the model.** With the oscillator start settled, the detector's zero-charge offset is now a block figure. Both detector inputs pass the same two inverters, and the spur bench measures the offset with the divider's last TSPC stage and output mux on fb and the reference through its pin's source and wire, at the trim in use and at vtune 0.35, 0.60 and 0.85 V. The model's detector takes it at the lock vtune of the loop bench's pre-run. The divider's output gate is still the 1.5 um one with its 143 ps edge, so the offset is large: in high mode at tt, trim 2, it measured -24.9, -19.8 and -13.0 ps at the three points, and -25.6, -19.7 and -13.0 ps in low mode (spur bench's detector runs, scratch, schematic). The buffers alone took it from -38.8 to -24.4 ps at 0.60 V, and with the output gate of commit 07a065a it was -0.3 ps (scratch runs, tt).
+
+The attempts of this work, each `signoff sim signoff/regainclock.toml loop_MODE --corner tt` on the schematic, are listed below.
+
+1. Offset in the model, buffered detector inputs, reset pulse shortened to 142 ps (doc/failures/pfd-reset-pulse-corners.md), divider output gate unchanged: loop_high gave agreement_pct 22.07 % (settling run 6.39 %, ten cycles 22.07 %) and correction_pct 44.57 %, at code 2, trim 2 and start vtune 0.565 V, against 40.0 % before.
+
 **Run.** loop_high at tt through `signoff sim`, and scratch runs of its ten-cycle deck and of the spur bench's lock deck, as listed.
