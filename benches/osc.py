@@ -21,6 +21,11 @@ KVCO_POINTS = (0.35, 0.475, 0.60, 0.725, 0.85)
 PROCESSES = 3
 PUSHING_CORNERS = ("ss",)
 
+# crossings: slow and cold on the ss models, fast and hot on the ff models
+CROSSINGS = {"ss": ("slow_cold", (-40, 1.14)), "ff": ("fast_hot", (125, 1.14))}
+CROSSING_CODES = (0, 3, 7)
+CROSSING_STEP = 0.05
+
 
 def points():
     low, high = oscillator.WINDOW
@@ -45,9 +50,39 @@ def expected_edges():
     return {(mode, code, vtune) for mode in oscillator.MODES for code, vtune in ((max(CODES), low), (0, high))}
 
 
+def crossing_vtunes():
+    low, high = oscillator.WINDOW
+    return (low, low + CROSSING_STEP, high - CROSSING_STEP, high)
+
+
+def crossing_runs(pool, where):
+    """Quick runs at this corner's crossing, {(mode, code, vtune): future}; none at tt."""
+    if sim.corner() not in CROSSINGS:
+        return {}
+    _, pair = CROSSINGS[sim.corner()]
+    return {(mode, code, vtune): pool.submit(oscillator.run_point, mode, code, vtune, where, conditions=pair)
+            for mode in oscillator.MODES for code in CROSSING_CODES for vtune in crossing_vtunes()}
+
+
+def crossing_figures(runs):
+    """Local Kvco in MHz/V at both window ends of the crossing's codes."""
+    if not runs:
+        return {}
+    name, _ = CROSSINGS[sim.corner()]
+    printed = {}
+    for mode in oscillator.MODES:
+        for code in CROSSING_CODES:
+            found = [runs[mode, code, vtune].result()["frequency"] for vtune in crossing_vtunes()]
+            bottom, top = oscillator.end_kvco(crossing_vtunes(), found)
+            printed[f"{name}_{mode}_c{code}_kvco_bottom_mhz_v"] = bottom / 1e6
+            printed[f"{name}_{mode}_c{code}_kvco_top_mhz_v"] = top / 1e6
+    return printed
+
+
 def sweep(where):
     middle = KVCO_POINTS[2]
     with ThreadPoolExecutor(PROCESSES) as pool:
+        crossing = crossing_runs(pool, where)
         gains = pool.submit(oscillator.loop_gains, where)
         push = None
         if sim.corner() in PUSHING_CORNERS:
@@ -72,6 +107,7 @@ def sweep(where):
             extra[f"{mode}_held_drift_pct"] = oscillator.spread_pct(found)
         if push is not None:
             extra["high_push_mhz_v"] = push.result() / 1e6
+        extra.update(crossing_figures(crossing))
         return runs, long, extra
 
 

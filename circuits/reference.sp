@@ -27,11 +27,11 @@ XR2b  db    vss   vss  rppd w=1u l=257.9u                        ; matches XR2a
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
-* vc is taken from the string top through a replica of the cascodes, so pa
-* and pb sit at top and XM1, XM2 and XM3 see the same drain voltage. This
-* keeps the taps flat over supply. vc must never be pulled above top, because
-* the XMcr well is tied to top.
-XMcr  vc    vc    top  top  sg13_lv_pmos w=3u  l=2u              ; cascode current density at 1 uA
+* vc is taken from the string top (vb2) through a replica of the cascodes,
+* so pa and pb sit at vb2 and XM1, XM2 and XM3 see the same drain voltage.
+* This keeps the taps flat over supply. vc must never be pulled above vb2,
+* because the XMcr well is tied to vb2.
+XMcr  vc    vc    vb2  vb2  sg13_lv_pmos w=3u  l=2u              ; cascode current density at 1 uA
 XMk   vc    nbias vss  vss  sg13_lv_nmos w=1u  l=4u              ; 1 uA, copy of XMnb
 
 * ----------------------------------------------------------------------------
@@ -84,15 +84,15 @@ XMx3  st    enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
 * 3 mV/K per volt against the flat rppd drops, so vb0, vb1 and vb2 share
 * one positive slope while vref stays flat.
 *
-* XRh lifts the cascode bias above vb2 to win back the core cascode headroom
-* that the slope of vb2 costs at -40 C. More lift starves XM1 and XM3 at
-* 125 C and 1.14 V, which shows up first as supply sensitivity of vb2.
+* vb2 is the string's top and the cascode bias. The taps sit 78 mV higher
+* than a 0.18 um follower would need, to match its 0.35 um device, while
+* the top stays where it was, because a higher top starves XM1 and XM3 at
+* 125 C and 1.14 V (seen first as supply sensitivity of vb2).
 XM3   ps    g     vdd  vdd  sg13_lv_pmos w=384u l=2u ng=32       ; 8 copies of XM1, 118 uA, also feeds XMcr
-XMsw  top   enb   ps   vdd  sg13_lv_pmos w=64u l=0.13u ng=8      ; 9 mV drop, stacks with XM3 in standby
-XRh   top   vb2   vss  rppd w=8u l=19.03u                        ; 0.66 kohm, lifts the cascode bias 79 mV above vb2
+XMsw  vb2   enb   ps   vdd  sg13_lv_pmos w=64u l=0.13u ng=8      ; 9 mV drop, stacks with XM3 in standby
 XRs3  vb2   vb1   vss  rppd w=8u l=61u                           ; 2.1 kohm, vb2 - vb1 = 0.25 V
 XRs2  vb1   vb0   vss  rppd w=8u l=41.41u                        ; 1.4 kohm, vb1 - vb0 = 0.17 V
-XRs1  vb0   tilt  vss  rppd w=8u l=2.97u                         ; 0.11 kohm, trims vb0 - vref to 0.13 V
+XRs1  vb0   tilt  vss  rppd w=8u l=22.0u                         ; 0.73 kohm, trims vb0 - vref to 0.21 V
 XRt   tilt  vref  vss  rsil w=4u l=538.13u                        ; 1 kohm, +0.35 mV/K on every tap above vref
 XRs0  vref  vss   vss  rppd w=8u l=61u                           ; 2.1 kohm, vref = 0.25 V
 

@@ -4,7 +4,7 @@
 * Each slice is an inversion-mode NMOS whose gate is AC-coupled to the tank
 * and biased from its own vb line. Source and drain sit on vch, the tune
 * follower's output one threshold below vtune, so the gate biases are low
-* fixed taps of the reference (0.38, 0.55 and 0.80 V). They are staggered,
+* fixed taps of the reference (0.46, 0.63 and 0.88 V). They are staggered,
 * so the slices switch over in turn and the slope of C against vtune stays
 * nearly flat across the window. The top slice is 0.35 um long, and its
 * lower threshold puts its step at the top of the window.

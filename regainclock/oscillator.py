@@ -16,10 +16,12 @@ SEARCH_RTL = ROOT / "rtl" / "band_search.sv"
 # Operating point
 # ----------------------------------------------------------------------------
 # The other winding's bank holds code 3; vtune spans the window; each tank
-# output carries the tank buffer's input load.
+# buffer output carries the divider's and the driver's inputs and their wire.
+# The two inputs took 72 fF a side at 6.4 GHz and 82 fF at 3.2 GHz in an AC
+# run at tt, and the pll level adds 12 fF of wire.
 INACTIVE_CODE  = 3
 WINDOW         = (0.35, 0.85)
-BUFFER_LOAD    = 30e-15
+BUFFER_LOAD    = 90e-15
 
 # Step, settling time and measured window of each mode. A frequency point
 # stops early; the band-edge runs that judge rejection keep the long settle,
@@ -172,6 +174,26 @@ def local_kvco(vtune, frequency_hz):
     if mean == 0:
         raise ValueError("the tuning curve is flat")
     return slope, float(np.max(np.abs(slope - mean)) / abs(mean) * 100)
+
+
+def end_kvco(vtune, frequency_hz):
+    """Local Kvco (Hz/V) at the bottom and top of the window, from two points at each end.
+
+    vtune holds four rising points, the first two at the bottom end and the last two at
+    the top end of the window."""
+    try:
+        vtune, frequency_hz = np.asarray(vtune, float), np.asarray(frequency_hz, float)
+    except (TypeError, ValueError):
+        raise ValueError("tuning points must be numbers") from None
+    if vtune.shape != (4,) or frequency_hz.shape != (4,):
+        raise ValueError("need four vtune points and four frequencies")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(frequency_hz))) or np.any(frequency_hz <= 0):
+        raise ValueError("a tuning point is missing or not positive")
+    if np.any(np.diff(vtune) <= 0):
+        raise ValueError("vtune must rise")
+    bottom = (frequency_hz[1] - frequency_hz[0]) / (vtune[1] - vtune[0])
+    top = (frequency_hz[3] - frequency_hz[2]) / (vtune[3] - vtune[2])
+    return float(bottom), float(top)
 
 
 def spread_pct(frequency_hz):

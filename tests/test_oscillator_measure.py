@@ -124,6 +124,32 @@ def test_local_kvco_known_answer():
     assert spread == pytest.approx(100 / 3)
 
 
+def test_end_kvco_known_answer():
+    bottom, top = oscillator.end_kvco([0.35, 0.40, 0.80, 0.85], [6.20e9, 6.22e9, 6.38e9, 6.39e9])
+    assert bottom == pytest.approx(400e6, rel=1e-6)
+    assert top == pytest.approx(200e6, rel=1e-6)
+
+
+def test_end_kvco_keeps_the_ends_apart():
+    bottom, top = oscillator.end_kvco([0.35, 0.40, 0.80, 0.85], [6.20e9, 6.21e9, 6.37e9, 6.39e9])
+    assert (bottom, top) == (pytest.approx(200e6), pytest.approx(400e6))
+    bottom, top = oscillator.end_kvco([0.35, 0.40, 0.80, 0.85], [6.21e9, 6.20e9, 6.37e9, 6.39e9])
+    assert bottom == pytest.approx(-200e6)
+
+
+@pytest.mark.parametrize("vtune, frequency", [
+    ([0.35, 0.40, 0.85], [6.2e9, 6.22e9, 6.39e9]),
+    ([0.35, 0.40, 0.80, 0.85], [6.2e9, 6.22e9, 6.38e9]),
+    ([0.40, 0.35, 0.80, 0.85], [6.2e9, 6.22e9, 6.38e9, 6.39e9]),
+    ([0.35, 0.40, 0.80, 0.85], [6.2e9, np.nan, 6.38e9, 6.39e9]),
+    ([0.35, 0.40, 0.80, 0.85], [6.2e9, 0.0, 6.38e9, 6.39e9]),
+    ([0.35, 0.40, 0.80, 0.85], ["6.2e9", None, 6.38e9, 6.39e9]),
+])
+def test_end_kvco_rejects_bad_input(vtune, frequency):
+    with pytest.raises(ValueError):
+        oscillator.end_kvco(vtune, frequency)
+
+
 def test_local_kvco_rejects_bad_input():
     with pytest.raises(ValueError):
         oscillator.local_kvco([0.35, 0.85], [6.3e9, 6.4e9])
