@@ -221,3 +221,73 @@ from the ff run of an intermediate design, all schematic and made on
 The low-mode ratio at run A is kept as the row divide_low_slow_cold for the
 same reason. The design notes in doc/failures/ give each case's cause and its
 attempts.
+
+4. Oscillator gain at the crossings
+===================================
+
+The oscillator bench was later run at A and B as well. At A the varactor
+follower's sink went into triode at the bottom of the window, and the local
+Kvco of high-mode code 3 between 0.35 and 0.40 V fell to about half of its
+mid-window value (doc/failures/osc-follower-slow-cold.md). The osc bench now
+runs codes 0, 3 and 7 at both window ends at A in its ss run and at B in its
+ff run, four quick points a code and mode, and the rows slow_cold_* and
+fast_hot_* judge the local Kvco there. Each row's limits are the Kvco range
+that the loop model holds within 2.5 to 7 MHz of bandwidth and 50 deg of
+phase margin at that crossing's pump current and the code's trim.
+
+The figures below, in MHz/V, come from the osc bench's ss and ff runs
+(schematic, signoff sim) with the mended follower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 14 14 14 14 12
+
+   * - Mode
+     - Code
+     - A, 0.35 V
+     - A, 0.85 V
+     - B, 0.35 V
+     - B, 0.85 V
+     - Limits A / B
+   * - high
+     - 0
+     - 442.9
+     - 311.7
+     - 435.6
+     - 342.7
+     - 296-821 / 261-691
+   * - high
+     - 3
+     - 395.4
+     - 288.8
+     - 403.0
+     - 325.9
+     - 247-684 / 217-576
+   * - high
+     - 7
+     - 353.6
+     - 265.8
+     - 364.6
+     - 303.9
+     - 247-684 / 217-576
+   * - low
+     - 0
+     - 250.8
+     - 211.6
+     - 227.0
+     - 217.9
+     - 148-410 / 131-345
+   * - low
+     - 3
+     - 225.7
+     - 190.9
+     - 207.5
+     - 201.4
+     - 124-342 / 109-288
+   * - low
+     - 7
+     - 198.8
+     - 168.4
+     - 187.3
+     - 180.8
+     - 124-342 / 109-288
