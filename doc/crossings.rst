@@ -236,7 +236,8 @@ that the loop model holds within 2.5 to 7 MHz of bandwidth and 50 deg of
 phase margin at that crossing's pump current and the code's trim.
 
 The figures below, in MHz/V, come from the osc bench's ss and ff runs
-(schematic, signoff sim) with the mended follower.
+(schematic, signoff sim) with the mended follower. The bottom slope is taken
+between 0.35 and 0.40 V, the top slope between 0.80 and 0.85 V.
 
 .. list-table::
    :header-rows: 1
@@ -244,10 +245,10 @@ The figures below, in MHz/V, come from the osc bench's ss and ff runs
 
    * - Mode
      - Code
-     - A, 0.35 V
-     - A, 0.85 V
-     - B, 0.35 V
-     - B, 0.85 V
+     - A, bottom
+     - A, top
+     - B, bottom
+     - B, top
      - Limits A / B
    * - high
      - 0
