@@ -21,4 +21,15 @@ A wider sink alone does not help, because vch stays at ground. The 0.35 um devic
 
 The step of the two 0.18 um slices now follows a 0.35 um follower, so it moves with the difference of the two thresholds. That difference changed by 1 mV from 125 C to -40 C at ss and by 4 mV at ff.
 
+The osc bench (schematic, `signoff sim` of this change, buffer outputs loaded with 90 fF) then gave the figures below against those of the clean-clone CI run of commit 60dee47 (first-cut follower, 30 fF). Every slow-cold and fast-hot Kvco row was met (section 4 of the crossing runs document).
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| held_code_margin, % | 0.187 (0.227) | 0.434 (0.474) | 0.068 (0.096) |
+| high_kvco_spread, % | 23.3 (21.4) | 17.7 (16.8) | 24.9 (23.8) |
+| low_kvco_spread, % | 14.6 (12.9) | 11.6 (9.7) | 15.4 (15.2) |
+| low_modal_q | 8.31 (8.31) | | |
+
+The held margin and the spread moved the wrong way by 0.03 to 0.04 % and by 1 to 2 points, because the taps were raised by 78 mV while the follower moved vch by 64 to 80 mV over the corners, so the slices' steps do not sit exactly where they did.
+
 **Shown by.** The slow-cold and fast-hot Kvco rows of the osc bench, the rows held_code_margin, high_kvco_spread and low_kvco_spread, and the bandwidth and phase-margin rows of the model bench.
