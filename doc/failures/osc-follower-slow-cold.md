@@ -32,4 +32,6 @@ The osc bench (schematic, `signoff sim` of this change, buffer outputs loaded wi
 
 The held margin and the spread moved the wrong way by 0.03 to 0.04 % and by 1 to 2 points, because the taps were raised by 78 mV while the follower moved vch by 64 to 80 mV over the corners, so the slices' steps do not sit exactly where they did.
 
+The model bench at ss (schematic, `signoff sim`) saw 185 fF on vtune against 74 fF before and gave 2.89 to 5.77 MHz of bandwidth and 56.4 deg of phase margin, against 2.97 to 5.90 MHz and 56.7 deg in the CI run. The model bench was not rerun at tt and ff, and the fits and the trim table were not regenerated.
+
 **Shown by.** The slow-cold and fast-hot Kvco rows of the osc bench, the rows held_code_margin, high_kvco_spread and low_kvco_spread, and the bandwidth and phase-margin rows of the model bench.
