@@ -40,6 +40,7 @@ ISF_AVERAGE    = 2             # carrier periods
 
 # noise at the cycle's bias points
 BIAS_PHASES    = 16
+FLICKER_HZ     = 1e5           # one point bounds the upconverted flicker
 HOLD_HENRY     = 1e6           # DC hold of inner nodes, open at the noise frequency
 TANK_NODES     = ("p1", "p2", "s1", "s2")
 
@@ -462,18 +463,17 @@ def oscillator_noise_deck(code, vtune, bias, hard, soft, frequency_hz):
               "Esum  nsum msum np 0 1", "Esum2 msum 0    ns 0 1",
               "Vnoise nin  0    dc 0 ac 1", "Rnoise nin  0    1k", ".control"]
     # A single-point noise run leaves no totals plot, so its spectrum is the current plot.
-    for output, node in (("primary", "np"), ("secondary", "ns"), ("sum", "nsum")):
-        lines += [f"noise v({node}) Vnoise lin 1 {frequency_hz:.6e} {frequency_hz:.6e}",
-                  f"let {output}_density = onoise_spectrum", f"print {output}_density"]
+    for point, hertz in (("density", frequency_hz), ("flicker", FLICKER_HZ)):
+        for output, node in (("primary", "np"), ("secondary", "ns"), ("sum", "nsum")):
+            lines += [f"noise v({node}) Vnoise lin 1 {hertz:.6e} {hertz:.6e}",
+                      f"let {output}_{point} = onoise_spectrum", f"print {output}_{point}"]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
 def oscillator_noise(code, vtune, where, pool, isf):
-    """Differential noise densities (A^2/Hz) into each winding at BIAS_PHASES bias points.
-
-    The densities are taken at the carrier and treated as white. Flicker noise turned up
-    by the ISF's mean is left out, because it lands at offsets that the loop removes."""
+    """Differential noise densities (A^2/Hz) into each winding at BIAS_PHASES bias points,
+    at the carrier (treated as white) and at FLICKER_HZ."""
     vectors = read_raw(where / "isf_free.raw")
     (where / "isf_free.raw").unlink()
     phases, points, hard, soft = bias_points(vectors, isf["rising"], isf["nodes"])
@@ -481,14 +481,15 @@ def oscillator_noise(code, vtune, where, pool, isf):
     runs = [pool.submit(sim.run, f"osc_noise_{index:02d}",
                         oscillator_noise_deck(code, vtune, bias, hard, soft, frequency_hz), where, 10)
             for index, bias in enumerate(points)]
-    found = {"primary": [], "secondary": [], "sum": []}
+    found = {(point, output): [] for point in ("density", "flicker") for output in ("primary", "secondary", "sum")}
     for run in runs:
         values = sim.measures(run.result())
-        for output in found:
-            if f"{output}_density" not in values:
-                raise JitterError(f"a noise run printed no {output}_density")
-            found[output].append(values[f"{output}_density"] ** 2)
-    return phases, {output: np.array(values) for output, values in found.items()}
+        for point, output in found:
+            if f"{output}_{point}" not in values:
+                raise JitterError(f"a noise run printed no {output}_{point}")
+            found[point, output].append(values[f"{output}_{point}"] ** 2)
+    return phases, {point: {output: np.array(found[point, output]) for output in ("primary", "secondary", "sum")}
+                    for point in ("density", "flicker")}
 
 
 # ----------------------------------------------------------------------------
@@ -757,36 +758,49 @@ def on_offsets(offset_hz, density, name):
 
 
 def oscillator_ssb(code, vtune, where, pool):
-    """Free-running L(f) of the oscillator at OFFSETS, with the ISF run's figures."""
+    """Free-running L(f) of the oscillator at OFFSETS, the bound of its upconverted flicker,
+    and the ISF run's figures."""
+    from .tuning import flicker_bound
+
     isf = impulse_sensitivity(code, vtune, where, pool)
     phases, noise = oscillator_noise(code, vtune, where, pool, isf)
-    rate = phase_rate_density(isf["fits"]["primary"](phases), isf["fits"]["secondary"](phases), noise)
-    return ssb_from_phase_rate(OFFSETS, rate), isf
+    windings = isf["fits"]["primary"](phases), isf["fits"]["secondary"](phases)
+    rate = phase_rate_density(*windings, noise["density"])
+    flicker = flicker_bound(OFFSETS, phase_rate_density(*windings, noise["flicker"]), rate, FLICKER_HZ)
+    return ssb_from_phase_rate(OFFSETS, rate), ssb_from_phase_rate(OFFSETS, flicker), isf
 
 
 def measure(params, where, pool, code=None):
     """Every simulation of the estimate: pump, filter and oscillator at the lock point."""
+    from . import tuning
+
     code, trim, vtune = operating_point(params, where, code)
-    with ThreadPoolExecutor(3) as steps:
+    with ThreadPoolExecutor(4) as steps:
         oscillator_run = steps.submit(oscillator_ssb, code, vtune, where, pool)
         edges = steps.submit(edge_noise, trim, vtune, where, pool)
+        tuning_run = steps.submit(tuning.measure, code, vtune, where, pool, read_raw)
         pump = pump_noise(trim, vtune, where, pool)
         resistors = filter_noise(params, vtune, where, pool)
-        free, isf = oscillator_run.result()
+        free, flicker, isf = oscillator_run.result()
         edges = edges.result()
+        tuning_path = tuning_run.result()
     return {"code": code, "trim": trim, "vtune": vtune, "pump": pump, "resistors": resistors, "edges": edges,
-            "free": free, "isf_primary_rms": isf["fits"]["primary"].rms(),
+            "free": free, "flicker": flicker, "tuning": tuning_path, "isf_primary_rms": isf["fits"]["primary"].rms(),
             "isf_secondary_rms": isf["fits"]["secondary"].rms()}
 
 
 def combine(params, measured):
     """Output L(f) of each source through its loop transfer, and the integrated jitter."""
-    from . import linear
+    from . import linear, tuning
 
+    # The loop sees the oscillator's gain at each offset, which the gate lines shape.
+    tuning_path = measured.get("tuning")
+    shape = tuning.gain_shape(OFFSETS, tuning_path["gain_hz"], tuning_path["gain"]) if tuning_path else 1.0
     carrier = params.ratio * params.reference_hz
-    error = np.asarray(linear.error_transfer(params, OFFSETS), complex)
-    tracking = np.asarray(linear.jitter_transfer(params, OFFSETS), complex)
-    to_phase = params.kvco_hz_v / (1j * OFFSETS) * error
+    gain = np.asarray(linear.open_loop(params, OFFSETS), complex) * shape
+    error = 1 / (1 + gain)
+    tracking = params.ratio * gain / (1 + gain)
+    to_phase = params.kvco_hz_v * shape / (1j * OFFSETS) * error
     transimpedance = np.asarray(linear.filter_impedance(params, OFFSETS), complex) * to_phase
 
     pump, resistors = measured["pump"], measured["resistors"]
@@ -804,6 +818,12 @@ def combine(params, measured):
         timing = edge_density(np.sqrt(measured["edges"][name]), params.reference_hz)
         reference_phase = np.full(OFFSETS.size, (2 * np.pi * params.reference_hz) ** 2 * timing)
         sources[name] = shaped_ssb(OFFSETS, tracking, reference_phase)
+    if "flicker" in measured:
+        sources["flicker"] = np.abs(error) ** 2 * measured["flicker"]
+    if tuning_path:
+        for name, density in tuning.grouped(tuning_path["sources"]).items():
+            deviation = on_offsets(tuning_path["frequency_hz"], density, f"tuning path, {name}")
+            sources[name] = np.abs(error) ** 2 * tuning.ssb_from_frequency(OFFSETS, deviation)
     total = sum(sources.values())
 
     result = {"jitter_high_ps": rms_jitter_s(OFFSETS, total, carrier) * 1e12}
@@ -815,6 +835,10 @@ def combine(params, measured):
         "divider_edge_fs": float(np.sqrt(measured["edges"]["divider"])) * 1e15,
         "isf_primary_rms": measured["isf_primary_rms"], "isf_secondary_rms": measured["isf_secondary_rms"],
         "jitter_code": measured["code"], "jitter_trim": measured["trim"], "jitter_vtune": measured["vtune"]})
+    if tuning_path:
+        path_total = sum(sources[name] for name in tuning.grouped(tuning_path["sources"]))
+        result["jitter_tuning_path_ps"] = rms_jitter_s(OFFSETS, path_total, carrier) * 1e12
+        result.update(tuning.figures(params, tuning_path))
     return result, sources, total
 
 
@@ -839,7 +863,9 @@ def draw(path, sources, total, result, free):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     labels = {"oscillator": "oscillator", "pump": "pump and bias", "r1": "R1", "r3": "R3",
-              "detector": "detector", "divider": "divider"}
+              "detector": "detector", "divider": "divider", "flicker": "oscillator flicker, bound",
+              "bandgap": "bandgap, taps and vref", "gates": "gate lines", "follower": "follower on vch",
+              "tail": "tail bias", "other": "other baseband"}
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     for name, ssb in sources.items():
         axis.semilogx(OFFSETS, dbc(ssb), label=f"{labels[name]} ({result[f'jitter_{name}_ps'] * 1e3:.0f} fs)")
