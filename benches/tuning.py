@@ -27,7 +27,7 @@ NOISE_DECK = Path(__file__).with_name("tuning_noise.sp")
 TAP_STEP     = 0.03         # V in series with one tap
 CHANNEL_STEP = 40e-6        # A into vch, about 25 mV on the follower's source
 TAIL_STEP    = 5e-6         # A drawn from the tails' bias, a tenth of its current
-GATE_STEP    = 0.3e-6       # A into each secondary gate, 30 mV over its 100 kohm
+GATE_STEP    = 0.3e-6       # A into each secondary gate and out of each primary gate, 30 mV over 100 kohm
 
 STEPS = ("base", "channel", "tail", "tap0", "tap1", "tap2", "secondary")
 
@@ -86,7 +86,10 @@ def step_sources(step):
         levels[int(step[3:])] = TAP_STEP
         return [], levels
     if step == "secondary":
-        return [f"Istep{index} 0 {node} dc {GATE_STEP:g}" for index, node in enumerate(gates("secondary"))], levels
+        # The primary's gates are drawn down as far, so no net current reaches the tap filters.
+        raised = [f"Iup{index} 0 {node} dc {GATE_STEP:g}" for index, node in enumerate(gates("secondary"))]
+        lowered = [f"Idown{index} {node} 0 dc {GATE_STEP:g}" for index, node in enumerate(gates("primary"))]
+        return raised + lowered, levels
     raise TuningError(f"no step {step!r}")
 
 

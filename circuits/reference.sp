@@ -89,20 +89,55 @@ XMx3  st    enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
 * 125 C and 1.14 V, which shows up first as supply sensitivity of vb2.
 XM3   ps    g     vdd  vdd  sg13_lv_pmos w=384u l=2u ng=32       ; 8 copies of XM1, 118 uA, also feeds XMcr
 XMsw  top   enb   ps   vdd  sg13_lv_pmos w=64u l=0.13u ng=8      ; 9 mV drop, stacks with XM3 in standby
-XRh   top   vb2   vss  rppd w=8u l=19.03u                        ; 0.66 kohm, lifts the cascode bias 79 mV above vb2
-XRs3  vb2   vb1   vss  rppd w=8u l=61u                           ; 2.1 kohm, vb2 - vb1 = 0.25 V
-XRs2  vb1   vb0   vss  rppd w=8u l=41.41u                        ; 1.4 kohm, vb1 - vb0 = 0.17 V
-XRs1  vb0   tilt  vss  rppd w=8u l=2.97u                         ; 0.11 kohm, trims vb0 - vref to 0.13 V
+XRh   top   sb2   vss  rppd w=8u l=19.03u                        ; 0.66 kohm, lifts the cascode bias 79 mV above vb2
+XRs3  sb2   sb1   vss  rppd w=8u l=61u                           ; 2.1 kohm, vb2 - vb1 = 0.25 V
+XRs2  sb1   sb0   vss  rppd w=8u l=41.41u                        ; 1.4 kohm, vb1 - vb0 = 0.17 V
+XRs1  sb0   tilt  vss  rppd w=8u l=2.97u                         ; 0.11 kohm, trims vb0 - vref to 0.13 V
 XRt   tilt  vref  vss  rsil w=4u l=538.13u                        ; 1 kohm, +0.35 mV/K on every tap above vref
 XRs0  vref  vss   vss  rppd w=8u l=61u                           ; 2.1 kohm, vref = 0.25 V
 
 * ----------------------------------------------------------------------------
-* Tap filters, 1 pF each
+* String decoupling, 1 pF each
 * ----------------------------------------------------------------------------
-XCb2  vb2   vss   cap_cmim w=26u l=26u
-XCb1  vb1   vss   cap_cmim w=26u l=26u
-XCb0  vb0   vss   cap_cmim w=26u l=26u
+XCb2  sb2   vss   cap_cmim w=26u l=26u
+XCb1  sb1   vss   cap_cmim w=26u l=26u
+XCb0  sb0   vss   cap_cmim w=26u l=26u
 XCr   vref  vss   cap_cmim w=26u l=26u
+
+* ----------------------------------------------------------------------------
+* Tap filters, 10 kHz
+* ----------------------------------------------------------------------------
+* The amplifier's noise from 100 kHz to 1 MHz reaches the gates, where the
+* loop removes little of it. The gates draw no DC, so each tap is taken
+* through a large resistor onto a MIM capacitor, a pole far below the loop
+* bandwidth. A pass gate shorts each resistor until the start timer runs out,
+* so the taps follow the string while the bandgap settles.
+XRf2  sb2   vb2   vss  rhigh w=0.5u l=270u                       ; 0.8 Mohm with 20 pF, 10 kHz
+XRf1  sb1   vb1   vss  rhigh w=0.5u l=270u
+XRf0  sb0   vb0   vss  rhigh w=0.5u l=270u
+XCf2  vb2   vss   cap_cmim w=115.5u l=115.5u                     ; 20 pF
+XCf1  vb1   vss   cap_cmim w=115.5u l=115.5u
+XCf0  vb0   vss   cap_cmim w=115.5u l=115.5u
+XPn2  sb2   fast  vb2  vss  sg13_lv_nmos w=1u l=0.13u            ; small, its charge moves a tap by under 0.1 mV
+XPp2  sb2   hold  vb2  vdd  sg13_lv_pmos w=1u l=0.13u            ; passes the 0.80 V tap, where the NMOS is weak
+XPn1  sb1   fast  vb1  vss  sg13_lv_nmos w=1u l=0.13u
+XPp1  sb1   hold  vb1  vdd  sg13_lv_pmos w=1u l=0.13u
+XPn0  sb0   fast  vb0  vss  sg13_lv_nmos w=1u l=0.13u
+XPp0  sb0   hold  vb0  vdd  sg13_lv_pmos w=1u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Start timer, about 3 us
+* ----------------------------------------------------------------------------
+* The taps settle within 5 mV about 2.6 us after en rises (tt), so the pass
+* gates open about 3 us after en. The sequencer's bias wait covers the
+* timer's spread.
+XRd   en    dly   vss  rhigh w=0.5u l=800u                       ; 2.2 Mohm, long serpentine
+XCd   dly   vss   cap_cmim w=36.5u l=36.5u                       ; 2 pF, crosses vdd/2 after 0.69 RC
+XMdc  dly   enb   vss  vss  sg13_lv_nmos w=1u l=0.13u            ; clears the timer while disabled
+XMf1  fast  dly   vdd  vdd  sg13_lv_pmos w=1u l=0.5u
+XMf2  fast  dly   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+XMh1  hold  fast  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
+XMh2  hold  fast  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Wire estimates

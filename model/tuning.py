@@ -46,11 +46,13 @@ def sensitivities(shifts, frequency_shifts):
 def secondary_share(frequency_shift, rest, slice_shifts, slice_gains):
     """Share of each slice's gain that sits on the secondary varactor.
 
-    A run that steps the secondary's gates alone moves the frequency by
-    frequency_shift; rest is the part that the other nodes' shifts explain. The
-    slice's gain is spread over its gates, so a secondary gate moved by dv adds
-    share x K / 2 x dv (two sides). The share is taken alike for the three slices,
-    because they all see the same winding."""
+    A run that raises the secondary's gates and lowers the primary's moves the
+    frequency by frequency_shift. A slice's gain K is spread over its gates, so
+    its secondary gates add share x K / 2 x dv each and its primary gates
+    (1 - share) x K / 2 x dv. rest holds what the other nodes and the primary
+    gates' K / 2 x dv explain, and slice_shifts each side's secondary shift less
+    the primary's. The share is taken alike for the three slices, because they
+    all see the same winding."""
     slice_shifts = _finite("a secondary gate shift", slice_shifts)
     slice_gains = _finite("a slice gain", slice_gains)
     if slice_shifts.shape != (SLICES, 2) or slice_gains.shape != (SLICES,):
