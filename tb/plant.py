@@ -13,6 +13,14 @@ CODES  = 8
 MODES  = ("high", "low")
 FITS   = Path(__file__).resolve().parent / "fits"
 
+# Varactor gate biases at start-up, from a bias start-up run at tt: the taps
+# follow the bandgap through their bypassed filters and settle with TAP_TAU
+# after TAP_DELAY. Taps at zero leave the high-mode oscillator about 5.8 %
+# fast (each tap's frequency sensitivity times its voltage, code 2).
+TAP_ERROR = 0.058
+TAP_DELAY = 0.1e-6
+TAP_TAU   = 0.31e-6
+
 
 class FitError(ValueError):
     pass
@@ -115,6 +123,7 @@ class Loop:
     def __init__(self, fit):
         self.fit = fit
         self.scale = 1.0
+        self.offset = 0.0
         self.v1 = VMID
         self.v2 = VMID
         self.phase = 0.0
@@ -142,7 +151,7 @@ class Loop:
             self.v2 = self.v1 = min(max(self.v2, low), high)
 
     def frequency(self, mode, code, vtune):
-        return self.scale * self.fit.f(mode, code, vtune)
+        return self.scale * (1 + self.offset) * self.fit.f(mode, code, vtune)
 
     def charge(self):
         return self.fit.c1 * self.v1 + self.fit.c2 * self.v2
@@ -154,6 +163,13 @@ class Loop:
 # ----------------------------------------------------------------------------
 # Plant driving the logic's clocks and detector inputs
 # ----------------------------------------------------------------------------
+def tap_error(elapsed):
+    """Fractional frequency error of the settling taps, elapsed seconds after the bias starts."""
+    if elapsed is None or elapsed < TAP_DELAY:
+        return TAP_ERROR
+    return TAP_ERROR * math.exp(-(elapsed - TAP_DELAY) / TAP_TAU)
+
+
 def level(handle):
     """0 or 1, or None for an unknown bit."""
     value = handle.value
@@ -188,7 +204,7 @@ class Plant:
 
     def controls(self):
         dut = self.dut
-        names = ("en_osc", "en_div", "div_rst", "pfd_rst", "en_cp", "preset", "hi")
+        names = ("en_bias", "en_osc", "en_div", "div_rst", "pfd_rst", "en_cp", "preset", "hi")
         values = {name: level(getattr(dut, name)) for name in names}
         values["h"] = int(dut.h.value) if dut.h.value.is_resolvable else None
         values["l"] = int(dut.l.value) if dut.l.value.is_resolvable else None
@@ -220,6 +236,7 @@ class Plant:
 
         stale = True
         rise_pending = False
+        bias_start = None
         while True:
             # Controls change only at reference edges
             if stale:
@@ -267,6 +284,13 @@ class Plant:
                 candidates.append(reset_at)
             target = min(candidates)
             step = max(1, math.ceil(target - now - 1e-6)) if target > now else 0
+
+            # Taps settling after the bias starts
+            if not c["en_bias"]:
+                bias_start = None
+            elif bias_start is None:
+                bias_start = now
+            self.loop.offset = tap_error(None if bias_start is None else (now - bias_start) * 1e-12)
 
             # Filter and oscillator over the interval
             icp = self.fit.unit_a * (self.fit.base_units + (c["t"] or 0))

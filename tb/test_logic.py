@@ -15,6 +15,7 @@ OUTPUTS    = ("en_bias", "en_osc", "en_div", "en_cp", "en_drv", "preset", "div_r
 RESOLUTION = 0.004       # nearest-code decision, fraction of the target
 LOCK_US    = 40
 HOLD_US    = 5
+START_US   = 5           # bias wait, then the search starts
 
 # Register map
 CONTROL, FORCED      = 0, 1
@@ -148,6 +149,19 @@ async def lock(dut, corner, mode):
     check_clean(watch, plant)
 
 
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, code=[1, 4, 6])
+async def search_after_taps(dut, corner, code):
+    """The search counts only after the varactor gate biases have settled."""
+    fit = load(corner)
+    fit, plant, watch = await start(dut, corner, "high", reference_hz=reference_for(fit, "high", fit.middle("high", code)))
+    assert await wait_for(dut, lambda: level(dut.searching) == 1, START_US), "search did not start"
+    assert abs(plant.loop.offset) < 1e-4, f"the search starts with the taps {plant.loop.offset:.2%} off"
+    assert await wait_for(dut, lambda: level(dut.searching) == 0, 10), "search did not end"
+    assert code_of(dut) == code, f"the search chose code {code_of(dut)}"
+    check_clean(watch, plant)
+
+
 # ----------------------------------------------------------------------------
 # Targets between codes and beyond a code's reach
 # ----------------------------------------------------------------------------
@@ -256,7 +270,7 @@ async def fb_offset(dut, corner, offset):
     fit, plant, watch = await start(dut, corner, "high", feedback="fixed", fixed_hz=fb_hz)
     counts = Counts(dut)
     cocotb.start_soon(counts.run())
-    assert await wait_for(dut, lambda: level(dut.searching) == 1, 2), "search did not start"
+    assert await wait_for(dut, lambda: level(dut.searching) == 1, START_US), "search did not start"
     assert await wait_for(dut, lambda: level(dut.searching) == 0, 10), "search did not end"
     assert len(counts.found) >= 4, f"only {len(counts.found)} counts seen"
     for length, count in counts.found:
@@ -379,7 +393,7 @@ async def standby_wake(dut, corner):
 async def reset_in_search(dut, corner):
     """Reset asserted halfway through a search, then a full start."""
     fit, plant, watch = await start(dut, corner, "high")
-    assert await wait_for(dut, lambda: level(dut.searching) == 1, 2), "search did not start"
+    assert await wait_for(dut, lambda: level(dut.searching) == 1, START_US), "search did not start"
     await Timer(1500, "ns")
     assert level(dut.searching) == 1
     watch.running = False
