@@ -14,7 +14,7 @@ from regainclock import oscillator, sim, waves
 MODE       = "high"
 TAPS       = ("vvar0", "vvar1", "vvar2")
 CHANNEL    = "xosc.vch"
-TAIL       = "ib_core"
+TAILS      = {"core": "ib_core", "driver": "ib_sec"}
 VARACTORS  = {"primary": "xosc.xvarp", "secondary": "xosc.xvars"}
 SIDES      = ("a", "b")
 NOISE_DECK = Path(__file__).with_name("tuning_noise.sp")
@@ -26,10 +26,10 @@ NOISE_DECK = Path(__file__).with_name("tuning_noise.sp")
 # the quick points' settling and small against the slices' C-V curvature.
 TAP_STEP     = 0.03         # V in series with one tap
 CHANNEL_STEP = 40e-6        # A into vch, about 25 mV on the follower's source
-TAIL_STEP    = 5e-6         # A drawn from the tails' bias, a tenth of its current
+TAIL_STEP    = 5e-6         # A drawn from a tail bias, a tenth of its current
 GATE_STEP    = 0.3e-6       # A into each secondary gate and out of each primary gate, 30 mV over 100 kohm
 
-STEPS = ("base", "channel", "tail", "tap0", "tap1", "tap2", "secondary")
+STEPS = ("base", "channel", "core", "driver", "tap0", "tap1", "tap2", "secondary")
 
 # ----------------------------------------------------------------------------
 # Noise sweep
@@ -52,8 +52,8 @@ def gates(varactor=None, slice_=None):
 
 
 def probed():
-    """Nodes whose bias each step run prints: vch, the tails' bias and every gate."""
-    return [CHANNEL, TAIL] + gates()
+    """Nodes whose bias each step run prints: vch, the tail biases and every gate."""
+    return [CHANNEL] + list(TAILS.values()) + gates()
 
 
 def label(node):
@@ -80,8 +80,8 @@ def step_sources(step):
         return [], levels
     if step == "channel":
         return [f"Istep 0 {CHANNEL} dc {CHANNEL_STEP:g}"], levels
-    if step == "tail":
-        return [f"Istep {TAIL} 0 dc {TAIL_STEP:g}"], levels
+    if step in TAILS:
+        return [f"Istep {TAILS[step]} 0 dc {TAIL_STEP:g}"], levels
     if step in ("tap0", "tap1", "tap2"):
         levels[int(step[3:])] = TAP_STEP
         return [], levels

@@ -865,7 +865,7 @@ def draw(path, sources, total, result, free):
     labels = {"oscillator": "oscillator", "pump": "pump and bias", "r1": "R1", "r3": "R3",
               "detector": "detector", "divider": "divider", "flicker": "oscillator flicker, bound",
               "bandgap": "bandgap, taps and vref", "gates": "gate lines", "follower": "follower on vch",
-              "tail": "tail bias", "other": "other baseband"}
+              "tail": "tail biases", "other": "other baseband"}
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     for name, ssb in sources.items():
         axis.semilogx(OFFSETS, dbc(ssb), label=f"{labels[name]} ({result[f'jitter_{name}_ps'] * 1e3:.0f} fs)")

@@ -11,7 +11,7 @@ SLICES = 3
 GROUPS = (("bandgap",  ("xbias.xref.",)),
           ("gates",    ("xosc.xvarp.", "xosc.xvars.")),
           ("follower", ("xosc.xfol.",)),
-          ("tail",     ("xbias.", "xosc.xcore.")))
+          ("tail",     ("xbias.", "xosc.xcore.", "xosc.xsec.")))
 
 
 class TuningError(ValueError):
@@ -194,28 +194,31 @@ def measure(code, vtune, where, pool, read_raw):
 
     def nodes(bias):
         slices = [np.mean([bias[gate] for gate in decks.gates(slice_=k)]) for k in range(SLICES)]
-        return np.array([bias[decks.CHANNEL], bias[decks.TAIL]] + slices)
+        return np.array([bias[decks.CHANNEL]] + [bias[node] for node in decks.TAILS.values()] + slices)
 
-    order = ("channel", "tail", "tap0", "tap1", "tap2")
+    order = ("channel", *decks.TAILS, "tap0", "tap1", "tap2")
     shifts = np.array([nodes(results[step][1]) - nodes(base) for step in order])
     gains = sensitivities(shifts, [results[step][0] - base_hz for step in order])
-    channel, tail, slices = gains[0], gains[1], gains[2:]
+    channel, tails, slices = gains[0], dict(zip(decks.TAILS, gains[1:-SLICES])), gains[-SLICES:]
 
     # secondary gates alone
     stepped_hz, stepped = results["secondary"]
     moved = {gate: stepped[gate] - base[gate] for gate in decks.gates()}
     primary = [[moved[gate] for gate in decks.gates("primary", k)] for k in range(SLICES)]
     secondary = [[moved[gate] for gate in decks.gates("secondary", k)] for k in range(SLICES)]
-    rest = (channel * (stepped[decks.CHANNEL] - base[decks.CHANNEL]) + tail * (stepped[decks.TAIL] - base[decks.TAIL])
+    rest = (channel * (stepped[decks.CHANNEL] - base[decks.CHANNEL])
+            + sum(tails[name] * (stepped[node] - base[node]) for name, node in decks.TAILS.items())
             + float(np.sum(slices / 2 * np.sum(primary, axis=1))))
     share = secondary_share(stepped_hz - base_hz, rest, np.subtract(secondary, primary), slices)
 
-    weights = {decks.CHANNEL: float(channel), decks.TAIL: float(tail)}
+    weights = {decks.CHANNEL: float(channel)}
+    weights.update({node: float(tails[name]) for name, node in decks.TAILS.items()})
     weights.update(gate_weights(slices, share, [{"primary": decks.gates("primary", k),
                                                  "secondary": decks.gates("secondary", k)}
                                                 for k in range(SLICES)]))
     noise = decks.noise_run(code, vtune, weights, where, read_raw)
-    return {"channel": float(channel), "tail": float(tail), "slices": [float(value) for value in slices],
+    return {"channel": float(channel), "tails": {name: float(value) for name, value in tails.items()},
+            "slices": [float(value) for value in slices],
             "share": share, "base_hz": base_hz, **noise}
 
 
@@ -227,8 +230,9 @@ def figures(params, path, tail_s=1e-6):
     pole_hz, zero_hz, follower_hz, misfit = doublet(path["gain_hz"], path["gain"])
     plain, shaped = (float(step_error(params, [tail_s], *pair)[0]) for pair in ((None, None), (pole_hz, zero_hz)))
     found = {f"tuning_k_slice{k}_mhz_v": value / 1e6 for k, value in enumerate(path["slices"])}
+    found.update({f"tuning_k_{name}_tail_mhz_v": value / 1e6 for name, value in path["tails"].items()})
     found.update({
-        "tuning_k_channel_mhz_v": path["channel"] / 1e6, "tuning_k_tail_mhz_v": path["tail"] / 1e6,
+        "tuning_k_channel_mhz_v": path["channel"] / 1e6,
         "tuning_secondary_share": path["share"], "tap_noise_nv_1mhz": float(np.sqrt(path["tap_density"])) * 1e9,
         "tuning_kvco_low_mhz_v": float(abs(path["gain"][0])) / 1e6, "model_kvco_mhz_v": params.kvco_hz_v / 1e6,
         "tuning_kvco_crossover_ratio": float(abs(gain_shape([crossover], path["gain_hz"], path["gain"])[0])),
