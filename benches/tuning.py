@@ -14,7 +14,9 @@ from regainclock import oscillator, sim, waves
 MODE       = "high"
 TAPS       = ("vvar0", "vvar1", "vvar2")
 CHANNEL    = "xosc.vch"
-TAILS      = {"core": "ib_core", "driver": "ib_sec"}
+# Each tail's current is stepped at its bias port and sensed at the tail devices'
+# gate, behind the pass switches, whose noise the port's voltage would misread.
+TAILS      = {"core": ("ib_core", "xosc.xcore.ghi"), "driver": ("ib_sec", "xosc.xsec.gd")}
 VARACTORS  = {"primary": "xosc.xvarp", "secondary": "xosc.xvars"}
 SIDES      = ("a", "b")
 NOISE_DECK = Path(__file__).with_name("tuning_noise.sp")
@@ -53,7 +55,7 @@ def gates(varactor=None, slice_=None):
 
 def probed():
     """Nodes whose bias each step run prints: vch, the tail biases and every gate."""
-    return [CHANNEL] + list(TAILS.values()) + gates()
+    return [CHANNEL] + [sensed for _, sensed in TAILS.values()] + gates()
 
 
 def label(node):
@@ -81,7 +83,7 @@ def step_sources(step):
     if step == "channel":
         return [f"Istep 0 {CHANNEL} dc {CHANNEL_STEP:g}"], levels
     if step in TAILS:
-        return [f"Istep {TAILS[step]} 0 dc {TAIL_STEP:g}"], levels
+        return [f"Istep {TAILS[step][0]} 0 dc {TAIL_STEP:g}"], levels
     if step in ("tap0", "tap1", "tap2"):
         levels[int(step[3:])] = TAP_STEP
         return [], levels

@@ -26,7 +26,7 @@ XMl   lbot  en    vss vss sg13_lv_nmos w=20u l=0.13u ng=4   ; about 40 ohm on
 * ----------------------------------------------------------------------------
 * The gate biases and the current reference must not follow vdd, because a
 * held bank code has to keep its reach from 1.14 to 1.26 V.
-Xref  en    vvar0 vvar1 vvar2 vref vdd vss  reference
+Xref  en    vvar0 vvar1 vvar2 vref fast hold vdd vss  reference
 
 * ----------------------------------------------------------------------------
 * Current reference, 0.25 V over an rppd resistor
@@ -72,9 +72,18 @@ XMo4  ns     pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2      ; feeds the sink mirro
 * ----------------------------------------------------------------------------
 * Sunk outputs
 * ----------------------------------------------------------------------------
-XMn0  ns      ns vss vss sg13_lv_nmos w=10u l=1u ng=2
-XMn1  ib_core ns vss vss sg13_lv_nmos w=10u l=1u ng=2
-XMn2  ib_sec  ns vss vss sg13_lv_nmos w=12u l=1u ng=2      ; 1.2 units, high-mode loop gain at ss
+* The mirror's gate line is filtered at 10 kHz, because the noise of every
+* device of the current reference and of the bandgap reaches ns, and the
+* secondary driver turns its tail bias into frequency at about 830 MHz/V.
+* The reference's start timer shorts the filter resistor while the bias
+* settles, as it does for the varactor taps.
+XMn0  ns      ns vss vss sg13_lv_nmos w=40u l=4u ng=8      ; long, its flicker reaches both tails
+XRn   ns      nf   vss  rhigh w=0.5u l=270u                 ; 0.8 Mohm with 20 pF, 10 kHz
+XCn   nf      vss  cap_cmim w=115.5u l=115.5u
+XPn   ns      fast nf   vss sg13_lv_nmos w=1u l=0.13u
+XPp   ns      hold nf   vdd sg13_lv_pmos w=1u l=0.13u
+XMn1  ib_core nf vss vss sg13_lv_nmos w=40u l=4u ng=8
+XMn2  ib_sec  nf vss vss sg13_lv_nmos w=48u l=4u ng=8      ; 1.2 units, high-mode loop gain at ss
 
 * ----------------------------------------------------------------------------
 * Wire estimates

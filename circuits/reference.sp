@@ -1,7 +1,7 @@
 * ============================================================================
 * reference.sp   current-mode bandgap with varactor bias taps
 * ============================================================================
-.subckt reference en vb0 vb1 vb2 vref vdd vss
+.subckt reference en vb0 vb1 vb2 vref fast hold vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -128,9 +128,9 @@ XPp0  sb0   hold  vb0  vdd  sg13_lv_pmos w=1u l=0.13u
 * ----------------------------------------------------------------------------
 * Start timer, about 3 us
 * ----------------------------------------------------------------------------
-* The taps settle within 5 mV about 2.6 us after en rises (tt), so the pass
-* gates open about 3 us after en. The sequencer's bias wait covers the
-* timer's spread.
+* fast and hold drive the pass gates here and at the bias block's mirror
+* filter. They open about 3 us after en, once the taps have settled, and the
+* sequencer's bias wait covers the timer's spread.
 XRd   en    dly   vss  rhigh w=0.5u l=800u                       ; 2.2 Mohm, long serpentine
 XCd   dly   vss   cap_cmim w=36.5u l=36.5u                       ; 2 pF, crosses vdd/2 after 0.69 RC
 XMdc  dly   enb   vss  vss  sg13_lv_nmos w=1u l=0.13u            ; clears the timer while disabled

@@ -40,7 +40,7 @@ ISF_AVERAGE    = 2             # carrier periods
 
 # noise at the cycle's bias points
 BIAS_PHASES    = 16
-FLICKER_HZ     = 1e5           # one point bounds the upconverted flicker
+FLICKER_HZ     = 1e5           # one point gives the upconverted flicker
 HOLD_HENRY     = 1e6           # DC hold of inner nodes, open at the noise frequency
 TANK_NODES     = ("p1", "p2", "s1", "s2")
 
@@ -758,16 +758,22 @@ def on_offsets(offset_hz, density, name):
 
 
 def oscillator_ssb(code, vtune, where, pool):
-    """Free-running L(f) of the oscillator at OFFSETS, the bound of its upconverted flicker,
-    and the ISF run's figures."""
-    from .tuning import flicker_bound
+    """Free-running L(f) of the oscillator at OFFSETS, its upconverted flicker, and the ISF run's figures.
+
+    Flicker turns into phase noise through the ISF's mean (c0), so the noise in excess
+    of white at FLICKER_HZ is weighted by each winding's mean. The mean squared ISF
+    would bound it from above, but it loses the cancellation that keeps c0 under 1 %
+    of the ISF's rms, and that bound lies far above every other source."""
+    from .tuning import flicker
 
     isf = impulse_sensitivity(code, vtune, where, pool)
     phases, noise = oscillator_noise(code, vtune, where, pool, isf)
     windings = isf["fits"]["primary"](phases), isf["fits"]["secondary"](phases)
     rate = phase_rate_density(*windings, noise["density"])
-    flicker = flicker_bound(OFFSETS, phase_rate_density(*windings, noise["flicker"]), rate, FLICKER_HZ)
-    return ssb_from_phase_rate(OFFSETS, rate), ssb_from_phase_rate(OFFSETS, flicker), isf
+    means = [np.full(phases.size, isf["fits"][winding].coefficients[0]) for winding in ("primary", "secondary")]
+    excess = {key: np.maximum(noise["flicker"][key] - noise["density"][key], 0) for key in noise["density"]}
+    upconverted = flicker(OFFSETS, phase_rate_density(*means, excess), FLICKER_HZ)
+    return ssb_from_phase_rate(OFFSETS, rate), ssb_from_phase_rate(OFFSETS, upconverted), isf
 
 
 def measure(params, where, pool, code=None):
@@ -863,7 +869,7 @@ def draw(path, sources, total, result, free):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     labels = {"oscillator": "oscillator", "pump": "pump and bias", "r1": "R1", "r3": "R3",
-              "detector": "detector", "divider": "divider", "flicker": "oscillator flicker, bound",
+              "detector": "detector", "divider": "divider", "flicker": "oscillator flicker",
               "bandgap": "bandgap, taps and vref", "gates": "gate lines", "follower": "follower on vch",
               "tail": "tail biases", "other": "other baseband"}
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)

@@ -99,17 +99,12 @@ def grouped(sources, groups=GROUPS):
     return totals
 
 
-def flicker_bound(offset_hz, rate_at, rate_white, at_hz):
-    """Phase-rate density (rad^2/s^2/Hz) of upconverted flicker, bounded from one point.
-
-    rate_at is the cycle-mean of ISF^2 times the noise at at_hz, rate_white the same
-    at the carrier. The true flicker term takes the square of the cycle-mean of ISF
-    times noise amplitude, which the mean of the squares bounds from above. The
-    excess over white falls as 1/f."""
+def flicker(offset_hz, rate_at, at_hz):
+    """Phase-rate density (rad^2/s^2/Hz) of upconverted flicker from its value at at_hz, falling as 1/f."""
     offset_hz = _finite("an offset", offset_hz)
-    if not (np.isfinite(rate_at) and np.isfinite(rate_white) and rate_at >= 0 and rate_white >= 0 and at_hz > 0):
-        raise TuningError("the flicker point needs finite non-negative rates and a positive frequency")
-    return max(rate_at - rate_white, 0.0) * at_hz / offset_hz
+    if not (np.isfinite(rate_at) and rate_at >= 0 and at_hz > 0):
+        raise TuningError("the flicker point needs a finite non-negative rate and a positive frequency")
+    return rate_at * at_hz / offset_hz
 
 
 # ----------------------------------------------------------------------------
@@ -194,7 +189,7 @@ def measure(code, vtune, where, pool, read_raw):
 
     def nodes(bias):
         slices = [np.mean([bias[gate] for gate in decks.gates(slice_=k)]) for k in range(SLICES)]
-        return np.array([bias[decks.CHANNEL]] + [bias[node] for node in decks.TAILS.values()] + slices)
+        return np.array([bias[decks.CHANNEL]] + [bias[node] for _, node in decks.TAILS.values()] + slices)
 
     order = ("channel", *decks.TAILS, "tap0", "tap1", "tap2")
     shifts = np.array([nodes(results[step][1]) - nodes(base) for step in order])
@@ -207,12 +202,12 @@ def measure(code, vtune, where, pool, read_raw):
     primary = [[moved[gate] for gate in decks.gates("primary", k)] for k in range(SLICES)]
     secondary = [[moved[gate] for gate in decks.gates("secondary", k)] for k in range(SLICES)]
     rest = (channel * (stepped[decks.CHANNEL] - base[decks.CHANNEL])
-            + sum(tails[name] * (stepped[node] - base[node]) for name, node in decks.TAILS.items())
+            + sum(tails[name] * (stepped[node] - base[node]) for name, (_, node) in decks.TAILS.items())
             + float(np.sum(slices / 2 * np.sum(primary, axis=1))))
     share = secondary_share(stepped_hz - base_hz, rest, np.subtract(secondary, primary), slices)
 
     weights = {decks.CHANNEL: float(channel)}
-    weights.update({node: float(tails[name]) for name, node in decks.TAILS.items()})
+    weights.update({node: float(tails[name]) for name, (_, node) in decks.TAILS.items()})
     weights.update(gate_weights(slices, share, [{"primary": decks.gates("primary", k),
                                                  "secondary": decks.gates("secondary", k)}
                                                 for k in range(SLICES)]))

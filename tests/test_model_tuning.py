@@ -115,14 +115,15 @@ def test_grouped_sources_in_either_order():
         assert found["other"] == pytest.approx([9.0, 9.0])
 
 
-def test_flicker_bound_known_answer():
+def test_flicker_known_answer():
     offsets = np.array([1e4, 1e5, 1e6])
-    assert tuning.flicker_bound(offsets, 3.0, 1.0, 1e5) == pytest.approx([20.0, 2.0, 0.2])
-    assert tuning.flicker_bound(offsets, 1.0, 3.0, 1e5) == pytest.approx([0.0, 0.0, 0.0])
+    assert tuning.flicker(offsets, 2.0, 1e5) == pytest.approx([20.0, 2.0, 0.2])
     with pytest.raises(tuning.TuningError):
-        tuning.flicker_bound(offsets, np.nan, 1.0, 1e5)
+        tuning.flicker(offsets, np.nan, 1e5)
     with pytest.raises(tuning.TuningError):
-        tuning.flicker_bound(offsets, 3.0, -1.0, 1e5)
+        tuning.flicker(offsets, -1.0, 1e5)
+    with pytest.raises(tuning.TuningError):
+        tuning.flicker(np.array([1e4, np.inf]), 1.0, 1e5)
 
 
 # ----------------------------------------------------------------------------
