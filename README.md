@@ -28,6 +28,16 @@ threshold below it, so their gate biases are low, fixed voltages from the bandga
 the step of each varactor slice stays at a fixed vtune over process and temperature, and a
 bank code chosen at start-up holds over temperature and supply.
 
+Each gate bias leaves the reference through a 10 kHz filter (0.8 Mohm rhigh onto 20 pF),
+because the bandgap amplifier's noise from 100 kHz to 1 MHz moves the varactors where the
+loop removes little of it. The gate line of the bias block's sink mirror, which feeds the
+core's and the secondary driver's tails, is filtered the same way. Pass gates short the
+filter resistors until a start timer in the reference runs out, about 3 us after the bias
+is enabled, so the taps and the mirror follow the bandgap while it settles. The sequencer
+therefore holds the band search for 640 reference cycles (3.2 us) after it enables the
+bias, and cold start pays this wait. The bias stays on in standby, so wake and mode
+changes do not wait.
+
 Every block is a hand-written SPICE subcircuit on the kit's devices in
 circuits/, one block a file, with the reason for each size beside the device
 and estimated wire loads as named capacitors. The levels above the blocks
@@ -148,9 +158,12 @@ logic's OpenROAD flow, relock, the drawn bank and secondary driver), is listed
 in signoff/pending with its best figure and attempts. The whole CI run took
 35.1 wall minutes and 228.1 CPU minutes on 8 cores. The plots were drawn from
 the same run: doc/lock_high_tt.png (settling run, behavioural oscillator and
-divider), doc/model_high_tt.png (model against the ten transistor cycles) and
-doc/phase_noise_tt.png (model). doc/tuning_tt.png was drawn by `benches/osc.py
---plot` at tt from the schematic netlist of that run.
+divider) and doc/model_high_tt.png (model against the ten transistor cycles).
+doc/phase_noise_tt.png was drawn by `signoff sim signoff/regainclock.toml model
+--corner tt` on the schematic of commit bb7406c, whose estimate counts the tuning
+path (model/README.md, section 7) and gave 0.32 ps, where the table's 0.19 ps
+leaves it out. doc/tuning_tt.png was drawn by `benches/osc.py --plot` at tt from
+the schematic netlist of the CI run.
 
 ## 3. Use
 

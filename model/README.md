@@ -139,3 +139,57 @@ inputs and a 60 ps fb edge the model agreed within 19.7 % in high mode at tt,
 but in low mode the ten cycles then carried the oscillator's slow start (its
 frequency still falling about 0.03 MHz a nanosecond 30 ns after start at ss),
 so that change is not landed yet; see the failure note on the ten-cycle gain.
+
+## 7. Tuning path in the jitter estimate
+
+The oscillator's own noise is taken at the carrier at frozen bias points, which
+can't see baseband noise on the nodes that set the varactors' capacitance or
+the tails' current. Those nodes are counted from one baseband .noise of the
+oscillator level at the lock point of the row (high mode, its code and vtune),
+10 kHz to 100 MHz, whose output is a behavioural sum of every node's voltage
+times its frequency sensitivity, 1 V for 1 Hz (benches/tuning_noise.sp). The
+parts of one device that reach several nodes then add with their signs, and
+the devices, which are independent, add in power. Each group of devices is
+shaped by the loop's error transfer and drawn as its own source in
+doc/phase_noise_tt.png.
+
+The sensitivities come from eight quick oscillator runs at the lock point (10
+ns, as the fit's points), a base run and one run a step. Each run prints the
+bias of every sensed node, and the partial derivatives follow from solving the
+shifts against the frequency changes, so a step that moves two nodes is read
+correctly (a tail current also moves vch through the follower's mirror). The
+tails are stepped at their bias ports and sensed at the tail devices' gates,
+behind the pass switches, whose noise the port's voltage would misread. The
+table gives the steps and the sensitivities of the model bench run at tt of
+commit bb7406c (schematic).
+
+| Step | Node sensed | Sensitivity |
+|---|---|---|
+| 40 uA into vch | vch | +572 MHz/V |
+| 5 uA drawn from ib_core | high-mode tail gate of the core (ghi) | +15 MHz/V |
+| 5 uA drawn from ib_sec | tail gate of the secondary driver (gd) | +1240 MHz/V |
+| 30 mV in series with vb0, vb1, vb2 | the four gates of that slice | -68, -98, -366 MHz/V |
+| 0.3 uA into each secondary gate, out of each primary gate | share of each slice on the secondary | 0.96 |
+
+The same deck's AC run from vtune gives the oscillator's gain at each
+frequency, follower and gate lines included. It is 483 MHz/V at 10 kHz
+and 0.92 of that at the crossover, because above the gate lines' pole
+each gate follows vch through its slice's own capacitance. A fit gives a
+doublet with its pole at 1.21 MHz and its zero at 1.33 MHz, inside the loop
+bandwidth, and the follower's own pole at 156 MHz. The estimate's loop
+transfer takes the fitted curve's slope (518 MHz/V at that vtune, 7 % above
+the AC run's low-frequency gain) times this measured shape. The bandwidth and
+phase-margin rows still take the curve's slope alone. Scaled by the shape of
+the lock point, the least bandwidth at tt falls from 2.77 to 2.62 MHz and the
+least phase margin from 58.9 to 58.0 deg (linear model on the fit of the same
+run), so those rows need the gain at loop frequencies as well, measured at
+their own points. In the linear loop at the row's lock point a
+phase step leaves -0.81 % of its size at 1 us with the doublet, against
+-0.86 % without, so the doublet adds no slow tail that the relock row could
+see.
+
+Flicker noise turns into phase noise through the ISF's mean (c0). One more
+.noise point at 100 kHz at each of the 16 bias points gives the noise in
+excess of white, which is weighted by each winding's c0 and falls as 1/f. The
+mean squared ISF would bound it from above, but c0 is under 1 % of the ISF's
+rms here, and that bound gave 1.50 ps in the run of commit f0b3308.
