@@ -126,13 +126,15 @@ XPn0  sb0   fast  vb0  vss  sg13_lv_nmos w=1u l=0.13u
 XPp0  sb0   hold  vb0  vdd  sg13_lv_pmos w=1u l=0.13u
 
 * ----------------------------------------------------------------------------
-* Start timer, about 3 us
+* Start timer, about 7.5 us
 * ----------------------------------------------------------------------------
 * fast and hold drive the pass gates here and at the bias block's mirror
-* filter. They open about 3 us after en, once the taps have settled, and the
-* sequencer's bias wait covers the timer's spread.
+* filter. The bandgap settles slowest at ss and 125 C, within 2 mV of its
+* taps only after about 6.5 us, and a filter that closes earlier holds the
+* error for its 16 us. So the timer runs longer than the sequencer's bias
+* wait, and the search may start with the filters still bypassed.
 XRd   en    dly   vss  rhigh w=0.5u l=800u                       ; 2.2 Mohm, long serpentine
-XCd   dly   vss   cap_cmim w=36.5u l=36.5u                       ; 2 pF, crosses vdd/2 after 0.69 RC
+XCd   dly   vss   cap_cmim w=57.7u l=57.7u                       ; 5 pF, crosses vdd/2 after 0.69 RC
 XMdc  dly   enb   vss  vss  sg13_lv_nmos w=1u l=0.13u            ; clears the timer while disabled
 XMf1  fast  dly   vdd  vdd  sg13_lv_pmos w=1u l=0.5u
 XMf2  fast  dly   vss  vss  sg13_lv_nmos w=0.5u l=0.5u

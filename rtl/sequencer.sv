@@ -2,7 +2,7 @@
 // sequencer.sv   start-up, search, close, step, standby and wake
 // ============================================================================
 module sequencer #(
-    parameter int BIAS_CYCLES   = 640,
+    parameter int BIAS_CYCLES   = 1280,
     parameter int HOLD_CYCLES   = 4,
     parameter int RUN_CYCLES    = 16,
     parameter int PRESET_CYCLES = 16,
@@ -95,8 +95,8 @@ module sequencer #(
             end
 
             // The band search must not count before the varactor gate biases
-            // have settled. The bandgap brings them within 1 mV about 2.2 us
-            // after en_bias (tt), and its start timer then closes the tap filters.
+            // have settled. The bandgap brings them within 2 mV about 2.2 us
+            // after en_bias at tt and 6.5 us at ss and 125 C.
             BIAS:
                 if (timer == 12'd0) begin
                     next       = HOLD;

@@ -16,10 +16,10 @@ FITS   = Path(__file__).resolve().parent / "fits"
 # Varactor gate biases at start-up, from a bias start-up run at tt: the taps
 # follow the bandgap through their bypassed filters and settle with TAP_TAU
 # after TAP_DELAY. Taps at zero leave the high-mode oscillator about 5.8 %
-# fast (each tap's frequency sensitivity times its voltage, code 2).
+# fast (each slice's frequency sensitivity times its gate voltage, code 2).
 TAP_ERROR = 0.058
-TAP_DELAY = 0.1e-6
-TAP_TAU   = 0.31e-6
+TAP_DELAY = 0.25e-6
+TAP_TAU   = 0.33e-6
 
 
 class FitError(ValueError):

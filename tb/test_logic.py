@@ -15,7 +15,7 @@ OUTPUTS    = ("en_bias", "en_osc", "en_div", "en_cp", "en_drv", "preset", "div_r
 RESOLUTION = 0.004       # nearest-code decision, fraction of the target
 LOCK_US    = 40
 HOLD_US    = 5
-START_US   = 5           # bias wait, then the search starts
+START_US   = 8           # bias wait, then the search starts
 
 # Register map
 CONTROL, FORCED      = 0, 1

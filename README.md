@@ -32,11 +32,13 @@ Each gate bias leaves the reference through a 10 kHz filter (0.8 Mohm rhigh onto
 because the bandgap amplifier's noise from 100 kHz to 1 MHz moves the varactors where the
 loop removes little of it. The gate line of the bias block's sink mirror, which feeds the
 core's and the secondary driver's tails, is filtered the same way. Pass gates short the
-filter resistors until a start timer in the reference runs out, about 3 us after the bias
-is enabled, so the taps and the mirror follow the bandgap while it settles. The sequencer
-therefore holds the band search for 640 reference cycles (3.2 us) after it enables the
-bias, and cold start pays this wait. The bias stays on in standby, so wake and mode
-changes do not wait.
+filter resistors until a start timer in the reference runs out (7.6 us after the bias is
+enabled at tt, 5.9 to 12.8 us over the corners and the slow-cold crossing), so the taps
+and the mirror follow the bandgap while it settles. The bandgap is slowest at ss and
+125 C, where its taps come within 2 mV 6.6 us after enable, so the sequencer holds the
+band search for 1280 reference cycles (6.4 us) after it enables the bias, and cold start
+pays this wait. The search may then run with the filters still bypassed. The bias stays
+on in standby, so wake and mode changes do not wait.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices in
 circuits/, one block a file, with the reason for each size beside the device

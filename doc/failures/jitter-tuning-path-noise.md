@@ -4,7 +4,7 @@
 
 **Cause.** The bandgap's amplifier runs on a 1 uA tail. It put 104 nV/rtHz at 1 MHz on the taps and several times more below 300 kHz, and the gates followed the taps through 100 kohm with a pole near 1 MHz. At -367 MHz/V on the top slice that is 200 to 470 Hz/rtHz of frequency noise from 10 kHz to 160 kHz, and between 100 kHz and 1 MHz the loop's error transfer removes only 0.02 to 0.3 of it. The secondary driver turns the voltage on its tail gate into frequency at 1.24 GHz/V (its 10 mA tails mirror a 50 uA diode 200 times), and every device of the bias block's current reference, with the bandgap's vref behind it, reached that gate through the sink mirror.
 
-**Fix.** Each tap leaves the reference through 0.8 Mohm of rhigh onto 20 pF (10 kHz), and the sink mirror's gate line in the bias block is filtered the same way. Pass gates short both filters until a start timer in the reference runs out (3.05 us after en at tt), and the sequencer waits 3.2 us before the search (logic-search-before-bias-settles.md). The sink mirror's devices are 4 um long. The tap noise at the gates' side fell to 4.4 nV/rtHz at 1 MHz, and the model bench printed the figures below.
+**Fix.** Each tap leaves the reference through 0.8 Mohm of rhigh onto 20 pF (10 kHz), and the sink mirror's gate line in the bias block is filtered the same way. Pass gates short both filters until a start timer in the reference runs out (7.6 us after en at tt), and the sequencer waits 6.4 us before the search (logic-search-before-bias-settles.md). The sink mirror's devices are 4 um long. The tap noise at the gates' side fell to 4.4 nV/rtHz at 1 MHz, and the model bench printed the figures below.
 
 | Source | Before the fix (tuning decks, ps) | After the fix (model bench, ps) |
 |---|---|---|

@@ -4,6 +4,6 @@
 
 **Cause.** The bandgap's amplifier runs on a 1 uA tail with a 1 pF dominant pole, so the reference and the tap string overshoot and settle over microseconds, and the twelve gates follow the taps through 100 kohm. The 32-cycle bias wait assumed a fast bias. The plant of the logic bench had no start-up of the bias, so no case could see it.
 
-**Fix.** The taps now reach the gates through the reference's 10 kHz filters, whose resistors are shorted by pass gates until the reference's start timer runs out (3.05 us after en at tt). With the filters' 20 pF on the taps the bandgap settles with less overshoot: the gates came within 1 mV 2.0 to 2.2 us after en. The sequencer waits 640 reference cycles (3.2 us) in its bias state, so the search starts about 3.3 us after en. The plant settles its frequency from 5.8 % fast with a 0.31 us time constant after a 0.1 us delay once en_bias rises, and the case search_after_taps checks that the taps have settled when the search starts and that the search then picks the target's code (codes 1, 4 and 6 at tt, ss and ff). With the former 32-cycle wait that case failed at all three codes at tt.
+**Fix.** The taps now reach the gates through the reference's 10 kHz filters, whose resistors are shorted by pass gates until the reference's start timer runs out. A first timer of 3 us closed the filters too early at two corners: at ss and 125 C the bandgap's taps were still 20 mV low at 3.4 us and at ff and -40 C still 4 mV high at 2.4 us, and each filter then held its error for its 16 us. The bandgap comes within 2 mV of its taps 1.6 us after en at tt, 2.5 us at ff, 4.0 us at ss and -40 C and 6.6 us at ss and 125 C. The timer now opens the pass gates 7.6 us after en at tt (5.9, 8.5 and 12.8 us at ff, ss and the slow-cold crossing), and the sequencer waits 1280 reference cycles (6.4 us) in its bias state. At the search's start the gates then stand within 2.3 mV of their final values at every corner, 0.017 % of frequency at most (ss and 125 C). The plant settles its frequency from 5.8 % fast with a 0.33 us time constant after a 0.25 us delay once en_bias rises (tt), and the case search_after_taps checks that the taps have settled when the search starts and that the search then picks the target's code (codes 1, 4 and 6 at tt, ss and ff). With the former 32-cycle wait that case failed at all three codes at tt.
 
-**Runs.** Bias start-up transients at tt of the bias block with the follower, the core's reference diode and both varactor blocks as load, 6 us and 10 us (scratch decks). cocotb bench through `signoff sim signoff/regainclock.toml logic` (69 cases, no failure), and the new case alone with the former wait.
+**Runs.** Bias start-up transients of the bias block with the follower, the core's reference diode, the secondary driver and both varactor blocks as load, 6 to 16 us, at tt, ss (125 C, 1.14 V), ff (-40 C, 1.26 V) and ss at -40 C and 1.14 V (scratch decks). cocotb bench through `signoff sim signoff/regainclock.toml logic` (69 cases, no failure), and the new case alone with the former wait.
