@@ -24,12 +24,13 @@ NOISE_DECK = Path(__file__).with_name("tuning_noise.sp")
 # ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
-# Each step moves the frequency by 0.05 to 0.2 %, well above the spread of
-# the quick points' settling and small against the slices' C-V curvature.
+# Each step moves its node by a few tens of millivolts, small against the
+# slices' C-V curvature. The base run shares the step runs' deck and timing,
+# so their settling cancels in the differences.
 TAP_STEP     = 0.03         # V in series with one tap
 CHANNEL_STEP = 40e-6        # A into vch, about 25 mV on the follower's source
 TAIL_STEP    = 5e-6         # A drawn from a tail bias, a tenth of its current
-GATE_STEP    = 0.3e-6       # A into each secondary gate and out of each primary gate, 30 mV over 100 kohm
+GATE_STEP    = 0.3e-6       # A into each secondary gate, out of each primary gate, 30 mV
 
 STEPS = ("base", "channel", "core", "driver", "tap0", "tap1", "tap2", "secondary")
 

@@ -51,8 +51,8 @@ def secondary_share(frequency_shift, rest, slice_shifts, slice_gains):
     its secondary gates add share x K / 2 x dv each and its primary gates
     (1 - share) x K / 2 x dv. rest holds what the other nodes and the primary
     gates' K / 2 x dv explain, and slice_shifts each side's secondary shift less
-    the primary's. The share is taken alike for the three slices, because they
-    all see the same winding."""
+    the primary's. The share is taken alike for the three slices, because the
+    slices of one varactor all see the same winding."""
     slice_shifts = _finite("a secondary gate shift", slice_shifts)
     slice_gains = _finite("a slice gain", slice_gains)
     if slice_shifts.shape != (SLICES, 2) or slice_gains.shape != (SLICES,):

@@ -224,3 +224,23 @@ def test_rerouted_taps_carry_the_step():
         decks.rerouted("Xosc a b c osc\n", [0.0, 0.0, 0.0])
     with pytest.raises(decks.TuningError):
         decks.step_sources("tap3")
+
+
+def test_device_totals_drop_each_device_part_in_either_order():
+    decks = measure.bench_module("tuning")
+    vectors = {"onoise_spectrum": 9.0, "onoise_n.xbias.xmn2.nsg13_lv_nmos": 5.0,
+               "onoise_n.xbias.xmn2.nsg13_lv_nmos_idid": 4.0, "onoise_n.xbias.xmn2.nsg13_lv_nmos_flicker": 1.0,
+               "onoise_n.xosc.xvars.xra2.nr1": 4.0, "onoise_n.xosc.xvars.xra2.nr1_body": 4.0}
+    for items in (list(vectors.items()), list(vectors.items())[::-1]):
+        found = decks.device_totals(dict(items))
+        assert found == {"xbias.xmn2.nsg13_lv_nmos": 5.0, "xosc.xvars.xra2.nr1": 4.0}
+    assert decks.device_totals({"onoise_spectrum": 1.0}) == {}
+
+
+def test_secondary_step_draws_no_net_current_from_the_taps():
+    decks = measure.bench_module("tuning")
+    sources, levels = decks.step_sources("secondary")
+    raised = [line for line in sources if line.startswith("Iup")]
+    lowered = [line for line in sources if line.startswith("Idown")]
+    assert len(raised) == len(lowered) == 6 and levels == [0.0, 0.0, 0.0]
+    assert all(line.split()[1] == "0" for line in raised) and all(line.split()[2] == "0" for line in lowered)
