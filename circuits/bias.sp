@@ -74,7 +74,7 @@ XMo4  ns     pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2      ; feeds the sink mirro
 * ----------------------------------------------------------------------------
 * The mirror's gate line is filtered at 10 kHz, because the noise of every
 * device of the current reference and of the bandgap reaches ns, and the
-* secondary driver turns its tail bias into frequency at about 830 MHz/V.
+* secondary driver turns its tail gate into frequency at about 1.2 GHz/V.
 * The reference's start timer shorts the filter resistor while the bias
 * settles, as it does for the varactor taps.
 XMn0  ns      ns vss vss sg13_lv_nmos w=40u l=4u ng=8      ; long, its flicker reaches both tails
