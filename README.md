@@ -162,7 +162,7 @@ in signoff/pending with its best figure and attempts. The whole CI run took
 the same run: doc/lock_high_tt.png (settling run, behavioural oscillator and
 divider) and doc/model_high_tt.png (model against the ten transistor cycles).
 doc/phase_noise_tt.png was drawn by `signoff sim signoff/regainclock.toml model
---corner tt` on the schematic of commit bb7406c, whose estimate counts the tuning
+--corner tt` on the schematic of commit 10ae3d7, whose estimate counts the tuning
 path (model/README.md, section 7) and gave 0.32 ps, where the table's 0.19 ps
 leaves it out. doc/tuning_tt.png was drawn by `benches/osc.py --plot` at tt from
 the schematic netlist of the CI run.

@@ -161,14 +161,14 @@ correctly (a tail current also moves vch through the follower's mirror). The
 tails are stepped at their bias ports and sensed at the tail devices' gates,
 behind the pass switches, whose noise the port's voltage would misread. The
 table gives the steps and the sensitivities of the model bench run at tt of
-commit bb7406c (schematic).
+commit 10ae3d7 (schematic).
 
 | Step | Node sensed | Sensitivity |
 |---|---|---|
 | 40 uA into vch | vch | +572 MHz/V |
-| 5 uA drawn from ib_core | high-mode tail gate of the core (ghi) | +15 MHz/V |
-| 5 uA drawn from ib_sec | tail gate of the secondary driver (gd) | +1240 MHz/V |
-| 30 mV in series with vb0, vb1, vb2 | the four gates of that slice | -68, -98, -366 MHz/V |
+| 5 uA drawn from ib_core | high-mode tail gate of the core (ghi) | +23 MHz/V |
+| 5 uA drawn from ib_sec | tail gate of the secondary driver (gd) | +1241 MHz/V |
+| 30 mV in series with vb0, vb1, vb2 | the four gates of that slice | -69, -99, -369 MHz/V |
 | 0.3 uA into each secondary gate, out of each primary gate | share of each slice on the secondary | 0.96 |
 
 The same deck's AC run from vtune gives the oscillator's gain at each
@@ -177,15 +177,15 @@ and 0.92 of that at the crossover, because above the gate lines' pole
 each gate follows vch through its slice's own capacitance. A fit gives a
 doublet with its pole at 1.21 MHz and its zero at 1.33 MHz, inside the loop
 bandwidth, and the follower's own pole at 156 MHz. The estimate's loop
-transfer takes the fitted curve's slope (518 MHz/V at that vtune, 7 % above
+transfer takes the fitted curve's slope (519 MHz/V at that vtune, 7 % above
 the AC run's low-frequency gain) times this measured shape. The bandwidth and
 phase-margin rows still take the curve's slope alone. Scaled by the shape of
 the lock point, the least bandwidth at tt falls from 2.77 to 2.62 MHz and the
 least phase margin from 58.9 to 58.0 deg (linear model on the fit of the same
 run), so those rows need the gain at loop frequencies as well, measured at
 their own points. In the linear loop at the row's lock point a
-phase step leaves -0.81 % of its size at 1 us with the doublet, against
--0.86 % without, so the doublet adds no slow tail that the relock row could
+phase step leaves -0.80 % of its size at 1 us with the doublet, against
+-0.85 % without, so the doublet adds no slow tail that the relock row could
 see.
 
 Flicker noise turns into phase noise through the ISF's mean (c0). One more

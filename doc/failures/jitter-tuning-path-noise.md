@@ -9,7 +9,7 @@
 | Source | Before the fix (tuning decks, ps) | After the fix (model bench, ps) |
 |---|---|---|
 | bandgap, taps and vref | 0.47 | 0.020 |
-| tail biases | 0.071 (core only) | 0.252 |
+| tail biases | 0.071 (core only) | 0.253 |
 | gate lines | 0.073 | 0.069 |
 | follower on vch | 0.048 | 0.048 |
 | tuning path | 0.49 | 0.267 |
@@ -20,4 +20,4 @@ The tuning path is still four times the core's share. Of its 0.267 ps, 0.229 ps 
 
 After the oscillator starts, the gates recharge from the 20 pF filters instead of the string, so vb2 fell 3.7 mV in the first 150 ns (high mode, code 2, tt) and recovers with the filters' 16 us. The frequency at 135 to 148 ns stood 0.02 % below the run with the former reference.
 
-**Runs.** Model bench, `signoff sim signoff/regainclock.toml model --corner tt`, schematic of commit bb7406c (13.9 wall minutes, 27.4 CPU minutes, two simulations at once). Tuning decks of benches/tuning.py run alone at tt before the fix, and per-device shares from the bench's own tuning deck. Oscillator-level transients of 150 ns with both references (scratch decks).
+**Runs.** Model bench, `signoff sim signoff/regainclock.toml model --corner tt`, schematic of commit 10ae3d7 (17.7 wall minutes, 32.9 CPU minutes, two simulations at once), and the same bench on commit bb7406c, whose circuits differ only in the start timer, with jitter figures the same to 1 %. Tuning decks of benches/tuning.py run alone at tt before the fix, and per-device shares from the tuning deck of the bench run on commit bb7406c. Oscillator-level transients of 150 ns with both references (scratch decks).
