@@ -1,7 +1,7 @@
 * ============================================================================
 * reference.sp   current-mode bandgap with varactor bias taps
 * ============================================================================
-.subckt reference en vb0 vb1 vb2 vref vdd vss
+.subckt reference en vb0 vb1 vb2 vref fast hold vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -27,11 +27,11 @@ XR2b  db    vss   vss  rppd w=1u l=257.9u                        ; matches XR2a
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
-* vc is taken from the string top (vb2) through a replica of the cascodes,
-* so pa and pb sit at vb2 and XM1, XM2 and XM3 see the same drain voltage.
-* This keeps the taps flat over supply. vc must never be pulled above vb2,
-* because the XMcr well is tied to vb2.
-XMcr  vc    vc    vb2  vb2  sg13_lv_pmos w=3u  l=2u              ; cascode current density at 1 uA
+* vc is taken from the string top (sb2, vb2 ahead of its filter) through a
+* replica of the cascodes, so pa and pb sit at sb2 and XM1, XM2 and XM3 see
+* the same drain voltage. This keeps the taps flat over supply. vc must never
+* be pulled above sb2, because the XMcr well is tied to sb2.
+XMcr  vc    vc    sb2  sb2  sg13_lv_pmos w=3u  l=2u              ; cascode current density at 1 uA
 XMk   vc    nbias vss  vss  sg13_lv_nmos w=1u  l=4u              ; 1 uA, copy of XMnb
 
 * ----------------------------------------------------------------------------
@@ -84,25 +84,62 @@ XMx3  st    enb   vss  vss  sg13_lv_nmos w=1u l=0.13u
 * 3 mV/K per volt against the flat rppd drops, so vb0, vb1 and vb2 share
 * one positive slope while vref stays flat.
 *
-* vb2 is the string's top and the cascode bias. The taps sit 78 mV higher
+* sb2 is the string's top and the cascode bias. The taps sit 78 mV higher
 * than a 0.18 um follower would need, to match its 0.35 um device, while
 * the top stays where it was, because a higher top starves XM1 and XM3 at
 * 125 C and 1.14 V (seen first as supply sensitivity of vb2).
 XM3   ps    g     vdd  vdd  sg13_lv_pmos w=384u l=2u ng=32       ; 8 copies of XM1, 118 uA, also feeds XMcr
-XMsw  vb2   enb   ps   vdd  sg13_lv_pmos w=64u l=0.13u ng=8      ; 9 mV drop, stacks with XM3 in standby
-XRs3  vb2   vb1   vss  rppd w=8u l=61u                           ; 2.1 kohm, vb2 - vb1 = 0.25 V
-XRs2  vb1   vb0   vss  rppd w=8u l=41.41u                        ; 1.4 kohm, vb1 - vb0 = 0.17 V
-XRs1  vb0   tilt  vss  rppd w=8u l=22.0u                         ; 0.73 kohm, trims vb0 - vref to 0.21 V
+XMsw  sb2   enb   ps   vdd  sg13_lv_pmos w=64u l=0.13u ng=8      ; 9 mV drop, stacks with XM3 in standby
+XRs3  sb2   sb1   vss  rppd w=8u l=61u                           ; 2.1 kohm, vb2 - vb1 = 0.25 V
+XRs2  sb1   sb0   vss  rppd w=8u l=41.41u                        ; 1.4 kohm, vb1 - vb0 = 0.17 V
+XRs1  sb0   tilt  vss  rppd w=8u l=22.0u                         ; 0.73 kohm, trims vb0 - vref to 0.21 V
 XRt   tilt  vref  vss  rsil w=4u l=538.13u                        ; 1 kohm, +0.35 mV/K on every tap above vref
 XRs0  vref  vss   vss  rppd w=8u l=61u                           ; 2.1 kohm, vref = 0.25 V
 
 * ----------------------------------------------------------------------------
-* Tap filters, 1 pF each
+* String decoupling, 1 pF each
 * ----------------------------------------------------------------------------
-XCb2  vb2   vss   cap_cmim w=26u l=26u
-XCb1  vb1   vss   cap_cmim w=26u l=26u
-XCb0  vb0   vss   cap_cmim w=26u l=26u
+XCb2  sb2   vss   cap_cmim w=26u l=26u
+XCb1  sb1   vss   cap_cmim w=26u l=26u
+XCb0  sb0   vss   cap_cmim w=26u l=26u
 XCr   vref  vss   cap_cmim w=26u l=26u
+
+* ----------------------------------------------------------------------------
+* Tap filters, 10 kHz
+* ----------------------------------------------------------------------------
+* The amplifier's noise from 100 kHz to 1 MHz reaches the gates, where the
+* loop removes little of it. The gates draw no DC, so each tap is taken
+* through a large resistor onto a MIM capacitor, a pole far below the loop
+* bandwidth. A pass gate shorts each resistor until the start timer runs out,
+* so the taps follow the string while the bandgap settles.
+XRf2  sb2   vb2   vss  rhigh w=0.5u l=270u                       ; 0.8 Mohm with 20 pF, 10 kHz
+XRf1  sb1   vb1   vss  rhigh w=0.5u l=270u
+XRf0  sb0   vb0   vss  rhigh w=0.5u l=270u
+XCf2  vb2   vss   cap_cmim w=115.5u l=115.5u                     ; 20 pF
+XCf1  vb1   vss   cap_cmim w=115.5u l=115.5u
+XCf0  vb0   vss   cap_cmim w=115.5u l=115.5u
+XPn2  sb2   fast  vb2  vss  sg13_lv_nmos w=1u l=0.13u            ; small, its charge moves a tap by under 0.1 mV
+XPp2  sb2   hold  vb2  vdd  sg13_lv_pmos w=1u l=0.13u            ; passes the 0.80 V tap, where the NMOS is weak
+XPn1  sb1   fast  vb1  vss  sg13_lv_nmos w=1u l=0.13u
+XPp1  sb1   hold  vb1  vdd  sg13_lv_pmos w=1u l=0.13u
+XPn0  sb0   fast  vb0  vss  sg13_lv_nmos w=1u l=0.13u
+XPp0  sb0   hold  vb0  vdd  sg13_lv_pmos w=1u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Start timer, about 7.5 us
+* ----------------------------------------------------------------------------
+* fast and hold drive the pass gates here and at the bias block's mirror
+* filter. The bandgap settles slowest at ss and 125 C, within 2 mV of its
+* taps only after about 6.5 us, and a filter that closes earlier holds the
+* error for its 16 us. So the timer runs longer than the sequencer's bias
+* wait, and the search may start with the filters still bypassed.
+XRd   en    dly   vss  rhigh w=0.5u l=800u                       ; 2.2 Mohm, long serpentine
+XCd   dly   vss   cap_cmim w=57.7u l=57.7u                       ; 5 pF, crosses vdd/2 after 0.69 RC
+XMdc  dly   enb   vss  vss  sg13_lv_nmos w=1u l=0.13u            ; clears the timer while disabled
+XMf1  fast  dly   vdd  vdd  sg13_lv_pmos w=1u l=0.5u
+XMf2  fast  dly   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+XMh1  hold  fast  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
+XMh2  hold  fast  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Wire estimates
