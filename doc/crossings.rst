@@ -57,8 +57,8 @@ CI, at the four crossings below.
 
 Runs A and B used ``signoff sim signoff/regainclock.toml BENCH --corner ss``
 or ``--corner ff``, and C and D reran the decks that those commands wrote.
-Every run was made on 2026-12-22 from schematic netlists of the circuits as
-they stand in this revision.
+The runs of sections 2 and 3 were made on 2026-12-22 from schematic netlists
+of the previous revision. Sections 4 and 5 give the runs of this revision.
 
 2. Results
 ==========
@@ -292,3 +292,76 @@ between 0.35 and 0.40 V, the top slope between 0.80 and 0.85 V.
      - 187.3
      - 180.8
      - 124-342 / 109-288
+
+5. Runs of this revision
+========================
+
+The blocks changed in this revision (tune follower, reference taps and
+filters, bias, detector, divider output gate, loop filter) were run again at
+the crossings. Runs A and B of the divider come from its own bench through
+``signoff sim`` (the crossing rows of the divider ride on its ss and ff runs),
+those of the driver and pump from ``make crossings BENCH=driver`` and
+``BENCH=pump`` (scripts/crossings.py), which also makes runs C and D. All are
+schematic runs of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 14 10 10 10 10
+
+   * - Bench
+     - Figure
+     - Limit
+     - A
+     - B
+     - C
+     - D
+   * - divider
+     - high mode ratio at 6.56 GHz
+     - 31.99 to 32.01
+     - 32.0018
+     - 32.0003
+     - not run
+     - not run
+   * - divider
+     - low mode ratio at 3.28 GHz
+     - 15.99 to 16.01
+     - 16.0021
+     - 16.0003
+     - not run
+     - not run
+   * - divider
+     - fb rise time, high mode, ps
+     - none
+     - 51.6
+     - 45.7
+     - not run
+     - not run
+   * - driver
+     - high mode swing, mV
+     - 400 or more
+     - 554.9
+     - 418.6
+     - 451.3
+     - 559.5
+   * - driver
+     - low mode swing, mV
+     - 400 or more
+     - 611.1
+     - 499.4
+     - 548.0
+     - 632.3
+   * - pump
+     - up against down, worst over every trim, %
+     - 3 or less
+     - 0.72
+     - 1.70
+     - 1.16
+     - 1.09
+
+The pump runs were made before the bias block's sink mirror gained its gate
+filter, and the driver's circuits did not change in this revision. The spur
+bench could not run at A: its detector decks fail their operating point at
+-40 C in the bias block's bandgap, so the detector's reset pulse at A is known
+only from a scratch deck (185.4 ps against 200 ps), and the own row
+detector_reset_long_slow_cold is listed in signoff/pending. Runs C and D of
+the oscillator, divider, spur and chain benches were not made.

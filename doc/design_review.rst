@@ -51,8 +51,9 @@ fix taken and the run that covers it.
      - high
      - k = 0.35 with L1 2.54 nH, L2 0.80 nH and 0.93 pF per winding, for a
        modal Q of 8.2 and 6.1.
-     - circuits/transformer.sp values, own rows high_q and low_q of the osc
-       bench
+     - circuits/transformer.sp values, own rows high_modal_q and
+       low_modal_q of the osc bench; high_modal_q is missed (5.23 at tt) and
+       listed in signoff/pending
    * - R3
      - A secondary centre tap on vdd_osc put the 20 mV, 50 MHz supply tone on
        the high-mode varactors, about 3.9 to 6.5 ps of jitter against 4 ps.
@@ -60,7 +61,7 @@ fix taken and the run that covers it.
      - Secondary centre tap to vss and a PMOS secondary driver whose tail
        comes from vdd_osc.
      - supply_jitter row at ss, from the model fed by the dynamic pushing
-       (model not built yet, listed as pending)
+       (met, 1.47 ps in the clean-clone CI run of commit 60dee47)
    * - R4
      - With the third pole, 0.6 pF of varactor load on vtune and the local
        Kvco, the phase margin fell to 39 deg at 1.6 times the nominal gain,
@@ -132,8 +133,10 @@ fix taken and the run that covers it.
        and the core's high-mode leg was cut to about 0.16 mA. High-mode loop
        gain is 2.32 at tt, 2.07 at ss and 2.52 at ff. The low resonance still
        had a loop gain of 0.54 at tt and 0.64 at ff in high mode against 0.5.
-       The core's high-mode leg was then cut to about 0.1 mA, which brings it
-       to 0.42 at ff (osc bench, schematic).
+       The core's high-mode leg was then cut to about 75 uA. In the
+       clean-clone CI run of commit 60dee47 the high-mode loop gain was 2.66,
+       2.17 and 3.19 at tt, ss and ff and the other resonance's 0.08 or less
+       (osc bench, schematic).
      - own rows high_mode_gain and high_mode_other_gain, rows
        high_mode_rejection and low_mode_rejection
    * - R11
@@ -196,7 +199,8 @@ before the plan was changed. The table gives each finding with its cover.
        whole window with the trim table, so the loop's design gain (Kvco / N
        times Icp) was set 15 % above the plan's mid-window value, and the
        least bandwidth, at the top of the window, is 2.75 MHz or more at
-       every corner with the greatest 6.24 MHz (model, fits of 2026-12-23).
+       every corner with the greatest 6.24 MHz (model bench, clean-clone CI
+       run of commit 60dee47).
        The high-mode spread row stays open.
      - rows bandwidth_low_limit, bandwidth_high_limit and phase_margin on the
        model bench; own rows high_kvco_spread and low_kvco_spread
@@ -254,3 +258,130 @@ before the plan was changed. The table gives each finding with its cover.
        without reset. A slow slip clears lock and steps the code.
      - cocotb cases beyond_reach and drift_beyond_reach at 0.1 and 0.3 %
        (row logic_bench)
+
+4. Third round
+==============
+
+The landed model, logic and corners were read again with short runs of each
+block at the corners and at slow and cold, and the revised plan was read once
+more for the interactions that its fixes create. The table gives each finding
+with its fix and cover. R23 to R26 and R29 concern the logic and its flow,
+which come in the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - The jitter estimate took the oscillator's noise at frozen bias points
+       and missed baseband noise on the nodes that tune it. The bandgap taps
+       alone gave about 0.47 ps through the varactor gates.
+     - high
+     - The estimate takes a baseband .noise at the lock point weighted by
+       each node's measured frequency sensitivity (vch, gate lines, taps,
+       tail biases). Each tap is filtered at 10 kHz (0.8 Mohm, 20 pF) and
+       the secondary sink mirror's gate likewise. The tuning path is
+       0.267 ps against 0.067 ps for the core, so its share is still above
+       the core's; most of the rest is the secondary driver's own reference
+       diode, which has no gate filter yet.
+     - row jitter (model, 0.324 ps at tt in the model bench run of commit
+       10ae3d7); doc/phase_noise_tt.png by source
+   * - R19
+     - At ss, -40 C and 1.14 V the follower's sink was in triode at
+       vtune 0.35 V (gain 0.19), and the bandwidth at the window bottom fell
+       to about 1.5 to 2 MHz.
+     - high
+     - The follower is the top slice's 0.35 um device in weak inversion with
+       a weak-inversion sink, and the taps are raised 78 mV to match. Its
+       gain at 0.35 V is 0.83 of mid-window at slow and cold.
+     - own rows of the local Kvco of codes 0, 3 and 7 at both window ends,
+       slow-cold at ss and fast-hot at ff; osc-follower-slow-cold.md
+   * - R20
+     - Behind the follower vtune sees about 80 fF, so the third pole sat
+       near 480 MHz, above the reference.
+     - medium
+     - C2 0.9 pF, R3 2.25 kohm and C3 1.5 pF put the third pole at 37 to
+       55 MHz over the corners with the R1-C2 pole at 13 MHz, and keep R1 and
+       R3 within 0.1 ps together.
+     - rows phase_margin, spur_high and spur_low;
+       model-third-pole-above-reference.md
+   * - R21
+     - The detector's flops timed the divider's slow fb edge about 45 ps
+       late, and the model had no zero-charge offset.
+     - high
+     - Both detector inputs pass the same two inverters, the divider's last
+       gate gives fb a 44 ps edge at tt, and the spur bench measures the
+       offset with the divider's own output stage and the reference pin at
+       0.35, 0.60 and 0.85 V in each mode. The model takes the offset at
+       the lock vtune. Agreement was 22.1 % high and 13.5 % low at tt.
+     - rows model_agreement_high and model_agreement_low, own row
+       pump_static_offset; loop-model-ten-cycle-gain.md
+   * - R22
+     - Fed a run with no loop action and fb 0.04 % fast, the correction
+       read 40 %, and an overshoot through zero read as less correction.
+     - high
+     - The drift that the pre-run's fb period gives is taken out of each
+       edge, the correction is (e0 - e10) / e0, and the signed free-run
+       offset is printed. The same input now reads 0 %.
+     - rows correction_high and correction_low;
+       tests/test_lock_measure.py; loop-correction-drift.md
+   * - R23
+     - The stock flow's placement removes the lock detector's delay cells.
+     - high
+     - For the logic's flow work.
+     - flow rows, not built yet
+   * - R24
+     - A transient slip moved the loop to another code.
+     - medium
+     - For the logic work.
+     - logic bench, to come
+   * - R25
+     - The band search missed its 3 us.
+     - medium
+     - For the logic work. The bias wait of R30 adds 6.4 us, so the
+       cold_start stretch row can't be met as the start stands.
+     - stretch row cold_start, not built yet
+   * - R26
+     - The reference domain's reset was released asynchronously.
+     - medium
+     - For the logic work.
+     - Icarus reset test, flow checks
+   * - R27
+     - R3 4 kohm with C3 1.2 pF took the phase margin to 49.8 deg.
+     - high
+     - Filter derived with the crossover over every fitted point (R20).
+       The suggested C2 2.6 pF, R3 4 kohm, C3 0.6 pF gave 54.7 deg at ss.
+     - row phase_margin at every corner
+   * - R28
+     - A follower allowed 0.6 of its gain takes the bandwidth under 2.5 MHz
+       once the varactor's falloff multiplies it.
+     - high
+     - Rows on the whole vtune-to-frequency gain at both window ends of
+       codes 0, 3 and 7 at the crossings, with limits from the linear model
+       at each crossing's pump current and the trim in use.
+     - the crossing Kvco rows of R19; bandwidth rows
+   * - R29
+     - The search's resolution rested on the counter's edges.
+     - medium
+     - For the logic work; the counter already takes both fb edges.
+     - logic bench
+   * - R30
+     - A slow tap filter would still be settling while the search counts.
+     - medium
+     - Pass gates short the tap filters until a timer in the reference
+       runs out (5.9 to 12.8 us), and the sequencer waits 1280 reference
+       cycles (6.4 us) after bias start, because the bandgap itself needs
+       2 to 6.6 us to settle.
+     - cocotb case search_after_taps (row logic_bench);
+       logic-search-before-bias-settles.md
+   * - R31
+     - The offset at one bench point can differ from the loop's by
+       several ps.
+     - medium
+     - Offsets at three vtune points, interpolated at the lock vtune.
+     - rows model_agreement_high and model_agreement_low
