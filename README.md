@@ -183,7 +183,11 @@ The commands below serve daily work. Times are wall minutes on 8 cores, from run
 | `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 35 |
 
 `make osc`, `make spur`, `make driver` and `make divider` run one block bench at
-`CORNER`. The lock transient of `make loop` is drawn to doc/lock_high_CORNER.png.
+`CORNER`. `make crossings BENCH=NAME` runs one block bench at the four crossings
+of doc/crossings.rst (slow and cold, fast and hot at 1.14 V, and each process
+corner with the other passives), and `scripts/code_interpolation.py FOLDER`
+compares the model's interpolated bank codes with an osc bench run's simulated
+ones. The lock transient of `make loop` is drawn to doc/lock_high_CORNER.png.
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK
 under `$PDK_ROOT`, Python 3.11 (the Makefile installs numpy, scipy, matplotlib,
