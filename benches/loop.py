@@ -714,18 +714,15 @@ def main():
     if options.plot:
         plot(options.plot, mode, settle)
     inputs = comparison_inputs(mode, code, trim, settle, cycles, vtunes, frequencies)
-    share = None
-    if parameters is not None:
+    found = {}
+    for name, compare in (("comparison", agreement), ("correction", model_correction)):
+        if parameters is None:
+            continue
         try:
-            share = agreement(inputs, parameters)
+            found[name] = compare(inputs, parameters)
         except (RuntimeError, ValueError, KeyError, TypeError) as error:
-            print(f"# model comparison: {error}", file=sys.stderr)
-    own = None
-    if parameters is not None:
-        try:
-            own = model_correction(inputs, parameters)
-        except (RuntimeError, ValueError, KeyError, TypeError) as error:
-            print(f"# model correction: {error}", file=sys.stderr)
+            print(f"# model {name}: {error}", file=sys.stderr)
+    share, own = found.get("comparison"), found.get("correction")
 
     for key in ("first_error", "last_error", "loop_errors", "counts"):
         if key in cycles:
