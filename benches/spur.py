@@ -363,7 +363,13 @@ def point_name(mode, vtune):
 
 def middle_offset(mode, trim, timing):
     """Zero-charge offset at LOCK_POINT in s, and the lock search's best run."""
-    start = sweep_run(mode, trim, LOCK_POINT, timing, timing[2])
+    # The dwell run only places the search; a garbled one leaves the pins' guess
+    try:
+        start = sweep_run(mode, trim, LOCK_POINT, timing, timing[2])
+    except pump.MeasureError as error:
+        print(f"# {mode}: dwell run at {LOCK_POINT} V: {error}; the search starts from the pins' guess",
+              file=sys.stderr)
+        start = timing[2]
     result = lock(mode, trim, timing, start)
     return lock_offset(result, trim), result
 
@@ -378,7 +384,11 @@ def detector_offsets(pool, trims, timing):
             for mode in TARGET for vtune in SWEPT_POINTS}
     offsets = {mode: {LOCK_POINT: middle[mode]} for mode in TARGET}
     for (mode, vtune), run in ends.items():
-        offsets[mode][vtune] = run.result()
+        # A garbled window-end point leaves the offset row without a figure, not the spur rows
+        try:
+            offsets[mode][vtune] = run.result()
+        except pump.MeasureError as error:
+            print(f"# {mode} offset at {vtune} V: {error}", file=sys.stderr)
     return {mode: dict(sorted(points.items())) for mode, points in offsets.items()}, locks
 
 
@@ -404,8 +414,9 @@ def main():
             figures[point_name(mode, vtune)] = offset * 1e12
         figures[f"{mode}_vtune"] = result["vtune"]
         figures[f"{mode}_supply_ma"] = result["supply"] * 1e3
-    worst = {mode: max(offsets[mode].values(), key=abs) for mode in TARGET}
-    figures["offset_abs_ps"] = pump.offset_magnitude_ps(worst)
+    if all(len(offsets[mode]) == len(OFFSET_POINTS) for mode in TARGET):
+        worst = {mode: max(offsets[mode].values(), key=abs) for mode in TARGET}
+        figures["offset_abs_ps"] = pump.offset_magnitude_ps(worst)
     figures["pfd_reset_min_ps"] = min(result["overlap"] for result in locks.values()) * 1e12
     figures["pfd_reset_max_ps"] = max(result["overlap"] for result in locks.values()) * 1e12
     figures["cp_mismatch_pct"] = mismatch

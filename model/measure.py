@@ -4,6 +4,7 @@
 import importlib.util
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -260,7 +261,11 @@ def detector_offsets(mode, trim, where=None):
     timing = spur.pin_timing()[mode]
     middle, _ = spur.middle_offset(mode, trim, timing)
     offsets = {spur.LOCK_POINT: middle}
-    offsets |= {vtune: spur.sweep_run(mode, trim, vtune, timing, middle, where) for vtune in spur.SWEPT_POINTS}
+    for vtune in spur.SWEPT_POINTS:
+        try:
+            offsets[vtune] = spur.sweep_run(mode, trim, vtune, timing, middle, where)
+        except pump.MeasureError as error:
+            print(f"# detector offset at {vtune} V left out: {error}", file=sys.stderr)
     return dict(sorted(offsets.items()))
 
 
