@@ -595,18 +595,9 @@ def agreement(inputs, params):
     The model starts from the run's own start: the settling run from its preset
     vtune and step, the ten cycles from the pre-run's feedback period. The
     settling run is judged in % of its initial step, the ten cycles in % of the
-    correction that the transistors made by the last edge. The detector's
-    zero-charge offset is taken at the lock vtune that the pre-run found."""
-    from dataclasses import replace
-
-    from model import measure as blocks
+    correction that the transistors made by the last edge."""
     from model.loop import phase_errors
 
-    if params.zero_offsets:
-        offset = blocks.offset_at(params.zero_offsets, inputs["start_vtune"])
-        print(f"# model zero-charge offset at {inputs['start_vtune']:.4f} V: {offset * 1e12:+.2f} ps",
-              file=sys.stderr)
-        params = replace(params, zero_offset_s=offset)
     settle = np.asarray(inputs["settle_errors_s"], float)
     if settle.size < 2 or not np.isfinite(settle[0]):
         raise lock.LockMeasureError("the settling run has no first phase error")
@@ -624,6 +615,20 @@ def agreement(inputs, params):
     replay = phase_errors(params, cycles[0], inputs["prerun_period_s"], CYCLES, inputs["start_vtune"])
     ten = lock.disagreement_pct(replay, cycles, abs(cycles[0] - cycles[-1]))
     return max(settling, ten), settling, ten
+
+
+def at_start(inputs, params):
+    """The parameters with the detector's zero-charge offset taken at the lock vtune
+    that the pre-run found, where both comparisons start."""
+    from dataclasses import replace
+
+    from model import measure as blocks
+
+    if not params.zero_offsets:
+        return params
+    offset = blocks.offset_at(params.zero_offsets, inputs["start_vtune"])
+    print(f"# model zero-charge offset at {inputs['start_vtune']:.4f} V: {offset * 1e12:+.2f} ps", file=sys.stderr)
+    return replace(params, zero_offset_s=offset)
 
 
 def model_correction(inputs, params):
@@ -714,12 +719,17 @@ def main():
     if options.plot:
         plot(options.plot, mode, settle)
     inputs = comparison_inputs(mode, code, trim, settle, cycles, vtunes, frequencies)
-    found = {}
-    for name, compare in (("comparison", agreement), ("correction", model_correction)):
-        if parameters is None:
-            continue
+    found, started = {}, None
+    if parameters is not None:
         try:
-            found[name] = compare(inputs, parameters)
+            started = at_start(inputs, parameters)
+        except (RuntimeError, ValueError, KeyError, TypeError) as error:
+            print(f"# model offset: {error}", file=sys.stderr)
+    for name, compare in (("comparison", agreement), ("correction", model_correction)):
+        if started is None:
+            break
+        try:
+            found[name] = compare(inputs, started)
         except (RuntimeError, ValueError, KeyError, TypeError) as error:
             print(f"# model {name}: {error}", file=sys.stderr)
     share, own = found.get("comparison"), found.get("correction")
