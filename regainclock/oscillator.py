@@ -1,6 +1,7 @@
 # ============================================================================
 # regainclock/oscillator.py   oscillator runs and tuning measurements
 # ============================================================================
+import json
 import re
 from pathlib import Path
 
@@ -231,7 +232,6 @@ def committed_codes(mode, target, corner=None, folder=FITS, vtune=0.60):
     if not path.is_file():
         return None
     try:
-        import json
         entry = json.loads(path.read_text())["modes"][mode]
         points = np.asarray(entry["vtune"], float)
         table = np.asarray(entry["frequency_hz"], float)
