@@ -29,7 +29,10 @@ VMID            = 0.60
 FIT_POINTS      = (0.35, 0.475, 0.60, 0.725, 0.85)
 INACTIVE_CODE   = 3
 
-SETTLE_TIME     = 2.5e-6
+# Settling run of each mode. High mode locked within 20 ps at 392 to 447 ns at
+# tt, low mode at about 1.5 us and 1.66 us at ss (doc/failures/loop-settling-slow-tail.md),
+# and the run costs about 4.4 CPU-minutes a microsecond, so high mode stops at 1.5 us.
+SETTLE_TIME     = {"high": 1.5e-6, "low": 2.5e-6}
 SETTLE_TAIL     = 0.5e-6
 # Largest step of the settling run. Scratch runs of the high-mode settling deck at
 # tt (2026-12-22) against a 20 ps step: 50 ps moved no phase error by more than
@@ -153,12 +156,25 @@ def tank_nodes(mode):
 # the pll level. Ideal bias sources left the fit 0.46 % off the whole IP at ff,
 # where the rppd reference gives more current, and an ideal vtune source hides
 # the ripple at twice the carrier that the varactors put on vtune.
-def oscillator_deck(mode, vdd, code, vtune, name):
+# The fit runs take the bias block's outputs from the operating point of the
+# same deck (oscillator.operating_bias): an ideal source at that point is exact
+# to about 10 ppm in frequency, and a source at a design value is not.
+FIT_BIAS        = "Xbias en ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 0 bias"
+FIT_CURRENTS    = ("ib_core", "ib_sec", "ib_cml")
+FIT_TAPS        = ("vmid", "vvar0", "vvar1", "vvar2", "vsec")
+
+
+def oscillator_deck(mode, vdd, code, vtune, name, bias=None, probe=False):
+    """Fit deck on the bias block; probe passes its currents through sources; bias replaces it."""
     setting = oscillator.MODES[mode]
     plus, minus = tank_nodes(mode)
     stop = setting["settle"] + setting["window"]
     step = largest_step(mode)
-    return "\n".join([
+    if bias is not None:
+        block = oscillator.stand_in(bias, FIT_CURRENTS, FIT_TAPS)
+    else:
+        block = oscillator.probe_currents(FIT_BIAS, FIT_CURRENTS) if probe else FIT_BIAS
+    lines = [
         f'.include "{LEVELS / "oscillator.sp"}"',
         "Vdd vdd 0 {vdd}",
         "Ven en 0 {vdd}",
@@ -168,7 +184,7 @@ def oscillator_deck(mode, vdd, code, vtune, name):
         "Xlf pump vtune preset vmid 0 loop_filter",
         "Cw_vtune vtune 0 10f",
         *bank_sources(mode, code, vdd),
-        "Xbias en ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 0 bias",
+        block,
         "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_cml vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
         "* Diodes of the divider, pump and driver on their bias lines",
         "XLcml ib_cml ib_cml 0 0 sg13_lv_nmos w=8u l=0.5u ng=4",
@@ -178,6 +194,10 @@ def oscillator_deck(mode, vdd, code, vtune, name):
         f"Cbn bn 0 {oscillator.BUFFER_LOAD:g}",
         f"Ikickp xosc.p2 xosc.p1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
         f"Ikicks xosc.s2 xosc.s1 PWL(0 0 20p {KICK:g} 120p {KICK:g} 140p 0)",
+    ]
+    if probe:
+        return "\n".join(lines) + "\n"
+    return "\n".join(lines + [
         ".control",
         f"tran {step:.4g} {stop:g} 0 {step:.4g}",
         "set wr_singlescale",
@@ -191,7 +211,9 @@ def oscillator_point(mode, vdd, code, vtune):
     setting = oscillator.MODES[mode]
     name = f"fit_{mode}_c{code}_v{vtune:.4f}"
     where = sim.folder()
-    sim.run(name, oscillator_deck(mode, vdd, code, vtune, name), where, minutes=10)
+    bias = oscillator.operating_bias(oscillator_deck(mode, vdd, code, vtune, name, probe=True), f"{name}_bias",
+                                     where, FIT_CURRENTS, FIT_TAPS)
+    sim.run(name, oscillator_deck(mode, vdd, code, vtune, name, bias=bias), where, minutes=10)
     time, wave = waves.read_wrdata(where / f"{name}.txt", ["tank"])
     return oscillator.settled_frequency(time, wave["tank"], time[-1] - setting["window"])
 
@@ -313,7 +335,7 @@ def settling_run(mode, vdd, fit, trim, load):
         # No resonator is simulated in this run, so Gear's damping costs nothing.
         ".option method=gear",
         ".control",
-        f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
+        f"tran 10p {SETTLE_TIME[mode]:g} 0 {SETTLE_STEP:g}",
         "set wr_singlescale",
         f"wrdata settle_{mode}.txt {' '.join(probes)}",
         ".endc",

@@ -56,11 +56,14 @@ def crossing_vtunes():
 
 
 def crossing_runs(pool, where):
-    """Quick runs at this corner's crossing, {(mode, code, vtune): future}; none at tt."""
+    """Brief runs at this corner's crossing, {(mode, code, vtune): future}; none at tt.
+
+    Each figure is a slope between two points 50 mV apart on one code."""
     if sim.corner() not in CROSSINGS:
         return {}
     _, pair = CROSSINGS[sim.corner()]
-    return {(mode, code, vtune): pool.submit(oscillator.run_point, mode, code, vtune, where, conditions=pair)
+    return {(mode, code, vtune): pool.submit(oscillator.run_point, mode, code, vtune, where, conditions=pair,
+                                             brief=True)
             for mode in oscillator.MODES for code in CROSSING_CODES for vtune in crossing_vtunes()}
 
 

@@ -311,14 +311,17 @@ def interpolate_codes(measured, codes=CODES):
     return table
 
 
-# Each point is one of the oscillator bench's quick points (10 ns in high mode,
-# 20 ns in low mode, against its 20 ns and 36 ns long runs). The 14 ns and
-# 18 ns points used before left the frequency 0.02 to 0.04 % low at tt, nearly
-# alike over the window, so Kvco and the bandwidth follow the long runs. A
-# staircase of vtune in one run was tried and read up to 20 % off in Kvco,
-# because the varactor gates settle through 50 kohm.
-POINT_RUN = {mode: {"stop": oscillator.MODES[mode]["quick_settle"] + oscillator.MODES[mode]["quick_window"],
-                    "window": oscillator.MODES[mode]["quick_window"]} for mode in RATIOS}
+# Each point is one of the oscillator bench's brief points (6 ns in high mode,
+# 12 ns in low mode), on the bias block's operating point. Kvco and the
+# bandwidth rest on slopes between points of one code, and a brief run's creep
+# (about 0.03 % a nanosecond at 4 ns) is common to them; the absolute frequency
+# reads a few hundredths of a percent low, which moves the lock vtune by a few
+# millivolts. The quick points (10 and 20 ns) cost two thirds more, and the
+# model bench runs once more at each corner for its planted fault. A staircase
+# of vtune in one run was tried and read up to 20 % off in Kvco, because the
+# varactor gates settle through 50 kohm.
+POINT_RUN = {mode: {"stop": oscillator.MODES[mode]["brief_settle"] + oscillator.MODES[mode]["brief_window"],
+                    "window": oscillator.MODES[mode]["brief_window"]} for mode in RATIOS}
 
 
 def frequency_point(mode, code, vtune, where=None):
@@ -326,10 +329,13 @@ def frequency_point(mode, code, vtune, where=None):
     where = Path(where or sim.folder())
     timing = POINT_RUN[mode]
     name = f"model_osc_{mode}_c{code}_v{vtune:.4f}"
-    sim.run(name, oscillator.transient_deck(mode, code, vtune, name, stop=timing["stop"]), where, minutes=10)
+    bias = oscillator.bias_point(mode, code, vtune, where)
+    sim.run(name, oscillator.transient_deck(mode, code, vtune, name, stop=timing["stop"], bias=bias), where,
+            minutes=10)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
     try:
-        return oscillator.settled_frequency(time, columns["primary"], time[-1] - timing["window"])
+        return oscillator.settled_frequency(time, columns["primary"], time[-1] - timing["window"],
+                                            least_cycles=oscillator.BRIEF_CYCLES)
     except oscillator.OscillatorError as error:
         raise ModelError(f"{mode} code {code} at {vtune} V: {error}") from None
 

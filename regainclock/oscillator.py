@@ -3,6 +3,7 @@
 # ============================================================================
 import json
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -32,12 +33,18 @@ BUFFER_LOAD    = 90e-15
 # and 7 mV over the first 30 ns of oscillation (time constant near 10 ns), and the
 # frequency with them by up to 0.2 % at ss, -40 C, 1.26 V, so both low-mode
 # runs settle longer (doc/failures/osc-start-tap-sag.md).
+# A brief run serves a slope alone, between points of one code a few tens of
+# millivolts apart: the frequency still creeps by about 0.03 % a nanosecond at
+# 4 ns, as the secondary driver's and the buffer's coupled gates (time constants
+# near 15 ns) recover from the start, and that creep is common to both points.
+# Its window holds 12 cycles.
 MODES = {
     "high": {"hi": 1, "nominal": 6.4e9, "step": 3e-12, "settle": 12e-9, "window": 8e-9,
-             "quick_settle": 6e-9, "quick_window": 4e-9},
+             "quick_settle": 6e-9, "quick_window": 4e-9, "brief_settle": 4e-9, "brief_window": 2e-9},
     "low":  {"hi": 0, "nominal": 3.2e9, "step": 6e-12, "settle": 24e-9, "window": 12e-9,
-             "quick_settle": 12e-9, "quick_window": 8e-9},
+             "quick_settle": 12e-9, "quick_window": 8e-9, "brief_settle": 8e-9, "brief_window": 4e-9},
 }
+BRIEF_CYCLES = 10
 
 # held code: the temperature and supply ends
 HELD_CONDITIONS = ((-40, 1.26), (-40, 1.14), (125, 1.14), (125, 1.26))
@@ -333,7 +340,100 @@ def _conditions(conditions):
     return [f".temp {temperature:g}", f".param vdd={supply:g}"]
 
 
-def _bench(mode, code, vtune, enable=1, tone=None, conditions=None):
+# ----------------------------------------------------------------------------
+# Bias block at its operating point
+# ----------------------------------------------------------------------------
+# A frequency run only needs the bias block's DC outputs: its bandgap, timer and
+# mirrors are 65 of the deck's 150 transistors and move nothing in tens of
+# nanoseconds. So a frequency run first solves the operating point of the whole
+# deck, bias block included, at the same corner, mode and conditions, and then
+# drives the oscillator level from sources at the block's output currents and
+# tap voltages. At tt the two decks agreed to 5.4 ppm in frequency at high mode,
+# code 0, 0.35 V, and to 8.8 ppm and 0.03 % of supply current at low mode, code 3,
+# 0.60 V; a high-mode run took 18 to 24 s of CPU in place of 25 to 39 s
+# (scratch runs, 2026-12-23, on a machine shared with other runs).
+# The noise, supply and tuning-path decks keep the bias block itself.
+BIAS_LINE     = "Xbias   vana ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vana 0 bias"
+BIAS_CURRENTS = ("ib_core", "ib_sec")
+BIAS_TAPS     = ("vvar0", "vvar1", "vvar2", "vsec")
+OFF_CURRENT   = 1e-9
+_bias_points  = {}
+_bias_lock    = threading.Lock()
+
+
+def probe_currents(line, currents):
+    """A bias block's instance line with each named output through a zero-volt source."""
+    words = line.split()
+    for name in currents:
+        if words.count(name) != 1:
+            raise ValueError(f"{name} is not one port of {line!r}")
+        words[words.index(name)] = f"m_{name}"
+    return "\n".join([" ".join(words)] + [f"Vm_{name} {name} m_{name} 0" for name in currents])
+
+
+def stand_in(values, currents=BIAS_CURRENTS, taps=BIAS_TAPS):
+    """Sources at the bias block's operating point, in the block's place.
+
+    values holds each output's current into the block (positive where it sinks)
+    and each tap's voltage."""
+    lines = []
+    for name in currents:
+        current = values[name]
+        if not np.isfinite(current):
+            raise OscillatorError(f"bias output {name} has no current")
+        if abs(current) <= OFF_CURRENT:
+            # A disabled output holds its line at its rail through its off mirror
+            lines.append(f"R{name} {name} 0 1g")
+        elif current > 0:
+            lines.append(f"I{name} {name} 0 dc {current:.9g}")
+        else:
+            lines.append(f"I{name} 0 {name} dc {-current:.9g}")
+    for name in taps:
+        if not np.isfinite(values[name]):
+            raise OscillatorError(f"bias tap {name} has no voltage")
+        lines.append(f"V{name} {name} 0 dc {values[name]:.9g}")
+    return "\n".join(lines)
+
+
+def read_bias(text, currents=BIAS_CURRENTS, taps=BIAS_TAPS):
+    """{output: value} from the printed operating point; a missing value raises."""
+    printed = sim.measures(text)
+    values = {}
+    for prefix, names in (("i", currents), ("v", taps)):
+        for name in names:
+            key = f"{prefix}_{name}"
+            if key not in printed or not np.isfinite(printed[key]):
+                raise OscillatorError(f"the bias operating point printed no {key}")
+            values[name] = printed[key]
+    return values
+
+
+def operating_bias(body, name, where, currents=BIAS_CURRENTS, taps=BIAS_TAPS):
+    """Operating point of a deck body whose bias line has its currents probed."""
+    lets = [f"let i_{n} = i(vm_{n})" for n in currents] + [f"let v_{n} = v({n})" for n in taps]
+    names = [f"i_{n}" for n in currents] + [f"v_{n}" for n in taps]
+    control = ".control\nop\n" + "\n".join(lets) + f"\nprint {' '.join(names)}\n.endc\n"
+    return read_bias(sim.run(name, body + control, where, minutes=5), currents, taps)
+
+
+def bias_point(mode, code, vtune, where, conditions=None):
+    """Bias block outputs of this deck's operating point, solved once a process.
+
+    The taps carry the varactor gates' leakage through the tap filter, so they
+    follow vch by a few millivolts."""
+    key = (mode, code, round(vtune, 6), str(where), conditions)
+    with _bias_lock:
+        if key not in _bias_points:
+            name = f"osc_bias_{mode}_c{code}_v{vtune:.4f}"
+            if conditions is not None:
+                name += f"_t{conditions[0]:g}_v{conditions[1]:g}"
+            body = _bench(mode, code, vtune, conditions=conditions, probe=True)
+            _bias_points[key] = operating_bias(body, name, where)
+        return _bias_points[key]
+
+
+def _bench(mode, code, vtune, enable=1, tone=None, conditions=None, bias=None, probe=False):
+    """Oscillator level on the bias block, or on sources at the block's outputs given as bias."""
     low_bits, high_bits = _codes(mode, code)
     lines = _conditions(conditions)
     lines += [f".include \"{LEVEL}\"", "Vdd     vdd     0  {vdd}" if tone is None else
@@ -347,14 +447,15 @@ def _bench(mode, code, vtune, enable=1, tone=None, conditions=None):
     # The bias block sits on its own quiet supply, as vdd_ana does in the IP,
     # so a tone on vdd reaches only the oscillator level.
     lines += ["Vana    vana    0  {vdd}",
-              "Xbias   vana ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vana 0 bias",
+              (probe_currents(BIAS_LINE, BIAS_CURRENTS) if probe else BIAS_LINE) if bias is None
+              else stand_in(bias),
               "Ibuf    vdd     ib_buf 50u",
               "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
               f"Cbp     bp      0  {BUFFER_LOAD:g}", f"Cbn     bn      0  {BUFFER_LOAD:g}"]
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=None):
+def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=None, bias=None):
     setting = MODES[mode]
     stop = stop or setting["settle"] + setting["window"]
     # Kick both windings, so both resonances start and the weaker one must die out.
@@ -366,25 +467,31 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=Non
     control = (".control\nset wr_singlescale\n"
                f"tran {setting['step']:g} {stop:g} 0 {setting['step']:g}\n"
                f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)\n.endc\n")
-    return _bench(mode, code, vtune, tone=tone, conditions=conditions) + kick + control
+    return _bench(mode, code, vtune, tone=tone, conditions=conditions, bias=bias) + kick + control
 
 
-def run_point(mode, code, vtune, where=None, long=False, conditions=None):
+def run_point(mode, code, vtune, where=None, long=False, conditions=None, brief=False):
     """One transient; returns frequency, swings, supply current and the waveforms.
 
-    long keeps the full settling time and window, which the rejection needs.
+    long keeps the full settling time and window, which the rejection needs;
+    brief is the short run that serves slopes between nearby points alone.
     conditions = (temperature in C, supply in V) replaces the corner's own."""
+    if long and brief:
+        raise ValueError("a run is long or brief, not both")
     setting = MODES[mode]
     where = Path(where or sim.folder())
-    window = setting["window"] if long else setting["quick_window"]
-    stop = setting["settle"] + window if long else setting["quick_settle"] + window
-    name = f"osc_{mode}_c{code}_v{vtune:.4f}" + ("_long" if long else "")
+    length = "" if long else "brief_" if brief else "quick_"
+    window = setting[f"{length}window"]
+    stop = setting[f"{length}settle"] + window
+    name = f"osc_{mode}_c{code}_v{vtune:.4f}" + ("_long" if long else "_brief" if brief else "")
     if conditions is not None:
         name += f"_t{conditions[0]:g}_v{conditions[1]:g}"
-    sim.run(name, transient_deck(mode, code, vtune, name, stop=stop, conditions=conditions), where)
+    bias = bias_point(mode, code, vtune, where, conditions)
+    sim.run(name, transient_deck(mode, code, vtune, name, stop=stop, conditions=conditions, bias=bias), where)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
     start = time[-1] - window
-    frequency_hz = settled_frequency(time, columns["primary"], start)
+    frequency_hz = settled_frequency(time, columns["primary"], start,
+                                     least_cycles=BRIEF_CYCLES if brief else LEAST_CYCLES)
     keep = time >= start
     return {"frequency": frequency_hz, "start": start, "time": time,
             "primary": columns["primary"], "secondary": columns["secondary"],
