@@ -349,3 +349,67 @@ def test_committed_codes_garbled_fit_raises(tmp_path, text):
     (tmp_path / "tt.json").write_text(text)
     with pytest.raises(ValueError):
         oscillator.committed_codes("high", 6.4e9, "tt", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Bias block at its operating point
+# ----------------------------------------------------------------------------
+PRINTED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+i_ib_core = 5.36e-05
+i_ib_sec = 6.54e-05
+v_vvar0 = 4.58e-01
+v_vvar1 = 6.28e-01
+v_vvar2 = 8.77e-01
+v_vsec = 1.51e-01
+"""
+
+
+def test_read_bias_known_answer():
+    values = oscillator.read_bias(PRINTED)
+    assert values["ib_core"] == pytest.approx(53.6e-6)
+    assert values["ib_sec"] == pytest.approx(65.4e-6)
+    assert values["vvar2"] == pytest.approx(0.877)
+    assert values["vsec"] == pytest.approx(0.151)
+
+
+@pytest.mark.parametrize("text", ["", PRINTED.replace("v_vvar1 = 6.28e-01\n", ""),
+                                  PRINTED.replace("i_ib_sec = 6.54e-05", "i_ib_sec = nan")])
+def test_read_bias_missing_or_garbled_raises(text):
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.read_bias(text)
+
+
+def test_stand_in_signs_sink_source_and_off():
+    values = {"ib_core": 53.6e-6, "ib_cml": -99.6e-6, "ib_sec": 2e-12, "vmid": 0.607}
+    lines = oscillator.stand_in(values, ("ib_core", "ib_cml", "ib_sec"), ("vmid",)).splitlines()
+    # A sink draws from its node to ground, a source drives into its node
+    assert lines[0].split()[1:3] == ["ib_core", "0"] and float(lines[0].split()[-1]) == pytest.approx(53.6e-6)
+    assert lines[1].split()[1:3] == ["0", "ib_cml"] and float(lines[1].split()[-1]) == pytest.approx(99.6e-6)
+    assert lines[2].startswith("Rib_sec ib_sec 0")
+    assert lines[3].split()[1:] == ["vmid", "0", "dc", "0.607"]
+
+
+def test_stand_in_missing_value_raises():
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.stand_in({"ib_core": float("nan"), "ib_sec": 1e-5, "vvar0": 0.4, "vvar1": 0.6,
+                             "vvar2": 0.8, "vsec": 0.15})
+    with pytest.raises(KeyError):
+        oscillator.stand_in({"ib_core": 1e-5})
+
+
+def test_probe_currents_routes_each_output_through_a_source():
+    text = oscillator.probe_currents(oscillator.BIAS_LINE, ("ib_core", "ib_sec"))
+    first, *sources = text.splitlines()
+    assert " m_ib_core m_ib_sec " in first and " ib_core " not in first
+    assert sources == ["Vm_ib_core ib_core m_ib_core 0", "Vm_ib_sec ib_sec m_ib_sec 0"]
+    with pytest.raises(ValueError):
+        oscillator.probe_currents(oscillator.BIAS_LINE, ("ib_missing",))
+
+
+def test_brief_run_is_shorter_than_quick_and_holds_its_cycles():
+    for mode, setting in oscillator.MODES.items():
+        brief = setting["brief_settle"] + setting["brief_window"]
+        assert brief < setting["quick_settle"] + setting["quick_window"]
+        assert setting["brief_window"] * setting["nominal"] >= oscillator.BRIEF_CYCLES + 1
+    with pytest.raises(ValueError):
+        oscillator.run_point("high", 3, 0.6, long=True, brief=True)
