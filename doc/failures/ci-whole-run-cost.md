@@ -1,0 +1,60 @@
+# CI: the whole run far past its time and CPU
+
+**Failure.** A clean-clone CI run of commit 43c5ff5 on the project's CI machine did not finish within
+its 120-minute limit. On this machine a clean-clone run of the same tree was stopped at 73 minutes
+with the faults not yet begun. The CPU seconds that each ngspice run of that stopped run logged add up
+to 397 minutes before the loop benches' settling and ten-cycle runs, which log none:
+
+| bench (corner) | CPU minutes logged | runs | wall minutes |
+|---|---|---|---|
+| osc (tt, ss, ff) | 53.8, 70.7, 73.7 | 66, 91, 90 | 41, 54, 57 |
+| model (tt, ss, ff) | 29.2, 26.2, 27.7 | 45, 31, 30 | 35, 38, 35 |
+| spur (tt, ss, ff; five tt samples) | 12.7, 13.1, 5.2; 37.4 | 14, 14, 8; 32 | 15, 16, 7; 8 to 19 each |
+| loop_high, loop_low (fits and model runs only) | 7.2 to 8.9 each | 6 each | 20 to 33 |
+
+About 16 simulations shared the 8 cores, so each run's CPU time was also about 1.5 times its time
+alone: one oscillator run took 40.9 s there and 25 to 39 s alone (scratch runs, 2026-12-23).
+
+**Cause.** Four things, measured in scratch runs at tt on 2026-12-23:
+
+1. Every oscillator frequency run held the bias block, whose bandgap, timer and mirrors are 65 of
+   the deck's 150 transistors and only hold DC outputs in a run of tens of nanoseconds.
+2. The whole IP costs 13.5 CPU-seconds a simulated nanosecond (12 ns of the ten-cycle deck in 162 s;
+   3.6 Newton iterations a time point, 6.2 ms of device evaluation an iteration). The charge pump is
+   196 of its 530 transistors and the detector 52. A loop bench's ten-cycle run of 91 ns therefore
+   takes about 20 CPU-minutes, and loop_high at tt took 41.5 CPU-minutes in all (signoff sim,
+   2479 s user): five fit runs 5.5, the 2.5 us settling run 11.0 (lock came at 447 ns), the ten cycles
+   the rest.
+3. The frequency of a started oscillator creeps for tens of nanoseconds: at tt, high mode, code 0,
+   0.35 V it read 6.4367 GHz at 4 ns, 6.4408 at 10 ns and 6.4456 at 29 ns, still moving. The secondary
+   driver's coupled gates (294 fF into 50 kohm) and the tank buffer's (726 fF into 20 kohm), time
+   constants near 15 ns, recover from the tank's common-mode step at start-up (gpi rose from 0.128 V
+   to 0.145 V over 29 ns). Runs are long because of this creep, and the figures of the 10 ns runs sit
+   about 0.1 % below the frequency reached after 30 ns.
+4. A planted fault reruns the model bench at every corner.
+
+**Fix (this change).**
+
+- Frequency runs of the osc, model and spur benches and the loop benches' fit runs solve the
+  operating point of their own deck, bias block included, and drive the oscillator level from
+  sources at the block's output currents and tap voltages (`regainclock/oscillator.py`,
+  `operating_bias`, `stand_in`). The frequency agreed with the whole deck to 5.4 ppm (high mode) and
+  8.8 ppm (low mode), and a loop fit point read 6.4231 GHz both ways (high mode, code 2, 0.60 V),
+  at 50.7 in place of 66.5 CPU-seconds. The noise, supply and tuning-path decks keep the bias block.
+- The crossing rows' runs and the model bench's tuning points are brief (6 ns high, 12 ns low in place
+  of 10 and 20): their figures are slopes between points of one code, and the creep is common to them.
+  At tt, high mode, code 0, 0.35 V a brief run read 0.035 % below the quick run.
+- The high-mode settling run stops at 1.5 us (it locked at 392 to 447 ns); low mode keeps 2.5 us.
+- The loop benches are listed first, so the longest runs start first.
+
+**Runs after the change** (signoff sim, schematic, 2026-12-23, with two or three other benches on
+the machine): osc at ss 33.3 CPU-minutes and 11.3 wall (was 70.7 CPU), every crossing row met;
+model at tt 25.8 CPU-minutes, of which the jitter and tuning-path runs that only tt makes are about
+13; loop_low at tt 30.4 CPU-minutes and 18.8 wall.
+
+**Still open.** The whole run stays well above 150 CPU-minutes: the six ten-cycle runs alone take
+about 120. What would bring it down, in the order of what it saves: a leaner charge pump and
+detector (the trim decode and group enables are static logic evaluated at every step), coupled-gate
+time constants of a few nanoseconds in the secondary driver and the tank buffer so that every
+oscillator run can stop at a few nanoseconds and the loop's warm-up shorten, and tuning-path
+sensitivity runs on the stand-in.
