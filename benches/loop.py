@@ -340,7 +340,7 @@ def settling_run(mode, vdd, fit, trim, load):
         f"wrdata settle_{mode}.txt {' '.join(probes)}",
         ".endc",
     ])
-    sim.run(f"settle_{mode}", body, sim.folder(), minutes=25)
+    sim.run(f"settle_{mode}", body, sim.folder(), minutes=60)
     return settling_figures(sim.folder(), mode, vdd)
 
 
@@ -474,7 +474,10 @@ def transistor_run(mode, vdd, code, trim, vtune, name):
     stop = HOLD + (CYCLES + 2.2) * PERIOD
     step = largest_step(mode)
     where = sim.folder()
-    session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop), where, minutes=25)
+    # The high-mode run is about 20 CPU-minutes alone, and it passed 25 wall minutes
+    # beside five other loop runs in a whole CI run (2026-12-23): the bench's own
+    # time-out bounds it
+    session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop), where, minutes=80)
     try:
         session.send("set wr_singlescale", f"stop when time = {HOLD:g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      f"wrdata {name}_hold.txt {' '.join(probes)}")

@@ -222,6 +222,10 @@ Xcp      up upb dn dnb t0 t1 t2 vdd pump_out ib_cp vdd 0 cp
 Vmeter   pump_out in  0
 Xfilter  in vtune preset point 0 loop_filter
 XCvar    vtune 0 cap_cmim w=20u l=20u
+* At ff (-40 C) the low-mode decks' operating point failed: the bandgap's HBT
+* model returned NaN during ngspice's ten gmin steps, and source stepping then
+* failed inside tran, though it solved in a plain op. A hundred gmin steps solve it.
+.option gminsteps=100
 .control
 set wr_singlescale
 tran 5p {stop:g} 0 5p
@@ -363,10 +367,13 @@ def point_name(mode, vtune):
 
 def middle_offset(mode, trim, timing):
     """Zero-charge offset at LOCK_POINT in s, and the lock search's best run."""
-    # The dwell run only places the search; a garbled one leaves the pins' guess
+    # The dwell run only places the search; a garbled one leaves the pins' guess,
+    # and so does one whose operating point ngspice can't solve: at ff (-40 C) the
+    # bandgap's HBT model returned NaN in the low-mode dwell deck's gmin and source
+    # stepping, while the high-mode deck solved (CI run, 2026-12-23)
     try:
         start = sweep_run(mode, trim, LOCK_POINT, timing, timing[2])
-    except pump.MeasureError as error:
+    except (pump.MeasureError, sim.SimulationError) as error:
         print(f"# {mode}: dwell run at {LOCK_POINT} V: {error}; the search starts from the pins' guess",
               file=sys.stderr)
         start = timing[2]
@@ -384,10 +391,10 @@ def detector_offsets(pool, trims, timing):
             for mode in TARGET for vtune in SWEPT_POINTS}
     offsets = {mode: {LOCK_POINT: middle[mode]} for mode in TARGET}
     for (mode, vtune), run in ends.items():
-        # A garbled window-end point leaves the offset row without a figure, not the spur rows
+        # A garbled or unsolved window-end point leaves the offset row without a figure, not the spur rows
         try:
             offsets[mode][vtune] = run.result()
-        except pump.MeasureError as error:
+        except (pump.MeasureError, sim.SimulationError) as error:
             print(f"# {mode} offset at {vtune} V: {error}", file=sys.stderr)
     return {mode: dict(sorted(points.items())) for mode, points in offsets.items()}, locks
 

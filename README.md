@@ -161,7 +161,10 @@ cocotb cases and the Icarus reset test around the fitted model. That run
 ended SIGNOFF OPEN: every row not met, and every part not built yet (the
 logic's OpenROAD flow, relock, the drawn bank and secondary driver), is listed
 in signoff/pending with its best figure and attempts. The whole CI run took
-35.1 wall minutes and 228.1 CPU minutes on 8 cores. The plots were drawn from
+35.1 wall minutes and 228.1 CPU minutes on 8 cores; the clean-clone run of
+commit 0b211b4 (2026-12-23), with the crossing rows, the detector offsets and the
+tuning-path noise added since, took 79.5 and 524.7 and ended SIGNOFF FAIL
+(doc/failures/ci-whole-run-cost.md). The plots were drawn from
 the same run: doc/lock_high_tt.png (settling run, behavioural oscillator and
 divider) and doc/model_high_tt.png (model against the ten transistor cycles).
 doc/phase_noise_tt.png was drawn by `signoff sim signoff/regainclock.toml model
@@ -172,15 +175,15 @@ the schematic netlist of the CI run.
 
 ## 3. Use
 
-The commands below serve daily work. Times are wall minutes on 8 cores, from runs of 2026-12-22; those of `make fits` and `make check` are from runs of 2026-12-23 on the circuits of this README's results (the fits beside an osc bench run).
+The commands below serve daily work. Times are wall minutes on 8 cores, from runs of 2026-12-23: `make loop` alone at tt before the high-mode settling run was shortened, `make model` beside two other benches, `make fits` on the circuits of this README's results, and `make check` from the clean-clone run of commit 0b211b4.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make loop` | Settles the loop in high mode at `CORNER` (tt by default) with the oscillator and divider behavioural and fitted to the oscillator level at that corner, runs ten reference cycles with every block as transistors beside it, started in lock, and compares both with the model. `make loop-low` does the same in low mode. | 5 to 7 |
-| `make model MODE=high` | Fits the model to the block runs at `CORNER`, prints bandwidth, phase margin and the jitter estimate, replays a 50 ps phase step and draws doc/model_high_CORNER.png, against the transistors where `make loop` has run. | 3 to 4 |
+| `make loop` | Settles the loop in high mode at `CORNER` (tt by default) with the oscillator and divider behavioural and fitted to the oscillator level at that corner, runs ten reference cycles with every block as transistors beside it, started in lock, and compares both with the model. `make loop-low` does the same in low mode. | 19 to 21 |
+| `make model MODE=high` | Fits the model to the block runs at `CORNER`, prints bandwidth, phase margin and the jitter estimate, replays a 50 ps phase step and draws doc/model_high_CORNER.png, against the transistors where `make loop` has run. | 13 |
 | `make fits` | Runs the model bench at tt, ss and ff and writes tb/fits/CORNER.json and model/trim_table.json (generated files, committed). `rtl/trim_table.py` then writes rtl/trim_table.svh. | 15 |
 | `make cocotb` | Runs the logic's cocotb cases around the fitted plant of every corner and the Icarus reset test. | 2 |
-| `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 35 |
+| `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 80 |
 
 `make osc`, `make spur`, `make driver` and `make divider` run one block bench at
 `CORNER`. `make crossings BENCH=NAME` runs one block bench at the four crossings

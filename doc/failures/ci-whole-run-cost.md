@@ -52,6 +52,35 @@ the machine): osc at ss 33.3 CPU-minutes and 11.3 wall (was 70.7 CPU), every cro
 model at tt 25.8 CPU-minutes, of which the jitter and tuning-path runs that only tt makes are about
 13; loop_low at tt 30.4 CPU-minutes and 18.8 wall.
 
+**Whole CI run of the change** (clean clone of commit 0b211b4, empty HOME, this machine,
+2026-12-23): 79.5 wall minutes and 524.7 CPU-minutes, SIGNOFF FAIL. Wall minutes of each bench
+run from its files' times, and the CPU minutes that its ngspice runs logged (the loop benches'
+settling and ten-cycle runs log none; alone they are about 11 and 20 CPU-minutes in high mode):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 21.6 wall, 30.9 CPU | 24.0, 35.3 | 25.2, 36.5 |
+| model | 29.2, 28.9 | 23.1, 15.4 | 14.7, 13.0 |
+| spur | 12.9, 11.4 (samples 5.1 to 12.5 wall, 29.8 CPU in all) | 13.9, 12.0 | 19.0, 10.9 |
+| loop_high | 29.2, 18.2 logged | 29.4, 19.1 | 35.7, 25.0 |
+| loop_low | 34.6, 24.1 logged | 31.4, 22.2 | 29.2, 20.6 |
+| chain | 5.2 and 2.7 (two runs) | 5.2 and 2.2 | 3.7 and 2.6 |
+| divider, driver, pump | 4.0, 0.9, 0.6 | 3.0, 0.6, 0.5 | 3.3, 0.7, 0.8 |
+| logic | 4.8 (no corner) | | |
+
+The three faults took 17.4 wall minutes after the main run and were all caught. The osc bench fell
+from 198 to 103 logged CPU-minutes and the model bench from 83 to 57. Two failures of that run were
+mended after it and checked by single-bench runs only:
+
+- Every loop_high ten-cycle run was killed by the bench's own 25-minute limit on one ngspice
+  session (doc/failures/loop-run-time.md set it when the bench ran alone): beside five other loop
+  runs it needed more. The session limit is now 80 minutes and the settling run's 60, inside the
+  bench's 90.
+- At ff (-40 C) the spur bench's low-mode detector decks failed their operating point (the
+  bandgap's HBT model returned NaN in gmin stepping, then source stepping failed inside tran;
+  the same deck solved in a plain op). `.option gminsteps=100` in those decks solved it in a
+  scratch run.
+
 **Still open.** The whole run stays well above 150 CPU-minutes: the six ten-cycle runs alone take
 about 120. What would bring it down, in the order of what it saves: a leaner charge pump and
 detector (the trim decode and group enables are static logic evaluated at every step), coupled-gate
