@@ -73,8 +73,7 @@ from 198 to 103 logged CPU-minutes and the model bench from 83 to 57. Two failur
 mended after it and checked by single-bench runs only:
 
 - Every loop_high ten-cycle run was killed by the bench's own 25-minute limit on one ngspice
-  session: beside five other loop runs it needed more (the run of 43c5ff5 had already ended
-  one at 25 minutes). The session limit is now 80 minutes and the settling run's 60, inside the
+  session: beside five other loop runs it needed more. The session limit is now 80 minutes and the settling run's 60, inside the
   bench's 90.
 - At ff (-40 C) the spur bench's low-mode detector decks failed their operating point (the
   bandgap's HBT model returned NaN in gmin stepping, then source stepping failed inside tran;
