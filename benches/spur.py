@@ -222,10 +222,6 @@ Xcp      up upb dn dnb t0 t1 t2 vdd pump_out ib_cp vdd 0 cp
 Vmeter   pump_out in  0
 Xfilter  in vtune preset point 0 loop_filter
 XCvar    vtune 0 cap_cmim w=20u l=20u
-* At ff (-40 C) the low-mode decks' operating point failed: the bandgap's HBT
-* model returned NaN during ngspice's ten gmin steps, and source stepping then
-* failed inside tran, though it solved in a plain op. A hundred gmin steps solve it.
-.option gminsteps=100
 .control
 set wr_singlescale
 tran 5p {stop:g} 0 5p

@@ -69,16 +69,17 @@ settling and ten-cycle runs log none; alone they are about 11 and 20 CPU-minutes
 | logic | 4.8 (no corner) | | |
 
 The three faults took 17.4 wall minutes after the main run and were all caught. The osc bench fell
-from 198 to 103 logged CPU-minutes and the model bench from 83 to 57. Two failures of that run were
-mended after it and checked by single-bench runs only:
+from 198 to 103 logged CPU-minutes and the model bench from 83 to 57. Two failures of that run:
 
 - Every loop_high ten-cycle run was killed by the bench's own 25-minute limit on one ngspice
-  session: beside five other loop runs it needed more. The session limit is now 80 minutes and the settling run's 60, inside the
-  bench's 90.
+  session: beside five other loop runs it needed more. Mended after the run: the session limit is
+  now 80 minutes and the settling run's 60, inside the bench's 90. Checked by no run yet.
 - At ff (-40 C) the spur bench's low-mode detector decks failed their operating point (the
-  bandgap's HBT model returned NaN in gmin stepping, then source stepping failed inside tran;
-  the same deck solved in a plain op). `.option gminsteps=100` in those decks solved it in a
-  scratch run.
+  bandgap's HBT model returned NaN in gmin stepping, then source stepping failed inside tran; the
+  same deck solved in a plain op). `.option gminsteps=100` in those decks let the ff run through
+  with every spur row met (signoff sim at ff), but then the decks at ss (125 C) failed theirs, so
+  it was taken out; the ff rows stay open. A failed dwell run now leaves the search at the pins'
+  guess, as a garbled one did.
 
 **Still open.** The whole run stays well above 150 CPU-minutes: the six ten-cycle runs alone take
 about 120. What would bring it down, in the order of what it saves: a leaner charge pump and
