@@ -175,7 +175,7 @@ the schematic netlist of the CI run.
 
 ## 3. Use
 
-The commands below serve daily work. Times are wall minutes on 8 cores, from runs of 2026-12-23: `make loop` alone at tt before the high-mode settling run was shortened, `make model` beside two other benches, `make fits` on the circuits of this README's results, and `make check` from the clean-clone run of commit 0b211b4.
+The commands below serve daily work. Times are wall minutes on 8 cores, from runs of 2026-12-23: `make loop` alone at tt, `make model` beside two other benches, `make fits` on the circuits of this README's results, and `make check` from the clean-clone run of commit 0b211b4.
 
 | Command | What it does | Time |
 |---|---|---|

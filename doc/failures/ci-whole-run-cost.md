@@ -44,7 +44,9 @@ alone: one oscillator run took 40.9 s there and 25 to 39 s alone (scratch runs, 
 - The crossing rows' runs and the model bench's tuning points are brief (6 ns high, 12 ns low in place
   of 10 and 20): their figures are slopes between points of one code, and the creep is common to them.
   At tt, high mode, code 0, 0.35 V a brief run read 0.035 % below the quick run.
-- The high-mode settling run stops at 1.5 us (it locked at 392 to 447 ns); low mode keeps 2.5 us.
+- The high-mode settling run was cut to 1.5 us (it locked at 392 to 447 ns at tt), and the CI run
+  below ran so; loop_high at ss then locked inside the judged tail and read 2500 ps (signoff sim
+  after the CI run), so both modes are back at 2.5 us.
 - The loop benches are listed first, so the longest runs start first.
 
 **Runs after the change** (signoff sim, schematic, 2026-12-23, with two or three other benches on
