@@ -29,11 +29,11 @@ VMID            = 0.60
 FIT_POINTS      = (0.35, 0.475, 0.60, 0.725, 0.85)
 INACTIVE_CODE   = 3
 
-# Settling run of each mode. High mode locked within 20 ps at 392 to 447 ns at
+# Settling run, both modes. High mode locked within 20 ps at 392 to 447 ns at
 # tt, but a 1.5 us high-mode run at ss locked inside its judged tail and read the
-# failing 2500 ps (signoff sim, 2026-12-23), so both modes keep 2.5 us; low mode
-# locked at about 1.5 us at tt and 1.66 us at ss (doc/failures/loop-settling-slow-tail.md).
-SETTLE_TIME     = {"high": 2.5e-6, "low": 2.5e-6}
+# failing 2500 ps (signoff sim, 2026-12-23); low mode locked at about 1.5 us at tt
+# and 1.66 us at ss (doc/failures/loop-settling-slow-tail.md).
+SETTLE_TIME     = 2.5e-6
 SETTLE_TAIL     = 0.5e-6
 # Largest step of the settling run. Scratch runs of the high-mode settling deck at
 # tt (2026-12-22) against a 20 ps step: 50 ps moved no phase error by more than
@@ -336,7 +336,7 @@ def settling_run(mode, vdd, fit, trim, load):
         # No resonator is simulated in this run, so Gear's damping costs nothing.
         ".option method=gear",
         ".control",
-        f"tran 10p {SETTLE_TIME[mode]:g} 0 {SETTLE_STEP:g}",
+        f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
         "set wr_singlescale",
         f"wrdata settle_{mode}.txt {' '.join(probes)}",
         ".endc",
