@@ -358,6 +358,7 @@ BIAS_CURRENTS = ("ib_core", "ib_sec")
 BIAS_TAPS     = ("vvar0", "vvar1", "vvar2", "vsec")
 OFF_CURRENT   = 1e-9
 _bias_points  = {}
+_bias_locks   = {}
 _bias_lock    = threading.Lock()
 
 
@@ -422,7 +423,11 @@ def bias_point(mode, code, vtune, where, conditions=None):
     The taps carry the varactor gates' leakage through the tap filter, so they
     follow vch by a few millivolts."""
     key = (mode, code, round(vtune, 6), str(where), conditions)
+    # One lock a point: other workers' points solve meanwhile, and one point's
+    # deck is never written twice at once
     with _bias_lock:
+        point_lock = _bias_locks.setdefault(key, threading.Lock())
+    with point_lock:
         if key not in _bias_points:
             name = f"osc_bias_{mode}_c{code}_v{vtune:.4f}"
             if conditions is not None:
