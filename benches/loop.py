@@ -29,12 +29,15 @@ VMID            = 0.60
 FIT_POINTS      = (0.35, 0.475, 0.60, 0.725, 0.85)
 INACTIVE_CODE   = 3
 
-# Settling run, both modes. High mode locked within 20 ps at 392 to 447 ns at
-# tt, but a 1.5 us high-mode run at ss locked inside its judged tail and read the
-# failing 2500 ps (signoff sim, 2026-12-23); low mode locked at about 1.5 us at tt
-# and 1.66 us at ss (doc/failures/loop-settling-slow-tail.md).
+# Settling run, both modes, at most SETTLE_TIME. High mode locked within 20 ps
+# at 337 to 447 ns at tt, but a 1.5 us high-mode run at ss locked inside its
+# judged tail and read the failing 2500 ps (signoff sim, 2026-12-23); low mode
+# locked at about 1.5 us at tt and 1.66 us at ss
+# (doc/failures/loop-settling-slow-tail.md). The run stops in pieces of
+# SETTLE_PIECE once lock lies two tails before its end.
 SETTLE_TIME     = 2.5e-6
 SETTLE_TAIL     = 0.5e-6
+SETTLE_PIECE    = 0.25e-6
 # Largest step of the settling run. Scratch runs of the high-mode settling deck at
 # tt (2026-12-22) against a 20 ps step: 50 ps moved no phase error by more than
 # 11.5 ps of the 1003 ps start and took 0.68 of the time, 100 ps 25 ps and 0.57,
@@ -129,19 +132,16 @@ def trim_sources(vdd, trim):
     return [f"Vt{bit} t{bit} 0 {vdd * level:g}" for bit, level in enumerate(pump.bits(trim))]
 
 
-def bias_loads():
-    """The diodes of the stages that the bias block feeds, where a deck leaves them out."""
-    return ["XLcore ib_core ib_core vdd_ana vdd_ana sg13_lv_pmos w=16u l=0.25u ng=4",
-            "XLsec  ib_sec  ib_sec  vdd_ana vdd_ana sg13_lv_pmos w=16u l=0.25u ng=4",
-            "XLcml1 ib_cml  ib_cml  0       0       sg13_lv_nmos w=8u  l=0.5u  ng=4",
-            "XLcml2 ib_cml  ib_cml  0       0       sg13_lv_nmos w=8u  l=0.5u  ng=4",
-            "XLdrv  ib_drv  ib_drv  0       0       sg13_lv_nmos w=1u  l=0.3u"]
-
-
 def largest_step(mode):
     """Largest time step of every run with the resonator. Trap integration runs an LC
     tank slow by about (2 pi / steps a cycle)^2 / 12, 0.13 % at 50, so the fit and the
-    transistor runs share one step to share that error."""
+    transistor runs share one step to share that error.
+
+    Both keep ngspice's own truncation-error control, not the frequency runs' looser
+    oscillator.TRAN_OPTIONS: with trtol=14 in both, loop_high at tt read a ten-cycle
+    correction of 73.24 % and a drift of -18.0 ps where the default read 69.23 % and
+    -22.8 ps (signoff sim, 2026-12-23), a change of a few ps in figures that the rows
+    judge to a few ps."""
     return PERIOD / MODES[mode]["ratio"] / STEPS_A_CYCLE
 
 
@@ -304,8 +304,24 @@ def vtune_load(vtune):
     return float(np.interp(vtune, points, [loads[point] for point in points]))
 
 
+def settling_bias(trim):
+    """Pump reference current and vmid of the bias block at its operating point.
+
+    In the settling deck the bias block only feeds the pump's reference and the
+    filter's preset level, so the transient runs on sources at the block's
+    operating point, as the fit runs do: its 68 devices were about a fifth of the
+    deck's, and nothing in the run reads the block's own response."""
+    from model import measure as blocks
+
+    spur = blocks.bench_module("spur")
+    return oscillator.operating_bias(spur.bias_probe_deck(trim), "settle_bias", sim.folder(), ("ib_cp",), ("vmid",))
+
+
 def settling_run(mode, vdd, fit, trim, load):
     ratio = MODES[mode]["ratio"]
+    bias = settling_bias(trim)
+    if not bias["ib_cp"] < 0:
+        raise sim.SimulationError(f"the bias block sources no pump reference at its operating point: {bias}")
     low, high = WINDOW
     slopes = (gain(fit, low), gain(fit, high))
     reference_delay = 0.25 * PERIOD + START_ERROR - EDGE / 2
@@ -321,8 +337,9 @@ def settling_run(mode, vdd, fit, trim, load):
         *trim_sources(vdd, trim),
         f"Vref ref_src 0 PULSE(0 {{vdd}} {reference_delay:.6g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
         f"Rref ref_src ref_in {SOURCE_OHMS}",
-        "Xbias en ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd_ana 0 bias",
-        *bias_loads(),
+        "* Bias block's pump reference and vmid at its operating point",
+        f"Iib_cp vdd_ana ib_cp dc {-bias['ib_cp']:.9g}",
+        f"Vvmid vmid 0 dc {bias['vmid']:.9g}",
         "Xpfd ref_in fb_in pfd_rst up upb dn dnb vdd_dig 0 pfd",
         "Xcp up upb dn dnb t0 t1 t2 en cp_out ib_cp vdd_ana 0 cp",
         "Xlf cp_out vtune preset vmid 0 loop_filter",
@@ -335,17 +352,31 @@ def settling_run(mode, vdd, fit, trim, load):
         # Trap stopped on a too-small time step in the detector's supply at ss.
         # No resonator is simulated in this run, so Gear's damping costs nothing.
         ".option method=gear",
-        ".control",
-        f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
-        "set wr_singlescale",
-        f"wrdata settle_{mode}.txt {' '.join(probes)}",
-        ".endc",
     ])
-    sim.run(f"settle_{mode}", body, sim.folder(), minutes=60)
-    return settling_figures(sim.folder(), mode, vdd)
+    # The run goes on in pieces and ends once the lock edge lies two judged tails
+    # before its end, or at SETTLE_TIME: the error decays on toward the static
+    # offset with the slow pole's 0.6 us (doc/failures/loop-settling-slow-tail.md),
+    # so the judged tail starts a tail's length after lock.
+    name, where = f"settle_{mode}", sim.folder()
+    write = f"wrdata {name}.txt {' '.join(probes)}"
+    session = Session(name, body, where, minutes=60)
+    try:
+        end = SETTLE_PIECE
+        session.send("set wr_singlescale", f"stop when time = {end:g}", f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
+                     write)
+        while end < SETTLE_TIME - SETTLE_STEP:
+            if settling_figures(where, mode, vdd, quiet=True)["lock_time"] <= end - 2 * SETTLE_TAIL:
+                break
+            end = min(end + SETTLE_PIECE, SETTLE_TIME)
+            session.send(f"stop when time = {end:g}", "resume", write)
+    finally:
+        session.close()
+    figures = settling_figures(where, mode, vdd)
+    print(f"# settling run ended at {figures['time'][-1] * 1e9:.0f} ns", file=sys.stderr)
+    return figures
 
 
-def settling_figures(where, mode, vdd):
+def settling_figures(where, mode, vdd, quiet=False):
     names = ["ref", "fb", "vtune", "cp_out"] + filter_nodes()
     time, wave = waves.read_wrdata(Path(where) / f"settle_{mode}.txt", names)
     reference = waves.crossings(time, wave["ref"], vdd / 2)
@@ -355,7 +386,8 @@ def settling_figures(where, mode, vdd):
     settled = lock.lock_time(reference, feedback, PERIOD, LOCK_BAND)
     if settled > stop - SETTLE_TAIL:
         # The tail must lie after lock, or its largest error says nothing of the locked loop
-        print(f"# settling run: lock at {settled * 1e9:.0f} ns, inside the judged tail", file=sys.stderr)
+        if not quiet:
+            print(f"# settling run: lock at {settled * 1e9:.0f} ns, inside the judged tail", file=sys.stderr)
         residual = max(residual, PERIOD / 2)
     return {"residual": residual, "lock_time": settled, "time": time, "vtune": wave["vtune"],
             "final_vtune": float(wave["vtune"][-1]), "reference": reference, "feedback": feedback,

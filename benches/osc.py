@@ -96,10 +96,18 @@ def sweep(where):
                                           conditions=pair)
                 for mode in oscillator.MODES for pair in oscillator.HELD_CONDITIONS}
 
-        # The band-edge runs are long, for the rejection, and also give those points' frequency.
+        # The band-edge runs are long, for the rejection, and also give those points'
+        # frequency. Every other point of the grid is brief: it serves the overlap, the
+        # spans, the held margins and Kvco, each a comparison of points a few tens of
+        # millivolts or one code apart, whose start-up creep is common (6 and 12 ns in
+        # place of 10 and 20). The centre of the Kvco code runs quick as well, for the
+        # power and the swings, which need the amplitude settled.
         long_points = expected_edges()
+        centres = {mode: pool.submit(oscillator.run_point, mode, KVCO_CODE, middle, where)
+                   for mode in oscillator.MODES}
         runs = dict(zip(points(), pool.map(
-            lambda point: oscillator.run_point(*point, where, long=point in long_points), points())))
+            lambda point: oscillator.run_point(*point, where, long=point in long_points,
+                                               brief=point not in long_points), points())))
         missed = sorted({point for mode in oscillator.MODES for point in band_edge_points(runs, mode)} - long_points)
         runs.update(zip(missed, pool.map(lambda point: oscillator.run_point(*point, where, long=True), missed)))
         long = {point: runs[point] for point in long_points | set(missed)}
@@ -111,10 +119,10 @@ def sweep(where):
         if push is not None:
             extra["high_push_mhz_v"] = push.result() / 1e6
         extra.update(crossing_figures(crossing))
-        return runs, long, extra
+        return runs, long, extra, {mode: job.result() for mode, job in centres.items()}
 
 
-def figures(runs, long, extra):
+def figures(runs, long, extra, centres):
     low, high = oscillator.WINDOW
     middle = KVCO_POINTS[2]
     printed = {}
@@ -148,7 +156,7 @@ def figures(runs, long, extra):
         printed[f"{mode}_kvco_mhz_v"] = (slope[1] + slope[2]) / 2 / 1e6
         for code in CODES:
             printed[f"{mode}_kvco_c{code}_mhz_v"] = (ends[code][1] - ends[code][0]) / (high - low) / 1e6
-        centre = runs[mode, KVCO_CODE, middle]
+        centre = centres[mode]
         printed[f"{mode}_power_mw"] = centre["supply_current"] * sim.vdd() * 1e3
         printed[f"{mode}_primary_mv"] = centre["primary_swing"] * 1e3
         printed[f"{mode}_secondary_mv"] = centre["secondary_swing"] * 1e3
@@ -190,8 +198,8 @@ def main():
     parser.add_argument("--plot", help="draw the tuning curves into this PNG file")
     arguments = parser.parse_args()
     where = sim.folder()
-    runs, long, extra = sweep(where)
-    for name, value in figures(runs, long, extra).items():
+    runs, long, extra, centres = sweep(where)
+    for name, value in figures(runs, long, extra, centres).items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:
         plot(runs, arguments.plot)

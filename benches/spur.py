@@ -4,6 +4,8 @@
 # ============================================================================
 import os
 import sys
+import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -55,16 +57,66 @@ STOP_MARGIN   = 0.1e-9
 # ----------------------------------------------------------------------------
 # Bias block and the stages it feeds
 # ----------------------------------------------------------------------------
-def bias_and_loads():
-    return """Vdd      vdd      0  {vdd}
-Vload    vload    0  {vdd}
-Xbias    vdd ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 0 bias
+# The detector decks and the static pump deck run on sources at the bias block's
+# operating point. In those decks the block only feeds the pump's reference and
+# adds its supply current, and its 68 devices are about a fifth of a detector
+# deck's. At ff (-40 C) the bandgap's HBT model returned NaN in the transient's
+# gmin stepping of the low-mode decks, though a plain op of the same circuit
+# solved (clean-clone CI run of commit 0b211b4, 2026-12-23), and the model bench's
+# static sweeps of every trim took 200 CPU-seconds there with the block in them.
+# The operating point is solved once a trim, with the block, its loads and the
+# pump at rest; the stand-in then carries the pump's reference current from vdd
+# and the rest of the block's supply current beside it, so the deck's supply
+# current is the block's as before.
+_pump_bias = {}
+_pump_bias_lock = threading.Lock()
+
+
+def bias_probe_deck(trim):
+    """Bias block with the pump's reference and the block's supply through zero-volt sources."""
+    return f"""Vdd      vdd      0  {{vdd}}
+Vload    vload    0  {{vdd}}
+Xbias    vdd ib_core ib_sec ib_cml m_ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec m_supply 0 bias
+Vm_ib_cp  ib_cp  m_ib_cp  0
+Vm_supply vdd    m_supply 0
 XLcore   ib_core ib_core vload vload sg13_lv_pmos w=16u l=0.25u ng=4
 XLsec    ib_sec  ib_sec  vload vload sg13_lv_pmos w=16u l=0.25u ng=4
 XLcml1   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcml2   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLdrv    ib_drv  ib_drv  0   0   sg13_lv_nmos w=1u  l=0.3u
+{trim_sources(trim)}Vout     out      0  {LOCK_POINT}
+Xcp      0 vdd 0 vdd t0 t1 t2 vdd out ib_cp vdd 0 cp
 """
+
+
+def pump_bias(trim, where=None):
+    """{'ib_cp': current into the block's pump output, 'supply': the block's supply current}
+    at the operating point, solved once a trim and process."""
+    where = Path(where or sim.folder())
+    key = (int(trim), str(where))
+    with _pump_bias_lock:
+        if key not in _pump_bias:
+            _pump_bias[key] = oscillator.operating_bias(bias_probe_deck(trim), f"spur_bias_t{trim}", where,
+                                                        ("ib_cp", "supply"), ())
+        return _pump_bias[key]
+
+
+# At -40 C the detector decks' operating point failed in the pump's replica
+# resistor (gmin and source stepping, then the transient op: "timestep too
+# small"; spur bench at tt and -40 C on 2026-12-23). A 10 Gohm shunt on every
+# node let dynamic gmin stepping through. It draws 0.1 nA a volt, against the
+# 300 uA pump and its 0.1 mV ripple on 80 pF.
+CONVERGENCE = ".option rshunt=1e10"
+
+
+def bias_stand_in(values):
+    """Sources in the bias block's place: the pump's reference from vdd, the rest of its draw beside it."""
+    reference, supply = -values["ib_cp"], values["supply"]
+    if not (np.isfinite(reference) and np.isfinite(supply)) or reference <= 0 or supply < reference:
+        raise pump.MeasureError(f"bias operating point without a pump reference within its supply: {values}")
+    return (f"Vdd      vdd      0  {{vdd}}\n"
+            f"Iib_cp   vdd      ib_cp  dc {reference:.9g}\n"
+            f"Ibias    vdd      0  dc {supply - reference:.9g}\n")
 
 
 def trim_sources(trim):
@@ -82,7 +134,7 @@ STATES = {"both": (1, 1, 0, 0), "up": (1, 0, 0, 1), "down": (0, 1, 1, 0)}
 
 
 def static_deck(trims, supply):
-    lines = [bias_and_loads(), trim_sources(trims[0]),
+    lines = [bias_stand_in(pump_bias(trims[0])), trim_sources(trims[0]),
              "Vup      up       0  0", "Vupb     upb      0  0", "Vdn      dn       0  0",
              "Vdnb     dnb      0  0", f"Ven      en       0  {supply}", "Vout     out      0  0.6",
              "Xcp      up upb dn dnb t0 t1 t2 en out ib_cp vdd 0 cp",
@@ -212,7 +264,7 @@ def detector_deck(name, mode, trim, vtune, timing, errors):
     delay, lag, _ = timing
     starts = [FIRST_EDGE + k * period + delay - lag - error for k, error in enumerate(errors)]
     stop = FIRST_EDGE + delay + (len(errors) - 0.5) * period + STOP_MARGIN
-    return (bias_and_loads() + trim_sources(trim) + divider_stage(mode) + reference_pin(starts) + f"""
+    return (bias_stand_in(pump_bias(trim)) + trim_sources(trim) + divider_stage(mode) + reference_pin(starts) + f"""
 Vdivrst  div_rst  0  pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + 50e-12:g} 0)
 Vrst     rst      0  0
 Vpre     preset   0  pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + 50e-12:g} 0)
@@ -222,6 +274,7 @@ Xcp      up upb dn dnb t0 t1 t2 vdd pump_out ib_cp vdd 0 cp
 Vmeter   pump_out in  0
 Xfilter  in vtune preset point 0 loop_filter
 XCvar    vtune 0 cap_cmim w=20u l=20u
+{CONVERGENCE}
 .control
 set wr_singlescale
 tran 5p {stop:g} 0 5p
@@ -339,6 +392,50 @@ def sampled():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
+# A run at a row's own temperature, away from its corner's, serves that row
+# alone: detector_reset_long_slow_cold, the detector's overlap at ss and -40 C,
+# which the two lock searches give. The corners' own temperatures are those of
+# the locked limits file. A row that wanted more there would find its figure
+# missing, and fail.
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "regainclock.limits.toml"
+
+
+def corner_temperature(corner, path=LIMITS):
+    """The temperature (C) of a corner of the limits file."""
+    try:
+        corners = {entry["name"]: float(entry["temp"]) for entry in tomllib.loads(Path(path).read_text())["corner"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise pump.MeasureError(f"{path}: no corner temperatures ({error!r})") from None
+    if corner not in corners:
+        raise pump.MeasureError(f"{path} has no corner {corner!r}")
+    return corners[corner]
+
+
+def crossing_run(path=LIMITS):
+    """True where signoff runs this corner at another temperature than its own."""
+    text = os.environ.get("SIGNOFF_TEMP", "").strip()
+    try:
+        temperature = float(text)
+    except ValueError:
+        raise pump.MeasureError(f"SIGNOFF_TEMP is {text!r}, not a temperature") from None
+    return abs(temperature - corner_temperature(sim.corner(), path)) > 0.01
+
+
+def crossing_main():
+    """The detector's overlap in lock in both modes, from the two lock searches."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        timing_job = pool.submit(pin_timing)
+        gains = oscillator_gains(pool)
+        trims = {mode: pump.choose_trim(gains[mode][1], mode) for mode in TARGET}
+        timing = timing_job.result()
+        searches = {mode: pool.submit(middle_offset, mode, trims[mode], timing[mode]) for mode in TARGET}
+        overlaps = {mode: search.result()[1]["overlap"] for mode, search in searches.items()}
+    for mode in TARGET:
+        print(f"{mode}_trim = {trims[mode]:d}")
+    print(f"pfd_reset_min_ps = {min(overlaps.values()) * 1e12:.6g}")
+    print(f"pfd_reset_max_ps = {max(overlaps.values()) * 1e12:.6g}")
+
+
 def spur_figures(mode, code, gain, trim, result):
     """Spur of one mode and what it rests on: code, Kvco, trim and vtune ripple."""
     return {f"{mode}_dbc": pump.spur_dbc(gain, result["ripple"], REFERENCE),
@@ -398,6 +495,9 @@ def detector_offsets(pool, trims, timing):
 def main():
     if sampled():
         sample_main()
+        return
+    if crossing_run():
+        crossing_main()
         return
     figures = {}
     with ThreadPoolExecutor(WORKERS) as pool:

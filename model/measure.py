@@ -217,7 +217,7 @@ def reset_deck(spur, name):
     high = period / 2 - spur.EDGE
     stop = spur.FIRST_EDGE + RESET_PERIODS * period
     source = f"pulse(0 {{vdd}} {spur.FIRST_EDGE:g} {spur.EDGE:g} {spur.EDGE:g} {high:g} {period:g})"
-    return (spur.bias_and_loads() + spur.trim_sources(RESET_TRIM) + f"""
+    return (spur.bias_stand_in(spur.pump_bias(RESET_TRIM)) + spur.trim_sources(RESET_TRIM) + f"""
 Vref     ref_src  0  {source}
 Rref     ref_src  ref  {spur.SOURCE_OHMS}
 Vfb      fb_src   0  {source}
@@ -226,6 +226,7 @@ Vrst     rst      0  0
 Vout     out      0  {VMID}
 Xpfd     ref fb rst up upb dn dnb vdd 0 pfd
 Xcp      up upb dn dnb t0 t1 t2 vdd out ib_cp vdd 0 cp
+{spur.CONVERGENCE}
 .control
 set wr_singlescale
 tran 5p {stop:g} 0 5p

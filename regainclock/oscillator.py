@@ -46,6 +46,15 @@ MODES = {
 }
 BRIEF_CYCLES = 10
 
+# Truncation-error control of every run with the resonator. At ngspice's default
+# trtol of 7 the tank's truncation error, not the largest step, set the step: a
+# median of 1.9 ps against the 3.1 ps largest step in a 20 ns high-mode run at tt.
+# trtol=14 took 7293 time points in place of 9550 and 38.1 in place of 46.5
+# CPU-seconds, and read 0.048 % lower in frequency, a shift that every run of one
+# mode shares, as trapezoidal integration's own lag of a resonance (scratch runs
+# of the loop bench's fit deck, high mode, code 2, 0.60 V, 2026-12-23).
+TRAN_OPTIONS = ".option trtol=14"
+
 # held code: the temperature and supply ends
 HELD_CONDITIONS = ((-40, 1.26), (-40, 1.14), (125, 1.14), (125, 1.26))
 
@@ -465,7 +474,8 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=Non
     stop = stop or setting["settle"] + setting["window"]
     # Kick both windings, so both resonances start and the weaker one must die out.
     kick = ("Ikickp  xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
-            "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n")
+            "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
+            f"{TRAN_OPTIONS}\n")
     # No KLU: with the bias block's bandgap in the deck its operating point
     # failed at some points of the first reference, and with today's reference
     # a long run at ss took 35 s with either solver (2026-12-23).

@@ -1,0 +1,99 @@
+# ============================================================================
+# tests/test_spur_bench.py   bias stand-in of the detector decks
+# ============================================================================
+import math
+
+import pytest
+
+from model import measure
+from regainclock import pump
+
+BENCH = measure.bench_module("spur")
+
+
+def lines(text):
+    return {line.split()[0]: line.split() for line in text.strip().splitlines()}
+
+
+def test_stand_in_carries_the_reference_and_the_rest_of_the_supply():
+    # The block sources 50 uA into the pump's diode and draws 180 uA in all
+    found = lines(BENCH.bias_stand_in({"ib_cp": -50e-6, "supply": 180e-6}))
+    assert found["Iib_cp"][1:3] == ["vdd", "ib_cp"]
+    assert float(found["Iib_cp"][-1]) == pytest.approx(50e-6)
+    assert found["Ibias"][1:3] == ["vdd", "0"]
+    assert float(found["Ibias"][-1]) == pytest.approx(130e-6)
+    assert "Vdd" in found
+
+
+def test_stand_in_sums_to_the_block_supply_in_both_sizes():
+    for reference, supply in ((20e-6, 400e-6), (300e-6, 310e-6)):
+        found = lines(BENCH.bias_stand_in({"ib_cp": -reference, "supply": supply}))
+        assert float(found["Iib_cp"][-1]) + float(found["Ibias"][-1]) == pytest.approx(supply)
+
+
+@pytest.mark.parametrize("values", [
+    {"ib_cp": 50e-6, "supply": 180e-6},        # the block sinks: the sign is swapped
+    {"ib_cp": -50e-6, "supply": 20e-6},        # supply below the reference it carries
+    {"ib_cp": math.nan, "supply": 180e-6},
+    {"ib_cp": -50e-6, "supply": math.inf},
+])
+def test_stand_in_garbled_operating_point_raises(values):
+    with pytest.raises(pump.MeasureError):
+        BENCH.bias_stand_in(values)
+
+
+def test_stand_in_missing_value_raises():
+    with pytest.raises(KeyError):
+        BENCH.bias_stand_in({"supply": 180e-6})
+
+
+def test_probe_deck_probes_both_currents_once():
+    deck = BENCH.bias_probe_deck(2)
+    assert deck.count("Vm_ib_cp") == 1 and deck.count("Vm_supply") == 1
+    bias = next(line for line in deck.splitlines() if line.startswith("Xbias"))
+    assert "m_ib_cp" in bias.split() and bias.split()[-3] == "m_supply"
+
+
+LIMITS = """
+[[corner]]
+name = "tt"
+temp = 27
+
+[[corner]]
+name = "ss"
+temp = 125
+"""
+
+
+@pytest.fixture
+def limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    return path
+
+
+@pytest.mark.parametrize("corner, temperature, expected", [
+    ("ss", "125", False), ("ss", "-40", True), ("tt", "27", False), ("tt", "125", True)])
+def test_crossing_run_against_the_corner_temperature(monkeypatch, limits, corner, temperature, expected):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+    assert BENCH.crossing_run(limits) is expected
+
+
+@pytest.mark.parametrize("corner, temperature", [("ff", "-40"), ("ss", ""), ("ss", "cold")])
+def test_crossing_run_unknown_corner_or_garbled_temperature_raises(monkeypatch, limits, corner, temperature):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+    with pytest.raises(pump.MeasureError):
+        BENCH.crossing_run(limits)
+
+
+def test_corner_temperature_of_a_garbled_file_raises(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]]\nname = \"tt\"\n")
+    with pytest.raises(pump.MeasureError):
+        BENCH.corner_temperature("tt", path)
+
+
+def test_corner_temperature_of_the_locked_file():
+    assert BENCH.corner_temperature("ss") == 125 and BENCH.corner_temperature("ff") == -40
