@@ -4,6 +4,7 @@
 # ============================================================================
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -137,11 +138,10 @@ def largest_step(mode):
     tank slow by about (2 pi / steps a cycle)^2 / 12, 0.13 % at 50, so the fit and the
     transistor runs share one step to share that error.
 
-    Both keep ngspice's own truncation-error control, not the frequency runs' looser
-    oscillator.TRAN_OPTIONS: with trtol=14 in both, loop_high at tt read a ten-cycle
-    correction of 73.24 % and a drift of -18.0 ps where the default read 69.23 % and
-    -22.8 ps (signoff sim, 2026-12-23), a change of a few ps in figures that the rows
-    judge to a few ps."""
+    Both keep ngspice's own truncation-error control: with trtol=14 in both,
+    loop_high at tt read a ten-cycle correction of 73.24 % and a drift of -18.0 ps
+    where the default read 69.23 % and -22.8 ps (signoff sim, 2026-12-23), a change
+    of a few ps in figures that the rows judge to a few ps."""
     return PERIOD / MODES[mode]["ratio"] / STEPS_A_CYCLE
 
 
@@ -164,9 +164,54 @@ FIT_BIAS        = "Xbias en ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 
 FIT_CURRENTS    = ("ib_core", "ib_sec", "ib_cml")
 FIT_TAPS        = ("vmid", "vvar0", "vvar1", "vvar2", "vsec")
 
+# Each varactor gate is AC-coupled to its winding through 1.5 pF and biased from
+# its tap through 100 kohm, a time constant near 150 ns. When the oscillation
+# starts, the winding's common mode falls (60.6 mV on the primary in low mode at
+# tt, code 2, 0.554 V), the gates fall with it and then creep back to their taps
+# for hundreds of nanoseconds: the low-mode frequency fell 2.8 MHz from 30 to
+# 85 ns, 20 ps of phase over the ten cycles (doc/failures/loop-varactor-gate-start.md).
+# The loop bench's fit and transistor runs therefore start each gate at its tap
+# less the common-mode shift of its winding (.ic), which a run of the same deck
+# without it measured, so the gates sit at their taps once the oscillation has
+# built up. The gates' own capacitance is small beside the coupling capacitor,
+# so the gate takes the winding's whole shift.
+GATE_TAPS       = {f"xvar{winding}.g{side}{bit}": f"vvar{bit}"
+                   for winding in "ps" for side in "ab" for bit in range(3)}
+WINDINGS        = {"p": ("p1", "p2"), "s": ("s1", "s2")}
 
-def oscillator_deck(mode, vdd, code, vtune, name, bias=None, probe=False):
-    """Fit deck on the bias block; probe passes its currents through sources; bias replaces it."""
+
+def gate_conditions(prefix, taps, shift, hold_taps=None):
+    """.ic line that starts each varactor gate under prefix at its tap less its winding's
+    common-mode shift {winding: V}, taps {tap: V}.
+
+    hold_taps, the prefix of the tap nets where the bias block drives them, holds the
+    taps at their own values as well: each tap's 0.8 Mohm and 20 pF filter would
+    otherwise settle at the operating point between the string and the four gates
+    held through 100 kohm, about 58 mV high, and keep that for tens of microseconds."""
+    for winding in WINDINGS:
+        if not np.isfinite(shift.get(winding, np.nan)):
+            raise sim.SimulationError(f"no common-mode shift of winding {winding}: {shift}")
+    held = [f"v({prefix}{gate})={taps[tap] - shift[gate[4]]:.6g}" for gate, tap in GATE_TAPS.items()]
+    if hold_taps is not None:
+        held += [f"v({hold_taps}{tap})={taps[tap]:.6g}" for tap in sorted(set(GATE_TAPS.values()))]
+    return ".ic " + " ".join(held)
+
+
+def common_mode_shift(time, wave, start):
+    """{winding: V}, the winding's common mode over [start, end] less its value at the operating point."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2 or time[0] != 0:
+        raise waves.WaveformError("the run holds no operating point or no window for the common mode")
+    shift = {}
+    for winding, (plus, minus) in WINDINGS.items():
+        level = (wave[plus] + wave[minus]) / 2
+        shift[winding] = float(np.trapezoid(level[keep], time[keep]) / (time[keep][-1] - time[keep][0]) - level[0])
+    return shift
+
+
+def oscillator_deck(mode, vdd, code, vtune, name, bias=None, probe=False, shift=None):
+    """Fit deck on the bias block; probe passes its currents through sources; bias replaces it;
+    shift starts the varactor gates where the oscillation leaves them (gate_conditions)."""
     setting = oscillator.MODES[mode]
     plus, minus = tank_nodes(mode)
     stop = setting["settle"] + setting["window"]
@@ -198,47 +243,59 @@ def oscillator_deck(mode, vdd, code, vtune, name, bias=None, probe=False):
     ]
     if probe:
         return "\n".join(lines) + "\n"
+    if shift is not None:
+        lines.append(gate_conditions("xosc.", bias, shift))
+    nodes = " ".join(f"v(xosc.{node})" for pair in WINDINGS.values() for node in pair)
     return "\n".join(lines + [
         ".control",
         f"tran {step:.4g} {stop:g} 0 {step:.4g}",
         "set wr_singlescale",
-        f"wrdata {name}.txt v(xosc.{plus},xosc.{minus})",
+        f"wrdata {name}.txt v(xosc.{plus},xosc.{minus}) {nodes}",
         ".endc",
     ])
 
 
-def oscillator_point(mode, vdd, code, vtune):
-    """Frequency at one code and vtune."""
+def oscillator_point(mode, vdd, code, vtune, shift=None):
+    """Frequency at one code and vtune, the windings' common-mode shift and the bias taps.
+
+    shift, where given, starts the varactor gates where the oscillation leaves them."""
     setting = oscillator.MODES[mode]
-    name = f"fit_{mode}_c{code}_v{vtune:.4f}"
+    name = f"fit_{mode}_c{code}_v{vtune:.4f}" + ("_gates" if shift is not None else "")
     where = sim.folder()
     bias = oscillator.operating_bias(oscillator_deck(mode, vdd, code, vtune, name, probe=True), f"{name}_bias",
                                      where, FIT_CURRENTS, FIT_TAPS)
-    sim.run(name, oscillator_deck(mode, vdd, code, vtune, name, bias=bias), where, minutes=10)
-    time, wave = waves.read_wrdata(where / f"{name}.txt", ["tank"])
-    return oscillator.settled_frequency(time, wave["tank"], time[-1] - setting["window"])
+    sim.run(name, oscillator_deck(mode, vdd, code, vtune, name, bias=bias, shift=shift), where, minutes=10)
+    names = ["tank"] + [node for pair in WINDINGS.values() for node in pair]
+    time, wave = waves.read_wrdata(where / f"{name}.txt", names)
+    start = time[-1] - setting["window"]
+    return {"frequency": oscillator.settled_frequency(time, wave["tank"], start),
+            "shift": common_mode_shift(time, wave, start), "taps": {tap: bias[tap] for tap in FIT_TAPS}}
 
 
-def tuning_points(mode, vdd, pool, points):
-    """{(code, vtune): Hz} over the given points, two at a time."""
-    found = list(pool.map(lambda point: oscillator_point(mode, vdd, *point), points))
+def tuning_points(mode, vdd, pool, points, shift=None):
+    """{(code, vtune): oscillator_point's result} over the given points, two at a time."""
+    found = list(pool.map(lambda point: oscillator_point(mode, vdd, *point, shift=shift), points))
     for (code, vtune), value in zip(points, found):
-        if not np.isfinite(value) or value <= 0:
-            raise sim.SimulationError(f"oscillator gave {value} Hz at code {code}, vtune {vtune}")
+        if not np.isfinite(value["frequency"]) or value["frequency"] <= 0:
+            raise sim.SimulationError(f"oscillator gave {value['frequency']} Hz at code {code}, vtune {vtune}")
     return dict(zip(points, found))
 
 
 def preset_code(mode, vdd, pool):
-    """Bank code whose window centre is nearest N x 200 MHz, and the centres measured."""
+    """Bank code whose window centre is nearest N x 200 MHz, and that centre's run.
+
+    The search runs start the varactor gates at their taps, so their frequencies lie
+    above the settled ones by the gates' slow recovery; they choose the code alone."""
     target = MODES[mode]["ratio"] * REFERENCE_HZ
-    centre = {}
+    centre, runs = {}, {}
 
     # Search until the nearest code and its neighbour toward the target are known,
     # from the pair that the committed fit of this corner points to
     wanted = sorted(oscillator.committed_codes(mode, target) or (3, 4))
     while wanted:
         found = tuning_points(mode, vdd, pool, [(code, VMID) for code in wanted])
-        centre |= {code: value for (code, _), value in found.items()}
+        runs |= {code: value for (code, _), value in found.items()}
+        centre |= {code: value["frequency"] for (code, _), value in found.items()}
         codes = sorted(centre)
         slope = (centre[codes[-1]] - centre[codes[0]]) / (codes[-1] - codes[0])
         if slope == 0:
@@ -250,7 +307,7 @@ def preset_code(mode, vdd, pool):
     for measured, value in sorted(centre.items()):
         print(f"# {mode} code {measured}: f({VMID:.3f} V) = {value / 1e9:.4f} GHz", file=sys.stderr)
     code = min(centre, key=lambda code: abs(centre[code] - target))
-    return code, centre[code]
+    return code, runs[code]
 
 
 def near_side(centre, target):
@@ -439,23 +496,34 @@ class Session:
             raise sim.SimulationError(f"{self.log.with_suffix('.sp')} failed: {line.strip()}; see {self.log}")
 
     def close(self):
+        """Quit ngspice, and write its log with its CPU seconds, as sim.run does, where
+        the session is reaped here (not where it had already ended)."""
         self.timer.cancel()
+        seconds = None
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
+                self.process.stdin.close()
             except OSError:
                 pass
+            killer = threading.Timer(60, self.process.kill)
+            killer.start()
             try:
-                rest, _ = self.process.communicate(timeout=60)
-                self.text.append(rest or "")
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-        self.log.write_text("".join(self.text))
+                self.text.append(self.process.stdout.read() or "")
+                _, _, usage = os.wait4(self.process.pid, 0)
+                seconds = usage.ru_utime + usage.ru_stime
+            except ChildProcessError:
+                pass
+            finally:
+                killer.cancel()
+        cost = "" if seconds is None else f"\n* cpu seconds of this run: {seconds:.1f}\n"
+        self.log.write_text("".join(self.text) + cost)
 
 
-def transistor_deck(mode, vdd, code, trim, vtune, stop):
-    """Whole IP with every filter node at vtune, held there, and the reference following fb."""
+def transistor_deck(mode, vdd, code, trim, vtune, stop, gates):
+    """Whole IP with every filter node at vtune, held there, and the reference following fb;
+    gates = (taps, shift) starts the varactor gates as the fit runs do."""
     hi = MODES[mode]["hi"]
     nodes = ["vtune", "cp_out"] + [f"xlf.{node}" for node in filter_nodes()]
     return "\n".join([
@@ -489,10 +557,13 @@ def transistor_deck(mode, vdd, code, trim, vtune, stop):
         f"Vhold hold 0 {vtune:.6g}",
         f"Rhold hold xpll.cp_out {HOLD_OHMS:g}",
         ".ic " + " ".join(f"v(xpll.{node})={vtune:.6g}" for node in nodes),
+        "* Varactor gates at their taps less the start-up common-mode shift of their",
+        "* winding, which the fit runs measured (GATE_TAPS)",
+        gate_conditions("xpll.xosc.", *gates, hold_taps="xpll."),
     ])
 
 
-def transistor_run(mode, vdd, code, trim, vtune, name):
+def transistor_run(mode, vdd, code, trim, vtune, name, gates):
     """Warm-up in lock, then, if the feedback clock is in lock, ten cycles from a phase step.
 
     Through the warm-up the reference pin follows the feedback clock, so the detector
@@ -510,7 +581,7 @@ def transistor_run(mode, vdd, code, trim, vtune, name):
     # The high-mode run is about 20 CPU-minutes alone, and it passed 25 wall minutes
     # beside five other loop runs in a whole CI run (2026-12-23): the bench's own
     # time-out bounds it
-    session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop), where, minutes=80)
+    session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop, gates), where, minutes=80)
     try:
         session.send("set wr_singlescale", f"stop when time = {HOLD:g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      f"wrdata {name}_hold.txt {' '.join(probes)}")
@@ -518,7 +589,9 @@ def transistor_run(mode, vdd, code, trim, vtune, name):
         pre = {"time": time, "wave": wave, "vtune": vtune}
         try:
             feedback = waves.crossings(time, wave["fb"], vdd / 2, "rise")
-            pre["period"] = lock.feedback_period(feedback, WARM_UP / 2, HOLD)
+            # From the second feedback edge after the divider's release, where the
+            # spacing is clean, to the hold: the period that the creep settles toward
+            pre["period"] = lock.settled_period(feedback, DIVIDER_RELEASE + PERIOD, HOLD)
             # The pin lags its copy of fb as it lags the pulse source: both drive Rref
             pre["pin_lag"] = lock.pin_lag(feedback[feedback > DIVIDER_RELEASE],
                                           waves.crossings(time, wave["ref"], vdd / 2, "rise"), PERIOD)
@@ -560,11 +633,11 @@ def without_driver(power):
     return sum(value for supply, value in power.items() if supply != "drv")
 
 
-def ten_cycles(mode, vdd, code, trim, fit):
+def ten_cycles(mode, vdd, code, trim, fit, gates):
     """Transistor run from the fit's lock point; a second run from the corrected point if out of lock."""
     ratio = MODES[mode]["ratio"]
     vtune = lock_point(fit, ratio * REFERENCE_HZ)
-    pre, run = transistor_run(mode, vdd, code, trim, vtune, f"cycles_{mode}")
+    pre, run = transistor_run(mode, vdd, code, trim, vtune, f"cycles_{mode}", gates)
     power = supply_power(pre["time"], pre["wave"], vdd, WARM_UP / 2, HOLD)
     figures = {"count_errors": CYCLES, "correction_pct": 0.0, "free_run_pct": 100.0,
                "start_vtune": vtune, "power_mw": without_driver(power), "driver_mw": power["drv"],
@@ -579,7 +652,7 @@ def ten_cycles(mode, vdd, code, trim, fit):
         vtune = float(np.clip(vtune - pre["offset"] * ratio * REFERENCE_HZ / gain(fit, vtune), *WINDOW))
         for path in sim.folder().glob(f"cycles_{mode}*"):
             path.rename(path.with_name(path.name.replace("cycles_", "freerun_")))
-        pre, run = transistor_run(mode, vdd, code, trim, vtune, f"cycles_{mode}")
+        pre, run = transistor_run(mode, vdd, code, trim, vtune, f"cycles_{mode}", gates)
         figures |= {"start_vtune": vtune, "prerun_period": pre.get("period", float("nan"))}
         if run is None:
             print("# pre-run from the corrected vtune is still out of lock", file=sys.stderr)
@@ -751,14 +824,25 @@ def main():
     # curve and the settling run go beside it.
     target = MODES[mode]["ratio"] * REFERENCE_HZ
     with ThreadPoolExecutor(max_workers=2) as pool:
-        code, centre = preset_code(mode, vdd, pool)
-        near, far = near_side(centre, target)
-        values = {VMID: centre}
-        values |= {vtune: value for (_, vtune), value in tuning_points(mode, vdd, pool, [(code, v) for v in near]).items()}
+        code, search = preset_code(mode, vdd, pool)
+        # Every fit point and the transistor run start the varactor gates where the
+        # search run's oscillation left them (GATE_TAPS)
+        shift = search["shift"]
+        centre = oscillator_point(mode, vdd, code, VMID, shift)
+        gates = (centre["taps"], shift)
+        print(f"# {mode} code {code}: common-mode shift at start-up "
+              + ", ".join(f"{winding} {value * 1e3:+.1f} mV" for winding, value in shift.items())
+              + f"; f({VMID:.3f} V) {search['frequency'] / 1e9:.4f} GHz with the gates at their taps,"
+              f" {centre['frequency'] / 1e9:.4f} GHz with them shifted", file=sys.stderr)
+        near, far = near_side(centre["frequency"], target)
+        values = {VMID: centre["frequency"]}
+        values |= {vtune: value["frequency"] for (_, vtune), value in
+                   tuning_points(mode, vdd, pool, [(code, v) for v in near], shift).items()}
         local = fit_curve(list(values), list(values.values()))
         trim = pump.choose_trim(secant_gain(values, lock_point(local, target)), mode)
-        cycles_job = pool.submit(ten_cycles, mode, vdd, code, trim, local)
-        values |= {vtune: value for (_, vtune), value in tuning_points(mode, vdd, pool, [(code, v) for v in far]).items()}
+        cycles_job = pool.submit(ten_cycles, mode, vdd, code, trim, local, gates)
+        values |= {vtune: value["frequency"] for (_, vtune), value in
+                   tuning_points(mode, vdd, pool, [(code, v) for v in far], shift).items()}
         vtunes = np.array(sorted(values))
         frequencies = np.array([values[vtune] for vtune in vtunes])
         for vtune, value in zip(vtunes, frequencies):

@@ -33,7 +33,6 @@ def points():
     wanted = set()
     for mode in oscillator.MODES:
         wanted.update((mode, code, vtune) for code in CODES for vtune in (low, middle, high))
-        wanted.update((mode, KVCO_CODE, vtune) for vtune in KVCO_POINTS)
     return sorted(wanted)
 
 
@@ -98,13 +97,16 @@ def sweep(where):
 
         # The band-edge runs are long, for the rejection, and also give those points'
         # frequency. Every other point of the grid is brief: it serves the overlap, the
-        # spans, the held margins and Kvco, each a comparison of points a few tens of
-        # millivolts or one code apart, whose start-up creep is common (6 and 12 ns in
-        # place of 10 and 20). The centre of the Kvco code runs quick as well, for the
-        # power and the swings, which need the amplitude settled.
+        # spans and the held margins, each a comparison of points one code apart at one
+        # vtune or of one code's ends, whose start-up creep is common (6 and 12 ns in
+        # place of 10 and 20). The Kvco code's five points stay quick, as the spread
+        # rows judge slopes near their limit (low mode at ff): brief runs read the
+        # spread 0.05 to 0.3 points apart from quick ones (CI run of commit 5d69bbc
+        # against signoff sim at tt and ff, 2026-12-23). Their centre also gives the
+        # power and the swings.
         long_points = expected_edges()
-        centres = {mode: pool.submit(oscillator.run_point, mode, KVCO_CODE, middle, where)
-                   for mode in oscillator.MODES}
+        kvco = {(mode, KVCO_CODE, vtune): pool.submit(oscillator.run_point, mode, KVCO_CODE, vtune, where)
+                for mode in oscillator.MODES for vtune in KVCO_POINTS}
         runs = dict(zip(points(), pool.map(
             lambda point: oscillator.run_point(*point, where, long=point in long_points,
                                                brief=point not in long_points), points())))
@@ -119,10 +121,10 @@ def sweep(where):
         if push is not None:
             extra["high_push_mhz_v"] = push.result() / 1e6
         extra.update(crossing_figures(crossing))
-        return runs, long, extra, {mode: job.result() for mode, job in centres.items()}
+        return runs, long, extra, {point: job.result() for point, job in kvco.items()}
 
 
-def figures(runs, long, extra, centres):
+def figures(runs, long, extra, kvco):
     low, high = oscillator.WINDOW
     middle = KVCO_POINTS[2]
     printed = {}
@@ -150,13 +152,13 @@ def figures(runs, long, extra, centres):
         printed[f"{mode}_held_margin_pct"] = least
         margins.append(least)
 
-        slope, spread = oscillator.local_kvco(KVCO_POINTS, [runs[mode, KVCO_CODE, v]["frequency"]
+        slope, spread = oscillator.local_kvco(KVCO_POINTS, [kvco[mode, KVCO_CODE, v]["frequency"]
                                                             for v in KVCO_POINTS])
         printed[f"{mode}_kvco_spread_pct"] = spread
         printed[f"{mode}_kvco_mhz_v"] = (slope[1] + slope[2]) / 2 / 1e6
         for code in CODES:
             printed[f"{mode}_kvco_c{code}_mhz_v"] = (ends[code][1] - ends[code][0]) / (high - low) / 1e6
-        centre = centres[mode]
+        centre = kvco[mode, KVCO_CODE, middle]
         printed[f"{mode}_power_mw"] = centre["supply_current"] * sim.vdd() * 1e3
         printed[f"{mode}_primary_mv"] = centre["primary_swing"] * 1e3
         printed[f"{mode}_secondary_mv"] = centre["secondary_swing"] * 1e3
@@ -198,11 +200,12 @@ def main():
     parser.add_argument("--plot", help="draw the tuning curves into this PNG file")
     arguments = parser.parse_args()
     where = sim.folder()
-    runs, long, extra, centres = sweep(where)
-    for name, value in figures(runs, long, extra, centres).items():
+    runs, long, extra, kvco = sweep(where)
+    for name, value in figures(runs, long, extra, kvco).items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:
-        plot(runs, arguments.plot)
+        # The Kvco code's curve from its quick runs, the other codes' measured points
+        plot({**runs, **kvco}, arguments.plot)
 
 
 if __name__ == "__main__":

@@ -357,11 +357,19 @@ schematic runs of 2026-12-23.
      - 1.70
      - 1.16
      - 1.09
+   * - spur
+     - detector reset pulse in lock, ps (pfd_reset_max_ps)
+     - 200 or less
+     - 184.9
+     - not run
+     - not run
+     - not run
 
 The pump runs were made before the bias block's sink mirror gained its gate
 filter, and the driver's circuits did not change in this revision. The spur
-bench could not run at A: its detector decks fail their operating point at
--40 C in the bias block's bandgap, so the detector's reset pulse at A is known
-only from a scratch deck (185.4 ps against 200 ps), and the own row
-detector_reset_long_slow_cold is listed in signoff/pending. Runs C and D of
-the oscillator, divider, spur and chain benches were not made.
+bench's run at A (``signoff sim signoff/regainclock.toml spur --corner ss --at
+temp=-40 --samples 0``, commit 5d69bbc) came once its decks ran on sources at the
+bias block's operating point (doc/failures/spur-cold-operating-point.md); at a
+row's own temperature the bench measures the detector's overlap alone, which is
+what detector_reset_long_slow_cold judges. Runs C and D of the oscillator,
+divider, spur and chain benches were not made.

@@ -330,7 +330,7 @@ def frequency_point(mode, code, vtune, where=None):
     where = Path(where or sim.folder())
     timing = POINT_RUN[mode]
     name = f"model_osc_{mode}_c{code}_v{vtune:.4f}"
-    bias = oscillator.bias_point(mode, code, vtune, where)
+    bias = oscillator.bias_point(mode, vtune, where)
     sim.run(name, oscillator.transient_deck(mode, code, vtune, name, stop=timing["stop"], bias=bias), where,
             minutes=10)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])

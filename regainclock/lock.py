@@ -112,6 +112,26 @@ def feedback_period(feedback, start, stop, least=3):
     return float(np.median(np.diff(inside)))
 
 
+def settled_period(feedback, start, stop):
+    """Feedback period that the edges in [start, stop] settle toward.
+
+    A started oscillator still speeds up or slows down for tens of nanoseconds, so the
+    last three spacings are taken to their limit by Aitken's delta-squared where they
+    move one way and the steps shrink, as a decaying creep's do; otherwise, the
+    spacing being steady or ragged, their median. Fewer than four edges raise."""
+    feedback = edge_times(feedback, "feedback")
+    inside = feedback[(feedback >= start) & (feedback <= stop)]
+    if inside.size < 4:
+        raise LockMeasureError(f"{inside.size} feedback edges between {start:g} and {stop:g} s, "
+                               "4 at least are needed")
+    spacing = np.diff(inside)[-3:]
+    first, second = spacing[1] - spacing[0], spacing[2] - spacing[1]
+    if first * second > 0 and abs(second) < abs(first):
+        ratio = second / first
+        return float(spacing[2] + second * ratio / (1 - ratio))
+    return float(np.median(spacing))
+
+
 def pin_lag(source_edges, pin_edges, period):
     """Median delay from each reference source edge to the next edge at the detector pin."""
     source_edges = edge_times(source_edges, "reference source")

@@ -35,8 +35,9 @@ BUFFER_LOAD    = 90e-15
 # runs settle longer (doc/failures/osc-start-tap-sag.md).
 # A brief run serves a slope alone, between points of one code a few tens of
 # millivolts apart: the frequency still creeps by about 0.03 % a nanosecond at
-# 4 ns, as the secondary driver's and the buffer's coupled gates (time constants
-# near 15 ns) recover from the start, and that creep is common to both points.
+# 4 ns, as the secondary driver's tail gate line (time constant near 10 ns) and
+# the primary varactor gates recover from the start
+# (doc/failures/osc-start-creep.md), and that creep is common to both points.
 # Its window holds 12 cycles.
 MODES = {
     "high": {"hi": 1, "nominal": 6.4e9, "step": 3e-12, "settle": 12e-9, "window": 8e-9,
@@ -46,14 +47,14 @@ MODES = {
 }
 BRIEF_CYCLES = 10
 
-# Truncation-error control of every run with the resonator. At ngspice's default
-# trtol of 7 the tank's truncation error, not the largest step, set the step: a
-# median of 1.9 ps against the 3.1 ps largest step in a 20 ns high-mode run at tt.
-# trtol=14 took 7293 time points in place of 9550 and 38.1 in place of 46.5
-# CPU-seconds, and read 0.048 % lower in frequency, a shift that every run of one
-# mode shares, as trapezoidal integration's own lag of a resonance (scratch runs
-# of the loop bench's fit deck, high mode, code 2, 0.60 V, 2026-12-23).
-TRAN_OPTIONS = ".option trtol=14"
+# Every run with the resonator keeps ngspice's own truncation-error control. At
+# its default trtol of 7 the tank's truncation error, not the largest step, sets
+# the step (a median of 1.9 ps against the 3.1 ps largest step in a 20 ns
+# high-mode run at tt). A looser control is cheaper but moves the slopes that the
+# rows judge, one way: the Kvco code's five quick runs in high mode at tt read a
+# spread of 23.12 % at trtol=3, 22.86 % at the default and 22.47 % at trtol=14,
+# for 63.8, 46.5 and 35.9 CPU-seconds (scratch runs and osc bench, signoff sim,
+# 2026-12-24).
 
 # held code: the temperature and supply ends
 HELD_CONDITIONS = ((-40, 1.26), (-40, 1.14), (125, 1.14), (125, 1.26))
@@ -426,22 +427,27 @@ def operating_bias(body, name, where, currents=BIAS_CURRENTS, taps=BIAS_TAPS):
     return read_bias(sim.run(name, body + control, where, minutes=5), currents, taps)
 
 
-def bias_point(mode, code, vtune, where, conditions=None):
-    """Bias block outputs of this deck's operating point, solved once a process.
+def bias_point(mode, vtune, where, conditions=None):
+    """Bias block outputs of this deck's operating point, solved once a process for
+    each mode, vtune and conditions.
 
     The taps carry the varactor gates' leakage through the tap filter, so they
-    follow vch by a few millivolts."""
-    key = (mode, code, round(vtune, 6), str(where), conditions)
+    follow vch by a few millivolts. The bank code does not reach the block: its
+    switches take their gates from the code sources, and the block's outputs read
+    the same to eleven digits at codes 0, 3 and 7 (osc bench at tt, high mode,
+    0.60 V, 2026-12-24), so every code shares the operating point solved at
+    INACTIVE_CODE."""
+    key = (mode, round(vtune, 6), str(where), conditions)
     # One lock a point: other workers' points solve meanwhile, and one point's
     # deck is never written twice at once
     with _bias_lock:
         point_lock = _bias_locks.setdefault(key, threading.Lock())
     with point_lock:
         if key not in _bias_points:
-            name = f"osc_bias_{mode}_c{code}_v{vtune:.4f}"
+            name = f"osc_bias_{mode}_v{vtune:.4f}"
             if conditions is not None:
                 name += f"_t{conditions[0]:g}_v{conditions[1]:g}"
-            body = _bench(mode, code, vtune, conditions=conditions, probe=True)
+            body = _bench(mode, INACTIVE_CODE, vtune, conditions=conditions, probe=True)
             _bias_points[key] = operating_bias(body, name, where)
         return _bias_points[key]
 
@@ -474,8 +480,7 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=Non
     stop = stop or setting["settle"] + setting["window"]
     # Kick both windings, so both resonances start and the weaker one must die out.
     kick = ("Ikickp  xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
-            "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
-            f"{TRAN_OPTIONS}\n")
+            "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n")
     # No KLU: with the bias block's bandgap in the deck its operating point
     # failed at some points of the first reference, and with today's reference
     # a long run at ss took 35 s with either solver (2026-12-23).
@@ -501,7 +506,7 @@ def run_point(mode, code, vtune, where=None, long=False, conditions=None, brief=
     name = f"osc_{mode}_c{code}_v{vtune:.4f}" + ("_long" if long else "_brief" if brief else "")
     if conditions is not None:
         name += f"_t{conditions[0]:g}_v{conditions[1]:g}"
-    bias = bias_point(mode, code, vtune, where, conditions)
+    bias = bias_point(mode, vtune, where, conditions)
     sim.run(name, transient_deck(mode, code, vtune, name, stop=stop, conditions=conditions, bias=bias), where)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
     start = time[-1] - window

@@ -412,3 +412,47 @@ def test_disagreement_without_a_comparison_fails(case):
         model = ["a", "b", "c"]
     with pytest.raises(lock.LockMeasureError):
         lock.disagreement_pct(model, run, scale)
+
+
+# ----------------------------------------------------------------------------
+# Settled feedback period of the pre-run
+# ----------------------------------------------------------------------------
+def creeping_edges(limit, first_excess, ratio, count=6, start=8e-9):
+    """Edges whose spacing is limit plus an excess that shrinks by ratio each period."""
+    spacing = limit + first_excess * ratio ** np.arange(count - 1)
+    return start + np.concatenate([[0.0], np.cumsum(spacing)])
+
+
+@pytest.mark.parametrize("excess", [3e-12, -3e-12])
+@pytest.mark.parametrize("ratio", [0.3, 0.7])
+def test_settled_period_of_a_decaying_creep(excess, ratio):
+    edges = creeping_edges(PERIOD, excess, ratio)
+    settled = lock.settled_period(edges, 0.0, 1.0)
+    assert settled == pytest.approx(PERIOD, abs=1e-16)
+    # The last spacing alone still carries part of the creep
+    assert abs(np.diff(edges)[-1] - PERIOD) > 1e-14
+
+
+def test_settled_period_of_a_steady_clock_is_its_period():
+    edges = 8e-9 + FAST * np.arange(6)
+    assert lock.settled_period(edges, 0.0, 1.0) == pytest.approx(FAST, rel=1e-12)
+
+
+@pytest.mark.parametrize("spacing", [[5.0, 5.002, 5.001], [5.002, 5.000, 5.003], [5.001, 5.002, 5.004]])
+def test_settled_period_of_ragged_or_growing_steps_is_the_median(spacing):
+    edges = 8e-9 + np.concatenate([[0.0], np.cumsum(np.array(spacing) * 1e-9)])
+    assert lock.settled_period(edges, 0.0, 1.0) == pytest.approx(np.median(spacing) * 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["three edges", "window", "garbled"])
+def test_settled_period_without_enough_edges_raises(case):
+    edges = creeping_edges(PERIOD, 3e-12, 0.5)
+    start, stop = 0.0, 1.0
+    if case == "three edges":
+        edges = edges[:3]
+    elif case == "window":
+        start = edges[3]
+    else:
+        edges = np.array([8e-9, np.nan, 18e-9, 23e-9])
+    with pytest.raises(lock.LockMeasureError):
+        lock.settled_period(edges, start, stop)

@@ -191,6 +191,17 @@ cycles. The transistors corrected 114.7 % and the model 50.8 %, with agreement_p
 40.1 %. The agreement is still scaled by the transistors' correction as
 measured (86.2 ps, drift included), not by the 62.0 ps of the loop alone.
 
+Two start effects of the oscillator went into the ten cycles until 2026-12-24:
+the varactor gates, AC-coupled to their windings, fall with the windings'
+common mode at start-up and creep back over about 150 ns, and the core's
+tail line and the coupled gates of the secondary driver and the buffer
+settle over 10 to 15 ns. The loop bench now starts the gates above their
+taps by the fall that its search run measured, and takes the drift from the
+period that the pre-run's spacings settle toward. In `signoff sim` of each
+loop bench at each corner (schematic, 2026-12-24) the model then agreed
+within 20.00, 4.12 and 18.99 % in high mode and 9.37, 11.10 and 12.76 % in
+low mode at tt, ss and ff (doc/failures/loop-varactor-gate-start.md).
+
 ## 7. Tuning path in the jitter estimate
 
 The oscillator's own noise is taken at the carrier at frozen bias points, which

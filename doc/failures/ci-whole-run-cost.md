@@ -26,11 +26,12 @@ alone: one oscillator run took 40.9 s there and 25 to 39 s alone (scratch runs, 
    2479 s user): five fit runs 5.5, the 2.5 us settling run 11.0 (lock came at 447 ns), the ten cycles
    the rest.
 3. The frequency of a started oscillator creeps for tens of nanoseconds: at tt, high mode, code 0,
-   0.35 V it read 6.4367 GHz at 4 ns, 6.4408 at 10 ns and 6.4456 at 29 ns, still moving. The secondary
-   driver's coupled gates (294 fF into 50 kohm) and the tank buffer's (726 fF into 20 kohm), time
-   constants near 15 ns, recover from the tank's common-mode step at start-up (gpi rose from 0.128 V
-   to 0.145 V over 29 ns). Runs are long because of this creep, and the figures of the 10 ns runs sit
-   about 0.1 % below the frequency reached after 30 ns.
+   0.35 V it read 6.4367 GHz at 4 ns, 6.4408 at 10 ns and 6.4456 at 29 ns, still moving. This
+   note first named the secondary driver's and the tank buffer's coupled gates as the cause; a
+   later scratch run held those gates at their bias and the creep stayed, and the cause is the
+   secondary driver's tail gate line and the primary varactor gates
+   (doc/failures/osc-start-creep.md). Runs are long because of this creep, and the figures of the
+   10 ns runs sit about 0.1 % below the frequency reached after 30 ns.
 4. A planted fault reruns the model bench at every corner.
 
 **Fix (this change).**
@@ -83,9 +84,64 @@ from 198 to 103 logged CPU-minutes and the model bench from 83 to 57. Two failur
   it was taken out; the ff rows stay open. A failed dwell run now leaves the search at the pins'
   guess, as a garbled one did.
 
-**Still open.** The whole run stays well above 150 CPU-minutes: the six ten-cycle runs alone take
-about 120. What would bring it down, in the order of what it saves: a leaner charge pump and
-detector (the trim decode and group enables are static logic evaluated at every step), coupled-gate
-time constants of a few nanoseconds in the secondary driver and the tank buffer so that every
-oscillator run can stop at a few nanoseconds and the loop's warm-up shorten, and tuning-path
-sensitivity runs on the stand-in.
+**Second change** (commit 5d69bbc, measured in scratch runs and signoff sim at tt, ss and ff on
+2026-12-23):
+
+- The detector decks, the static pump deck and the model's reset deck run on sources at the bias
+  block's operating point, and the settling run likewise (pump reference and vmid): the block only
+  feeds the pump there. This also mended the ff and -40 C operating points
+  (doc/failures/spur-cold-operating-point.md); the model bench's static sweeps at ff had taken
+  200 CPU-seconds with the block in them.
+- In the CI run below every frequency run with the resonator outside the loop bench ran at
+  trtol=14: at the default, the tank's truncation error and not the largest step set a median
+  step of 1.9 ps, and trtol=14 took 7293 in place of 9550 time points and 38.1 in place of 46.5
+  CPU-seconds, 0.048 % lower in frequency. It moved the slopes that rows judge, though, and one
+  way: the Kvco code's five quick runs in high mode at tt read a spread of 23.12 % at trtol=3,
+  22.86 % at the default and 22.47 % at trtol=14 (scratch runs and osc bench, 2026-12-24; the
+  21.42 % that this note first gave for the default came from a run with brief Kvco points), so
+  after that run every run is back at ngspice's default, which costs the osc, model and spur
+  benches' frequency runs about a fifth more than the table below. The loop bench never
+  took it: with trtol=14 its ten-cycle correction moved from 69.23 to 73.24 % and its drift from
+  -22.8 to -18.0 ps at tt, and the settling run's phase errors moved by up to 50 ps in its first
+  0.6 us (scratch runs).
+- The osc bench's grid points are brief runs, except the band-edge runs (long) and the Kvco code's
+  five points. In the CI run below those five were brief too; they are quick again after it, as
+  the spread rows judge slopes near their limit (brief and quick runs read the spread 0.05 to 0.3
+  points apart).
+- The settling run goes on in pieces of 0.25 us and ends once lock lies 1 us before its end, or at
+  2.5 us: at tt in high mode it ended near 1.5 us; at ss, where high mode locked at 1.68 us, it ran
+  the whole 2.5 us.
+- The spur bench's run at a row's own temperature (ss at -40 C) measures the detector's overlap
+  alone, which is all that detector_reset_long_slow_cold judges there.
+- The loop bench's pieced sessions now log their CPU seconds as the other runs do (after the CI
+  run below, so its loop figures leave out the settling and ten-cycle runs).
+
+**Whole CI run of the second change** (clean clone of commit 5d69bbc, empty HOME, this machine,
+2026-12-23): 57.3 wall minutes and 393.4 CPU-minutes, SIGNOFF OPEN (was 79.5 and 524.7, FAIL). The
+spec check took 44.9 minutes and the three faults 11.8 more, all caught. Wall minutes of each bench
+from its files' times, and the CPU minutes that its ngspice runs logged:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 12.9 wall, 17.2 CPU | 16.1, 22.9 | 15.3, 21.4 |
+| model | 25.0, 24.3 | 17.9, 12.1 | 6.4, 7.3 |
+| spur | 9.4, 7.7 (five samples 4.1 to 4.5 wall, 12.9 CPU in all) | 9.7, 7.8; at -40 C 3.9, 7.3 | 9.5, 7.7 |
+| loop_high | 22.2, 8.4 logged | 22.6, 5.2 | 22.4, 8.7 |
+| loop_low | 22.9, 9.1 logged | 20.6, 8.7 | 20.5, 7.5 |
+| chain | 2.5 and 4.9 (two runs) | 0.1 and 4.4 | 0.1 and 0.1 |
+| divider, driver, pump | 3.0, 0.7, 0.6 | 2.8, 0.7, 0.6 | 3.4, 0.6, 0.8 |
+| logic | 4.9 (no corner) | | |
+
+The bias fault reran the model bench at every corner for 41.2 logged CPU-minutes. Of the 393.4
+CPU-minutes, 242.0 were logged by ngspice runs; most of the other 151 are the six settling and
+ten-cycle runs (alone, about 5 to 11 and 13 to 20 CPU-minutes each), the deck benches, the logic's
+simulators and signoff itself. Every bench now ends within half of its minutes limit.
+
+**Still open.** The run stays above its bounds: 57.3 against 40 wall minutes and 393.4 against
+150 CPU-minutes. The loop benches are the largest part (about 25 CPU-minutes each, of which the
+ten-cycle run is about half), then the bias fault's three model runs, then the osc bench. What
+would bring it down, in the order of what it saves: a leaner charge pump and detector (the trim
+decode and group enables are static logic evaluated at every step; the pump is 196 of the whole
+IP's 530 transistors); a quicker start of the oscillator's slow lines, the secondary driver's tail
+gate line and the primary varactor gates (doc/failures/osc-start-creep.md), so that the
+ten-cycle run's 30 ns warm-up could shorten; and the tuning-path sensitivity runs on the stand-in.

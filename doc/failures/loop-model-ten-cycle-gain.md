@@ -19,5 +19,6 @@ The earlier readings (pump current scaled by 1.6 matched the cycles; the tank's 
 The attempts of this work, each `signoff sim signoff/regainclock.toml loop_MODE --corner tt` on the schematic, are listed below.
 
 1. Offset in the model, buffered detector inputs, reset pulse shortened to 142 ps (doc/failures/pfd-reset-pulse-corners.md), divider output gate unchanged: loop_high gave agreement_pct 22.07 % (settling run 6.39 %, ten cycles 22.07 %) and correction_pct 44.57 %, at code 2, trim 2 and start vtune 0.565 V, against 40.0 % before. loop_low gave agreement_pct 13.5 % (settling run 7.61 %, ten cycles 13.5 %) and correction_pct 78.88 %, at code 2, trim 2 and start vtune 0.565 V, with the model's offset -18.62 ps interpolated from -23.14, -17.89 and -11.44 ps at 0.35, 0.60 and 0.85 V, against 41.1 % before.
+2. The varactor gates started above their taps by their winding's start-up common-mode fall, the taps held at their own values, and the drift taken from the period that the pre-run's last three spacings settle toward (doc/failures/loop-varactor-gate-start.md): agreement_pct 20.00, 4.12 and 18.99 % in high mode and 9.37, 11.10 and 12.76 % in low mode at tt, ss and ff, every corner met (signoff sim of each bench at each corner, schematic, 2026-12-24). The transistors corrected 77.32, 49.82 and 59.51 % (high) and 69.09, 57.25 and 76.85 % (low), the model 63.48, 46.57, 58.93 and 61.38, 48.82, 70.59 %.
 
 **Run.** loop_high at tt through `signoff sim`, and scratch runs of its ten-cycle deck and of the spur bench's lock deck, as listed.
