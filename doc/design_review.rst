@@ -222,8 +222,12 @@ before the plan was changed. The table gives each finding with its cover.
        detector inputs buffered and fb rising in 60 ps, loop_high at tt
        agreed within 19.7 %, but the low-mode ten cycles then lost their
        correction to the oscillator's slow start (varactor gate bias, about
-       100 ns), so that change waits for a settled start and is not landed
-       (see the failure note on the ten-cycle gain). Open.
+       150 ns). The loop bench now starts the varactor gates above their
+       taps by their winding's start-up fall and takes the drift from the
+       period that the pre-run settles toward; every corner then agreed
+       within 20.00 % or less in high mode and 12.76 % or less in low mode
+       (signoff sim of each loop bench, 2026-12-24;
+       loop-varactor-gate-start.md).
      - rows model_agreement_high and model_agreement_low
    * - R15
      - A nearest-code decision with 256-cycle counts of both bracketing codes
@@ -318,7 +322,8 @@ which come in the next piece of work.
        gate gives fb a 44 ps edge at tt, and the spur bench measures the
        offset with the divider's own output stage and the reference pin at
        0.35, 0.60 and 0.85 V in each mode. The model takes the offset at
-       the lock vtune. Agreement was 22.1 % high and 13.5 % low at tt.
+       the lock vtune. Agreement was 22.1 % high and 13.5 % low at tt,
+       and is met at every corner since the settled start of R14.
      - rows model_agreement_high and model_agreement_low, own row
        pump_static_offset; loop-model-ten-cycle-gain.md
    * - R22

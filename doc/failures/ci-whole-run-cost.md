@@ -137,11 +137,51 @@ CPU-minutes, 242.0 were logged by ngspice runs; most of the other 151 are the si
 ten-cycle runs (alone, about 5 to 11 and 13 to 20 CPU-minutes each), the deck benches, the logic's
 simulators and signoff itself. Every bench now ends within half of its minutes limit.
 
-**Still open.** The run stays above its bounds: 57.3 against 40 wall minutes and 393.4 against
-150 CPU-minutes. The loop benches are the largest part (about 25 CPU-minutes each, of which the
-ten-cycle run is about half), then the bias fault's three model runs, then the osc bench. What
-would bring it down, in the order of what it saves: a leaner charge pump and detector (the trim
-decode and group enables are static logic evaluated at every step; the pump is 196 of the whole
-IP's 530 transistors); a quicker start of the oscillator's slow lines, the secondary driver's tail
-gate line and the primary varactor gates (doc/failures/osc-start-creep.md), so that the
-ten-cycle run's 30 ns warm-up could shorten; and the tuning-path sensitivity runs on the stand-in.
+**Third change** (commits 4e8e0a2 and 7cea97b, 2026-12-24):
+
+- The oscillator's frequency runs solve one operating point of the bias block for each mode,
+  vtune and set of conditions, not one for each code: the block's outputs read the same to
+  eleven digits at codes 0, 3 and 7, and the osc bench at tt printed the same figures with 90 in
+  place of 132 runs, 10.1 in place of 11.1 CPU-minutes (signoff sim).
+- Tried and not taken: a 10 or 20 ps largest step in place of 5 ps in the detector decks moved the
+  zero-charge offset by 0.9 to 1.5 ps at tt, and 50 ps garbled the dwell run; a looser truncation
+  control moves the Kvco spread one way (23.12, 22.86 and 22.47 % at trtol 3, 7 and 14); a
+  shorter warm-up of the ten-cycle run waits for the oscillator's start to settle (the core's tail
+  line and the coupled gates still move the frequency 0.3 % over the first 30 ns in low mode).
+- The loop bench gained one fit run (the centre with the varactor gates started where the
+  oscillation leaves them, doc/failures/loop-varactor-gate-start.md).
+
+**Whole CI run of the third change** (clean clone of commit 7cea97b, empty HOME, 2026-12-24, on
+a machine that ran the same benches about twice as fast as the earlier one: the osc bench at tt
+took 10.0 CPU-minutes against 17.2, the model bench 11.8 against 24.3): 33.2 wall minutes and
+207.2 CPU-minutes, SIGNOFF OPEN, with 93 of 104 items passed and every fail on signoff/pending.
+The spec check took 26.4 minutes and the three faults 6.5 more, all caught. Every ngspice run now
+logs its CPU seconds, the loop benches' pieced sessions included:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 7.3 wall, 10.0 CPU | 8.7, 12.4 | 9.1, 12.8 |
+| model | 12.0, 11.8 | 8.4, 5.6 | 3.4, 3.7 |
+| spur | 4.4, 3.7 (five samples 2.0 to 2.4 wall, 6.4 CPU in all) | 4.6, 3.7; at -40 C 2.1, 3.9 | 4.5, 3.7 |
+| loop_high | 19.1, 19.1 | 14.5, 16.7 | 14.5, 15.6 |
+| loop_low | 11.6, 12.8 | 12.1, 12.3 | 12.0, 14.1 |
+| chain | 1.4 and 2.0 wall (two runs) | 1.0 and 1.9 | 1.3 and 2.1 |
+| divider, driver, pump | 1.6, 0.3, 0.3 wall | 1.3, 0.4, 0.3 | 1.5, 0.3, 0.3 |
+| logic | 1.8 wall (no corner) | | |
+
+The bias fault reran the model bench at every corner for 22.8 CPU-minutes (12.6, 6.2 and 4.0).
+The runs above log 191.1 of the 207.2 CPU-minutes: the loop benches 90.6, the osc bench 35.2,
+the model bench 21.1 and its fault 22.8, the spur bench 21.4; the deck benches, the logic and
+signoff itself the rest. Every bench ended within half of its minutes limit, loop_high at tt
+the longest at 19.1 of 90.
+
+**Still open.** The run stays above 150 CPU-minutes: 207.2 on the faster machine, and
+about twice that on the earlier one. The loop benches are 44 % of it, and in each the transistor run of about 85 ns
+of the whole IP (5 to 9 CPU-minutes) and the settling run (2 to 4) are most; then the osc bench's
+65 to 90 oscillator runs a corner, and the model bench twice over, once for its rows and once for
+the bias fault. What would bring it down, in the order of what it saves: a start of the oscillator
+that settles within a few nanoseconds (the core's tail line, the secondary driver's tail gate line
+and the coupled gates), which would let the transistor run's 30 ns warm-up and every frequency
+run shorten; a leaner charge pump and detector (the trim decode and group enables are static logic
+evaluated at every step; the pump is 196 of the whole IP's 530 transistors); and the tuning-path
+sensitivity runs on the stand-in.
