@@ -4,7 +4,6 @@
 # ============================================================================
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -199,13 +198,13 @@ def gate_conditions(prefix, taps, shift, hold_taps=None):
 
 def common_mode_shift(time, wave, start):
     """{winding: V}, the winding's common mode over [start, end] less its value at the operating point."""
-    keep = time >= start
-    if np.count_nonzero(keep) < 2 or time[0] != 0:
-        raise waves.WaveformError("the run holds no operating point or no window for the common mode")
+    if len(time) == 0 or time[0] != 0:
+        raise waves.WaveformError("the run holds no operating point for the common mode")
     shift = {}
     for winding, (plus, minus) in WINDINGS.items():
         level = (wave[plus] + wave[minus]) / 2
-        shift[winding] = float(np.trapezoid(level[keep], time[keep]) / (time[keep][-1] - time[keep][0]) - level[0])
+        kept, window = oscillator._window(time, level, start)
+        shift[winding] = float(np.trapezoid(window, kept) / (kept[-1] - kept[0]) - level[0])
     return shift
 
 
@@ -507,18 +506,12 @@ class Session:
                 self.process.stdin.close()
             except OSError:
                 pass
-            killer = threading.Timer(60, self.process.kill)
-            killer.start()
             try:
-                self.text.append(self.process.stdout.read() or "")
-                _, _, usage = os.wait4(self.process.pid, 0)
-                seconds = usage.ru_utime + usage.ru_stime
+                rest, _, seconds = sim.reap(self.process, minutes=1)
+                self.text.append(rest or "")
             except ChildProcessError:
                 pass
-            finally:
-                killer.cancel()
-        cost = "" if seconds is None else f"\n* cpu seconds of this run: {seconds:.1f}\n"
-        self.log.write_text("".join(self.text) + cost)
+        self.log.write_text("".join(self.text) + ("" if seconds is None else sim.cost_line(seconds)))
 
 
 def transistor_deck(mode, vdd, code, trim, vtune, stop, gates):

@@ -102,14 +102,19 @@ def lock_time(reference, feedback, period, band):
 # ----------------------------------------------------------------------------
 # Pre-run: feedback period and reference placement
 # ----------------------------------------------------------------------------
-def feedback_period(feedback, start, stop, least=3):
-    """Median spacing of the feedback edges in [start, stop]; fewer than `least` edges raise."""
+def edges_inside(feedback, start, stop, least):
+    """The feedback edges in [start, stop]; fewer than `least` raise."""
     feedback = edge_times(feedback, "feedback")
     inside = feedback[(feedback >= start) & (feedback <= stop)]
     if inside.size < least:
         raise LockMeasureError(f"{inside.size} feedback edges between {start:g} and {stop:g} s, "
                                f"{least} at least are needed")
-    return float(np.median(np.diff(inside)))
+    return inside
+
+
+def feedback_period(feedback, start, stop, least=3):
+    """Median spacing of the feedback edges in [start, stop]; fewer than `least` edges raise."""
+    return float(np.median(np.diff(edges_inside(feedback, start, stop, least))))
 
 
 def settled_period(feedback, start, stop):
@@ -119,12 +124,7 @@ def settled_period(feedback, start, stop):
     last three spacings are taken to their limit by Aitken's delta-squared where they
     move one way and the steps shrink, as a decaying creep's do; otherwise, the
     spacing being steady or ragged, their median. Fewer than four edges raise."""
-    feedback = edge_times(feedback, "feedback")
-    inside = feedback[(feedback >= start) & (feedback <= stop)]
-    if inside.size < 4:
-        raise LockMeasureError(f"{inside.size} feedback edges between {start:g} and {stop:g} s, "
-                               "4 at least are needed")
-    spacing = np.diff(inside)[-3:]
+    spacing = np.diff(edges_inside(feedback, start, stop, 4))[-3:]
     first, second = spacing[1] - spacing[0], spacing[2] - spacing[1]
     if first * second > 0 and abs(second) < abs(first):
         ratio = second / first

@@ -44,13 +44,11 @@ def vdd():
     return float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
-def ngspice(command, where, minutes):
-    """Run ngspice to its end: (output, exit status or None on time-out, CPU seconds).
+def reap(process, minutes):
+    """Read a child's output to its end and reap it: (output, wait status, CPU seconds).
 
-    The child is reaped with wait4 so that its own user and system time is known
-    while other runs go on in other threads."""
-    process = subprocess.Popen(command, cwd=where, text=True, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT)
+    The child is killed after `minutes`, and reaped with wait4 so that its own user
+    and system time is known while other runs go on in other threads."""
     timer = threading.Timer(minutes * 60, process.kill)
     timer.start()
     try:
@@ -59,7 +57,19 @@ def ngspice(command, where, minutes):
     finally:
         timer.cancel()
         process.stdout.close()
-    seconds = usage.ru_utime + usage.ru_stime
+    return text, code, usage.ru_utime + usage.ru_stime
+
+
+def cost_line(seconds):
+    """The line that ends a run's log with its CPU seconds."""
+    return f"\n* cpu seconds of this run: {seconds:.1f}\n"
+
+
+def ngspice(command, where, minutes):
+    """Run ngspice to its end: (output, exit status or None on time-out, CPU seconds)."""
+    process = subprocess.Popen(command, cwd=where, text=True, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    text, code, seconds = reap(process, minutes)
     if os.WIFSIGNALED(code) and os.WTERMSIG(code) == signal.SIGKILL:
         return text, None, seconds
     return text, os.waitstatus_to_exitcode(code), seconds
@@ -76,7 +86,7 @@ def run(name, body, where=None, minutes=20):
     if status is None:
         log.write_text(text)
         raise SimulationError(f"{deck} ran past {minutes} minutes") from None
-    log.write_text(f"{text}\n* cpu seconds of this run: {seconds:.1f}\n")
+    log.write_text(text + cost_line(seconds))
     found = ERROR.search(text)
     if status != 0 or found:
         reason = f"exit {status}"
