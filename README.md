@@ -186,7 +186,10 @@ logic's OpenROAD flow, relock, the drawn bank and secondary driver), is listed
 in signoff/pending with its best figure and attempts. The whole CI run took
 33.2 wall minutes and 207.2 CPU minutes on 8 cores: within the 40 wall
 minutes, above the 150 CPU minutes that it should stay within
-(doc/failures/ci-whole-run-cost.md, which gives each bench's share). That
+(doc/failures/ci-whole-run-cost.md, which gives each bench's share). The
+clean-clone run of commit 3322d53, which changes no simulation, printed the same
+figures an hour later on the same machine in 40.7 wall minutes and 261.6 CPU
+minutes, past both bounds. That
 machine ran the same benches about twice as fast as the one of the earlier
 runs (57.3 and 393.4 minutes for commit 5d69bbc). The loop benches started
 the varactor gates where the oscillation leaves them, which the other
@@ -212,7 +215,7 @@ The commands below serve daily work. Times are wall minutes on 8 cores, from run
 | `make model MODE=high` | Fits the model to the block runs at `CORNER`, prints bandwidth, phase margin and the jitter estimate, replays a 50 ps phase step and draws doc/model_high_CORNER.png, against the transistors where `make loop` has run. | 13 |
 | `make fits` | Runs the model bench at tt, ss and ff and writes tb/fits/CORNER.json and model/trim_table.json (generated files, committed). `rtl/trim_table.py` then writes rtl/trim_table.svh. | 15 |
 | `make cocotb` | Runs the logic's cocotb cases around the fitted plant of every corner and the Icarus reset test. | 2 |
-| `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 33 |
+| `make check` | Runs the unit tests and `signoff run` on every configuration in signoff/, as CI does. | 33 to 41 |
 
 `make osc`, `make spur`, `make driver` and `make divider` run one block bench at
 `CORNER`. `make crossings BENCH=NAME` runs one block bench at the four crossings

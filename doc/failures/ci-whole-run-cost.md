@@ -175,6 +175,12 @@ the model bench 21.1 and its fault 22.8, the spur bench 21.4; the deck benches, 
 signoff itself the rest. Every bench ended within half of its minutes limit, loop_high at tt
 the longest at 19.1 of 90.
 
+**Rerun** (clean clone of commit 3322d53, which changes no simulation, on the same machine an hour
+later): the same runs gave the same figures, 93 of 104 items, faults 3 of 3, but every run took 25
+to 50 % more CPU time (osc at tt 14.8 against 10.0 CPU-minutes, loop_high at tt 22.5 against 19.1),
+and the whole run took 40.7 wall minutes and 261.6 CPU-minutes, past both bounds. Every bench still
+ended within half of its minutes limit (loop_high at tt 22.1 of 90).
+
 **Still open.** The run stays above 150 CPU-minutes: 207.2 on the faster machine, and
 about twice that on the earlier one. The loop benches are 44 % of it, and in each the transistor run of about 85 ns
 of the whole IP (5 to 9 CPU-minutes) and the settling run (2 to 4) are most; then the osc bench's
