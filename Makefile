@@ -25,12 +25,12 @@ tools: .venv/installed
 # ----------------------------------------------------------------------------
 # Closed loop: settling run beside ten reference cycles on transistors
 # ----------------------------------------------------------------------------
-loop: tools
+loop: drawn
 	signoff sim $(CONFIG) loop_high --corner $(CORNER); status=$$?; \
 	$(PYTHON) benches/loop.py high --plot doc/lock_high_$(CORNER).png \
 	    --from build/signoff/regainclock.sim.loop_high/spec/loop_high/$(CORNER) && exit $$status
 
-loop-low: tools
+loop-low: drawn
 	signoff sim $(CONFIG) loop_low --corner $(CORNER); status=$$?; \
 	$(PYTHON) benches/loop.py low --plot doc/lock_low_$(CORNER).png \
 	    --from build/signoff/regainclock.sim.loop_low/spec/loop_low/$(CORNER) && exit $$status
@@ -43,7 +43,7 @@ MODE      ?= high
 MODEL_RUN := build/signoff/regainclock.sim.model/spec/model/$(CORNER)
 LOOP_RUN  := build/signoff/regainclock.sim.loop_$(MODE)/spec/loop_$(MODE)/$(CORNER)
 
-model: tools
+model: drawn
 	signoff sim $(CONFIG) model --corner $(CORNER); status=$$?; \
 	$(PYTHON) benches/model.py --replay $(MODE) --from $(MODEL_RUN) --plot doc/model_$(MODE)_$(CORNER).png \
 	    $$(test -f $(LOOP_RUN)/comparison_$(MODE).json -o -f $(LOOP_RUN)/cycles_$(MODE).txt && echo --transistors $(LOOP_RUN)) \
@@ -63,7 +63,7 @@ cocotb: tools
 # ----------------------------------------------------------------------------
 # Block benches, one corner
 # ----------------------------------------------------------------------------
-osc spur driver divider: tools
+osc spur driver divider: drawn
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Crossings outside the three corners, runs A to D of doc/crossings.rst
@@ -71,6 +71,31 @@ osc spur driver divider: tools
 BENCH ?= divider
 crossings: tools
 	$(PYTHON) scripts/crossings.py $(BENCH)
+
+# ----------------------------------------------------------------------------
+# Drawn bank and secondary driver
+# ----------------------------------------------------------------------------
+# Every bench that holds them simulates build/layout/CELL.spice, Magic's
+# extraction with its fingers merged, so drawn must run before any bench.
+.PHONY: gds drawn layout
+DRAWN   := bank sec_driver
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds:
+	mkdir -p build/layout
+	for cell in $(DRAWN); do $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds || exit 1; done
+
+drawn: tools gds
+	for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell -D merged= && \
+	    $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \
+	done
+
+layout: drawn
+	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; \
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT) -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Unit tests and sign-off
@@ -81,7 +106,7 @@ test: tools
 # Every configuration in signoff/, the drawn blocks first because they take seconds
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
-check: test
+check: test drawn
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -35,8 +35,4 @@ XSn   ibias en  gd   vss  sg13_lv_nmos w=4u l=0.13u       ; pass gate, NMOS half
 XSd   ibias enb gd   vdd  sg13_lv_pmos w=4u l=0.13u       ; pass gate, PMOS half: only conducts while gd sits a threshold above vss
 XUd   gd   en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 
-* wire estimates
-Cw_dp dp   vss  10f                               ; wire estimate
-Cw_dn dn   vss  10f                               ; wire estimate
-
 .ends sec_driver

@@ -17,7 +17,9 @@ XMp1  tp   tn   ts   ts   sg13_lv_pmos w=80u l=0.13u ng=40   ; own well on ts fo
 XMp2  tn   tp   ts   ts   sg13_lv_pmos w=80u l=0.13u ng=40
 
 * primary padding, centres the low band
-XCpad tp   tn   cap_cmim w=10.26u l=10.26u
+* It took back on the primary what the banks' smaller pad gave up, which
+* re-centred the high band after the drawn driver loaded the secondary.
+XCpad tp   tn   cap_cmim w=11.3u l=11.3u
 
 * tail mirror, 50 uA reference
 XMd   ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; low overdrive for the tail headroom

@@ -538,20 +538,22 @@ def frequency(mode, code, vtune, where=None):
 
 
 
-def ac_deck(mode, enable, port, name):
+def ac_deck(mode, enable, port, name, code=INACTIVE_CODE, vtune=None):
     """Differential current into the primary (p) or the secondary (s) at the operating point."""
-    low_bits, high_bits = _codes(mode, INACTIVE_CODE)
     first, second = ("xosc.p1", "xosc.p2") if port == "p" else ("xosc.s1", "xosc.s2")
-    return (_bench(mode, INACTIVE_CODE, sum(WINDOW) / 2, enable) +
+    vtune = sum(WINDOW) / 2 if vtune is None else vtune
+    return (_bench(mode, code, vtune, enable) +
             f"Iport   {second} {first} dc 0 ac 1\n"
             ".control\nset wr_singlescale\nac lin 1200 2e9 9e9\n"
             f"wrdata {name}.txt real(v({first})-v({second})) imag(v({first})-v({second}))\n.endc\n")
 
 
-def port_admittance(mode, enable, port, where=None):
+def port_admittance(mode, enable, port, where=None, code=INACTIVE_CODE, vtune=None):
     where = Path(where or sim.folder())
     name = f"osc_ac_{mode}_{port}_{'on' if enable else 'off'}"
-    sim.run(name, ac_deck(mode, enable, port, name), where)
+    if code != INACTIVE_CODE or vtune is not None:
+        name += f"_c{code}_v{sum(WINDOW) / 2 if vtune is None else vtune:.4f}"
+    sim.run(name, ac_deck(mode, enable, port, name, code, vtune), where)
     frequency_hz, columns = waves.read_wrdata(where / f"{name}.txt", ["real", "imag"])
     impedance = columns["real"] + 1j * columns["imag"]
     if np.any(impedance == 0):
@@ -573,3 +575,12 @@ def loop_gains(where=None):
             state = "on" if selected == resonance else "off"
             result[f"{resonance}_gain_{state}"] = loop_gain(g_off, g_on)
     return result
+
+
+def resonance_gain(resonance, code, vtune, where=None):
+    """Loop gain of a resonance with its own mode selected, at one bank code and vtune."""
+    port = "p" if resonance == "low" else "s"
+    near = MODES[resonance]["nominal"]
+    f_off, g_off, _ = modal_admittance(*port_admittance(resonance, 0, port, where, code, vtune), near)
+    _, g_on, _ = modal_admittance(*port_admittance(resonance, 1, port, where, code, vtune), f_off)
+    return loop_gain(g_off, g_on)
