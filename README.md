@@ -43,7 +43,10 @@ on in standby, so wake and mode changes do not wait.
 Every block is a hand-written SPICE subcircuit on the kit's devices in
 circuits/, one block a file, with the reason for each size beside the device
 and estimated wire loads as named capacitors. The levels above the blocks
-(oscillator, divider, pll) are in circuits/levels/. The logic (sequencer, band
+(oscillator, divider, pll) are in circuits/levels/. The switched capacitor
+bank and the secondary driver, which set this oscillator apart, are drawn
+(section 2.2), and every bench that holds them simulates their extracted
+netlists in place of the schematic. The logic (sequencer, band
 search, fb-clocked counter, lock detector, registers with the trim table) is
 SystemVerilog in rtl/. The loop model in model/ is an edge-by-edge loop and
 its linearisation, fitted at each corner to block runs of the same netlists.
