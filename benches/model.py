@@ -5,6 +5,7 @@
 import argparse
 import importlib
 import json
+import math
 import re
 import sys
 import tomllib
@@ -107,22 +108,42 @@ def operating_points(tuning):
     return points + list(tuning.kvco_extremes())
 
 
-def sweep(fit, table, load=None):
-    """Every operating point, with the varactor load at its vtune where the load was measured."""
+def code_rows(fit, mode, code, trim, load=None):
+    """Operating points of one code at one trim, with the varactor load at its vtune where it was measured."""
     rows = []
-    for mode in RATIOS:
-        for code in measure.CODES:
-            tuning = measure.curve(fit, mode, code)
-            for vtune, kvco in operating_points(tuning):
-                p = measure.parameters(fit, mode, code, table[mode][code], vtune, kvco)
-                if load:
-                    points = sorted(load)
-                    p = replace(p, c_load=float(np.interp(vtune, points, [load[point] for point in points])))
-                gain = p.icp_a * kvco / p.ratio / (pump.DESIGN_CURRENT * pump.DESIGN_GAIN)
-                rows.append({"mode": mode, "code": code, "trim": table[mode][code], "vtune": vtune,
-                             "kvco": kvco, "gain": gain, "bw": linear.bandwidth_hz(p),
-                             "pm": linear.phase_margin_deg(p)})
+    tuning = measure.curve(fit, mode, code)
+    for vtune, kvco in operating_points(tuning):
+        p = measure.parameters(fit, mode, code, trim, vtune, kvco)
+        if load:
+            points = sorted(load)
+            p = replace(p, c_load=float(np.interp(vtune, points, [load[point] for point in points])))
+        gain = p.icp_a * kvco / p.ratio / (pump.DESIGN_CURRENT * pump.DESIGN_GAIN)
+        rows.append({"mode": mode, "code": code, "trim": trim, "vtune": vtune, "kvco": kvco, "gain": gain,
+                     "bw": linear.bandwidth_hz(p), "pm": linear.phase_margin_deg(p)})
     return rows
+
+
+def sweep(fit, table, load=None):
+    """Every operating point of every mode and code at the table's trims."""
+    return [row for mode in RATIOS for code in measure.CODES
+            for row in code_rows(fit, mode, code, table[mode][code], load)]
+
+
+def table_over_corners(fits, low_hz, high_hz):
+    """Trim of each code whose bandwidth over the window stays furthest inside the limits at its worst corner.
+
+    A trim step is a fifth of the pump current, so a code whose mid-window Kvco sits near a
+    rounding edge at tt can leave the bandwidth limits at ff or ss; the margin is taken in log
+    terms, so that both limits weigh alike."""
+    if not fits or not 0 < low_hz < high_hz:
+        raise ModelError("need fits and a bandwidth range")
+
+    def margin(mode, code, trim):
+        bandwidths = [row["bw"] for fit in fits for row in code_rows(fit, mode, code, trim)]
+        return min(math.log(min(bandwidths) / low_hz), math.log(high_hz / max(bandwidths)))
+
+    return {mode: [max(pump.TRIMS, key=lambda trim: margin(mode, code, trim)) for code in measure.CODES]
+            for mode in RATIOS}
 
 
 def worst(rows):

@@ -275,6 +275,43 @@ def test_trim_table_follows_kvco():
     assert all(a <= b for a, b in zip(high, high[1:]))
 
 
+def bandwidths(fits, mode, code, trim):
+    rows = [row for one in fits for row in BENCH.code_rows(one, mode, code, trim)]
+    return min(row["bw"] for row in rows), max(row["bw"] for row in rows)
+
+
+@pytest.mark.parametrize("centre", [2, 5])
+def test_table_centres_each_code_inside_the_limits(centre):
+    # Limits 10 % outside code 3's range at the centre trim: that trim has 10 % of
+    # margin at both ends, and a step either way loses it at one end
+    fits = [fit()]
+    low, high = bandwidths(fits, "high", 3, centre)
+    table = BENCH.table_over_corners(fits, low / 1.1, high * 1.1)
+    assert table["high"][3] == centre
+    assert len(table["high"]) == len(table["low"]) == 8
+
+
+def test_table_takes_the_worst_corner():
+    # A second fit whose tank tunes 30 % faster raises the greatest bandwidth, so
+    # the trim that suited the first fit alone steps down
+    fast = fit()
+    fast["modes"]["high"]["frequency_hz"] = [list(np.asarray(row) * 1.0 + (np.asarray(row) - row[0]) * 0.3)
+                                             for row in fast["modes"]["high"]["frequency_hz"]]
+    low, high = bandwidths([fit()], "high", 3, 4)
+    alone = BENCH.table_over_corners([fit()], low / 1.1, high * 1.1)["high"][3]
+    for fits in ([fit(), fast], [fast, fit()]):
+        both = BENCH.table_over_corners(fits, low / 1.1, high * 1.1)["high"][3]
+        assert alone == 4 and both < alone
+
+
+@pytest.mark.parametrize("limits", [(0, 7e6), (7e6, 2.5e6), (-1, 7e6)])
+def test_table_needs_a_bandwidth_range(limits):
+    with pytest.raises(ModelError):
+        BENCH.table_over_corners([fit()], *limits)
+    with pytest.raises(ModelError):
+        BENCH.table_over_corners([], 2.5e6, 7e6)
+
+
 def test_garbled_trim_table_fails(tmp_path):
     path = tmp_path / "trim_table.json"
     path.write_text(json.dumps({"high": [3] * 7, "low": [3] * 8}))

@@ -110,12 +110,18 @@ steeper over the last step to 0.85 V.
 The bench prints bw_min_mhz, bw_max_mhz and pm_min_deg, the worst over both
 modes, all eight codes, and for each code vtune 0.35, 0.60, 0.85 V and the
 vtune of its curve's least and greatest local Kvco. Each code runs at the trim
-of the trim table, model/trim_table.json, which holds 8 entries a mode, each
-from that code's Kvco at mid-window at tt (pump.choose_trim). Every corner
-reads the same table, as the registers do.
+of the trim table, model/trim_table.json, which holds 8 entries a mode. Each
+entry is the trim whose bandwidth over that code's window stays furthest inside
+the bandwidth rows, in log terms, at the code's worst corner of tt, ss and ff.
+A trim step is a fifth of the pump current, so the nearest trim to the design
+gain at tt alone (pump.choose_trim, which the loop and spur benches use at
+their lock point) put code 2 of high mode at 7.28 MHz at ff once the drawn
+bank was in. Every corner reads the same table, as the registers do.
 
-`make fits` runs the bench at tt, ss and ff, writes the trim table from the tt
-run and the fit of each corner to tb/fits/CORNER.json. `make model MODE=high`
+`make fits` runs the bench at tt, ss and ff, writes the fit of each corner to
+tb/fits/CORNER.json and the trim table from all three;
+`scripts/fits.py --table-only` chooses the table again from the committed
+fits without simulating. `make model MODE=high`
 runs the bench at CORNER, replays a 50 ps phase step on the model at the code
 nearest the target and draws doc/model_high_CORNER.png, with the ten
 transistor cycles of the loop bench where that corner's run is in build/.
