@@ -390,3 +390,82 @@ which come in the next piece of work.
      - medium
      - Offsets at three vtune points, interpolated at the lock vtune.
      - rows model_agreement_high and model_agreement_low
+
+5. Drawn blocks
+===============
+
+The switched capacitor bank and the secondary driver were drawn on the kit's
+PCells, and their extracted netlists replaced the schematic in every bench that
+holds them. Each case below is what the extraction moved, found with the
+block's own bench or the osc bench on the extracted blocks, and the table gives
+its fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R32
+     - Magic gives every gate finger as a device of its own. As 26
+       one-finger devices a bank switch reads 30.7 fF off, against 20.7 fF
+       as one device of 26 fingers with the same areas, and the driver alone
+       would add about 1,000 PSP devices to every oscillator run.
+     - high
+     - layout/fingers.py merges fingers of one model, length, width, gate,
+       body and source/drain pair into a multi-finger device with summed
+       areas and perimeters, as the kit's model is fitted for.
+     - pex and LVS of both configurations; tests/test_layout_fingers.py;
+       layout-extracted-fingers.md
+   * - R33
+     - Magic's netlist sets pre_layout=0, which drops the model's
+       gate-to-contact estimate (about 0.13 fF/um), while Magic's rules find
+       about 0.006 fF/um of it. The passive high resonance read 6.917 GHz
+       against 6.613 GHz on the schematic.
+     - high
+     - The merged devices keep pre_layout=1. About 5 % of that capacitance
+       is then counted twice.
+     - band rows; layout-extracted-fingers.md
+   * - R34
+     - Each bank switch couples its inner nodes by about 0.2 fF a finger gap
+       through the PCell's own strips (23, 11 and 6 fF in bits 2, 1 and 0),
+       which sits behind the bit's capacitors when it is off. Code 0 rose
+       from 291 to 317 fF and the step fell from 21.6 to 18.5 fF, and with
+       the drawn driver's 88 fF on each secondary node the bands fell to
+       5.844 to 6.421 and 2.975 to 3.277 GHz at tt, below both top limits.
+     - high
+     - Bit capacitors 12 % larger in area, the bank's fixed capacitor two
+       6.7 um halves facing opposite ways, the core's primary pad 11.3 um,
+       chosen from the passive tank's resonances on the extracted blocks.
+     - band and overlap rows at every corner on the extracted blocks
+       (high 5.949 to 6.708 GHz, low 2.971 to 3.376 GHz over the corners,
+       CI run of commit 793c117); row dnl of bank.toml (at most 0.045 LSB);
+       layout-band-recentring.md
+   * - R35
+     - With the re-centred bank, the drawn driver's least high-mode loop
+       gain was 2.005 at ss (code 7, vtune 0.35 V), 0.25 % of margin.
+     - medium
+     - The secondary driver's reference is 1.32 units of 50 uA in place of
+       1.2, about 1.2 mW more in high mode.
+     - row high_loop_gain of sec_driver.toml (2.611, 2.131 and 3.123 at tt,
+       ss and ff, CI run of commit 793c117); rows high_mode_gain and
+       power_high (30.65 mW); layout-driver-gain-margin.md
+   * - R36
+     - The driver's 2 % Kvco change flipped high codes 2 and 3 from trim 2
+       to trim 3, and the greatest bandwidth read 7.278 MHz at ff.
+     - high
+     - Each code's trim is chosen over the fits of every corner, furthest
+       inside the bandwidth rows at its worst corner.
+     - rows bandwidth_low_limit and bandwidth_high_limit (2.694 to
+       6.490 MHz over the corners, CI run of commit 793c117);
+       tests/test_model_measure.py; model-trim-rounding-ff.md
+   * - R37
+     - The larger bit capacitors on the same switches lowered the low-mode
+       modal Q from 8.32 to 8.24 at tt against 8.2.
+     - low
+     - None yet: wider switches would add off capacitance, which the bands
+       now pay for.
+     - row low_modal_q (8.235 at tt, CI run of commit 793c117)

@@ -56,10 +56,11 @@ def worst(row, numbers):
     return max(numbers, key=lambda number: 0 if within(row, number) else 1)
 
 
-def table(config, csv_path, run):
+def table(config, csv_path, run, drawn=()):
     measured = values(csv_path)
     kinds = sorted({kind for corners in measured.values() for pairs in corners.values() for _, kind in pairs})
-    lines = [f"Every figure below was printed by `{run}`, from {' and '.join(kinds)} netlists, at the",
+    extracted = f" (the drawn {' and '.join(drawn)} extracted in every bench that holds them)" if drawn else ""
+    lines = [f"Every figure below was printed by `{run}`, from {' and '.join(kinds)} netlists{extracted}, at the",
              "corners named (a star marks a crossing or mismatch samples at that process corner). A blank cell",
              "was not measured. Rows that are not met are listed in signoff/pending.", "",
              "| Row | Limit | Unit | tt | ss | ff | Met |", "|---|---|---|---|---|---|---|"]
@@ -89,11 +90,12 @@ def main():
     parser.add_argument("--values", default="build/signoff/regainclock/spec/values.csv")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--run", default=f"signoff run signoff/regainclock.toml on {datetime.date.today()}")
+    parser.add_argument("--drawn", nargs="*", default=[], help="blocks whose extracted netlists the benches hold")
     arguments = parser.parse_args()
     text = Path(arguments.readme).read_text()
     if START not in text or END not in text:
         sys.exit(f"{arguments.readme} has no results markers")
-    body = table(arguments.config, arguments.values, arguments.run)
+    body = table(arguments.config, arguments.values, arguments.run, arguments.drawn)
     text = re.sub(re.escape(START) + r".*?" + re.escape(END), lambda _: f"{START}\n{body}\n{END}", text, flags=re.S)
     Path(arguments.readme).write_text(text)
 

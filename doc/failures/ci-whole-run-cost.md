@@ -181,6 +181,16 @@ to 50 % more CPU time (osc at tt 14.8 against 10.0 CPU-minutes, loop_high at tt 
 and the whole run took 40.7 wall minutes and 261.6 CPU-minutes, past both bounds. Every bench still
 ended within half of its minutes limit (loop_high at tt 22.1 of 90).
 
+**With the drawn blocks** (clean clones of commits 65b60ba and 793c117, 2026-12-24): the bank and
+the secondary driver simulated as their extracted netlists with merged fingers add no device to
+any run, and the runs cost what they did: osc 14.7, 18.5 and 18.9 CPU-minutes at tt, ss and ff,
+loop_high 19.0, 16.8 and 17.8, loop_low 15.7, 14.4 and 15.3, model 16.4, 8.2 and 5.3 and its bias
+fault 23.0, spur 4.8 at each corner with 8.3 for the five samples and 4.1 at -40 C, in the run of
+commit 793c117. That run took 37.3 wall minutes and 250.6 CPU-minutes, and the one of commit
+65b60ba 42.2 and 277.8 with the same runs, so the machine's speed still moves the whole by up to a
+third. Drawing and extracting both blocks takes under a minute. Every bench ended within half of
+its minutes limit, loop_high at tt the longest at 18.1 of 90.
+
 **Still open.** The run stays above 150 CPU-minutes: 207.2 on the faster machine, and
 about twice that on the earlier one. The loop benches are 44 % of it, and in each the transistor run of about 85 ns
 of the whole IP (5 to 9 CPU-minutes) and the settling run (2 to 4) are most; then the osc bench's
