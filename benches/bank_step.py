@@ -50,7 +50,7 @@ def main():
     capacitance = [found[f"cdiff{code}"] for code in CODES]
     for code, value in zip(CODES, capacitance):
         print(f"cdiff{code}_ff = {value * 1e15:.4f}")
-    print(f"lsb_ff = {(capacitance[-1] - capacitance[0]) / 7 * 1e15:.4f}")
+    print(f"lsb_ff = {(capacitance[-1] - capacitance[0]) / (len(CODES) - 1) * 1e15:.4f}")
     print(f"dnl_lsb = {dnl_lsb(capacitance):.4f}")
 
 
