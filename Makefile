@@ -52,13 +52,37 @@ model: drawn
 fits: tools
 	$(PYTHON) scripts/fits.py
 
+# Standby droop and wake on transistors, relock on the fit of the corner's
+# last model bench run, which runs first where there is none
+.PHONY: relock
+HOLD ?= 100us
+
+relock: drawn
+	test -f $(MODEL_RUN)/fit.json || signoff sim $(CONFIG) model --corner $(CORNER) || test -f $(MODEL_RUN)/fit.json
+	$(PYTHON) benches/relock.py --from $(MODEL_RUN) --hold $(HOLD)
+
 # ----------------------------------------------------------------------------
 # Logic: cocotb cases around the fitted plant of every corner, reset test
 # ----------------------------------------------------------------------------
 .PHONY: cocotb
 
-cocotb: tools
+# The logic bench needs numpy, cocotb and Icarus only, not the kit or the
+# rest of the venv.
+.venv/logic: requirements.txt
+	test -x $(PYTHON) || python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$(grep -E '^(numpy|cocotb)\b' requirements.txt)
+	touch $@
+
+cocotb: .venv/logic
+	@command -v iverilog >/dev/null || { echo "iverilog is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 	signoff sim $(CONFIG) logic
+
+# Logic through the kit's stock ORFS flow, timed at slow and fast
+.PHONY: flow
+
+flow: tools
+	signoff sim $(CONFIG) flow
 
 # ----------------------------------------------------------------------------
 # Block benches, one corner
@@ -96,6 +120,17 @@ layout: drawn
 	for cell in $(DRAWN); do \
 	    $(KLAYOUT) -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet from a signoff run's reports
+# ----------------------------------------------------------------------------
+# REPORTS holds one folder a configuration, as build/signoff does after make
+# check. DATASHEET_FLAGS takes --commit, --date, --ci or --draft.
+.PHONY: datasheet
+REPORTS ?= build/signoff
+
+datasheet: tools
+	$(PYTHON) scripts/datasheet.py --from $(REPORTS) $(DATASHEET_FLAGS)
 
 # ----------------------------------------------------------------------------
 # Unit tests and sign-off

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -24,6 +25,9 @@ SOURCES   = ["rtl/synchroniser.sv", "rtl/registers.sv", "rtl/fb_counter.sv", "rt
 TOP       = "pll_logic"
 SEED      = 1
 MINUTES   = 8
+
+# Liberty rise delay of the window's delay cell, ps (0.1 ns slew, 23 fF)
+DELAYS    = {"fast": 290, "slow": 710}
 
 
 class LogicError(RuntimeError):
@@ -118,30 +122,50 @@ def reset_test(where, root=ROOT):
     return parse_reset(run(["vvp", "-n", str(image)], where / "reset_test.log", where))
 
 
-def cocotb_cases(where, fits):
-    results = where / "results.xml"
-    results.unlink(missing_ok=True)
-    script = f"""
+def cocotb_script(where, fits, delay_ps, results):
+    build = where / f"sim_{delay_ps}ps"
+    return f"""
 import sys
 from cocotb_tools.runner import get_runner
 runner = get_runner("icarus")
 runner.build(sources={[str(ROOT / name) for name in SOURCES]!r}, includes=[{str(ROOT / "rtl")!r}],
-             hdl_toplevel={TOP!r}, build_dir={str(where / "sim")!r}, timescale=("1ps", "1ps"),
-             build_args=["-g2012"], always=True)
+             hdl_toplevel={TOP!r}, build_dir={str(build)!r}, timescale=("1ps", "1ps"),
+             defines={{"DELAY_PS": {delay_ps}}}, build_args=["-g2012"], always=True)
 runner.test(hdl_toplevel={TOP!r}, test_module="test_logic", test_dir={str(ROOT / "tb")!r},
-            build_dir={str(where / "sim")!r}, results_xml={str(results)!r}, seed={SEED},
+            build_dir={str(build)!r}, results_xml={str(results)!r}, seed={SEED},
             extra_env={{"LOGIC_FITS": {str(fits)!r}, "LOGIC_CORNERS": {" ".join(CORNERS)!r}}})
 """
-    log = where / "cocotb.log"
+
+
+def cocotb_cases(where, fits, delays=DELAYS):
+    """Every case once per delay of the window's cells, the builds side by side."""
+    runs = {}
+    for label, delay_ps in delays.items():
+        results = where / f"results_{label}.xml"
+        results.unlink(missing_ok=True)
+        log = open(where / f"cocotb_{label}.log", "w")
+        process = subprocess.Popen([sys.executable, "-c", cocotb_script(where, fits, delay_ps, results)],
+                                   cwd=where, stdout=log, stderr=subprocess.STDOUT, text=True)
+        runs[label] = (process, results, log)
+    cases = []
+    deadline = time.monotonic() + MINUTES * 60
     try:
-        done = subprocess.run([sys.executable, "-c", script], cwd=where, capture_output=True, text=True,
-                              timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"the cocotb run passed {MINUTES} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    if not results.is_file():
-        raise LogicError(f"the cocotb run left no results (exit {done.returncode}); see {log}")
-    return parse_results(results.read_text())
+        for label, (process, results, log) in runs.items():
+            try:
+                code = process.wait(timeout=max(deadline - time.monotonic(), 0))
+            except subprocess.TimeoutExpired:
+                raise LogicError(f"the cocotb run at the {label} delay passed {MINUTES} minutes") from None
+            if not results.is_file():
+                raise LogicError(f"the cocotb run at the {label} delay left no results (exit {code}); "
+                                 f"see {log.name}")
+            cases += [(f"{label}:{name}", passed) for name, passed in parse_results(results.read_text())]
+    finally:
+        for process, _, log in runs.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    return cases
 
 
 # ----------------------------------------------------------------------------

@@ -247,7 +247,10 @@ def run_bench():
             raise
         fit = {**fit, "modes": {mode: {**fit["modes"][mode], "trim": table[mode]} for mode in RATIOS}}
         fit = measure.check_fit(fit)
-        write_fit(fit)
+        fit_path = write_fit(fit)
+        relock = pool.submit(measure.bench_module("relock").figures, fit, table,
+                             {mode: lock_point(fit, mode) for mode in RATIOS})
+        cold = pool.submit(measure.bench_module("cold_start").cold_start, fit_path, sim.folder() / "cold_start")
 
         rows = sweep(fit, table, load)
         verdicts = worst(rows)
@@ -272,8 +275,14 @@ def run_bench():
                         "c2_pf": fit["filter"]["c2"] * 1e12, "r3_kohm": fit["filter"]["r3"] / 1e3,
                         "c3_pf": fit["filter"]["c3"] * 1e12, "c_load_pf": fit["filter"]["c_load"] * 1e12})
         figures.update(noise_figures(fit, table, pool))
+        failed = relock.exception()
+        figures.update(getattr(failed, "figures", {}) if failed else relock.result())
+        cold_failed = cold.exception()
+        figures.update({} if cold_failed else cold.result())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failed or cold_failed:
+        raise failed or cold_failed
 
 
 def write_fit(fit):

@@ -269,8 +269,7 @@ before the plan was changed. The table gives each finding with its cover.
 The landed model, logic and corners were read again with short runs of each
 block at the corners and at slow and cold, and the revised plan was read once
 more for the interactions that its fixes create. The table gives each finding
-with its fix and cover. R23 to R26 and R29 concern the logic and its flow,
-which come in the next piece of work.
+with its fix and cover.
 
 .. list-table::
    :header-rows: 1
@@ -336,26 +335,50 @@ which come in the next piece of work.
      - rows correction_high and correction_low;
        tests/test_lock_measure.py; loop-correction-drift.md
    * - R23
-     - The stock flow's placement removes the lock detector's delay cells.
+     - The stock flow's placement removes the lock detector's delay cells,
+       and the logic bench assumed 0.7 ns where the Liberty gives 0.29 ns
+       fast and 0.71 ns slow.
      - high
-     - For the logic's flow work.
-     - flow rows, not built yet
+     - Both cells carry keep in rtl/phase_window.sv and are dont_touch in
+       the flow from synthesis on, with a generated clock on each. The
+       flow bench fails when the routed design lacks either. The logic
+       bench builds the cell at 0.29 and 0.71 ns and runs every case at
+       both.
+     - flow bench (rows flow_routing to hold_fast, 0 violations and
+       0.11 ns least slack in `signoff sim` on 2026-12-24, extracted);
+       with neither the mark nor the generated clocks placement removed
+       both cells and the bench failed; row logic_bench;
+       flow-delay-cells-clock-tree.md
    * - R24
-     - A transient slip moved the loop to another code.
+     - With the oscillator 5 % fast for 0.5 us the accumulated count kept
+       the slip, and the loop relocked after 11 to 22 us on a
+       neighbouring code.
      - medium
-     - For the logic work.
-     - logic bench, to come
+     - The lock detector's sums restart at a loss of lock, and a code is
+       stepped only while the phase is out of its window with a non-zero
+       drift. The loop relocks on the same code 2.2 to 3.4 us after the
+       hit ends, and a slow slip past a code's reach still steps it.
+     - cocotb cases hit_relock and drift_beyond_reach (row logic_bench);
+       logic-transient-hit-steps-code.md
    * - R25
-     - The band search missed its 3 us.
+     - The band search took 3.9 to 6.6 us and the lock wait 10.24 us.
      - medium
-     - For the logic work. The bias wait of R30 adds 6.4 us, so the
-       cold_start stretch row can't be met as the start stands.
-     - stretch row cold_start, not built yet
+     - 64-cycle binary steps, a 144-cycle final pair, a walk only when the
+       pair lies on one side of the target, and a 768-cycle lock wait. The
+       search takes 1.97 to 2.88 us over the corners' fits. The 144
+       cycles, rather than 128, keep the held-code margin positive at ff.
+       The bias wait of R30 and R39 still adds 6.4 us to cold start.
+     - cocotb cases search_time and every search's 3 us check (row
+       logic_bench); stretch row cold_start; logic-search-time.md
    * - R26
      - The reference domain's reset was released asynchronously.
      - medium
-     - For the logic work.
-     - Icarus reset test, flow checks
+     - rst_n is asserted asynchronously and released through a two-flop
+       synchroniser on ref_clk, as the fb domain's is. Register writes in
+       the first two reference cycles after the release are ignored.
+     - Icarus reset test (row logic_reset); tests/test_logic_bench.py;
+       the flow's recovery and removal checks;
+       logic-register-write-at-reset-release.md
    * - R27
      - R3 4 kohm with C3 1.2 pF took the phase margin to 49.8 deg.
      - high
@@ -373,8 +396,11 @@ which come in the next piece of work.
    * - R29
      - The search's resolution rested on the counter's edges.
      - medium
-     - For the logic work; the counter already takes both fb edges.
-     - logic bench
+     - The counter captures its window on both fb edges, so one count of
+       the 144-cycle final pair is 0.35 %, which the held-code row reads
+       from rtl/band_search.sv.
+     - cocotb cases search_time, code_boundary and fb_offset (row
+       logic_bench); row held_code_margin
    * - R30
      - A slow tap filter would still be settling while the search counts.
      - medium
@@ -469,3 +495,116 @@ its fix and cover.
      - None yet: wider switches would add off capacitance, which the bands
        now pay for.
      - row low_modal_q (8.235 at tt, CI run of commit 793c117)
+
+6. Fourth round
+===============
+
+The landed tuning path and the drawn bank and driver were read again with a
+clean-clone sign-off run of commit 7c980bc, the follower's DC sweep at the
+crossings and a hand check of the filter, and the revised plan was read once
+more for the interactions that its fixes create. Most findings belong to later
+work on the loop model, the bias, the secondary driver and the pump, and the
+table says where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R38
+     - tb/plant.py keeps its own second-order loop (C3 lumped into C2, no
+       zero-charge offset, no divider delay), so the logic's cases and cold
+       start run on a loop that was never compared with transistors.
+     - high
+     - None yet. The plant is to advance model/loop.py between the logic's
+       events from the same fit. Relock already runs on model/loop.py.
+     - row relock; stretch row cold_start (on the plant, which says so)
+   * - R39
+     - The sequencer waits 1280 reference cycles (6.4 us) for the bandgap,
+       so cold start is above 9 us before any retry.
+     - medium
+     - None yet. The bias block is to settle within 1 us at every corner
+       and crossing, and BIAS_CYCLES is to follow from that figure.
+     - stretch row cold_start (9.0 to 10.4 us on the plant with the
+       committed fits)
+   * - R40
+     - The secondary driver's tail line gives 0.242 of the 0.305 ps of
+       jitter at tt, because its gate line sits behind no filter of its
+       own.
+     - medium
+     - None yet. A filter of 1 MHz or lower on the driver's tail gate,
+       bypassed from driver enable until the detector starts.
+     - row jitter (met at 0.306 ps); the later own row jitter_tuning_path
+   * - R41
+     - CI took 225.5 CPU-minutes on 8 cores, about 113 minutes on 2.
+     - high
+     - Each bench gets a CPU budget (R46). The flow and relock added here
+       are charged to the rest and to the model bench.
+     - ci_cost in signoff/pending; doc/failures/ci-whole-run-cost.md
+   * - R42
+     - The pump's zero-charge offset reaches 21 ps at ss, because each
+       replica switch turns off about 55 ps before its output switch turns
+       on and the source nodes float.
+     - medium
+     - None yet. A steering pair whose gates cross near mid-swing, so that
+       one switch of each pair always conducts.
+     - own row pump_static_offset (in signoff/pending with three attempts)
+   * - R43
+     - The high-mode Q is 5.19 against 6.1 and no change aimed at the
+       driver's loading was tried. The local Kvco spreads 18.8 to 23.0 %
+       against 15 %.
+     - medium
+     - None yet. A compact common-centroid driver, and more varactor slices
+       on closer taps.
+     - own rows high_modal_q, high_kvco_spread and low_kvco_spread (in
+       signoff/pending with three attempts each)
+   * - R44
+     - A tail filter kept biased while the driver is off would kick the
+       frequency by 0.6 to 1.4 % at every wake and mode change.
+     - high
+     - For the tail filter of R40, whose resistor is bypassed from driver
+       enable until the detector starts.
+     - row relock at every corner
+   * - R45
+     - A row holding the tuning path at or below the core's share fails
+       even with no tail noise at all.
+     - medium
+     - The later row is a fixed 0.12 ps at tt.
+     - own row jitter_tuning_path, not built yet
+   * - R46
+     - The named CI levers fall about 45 CPU-minutes short of 150.
+     - medium
+     - A CPU budget for each bench that sums to 150 CPU-minutes.
+     - ci_cost in signoff/pending
+   * - R47
+     - Cold start with one retry can't fit 5 us, because a retry first
+       waits the lock time.
+     - medium
+     - cold_start is timed from enable to the detector's phase error
+       within +-20 ps and staying there on a start with no retry, and the
+       one-retry case is printed beside it as cold_start_retry_us.
+     - stretch row cold_start (model bench)
+   * - R48
+     - The plant stepped in whole picoseconds rounded up, which moves a
+       50 ps step's edge errors by up to 0.96 ps.
+     - low
+     - None yet. For the plant's move onto model/loop.py (R38).
+     - the plant's unit test, to come
+
+The relock bench's first runs found two faults that no review had named.
+The sequencer released the detector with the divider, whose first fb edge
+follows its release by about 1 ns, so the detector read fb 4 ns early
+(doc/failures/relock-first-comparison.md); it now releases the detector one
+reference edge ahead. The core's start then lifted the primary's common mode
+by about 0.4 V and the varactor gates with it, and low mode relocked in
+1.53 us at tt and 1.83 us at ss; the gate resistors are now bypassed while the
+core is off and for four reference cycles after it starts, by a new logic
+output gate_set and a varactor with three more ports (set, setb, vdd) than the
+plan's, which gave 1.055, 1.335 and 0.835 us at tt, ss and ff in
+`benches/relock.py` runs from each corner's model bench folder with a timer on
+en in place of gate_set (doc/failures/relock-gate-kick.md). Row relock covers
+both.

@@ -470,7 +470,7 @@ def _bench(mode, code, vtune, enable=1, tone=None, conditions=None, bias=None, p
               (probe_currents(BIAS_LINE, BIAS_CURRENTS) if probe else BIAS_LINE) if bias is None
               else stand_in(bias),
               "Ibuf    vdd     ib_buf 50u",
-              "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
+              "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en 0 hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
               f"Cbp     bp      0  {BUFFER_LOAD:g}", f"Cbn     bn      0  {BUFFER_LOAD:g}"]
     return "\n".join(lines) + "\n"
 

@@ -2,9 +2,11 @@
 // band_search.sv   bank code nearest the target frequency
 // ============================================================================
 // Bank codes step the oscillator down in frequency (code 0 is the fastest).
+// LONG is 144 and not 128 because one count of it (0.35 %) is also the
+// search resolution that the held-code margin of the oscillator subtracts.
 module band_search #(
     parameter int SHORT  = 64,
-    parameter int LONG   = 256,
+    parameter int LONG   = 144,
     parameter int SETTLE = 8,
     parameter int WALK   = 2
 ) (
@@ -48,19 +50,33 @@ module band_search #(
     // ------------------------------------------------------------------------
     // Count comparisons
     // ------------------------------------------------------------------------
-    // Counts are in feedback half periods. A code is fast when its count
-    // reaches twice the number of reference cycles in the window.
+    // Counts are in feedback half periods and read within one of the true
+    // value, so a code at or above the target never reads below twice the
+    // window, and a long count of exactly twice the window is within one
+    // count of the target on either side.
+    localparam logic [11:0] TARGET = 12'(2 * LONG);
+
     logic [11:0] length;
     logic        count_fast;
+    logic        count_slow;
     logic        best_fast;
+    logic        bracketed;
     logic [11:0] count_error;
     logic [11:0] best_error;
+    logic [2:0]  toward;
+    logic        at_end;
 
-    assign length      = long_count ? 12'(2 * LONG) : 12'(2 * SHORT);
+    assign length      = long_count ? TARGET : 12'(2 * SHORT);
     assign count_fast  = count >= length;
-    assign best_fast   = best_count >= 12'(2 * LONG);
-    assign count_error = count_fast ? count - 12'(2 * LONG) : 12'(2 * LONG) - count;
-    assign best_error  = best_fast ? best_count - 12'(2 * LONG) : 12'(2 * LONG) - best_count;
+    assign count_slow  = count < TARGET;
+    assign best_fast   = best_count > TARGET;
+    assign bracketed   = count == TARGET || (best_fast ? count_slow : count > TARGET);
+    assign count_error = count_fast ? count - TARGET : TARGET - count;
+    assign best_error  = best_fast ? best_count - TARGET : TARGET - best_count;
+
+    // Next code toward the target from the trial
+    assign toward = count_fast ? trial + 3'd1 : trial - 3'd1;
+    assign at_end = count_fast ? trial == 3'd7 : trial == 3'd0;
 
     // ------------------------------------------------------------------------
     // Search
@@ -131,6 +147,7 @@ module band_search #(
                     state <= SETTLING;
                     timer <= 9'(SETTLE - 1);
                     case (step)
+                        // Slowest code whose short count reaches the target
                         BINARY: begin
                             if (count_fast) best <= trial;
                             if (bit_index == 2'd0) begin
@@ -145,38 +162,37 @@ module band_search #(
                             end
                         end
 
+                        // Long count of that code, then its neighbour toward the target
                         FIRST: begin
+                            best       <= trial;
                             best_count <= count;
-                            if ((count_fast ? trial != 3'd7 : trial != 3'd0)) begin
-                                step  <= NEIGHBOUR;
-                                trial <= count_fast ? trial + 3'd1 : trial - 3'd1;
-                                code  <= count_fast ? trial + 3'd1 : trial - 3'd1;
-                            end else begin
+                            if (count == TARGET || at_end) begin
                                 state <= IDLE;
                                 done  <= 1'b1;
+                            end else begin
+                                step  <= NEIGHBOUR;
+                                trial <= toward;
+                                code  <= toward;
                             end
                         end
 
-                        default: begin
-                            // Neighbour on the same side: walk on while allowed
-                            if (count_fast == best_fast && walked != 2'(WALK)) begin
-                                walked     <= walked + 2'd1;
-                                best       <= trial;
-                                best_count <= count;
-                                if (count_fast ? trial != 3'd7 : trial != 3'd0) begin
-                                    trial <= count_fast ? trial + 3'd1 : trial - 3'd1;
-                                    code  <= count_fast ? trial + 3'd1 : trial - 3'd1;
-                                end else begin
-                                    code  <= trial;
-                                    state <= IDLE;
-                                    done  <= 1'b1;
-                                end
-                            end else begin
+                        // A pair on one side of the target walks on while allowed
+                        default:
+                            if (bracketed) begin
                                 code  <= count_error < best_error ? trial : best;
                                 state <= IDLE;
                                 done  <= 1'b1;
+                            end else if (walked != 2'(WALK) && !at_end) begin
+                                walked     <= walked + 2'd1;
+                                best       <= trial;
+                                best_count <= count;
+                                trial      <= toward;
+                                code       <= toward;
+                            end else begin
+                                code  <= trial;
+                                state <= IDLE;
+                                done  <= 1'b1;
                             end
-                        end
                     endcase
                 end
 

@@ -13,14 +13,18 @@ module phase_window (
 );
 
     // Delayed clocks
-    // One delay cell (0.7 ns typical) sets the window. A pulse still high at
-    // the delayed edge of its own clock exceeds the window less the detector
-    // reset time. The flow must keep both cells and time the two delayed
-    // clocks as generated clocks.
+    // One delay cell sets the window: 0.29 ns fast, 0.46 ns typical and
+    // 0.71 ns slow. A pulse still high at the delayed edge of its own clock
+    // exceeds the window less the detector reset time. Global placement
+    // removes the cells as buffers, so both carry keep through synthesis, the
+    // flow marks them dont_touch after it, and both are timed as generated
+    // clocks.
     logic ref_delayed;
     logic fb_delayed;
 
+    (* keep *)
     sg13g2_dlygate4sd3_1 ref_delay (.A(ref_clk), .X(ref_delayed));
+    (* keep *)
     sg13g2_dlygate4sd3_1 fb_delay  (.A(fb),      .X(fb_delayed));
 
     // Samples at the delayed edges

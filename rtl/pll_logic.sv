@@ -16,6 +16,7 @@ module pll_logic (
     // Analog controls
     output logic       en_bias,
     output logic       en_osc,
+    output logic       gate_set,
     output logic       en_div,
     output logic       en_cp,
     output logic       en_drv,
@@ -39,11 +40,15 @@ module pll_logic (
     localparam logic [2:0] INACTIVE_CODE = 3'd3;
 
     // ------------------------------------------------------------------------
-    // Feedback reset
+    // Resets
     // ------------------------------------------------------------------------
-    // Asserted with rst_n, released on fb edges only, so the feedback domain
-    // stays held while fb is stopped.
+    // Both are asserted with rst_n and released through their own clock's
+    // synchroniser. The feedback domain stays held while fb is stopped.
+    logic ref_rst_n;
     logic fb_rst_n;
+
+    synchroniser ref_reset_stage (
+        .clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
 
     synchroniser fb_reset_stage (
         .clk(fb), .rst_n(rst_n), .d(1'b1), .q(fb_rst_n));
@@ -57,7 +62,7 @@ module pll_logic (
     logic [2:0] forced_code;
 
     registers register_block (
-        .ref_clk, .rst_n, .write, .address, .data,
+        .ref_clk, .rst_n(ref_rst_n), .write, .address, .data,
         .high_mode, .standby, .force_code, .forced_code);
 
     // ------------------------------------------------------------------------
@@ -72,28 +77,30 @@ module pll_logic (
     logic        search_busy;
     logic [2:0]  search_code;
     logic        lock_enable;
+    logic        lock_rearm;
     logic        locked;
     logic        lost;
     logic        slow;
+    logic        slipping;
     logic        up_late;
     logic        dn_late;
 
     fb_counter counter (
-        .ref_clk, .rst_n, .fb, .fb_rst_n,
+        .ref_clk, .rst_n(ref_rst_n), .fb, .fb_rst_n,
         .mark(search_mark | lock_mark), .sample_valid, .sample_delta);
 
     band_search search (
-        .ref_clk, .rst_n, .enable(searching), .start(search_start),
+        .ref_clk, .rst_n(ref_rst_n), .enable(searching), .start(search_start),
         .busy(search_busy), .done(search_done), .code(search_code),
         .mark(search_mark), .sample_valid, .sample_delta);
 
     phase_window window (
-        .ref_clk, .rst_n, .fb, .fb_rst_n, .up, .dn, .up_late, .dn_late);
+        .ref_clk, .rst_n(ref_rst_n), .fb, .fb_rst_n, .up, .dn, .up_late, .dn_late);
 
     lock_detector detector (
-        .ref_clk, .rst_n, .enable(lock_enable), .up_late, .dn_late,
+        .ref_clk, .rst_n(ref_rst_n), .enable(lock_enable), .rearm(lock_rearm), .up_late, .dn_late,
         .mark(lock_mark), .sample_valid, .sample_delta,
-        .locked, .lost, .slow);
+        .locked, .lost, .slow, .slipping);
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -101,19 +108,22 @@ module pll_logic (
     logic [2:0] chosen_code;
 
     sequencer control (
-        .ref_clk, .rst_n, .high_mode, .standby, .force_code, .forced_code,
-        .search_start, .search_done, .search_code, .lock_enable, .locked, .lost, .slow,
-        .en_bias, .en_osc, .en_div, .div_rst, .pfd_rst, .en_cp, .preset,
+        .ref_clk, .rst_n(ref_rst_n), .high_mode, .standby, .force_code, .forced_code,
+        .search_start, .search_done, .search_code, .lock_enable, .lock_rearm, .locked, .lost, .slow,
+        .slipping,
+        .en_bias, .en_osc, .gate_set, .en_div, .div_rst, .pfd_rst, .en_cp, .preset,
         .active_high(hi), .code(chosen_code), .searching, .lock, .no_band);
 
     // ------------------------------------------------------------------------
     // Banks and pump trim
     // ------------------------------------------------------------------------
+    // The forwarded-clock driver runs only in lock, so the clock of a search,
+    // a lock wait or no_band never reaches the pins.
     assign code   = searching ? search_code : chosen_code;
-    assign en_drv = en_osc;
+    assign en_drv = lock;
 
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
             h <= INACTIVE_CODE;
             l <= INACTIVE_CODE;
             t <= 3'd0;

@@ -7,7 +7,8 @@ module sequencer #(
     parameter int RUN_CYCLES    = 16,
     parameter int PRESET_CYCLES = 16,
     parameter int ALIGN_CYCLES  = 2,
-    parameter int LOCK_TIME     = 2048
+    parameter int SET_CYCLES    = 4,
+    parameter int LOCK_TIME     = 768
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -23,13 +24,16 @@ module sequencer #(
     input  logic       search_done,
     input  logic [2:0] search_code,
     output logic       lock_enable,
+    output logic       lock_rearm,
     input  logic       locked,
     input  logic       lost,
     input  logic       slow,
+    input  logic       slipping,
 
     // Analog controls
     output logic       en_bias,
     output logic       en_osc,
+    output logic       gate_set,
     output logic       en_div,
     output logic       div_rst,
     output logic       pfd_rst,
@@ -66,6 +70,7 @@ module sequencer #(
     logic        next_wake;
     logic        next_high;
     logic [2:0]  next_code;
+    logic        next_rearm;
 
     function automatic logic running(state_t value);
         return value == RUN_UP || value == SEARCH || value == PRESET || value == ALIGN || closed(value);
@@ -87,6 +92,7 @@ module sequencer #(
         next_wake  = wake;
         next_high  = active_high;
         next_code  = code;
+        next_rearm = 1'b0;
 
         case (state)
             OFF: begin
@@ -145,14 +151,17 @@ module sequencer #(
                     next_wake  = 1'b0;
                 end
 
-            // With no lock in LOCK_TIME the code is stepped one way, the way
-            // the accumulated count points. Only the end codes raise no_band.
+            // With no lock in LOCK_TIME the code is stepped the way the drift
+            // points, but only while the phase is out of its window and the
+            // counts show a slip. A loop still settling gets another LOCK_TIME
+            // with its drift cleared. Only the end codes raise no_band.
             LOCK_WAIT:
                 if (locked) begin
                     next = LOCKED;
                 end else if (timer == 12'd0) begin
-                    if (force_code) begin
+                    if (force_code || !slipping) begin
                         next_timer = 12'(LOCK_TIME - 1);
+                        next_rearm = 1'b1;
                     end else if (slow ? code == 3'd0 : code == 3'd7) begin
                         next = NO_BAND;
                     end else begin
@@ -206,12 +215,14 @@ module sequencer #(
             search_start <= 1'b0;
             en_bias      <= 1'b0;
             en_osc       <= 1'b0;
+            gate_set     <= 1'b1;
             en_div       <= 1'b0;
             div_rst      <= 1'b1;
             pfd_rst      <= 1'b1;
             en_cp        <= 1'b0;
             preset       <= 1'b0;
             lock_enable  <= 1'b0;
+            lock_rearm   <= 1'b0;
             searching    <= 1'b0;
             lock         <= 1'b0;
             no_band      <= 1'b0;
@@ -225,13 +236,25 @@ module sequencer #(
 
             en_bias     <= next != OFF;
             en_osc      <= running(next);
+            // The varactor gates are tied to their taps while the core is
+            // off and for SET_CYCLES after it starts, through the core's
+            // common-mode step, and left on their resistors before the
+            // oscillation has built up
+            gate_set    <= !running(next) ||
+                           (next == RUN_UP && next_timer > 12'(RUN_CYCLES - 1 - SET_CYCLES));
             en_div      <= running(next);
-            div_rst     <= !(next == SEARCH || closed(next));
+            // The divider's first fb edge comes about 1 ns after its release
+            // (its stages reset low and ripple on the first prescaler edge),
+            // so the detector is released one edge before it: the first edge
+            // it compares is the reference edge that releases the divider, and
+            // the loop starts with fb about 1 ns late, not 4 ns early.
+            div_rst     <= !(next == SEARCH || (closed(next) && closed(state)));
             pfd_rst     <= !closed(next);
             en_cp       <= closed(next);
             preset      <= next == BIAS || next == SEARCH || next == PRESET ||
                            ((next == HOLD || next == RUN_UP || next == ALIGN) && !next_wake);
-            lock_enable <= closed(next);
+            lock_enable <= closed(next) && closed(state);
+            lock_rearm  <= next_rearm;
             searching   <= next == SEARCH;
             lock        <= next == LOCKED;
             no_band     <= next == NO_BAND;

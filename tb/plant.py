@@ -81,17 +81,24 @@ class Fit:
             + float(filter_.get("c_load", 0.0))
 
     @classmethod
-    def load(cls, corner, folder=FITS):
-        path = Path(folder) / f"{corner}.json"
+    def read(cls, path):
+        path = Path(path)
         try:
             text = path.read_text()
         except OSError:
-            raise FitError(f"no fit for corner {corner}: {path} is missing") from None
+            raise FitError(f"fit {path} is missing") from None
         try:
             data = json.loads(text)
         except json.JSONDecodeError as error:
             raise FitError(f"{path}: {error}") from None
-        fit = cls(data, str(path))
+        return cls(data, str(path))
+
+    @classmethod
+    def load(cls, corner, folder=FITS):
+        path = Path(folder) / f"{corner}.json"
+        if not path.is_file():
+            raise FitError(f"no fit for corner {corner}: {path} is missing")
+        fit = cls.read(path)
         if fit.corner != corner:
             raise FitError(f"{path} holds corner {fit.corner!r}")
         return fit
@@ -180,10 +187,11 @@ class Plant:
     """Reference clock, oscillator, divider and detector around the logic.
 
     fb is its own clock, made from the oscillator phase, and never from the
-    reference edges. The divider gives its first rising edge N oscillator
-    cycles after its release, as the wake sequence assumes. The divider delay
-    of the fit shifts every fb edge by the same time, which the loop absorbs,
-    so it is left out.
+    reference edges. The divider's stages reset low and ripple up on the
+    prescaler's first edge, so its first rising edge comes one oscillator
+    cycle (the prescaler's mean wait) and the fit's divider delay after its
+    release, and every later edge N/2 cycles after the one before. The delay
+    is counted in oscillator cycles at the nominal frequency.
     """
 
     def __init__(self, dut, fit, reference_hz=None, feedback="loop", fixed_hz=None):
@@ -201,6 +209,14 @@ class Plant:
         self.fb_level = 0
         self.up = 0
         self.dn = 0
+
+    # The logic's outputs change one flop delay after its reference edge, as
+    # in the relock bench's bridges
+    CONTROL_PS = 150
+
+    def lead(self, mode):
+        """Oscillator cycles from the divider's release to its first rising edge."""
+        return 1.0 + self.fit.divider_delay[mode] * self.fit.ratio[mode] * self.reference_hz
 
     def controls(self):
         dut = self.dut
@@ -226,19 +242,16 @@ class Plant:
         release_phase = 0.0
         toggles = 0
         fixed_next = now + (0.5e12 / self.fixed_hz if self.fixed_hz else 0.0)
-        previous_rst = 1
-        last_event = now
-        phase_before = self.loop.phase
+        control_at = None
         dut.ref_clk.value = 0
         dut.fb.value = 0
         dut.up.value = 0
         dut.dn.value = 0
 
         stale = True
-        rise_pending = False
         bias_start = None
         while True:
-            # Controls change only at reference edges
+            # Controls are read one flop delay after each reference rising edge
             if stale:
                 c = self.controls()
                 stale = False
@@ -256,10 +269,9 @@ class Plant:
                     dut.fb.value = 0
             elif not divider_on and oscillating:
                 divider_on = True
-                release_phase = phase_before if previous_rst else self.loop.phase
+                release_phase = self.loop.phase
                 toggles = 0
-                self.releases.append(last_event if previous_rst else now)
-            previous_rst = int(in_reset)
+                self.releases.append(now)
             if c["preset"]:
                 self.loop.preset()
             if c["pfd_rst"]:
@@ -275,13 +287,15 @@ class Plant:
             if self.feedback == "fixed":
                 fb_time = fixed_next
             elif divider_on and oscillating:
-                wanted = release_phase + (toggles + 2) * ratio / 2
+                wanted = release_phase + self.lead(mode) + toggles * ratio / 2
                 rate = self.loop.frequency(mode, code, self.loop.v2)
                 fb_time = now + max((wanted - self.loop.phase) / rate * 1e12, 0.0)
             if fb_time is not None:
                 candidates.append(fb_time)
             if reset_at is not None:
                 candidates.append(reset_at)
+            if control_at is not None:
+                candidates.append(control_at)
             target = min(candidates)
             step = max(1, math.ceil(target - now - 1e-6)) if target > now else 0
 
@@ -295,15 +309,13 @@ class Plant:
             # Filter and oscillator over the interval
             icp = self.fit.unit_a * (self.fit.base_units + (c["t"] or 0))
             current = icp * (self.up - self.dn) if c["en_cp"] else 0.0
-            phase_before = self.loop.phase
             if step:
                 self.loop.advance(current, step * 1e-12, mode, code, oscillating)
                 await Timer(step, "ps")
-                last_event = now
                 now += step
-                if rise_pending:
-                    stale = True
-                    rise_pending = False
+            if control_at is not None and control_at <= now + 0.5:
+                stale = True
+                control_at = None
 
             # Events due now
             if next_ref <= now + 0.5:
@@ -311,7 +323,7 @@ class Plant:
                 dut.ref_clk.value = ref_level
                 next_ref += self.half_ps
                 if ref_level:
-                    rise_pending = True
+                    control_at = now + self.CONTROL_PS
                     self.ref_rises.append(now)
                     if not c["pfd_rst"] and not self.up:
                         self.up = 1
@@ -321,7 +333,7 @@ class Plant:
                 fixed_next += 0.5e12 / self.fixed_hz
                 fb_edge = True
             elif fb_time is not None and self.feedback == "loop" and divider_on and oscillating:
-                wanted = release_phase + (toggles + 2) * ratio / 2
+                wanted = release_phase + self.lead(mode) + toggles * ratio / 2
                 if self.loop.phase >= wanted - 1e-3:
                     toggles += 1
                     fb_edge = True

@@ -10,12 +10,14 @@ from plant import Fit, Plant, level
 
 CORNERS    = os.environ.get("LOGIC_CORNERS", "tt ss ff").split()
 FITS       = os.environ.get("LOGIC_FITS", None)
-OUTPUTS    = ("en_bias", "en_osc", "en_div", "en_cp", "en_drv", "preset", "div_rst", "pfd_rst",
+OUTPUTS    = ("en_bias", "en_osc", "gate_set", "en_div", "en_cp", "en_drv", "preset", "div_rst", "pfd_rst",
               "hi", "h", "l", "t", "lock", "no_band", "searching", "code")
 RESOLUTION = 0.004       # nearest-code decision, fraction of the target
 LOCK_US    = 40
 HOLD_US    = 5
 START_US   = 8           # bias wait, then the search starts
+SEARCH_US  = 3           # longest search at any corner
+RELOCK_US  = 6           # relock after a transient hit, from its end
 
 # Register map
 CONTROL, FORCED      = 0, 1
@@ -30,26 +32,38 @@ def load(corner):
 
 
 class Watch:
-    """Unknown output bits and lock drops, sampled at every reference edge."""
+    """Unknown output bits, lock drops, forwarded clock and search times, sampled at every reference edge."""
 
     def __init__(self, dut):
         self.dut = dut
         self.unknown = []
         self.lock_drops = 0
+        self.searches = []
+        self.early_drive = 0
         self.running = True
 
     async def run(self):
         was_locked = False
+        search_start = None
         while self.running:
             await RisingEdge(self.dut.ref_clk)
             await Timer(1, "ps")
             bad = [name for name in OUTPUTS if not getattr(self.dut, name).value.is_resolvable]
             if bad:
                 self.unknown.append(bad)
+                continue
             locked = level(self.dut.lock) == 1
             if was_locked and not locked:
                 self.lock_drops += 1
             was_locked = locked
+            if level(self.dut.en_drv) == 1 and not locked:
+                self.early_drive += 1
+            now = cocotb.utils.get_sim_time("ns") / 1000
+            if level(self.dut.searching) == 1 and search_start is None:
+                search_start = now
+            elif level(self.dut.searching) == 0 and search_start is not None:
+                self.searches.append(now - search_start)
+                search_start = None
 
 
 async def start(dut, corner, mode="high", **plant_options):
@@ -66,6 +80,10 @@ async def start(dut, corner, mode="high", **plant_options):
     dut.rst_n.value = 1
     watch = Watch(dut)
     cocotb.start_soon(watch.run())
+
+    # Registers leave reset on the third reference edge after rst_n
+    for _ in range(3):
+        await RisingEdge(dut.ref_clk)
     if mode == "low":
         await write(dut, CONTROL, 0)
     return fit, plant, watch
@@ -121,6 +139,9 @@ def check_nearest(fit, plant, mode, code):
 def check_clean(watch, plant):
     assert not watch.unknown, f"unknown outputs at {len(watch.unknown)} edges, first {watch.unknown[0]}"
     assert not plant.unknown, f"plant read unknown controls, first {plant.unknown[0]}"
+    assert not watch.early_drive, f"forwarded clock enabled without lock at {watch.early_drive} edges"
+    slow = [f"{time:.2f}" for time in watch.searches if time > SEARCH_US]
+    assert not slow, f"searches took {', '.join(slow)} us against {SEARCH_US} us"
 
 
 async def lock_and_hold(dut, fit, plant, watch, mode):
@@ -257,7 +278,7 @@ class Counts:
             await Timer(1, "ps")
             # READING is the fourth search state
             if level(dut.counter.sample_valid) == 1 and int(dut.search.state.value) == 3:
-                length = 256 if level(dut.search.long_count) else 64
+                length = int(dut.search.LONG.value) if level(dut.search.long_count) else int(dut.search.SHORT.value)
                 self.found.append((length, int(dut.counter.sample_delta.value)))
 
 
@@ -351,6 +372,7 @@ async def standby_wake(dut, corner):
     for name in ("en_osc", "en_div", "en_cp", "preset", "lock"):
         assert level(getattr(dut, name)) == 0, f"{name} still high in standby"
     assert level(dut.en_bias) == 1, "bias off in standby"
+    assert level(dut.gate_set) == 1, "varactor gates left on their resistors in standby"
     charge = plant.loop.charge()
     edges = len(plant.fb_rises)
     await Timer(HOLD_US, "us")
@@ -364,25 +386,33 @@ async def standby_wake(dut, corner):
     await write(dut, CONTROL, HIGH)
     off = await held_off_cycles(dut)
     assert off >= 2, f"core held off {off} reference cycles on wake"
+    # The detector is released one reference edge before the divider, whose
+    # first fb edge follows its release within a fraction of a period
     running = 0
+    detector = []
+    gates = []
     while level(dut.div_rst) == 1:
-        assert level(dut.pfd_rst) == 1, "detector enabled before the divider"
+        detector.append(level(dut.pfd_rst))
+        gates.append(level(dut.gate_set))
         assert level(dut.searching) == 0 and level(dut.preset) == 0, "wake searched or preset vtune"
         await RisingEdge(dut.ref_clk)
         await Timer(1, "ps")
         running += 1
         assert running < 100, "divider never released"
-    assert running == 16, f"oscillator ran {running} reference cycles before the divider release"
-    assert level(dut.pfd_rst) == 0, "detector not enabled with the divider release"
+    assert running == 17, f"oscillator ran {running} reference cycles before the divider release"
+    assert detector[-1] == 0 and all(value == 1 for value in detector[:-1]), \
+        f"detector reset {detector[-4:]} in the last cycles of the divider's reset, not released one edge before it"
+    assert level(dut.pfd_rst) == 0, "detector not enabled at the divider release"
+    assert gates[:4] == [1, 1, 1, 1] and not any(gates[4:]), \
+        f"varactor gates tied {sum(gates)} cycles after the core started ({gates[:6]}...), not the first 4"
     assert await wait_for(dut, lambda: len(plant.releases) > releases and plant.fb_rises
                           and plant.fb_rises[-1] > plant.releases[-1], 1), "no fb edge after release"
     release = plant.releases[-1]
-    edge = min(t for t in plant.ref_rises if t >= release)
-    assert edge == release, "divider released away from a reference edge"
+    edge = max(t for t in plant.ref_rises if t <= release)
+    assert release - edge == plant.CONTROL_PS, f"divider released {release - edge:.0f} ps after a reference edge"
     first_fb = min(t for t in plant.fb_rises if t > release)
-    following = min(t for t in plant.ref_rises if t > release)
-    assert abs(first_fb - following) < 0.5e12 / plant.reference_hz, \
-        f"first fb edge {first_fb - following:.0f} ps from the next reference edge"
+    assert 0 < first_fb - edge < 0.5e12 / plant.reference_hz, \
+        f"first fb edge {first_fb - edge:.0f} ps after the reference edge that released the divider"
     await lock_and_hold(dut, fit, plant, watch, "high")
     assert code_of(dut) == kept["code"]
     check_clean(watch, plant)
@@ -407,4 +437,74 @@ async def reset_in_search(dut, corner):
     watch = Watch(dut)
     cocotb.start_soon(watch.run())
     await lock_and_hold(dut, fit, plant, watch, "high")
+    check_clean(watch, plant)
+
+
+# ----------------------------------------------------------------------------
+# Search time, a transient hit, and a step after the close
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, case=[("high", 0.0), ("high", 3.5), ("high", 7.0), ("low", 1.5), ("low", 5.0)])
+async def search_time(dut, corner, case):
+    """Search at a code's middle or between two codes, within its time."""
+    mode, position = case
+    fit = load(corner)
+    below = int(position)
+    above = min(below + 1, 7)
+    share = position - below
+    target = fit.middle(mode, below) ** (1 - share) * fit.middle(mode, above) ** share
+    fit, plant, watch = await start(dut, corner, mode, reference_hz=reference_for(fit, mode, target))
+    assert await wait_for(dut, lambda: level(dut.searching) == 1, START_US), "search did not start"
+    assert await wait_for(dut, lambda: level(dut.searching) == 0, 2 * SEARCH_US), "search did not end"
+    await RisingEdge(dut.ref_clk)
+    assert len(watch.searches) == 1, f"{len(watch.searches)} searches seen"
+    duration = watch.searches[0]
+    dut._log.info(f"search {duration:.3f} us, code {code_of(dut)}")
+    assert duration <= SEARCH_US, f"search took {duration:.3f} us"
+    check_nearest(fit, plant, mode, code_of(dut))
+    check_clean(watch, plant)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, mode=["high", "low"])
+async def hit_relock(dut, corner, mode):
+    """Locked, the oscillator 5 % fast for 0.5 us: relock on the same code."""
+    fit, plant, watch = await start(dut, corner, mode)
+    assert await wait_for(dut, lambda: locked(dut), LOCK_US), "no first lock"
+    code = code_of(dut)
+    await Timer(1, "us")
+    plant.loop.scale = 1.05
+    await Timer(500, "ns")
+    plant.loop.scale = 1.0
+    assert watch.lock_drops == 1, f"{watch.lock_drops} lock drops during the hit"
+    start_us = cocotb.utils.get_sim_time("us")
+    assert await wait_for(dut, lambda: locked(dut), RELOCK_US), \
+        f"no relock within {RELOCK_US} us (code {code_of(dut)}, no_band {level(dut.no_band)})"
+    dut._log.info(f"relock {cocotb.utils.get_sim_time('us') - start_us:.2f} us after the hit")
+    assert code_of(dut) == code, f"relocked on code {code_of(dut)} after code {code}"
+    drops = watch.lock_drops
+    await Timer(HOLD_US, "us")
+    assert watch.lock_drops == drops and locked(dut), "lock dropped while held"
+    check_clean(watch, plant)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, case=[("high", 3, "up", 0.001), ("high", 4, "down", 0.003),
+                                          ("low", 2, "up", 0.003)])
+async def post_close_step(dut, corner, case):
+    """The oscillator moves as the search ends, so the chosen code can't reach: one step after the close."""
+    mode, code, side, beyond = case
+    fit = load(corner)
+    middle = fit.middle(mode, code)
+    fit, plant, watch = await start(dut, corner, mode, reference_hz=reference_for(fit, mode, middle))
+    assert await wait_for(dut, lambda: level(dut.searching) == 1, START_US), "search did not start"
+    assert await wait_for(dut, lambda: level(dut.searching) == 0, 2 * SEARCH_US), "search did not end"
+    assert code_of(dut) == code, f"the search chose code {code_of(dut)}"
+    low, high = fit.reach(mode, code)
+    plant.loop.scale = middle / (high * (1 + beyond)) if side == "up" else middle * (1 + beyond) / low
+    assert await wait_for(dut, lambda: locked(dut), LOCK_US), \
+        f"no lock after the step (code {code_of(dut)}, no_band {level(dut.no_band)})"
+    expected = code - 1 if side == "up" else code + 1
+    assert code_of(dut) == expected, f"locked on code {code_of(dut)}, expected {expected}"
+    assert level(dut.no_band) == 0
     check_clean(watch, plant)

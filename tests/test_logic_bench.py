@@ -3,7 +3,9 @@
 # ============================================================================
 import importlib.util
 import json
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -53,6 +55,29 @@ def test_garbled_results_fail():
         logic.parse_results(RESULTS[:120])
 
 
+def test_cases_of_both_delay_builds_are_labelled(tmp_path, monkeypatch):
+    def script(where, fits, delay_ps, results):
+        return f"open({str(results)!r}, 'w').write({RESULTS!r})"
+
+    monkeypatch.setattr(logic, "cocotb_script", script)
+    cases = logic.cocotb_cases(tmp_path, tmp_path)
+    assert [name for name, passed in cases if not passed] == [
+        "fast:no_band/corner=ss/case=0", "fast:fb_absent/corner=ff",
+        "slow:no_band/corner=ss/case=0", "slow:fb_absent/corner=ff"]
+    assert len(cases) == 6
+
+
+def test_a_delay_build_without_results_fails(tmp_path, monkeypatch):
+    def script(where, fits, delay_ps, results):
+        if delay_ps == logic.DELAYS["slow"]:
+            return "raise SystemExit(3)"
+        return f"open({str(results)!r}, 'w').write({RESULTS!r})"
+
+    monkeypatch.setattr(logic, "cocotb_script", script)
+    with pytest.raises(logic.LogicError, match="slow delay left no results"):
+        logic.cocotb_cases(tmp_path, tmp_path)
+
+
 # ----------------------------------------------------------------------------
 # Reset test output
 # ----------------------------------------------------------------------------
@@ -80,6 +105,42 @@ def test_reset_test_finds_a_flop_without_reset(tmp_path):
     assert "high_mode   <= 1'b1;" in text
     registers.write_text(text.replace("high_mode   <= 1'b1;", "", 1))
     assert logic.reset_test(tmp_path, copy) > 0
+
+
+def icarus(tmp_path, top, sources, defines=()):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    image = tmp_path / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "rtl"), "-s", top,
+                    *[f"-D{define}" for define in defines], *map(str, sources)], check=True)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+
+
+def printed(text, name):
+    found = re.search(rf"^{name} = (\d+)$", text, re.M)
+    assert found, f"{name} not printed"
+    return int(found.group(1))
+
+
+def test_reference_reset_is_released_through_a_synchroniser(tmp_path):
+    sources = [ROOT / name for name in logic.SOURCES] + [CASES / "reset_release_test.sv"]
+    assert printed(icarus(tmp_path, "reset_release_test", sources), "release_edges") >= 2
+
+
+# ----------------------------------------------------------------------------
+# Delay cell of the phase window
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("label, delay", [("fast", 290), ("slow", 710)])
+def test_delay_cell_builds_at_each_liberty_delay(tmp_path, label, delay):
+    assert logic.DELAYS[label] == delay
+    sources = [ROOT / "tb" / "cells.v", CASES / "delay_cell_test.sv"]
+    assert printed(icarus(tmp_path, "delay_cell_test", sources, [f"DELAY_PS={delay}"]), "delay_ps") == delay
+    assert f'"DELAY_PS": {delay}' in logic.cocotb_script(tmp_path, tmp_path, delay, tmp_path / "results.xml")
+
+
+def test_delay_cell_defaults_to_the_typical_delay(tmp_path):
+    sources = [ROOT / "tb" / "cells.v", CASES / "delay_cell_test.sv"]
+    assert printed(icarus(tmp_path, "delay_cell_test", sources), "delay_ps") == 460
 
 
 # ----------------------------------------------------------------------------
@@ -197,3 +258,35 @@ def test_oscillator_phase_follows_frequency():
     assert loop.phase == pytest.approx(64.0, rel=1e-9)
     loop.advance(0.0, 10e-9, "low", 2, running=False)
     assert loop.phase == pytest.approx(64.0, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Trim header provenance
+# ----------------------------------------------------------------------------
+def git(folder, *arguments):
+    subprocess.run(["git", "-C", str(folder), *arguments], check=True, capture_output=True)
+
+
+def test_header_names_a_commit_only_for_a_committed_table(tmp_path):
+    if not shutil.which("git"):
+        pytest.fail("git is not installed")
+    git(tmp_path, "init", "-q")
+    source = tmp_path / "model" / "trim_table.json"
+    source.parent.mkdir()
+    source.write_text(json.dumps({"high": [3] * 8, "low": [3] * 8}))
+    assert trim_table.origin(source, tmp_path) == "model/trim_table.json from the working tree"
+    git(tmp_path, "add", ".")
+    git(tmp_path, "-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q", "-m", "table")
+    commit = subprocess.run(["git", "-C", str(tmp_path), "log", "-1", "--format=%h"], capture_output=True,
+                            text=True, check=True).stdout.strip()
+    assert trim_table.origin(source, tmp_path) == f"model/trim_table.json of commit {commit}"
+    source.write_text(json.dumps({"high": [3] * 8, "low": [4] * 8}))
+    assert trim_table.origin(source, tmp_path) == "model/trim_table.json from the working tree"
+    assert "uncommitted" not in trim_table.header(json.loads(source.read_text()), trim_table.origin(source, tmp_path))
+
+
+def test_header_outside_a_repository_is_from_the_working_tree(tmp_path):
+    source = tmp_path / "trim_table.json"
+    source.write_text("{}")
+    assert trim_table.origin(source, tmp_path) == "trim_table.json from the working tree"
+    assert trim_table.origin(source, tmp_path / "elsewhere") == f"{source} from the working tree"

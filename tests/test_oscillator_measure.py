@@ -290,7 +290,7 @@ def test_search_resolution_from_the_long_count(tmp_path):
 
 
 def test_search_resolution_of_the_logic_as_built():
-    assert oscillator.search_resolution_pct() == pytest.approx(100 / 512)
+    assert oscillator.search_resolution_pct() == pytest.approx(100 / 288)
 
 
 def test_search_resolution_rejects_missing_or_garbled_source(tmp_path):

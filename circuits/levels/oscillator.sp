@@ -2,13 +2,13 @@
 * oscillator.sp   dual-mode transformer oscillator level
 * ============================================================================
 
-.subckt oscillator bp bn vtune l0 l1 l2 h0 h1 h2 en hi ib_core ib_sec ib_buf
+.subckt oscillator bp bn vtune l0 l1 l2 h0 h1 h2 en gate_set hi ib_core ib_sec ib_buf
 + vvar0 vvar1 vvar2 vsec vdd vss
 
 * resonator
 Xtf    p1  p2  s1  s2  vss vss  transformer
-Xvarp  p1  p2  vch vvar0 vvar1 vvar2 vss  varactor
-Xvars  s1  s2  vch vvar0 vvar1 vvar2 vss  varactor
+Xvarp  p1  p2  vch vvar0 vvar1 vvar2 gate_set setb vdd vss  varactor
+Xvars  s1  s2  vch vvar0 vvar1 vvar2 gate_set setb vdd vss  varactor
 Xbankp p1  p2  l0  l1  l2  vdd vss  bank
 Xbanks s1  s2  h0  h1  h2  vdd vss  bank
 
@@ -19,6 +19,11 @@ XNa_n  nsec en  nx  vss sg13_lv_nmos w=1u l=0.13u
 XNb_n  nx   hi  vss vss sg13_lv_nmos w=1u l=0.13u
 XIs_p  ensec nsec vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIs_n  ensec nsec vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* varactor gate bypass: gate_set from the logic, high while the core is off
+* and for four reference cycles after it starts (doc/failures/relock-gate-kick.md)
+XTsp   setb gate_set vdd vdd sg13_lv_pmos w=1u l=0.13u   ; static logic, small
+XTsn   setb gate_set vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * varactor channel level
 Xfol   vtune vch ib_core vdd vss  tune_follower
