@@ -62,15 +62,15 @@ relock: drawn
 	$(PYTHON) benches/relock.py --from $(MODEL_RUN) --hold $(HOLD)
 
 # ----------------------------------------------------------------------------
-# Logic: cocotb cases around the fitted plant of every corner, reset test
+# Logic: cocotb cases around the loop model of every corner, reset test
 # ----------------------------------------------------------------------------
 .PHONY: cocotb
 
-# The logic bench needs numpy, cocotb and Icarus only, not the kit or the
+# The logic bench needs numpy, scipy (the loop model), cocotb and Icarus only, not the kit or the
 # rest of the venv.
 .venv/logic: requirements.txt
 	test -x $(PYTHON) || python3 -m venv .venv
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$(grep -E '^(numpy|cocotb)\b' requirements.txt)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$(grep -E '^(numpy|scipy|cocotb)\b' requirements.txt)
 	touch $@
 
 cocotb: .venv/logic

@@ -10,9 +10,8 @@ rising edge, comes within TOLERANCE and stays there to the end of the run,
 which must go on for at least HOLD after it. The logic is built with the
 delay cell at its typical Liberty delay.
 
-The plant (tb/plant.py) is today its own second-order loop, built from the
-fit's pump, filter and oscillator curves. It is not model/loop.py; a later
-piece of work moves it onto that model.
+The plant (tb/plant.py) advances model/loop.py between the logic's events,
+from the same fit as the loop benches' model.
 """
 import argparse
 import json
@@ -132,7 +131,7 @@ def simulate(fit_path, where):
 from cocotb_tools.runner import get_runner
 runner = get_runner("icarus")
 runner.build(sources={[str(ROOT / name) for name in SOURCES]!r}, includes=[{str(ROOT / "rtl")!r}],
-             hdl_toplevel={TOP!r}, build_dir={str(where / "sim")!r}, timescale=("1ps", "1ps"),
+             hdl_toplevel={TOP!r}, build_dir={str(where / "sim")!r}, timescale=("1ps", "1fs"),
              defines={{"DELAY_PS": {DELAY_PS}}}, build_args=["-g2012"], always=True)
 runner.test(hdl_toplevel={TOP!r}, test_module="test_cold_start", test_dir={str(ROOT / "tb")!r},
             build_dir={str(where / "sim")!r}, results_xml={str(results)!r}, seed={SEED},
@@ -152,8 +151,23 @@ runner.test(hdl_toplevel={TOP!r}, test_module="test_cold_start", test_dir={str(R
         raise ColdStartError(f"cases {', '.join(failed)} failed; see {log}")
 
 
+def phases(path):
+    """Bias wait and search time of one run, in us: enable to search start, and search start to end."""
+    try:
+        record = json.loads(Path(path).read_text())
+        enable = float(record["enable_ps"])
+        began, ended = (float(value) for value in record["search_ps"])
+    except OSError:
+        raise ColdStartError(f"edge list {path} is missing") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ColdStartError(f"edge list {path} has no search times: {error}") from None
+    if not enable <= began < ended:
+        raise ColdStartError(f"{path}: enable {enable} ps, search {began} to {ended} ps are out of order")
+    return {"cold_start_bias_us": (began - enable) * 1e-6, "cold_start_search_us": (ended - began) * 1e-6}
+
+
 def cold_start(fit_path, where):
-    """{"cold_start_us": T, "cold_start_retry_us": T2} of one corner's fit."""
+    """{"cold_start_us": T, "cold_start_retry_us": T2, and the nominal run's bias wait and search} of one corner's fit."""
     try:
         Fit.read(fit_path)
     except FitError as error:
@@ -161,7 +175,8 @@ def cold_start(fit_path, where):
     where = Path(where).resolve()
     where.mkdir(parents=True, exist_ok=True)
     simulate(fit_path, where)
-    return {figure: settle_time(*read_edges(where / f"edges_{name}.json")) * 1e6 for name, figure in CASES.items()}
+    figures = {figure: settle_time(*read_edges(where / f"edges_{name}.json")) * 1e6 for name, figure in CASES.items()}
+    return figures | phases(where / "edges_nominal.json")
 
 
 # ----------------------------------------------------------------------------

@@ -24,7 +24,7 @@ SOURCES   = ["rtl/synchroniser.sv", "rtl/registers.sv", "rtl/fb_counter.sv", "rt
              "tb/cells.v"]
 TOP       = "pll_logic"
 SEED      = 1
-MINUTES   = 8
+MINUTES   = 20
 
 # Liberty rise delay of the window's delay cell, ps (0.1 ns slew, 23 fF)
 DELAYS    = {"fast": 290, "slow": 710}
@@ -129,7 +129,7 @@ import sys
 from cocotb_tools.runner import get_runner
 runner = get_runner("icarus")
 runner.build(sources={[str(ROOT / name) for name in SOURCES]!r}, includes=[{str(ROOT / "rtl")!r}],
-             hdl_toplevel={TOP!r}, build_dir={str(build)!r}, timescale=("1ps", "1ps"),
+             hdl_toplevel={TOP!r}, build_dir={str(build)!r}, timescale=("1ps", "1fs"),
              defines={{"DELAY_PS": {delay_ps}}}, build_args=["-g2012"], always=True)
 runner.test(hdl_toplevel={TOP!r}, test_module="test_logic", test_dir={str(ROOT / "tb")!r},
             build_dir={str(build)!r}, results_xml={str(results)!r}, seed={SEED},

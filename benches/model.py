@@ -247,6 +247,7 @@ def run_bench():
             raise
         fit = {**fit, "modes": {mode: {**fit["modes"][mode], "trim": table[mode]} for mode in RATIOS}}
         fit = measure.check_fit(fit)
+        fit = with_zero_offsets(fit, table, pool)
         fit_path = write_fit(fit)
         relock = pool.submit(measure.bench_module("relock").figures, fit, table,
                              {mode: lock_point(fit, mode) for mode in RATIOS})
@@ -283,6 +284,23 @@ def run_bench():
         print(f"{name} = {value:.6g}")
     if failed or cold_failed:
         raise failed or cold_failed
+
+
+def with_zero_offsets(fit, table, pool):
+    """The fit with each mode's detector zero-charge offsets across the window, at the
+    trim of the code nearest the target, so that the logic's plant takes them as
+    the loop benches do."""
+    found = {mode: pool.submit(measure.detector_offsets, mode, table[mode][lock_point(fit, mode)[0]], sim.folder())
+             for mode in RATIOS}
+    modes = {}
+    for mode in RATIOS:
+        offsets = found[mode].result()
+        if len(offsets) < 2:
+            raise ModelError(f"{mode}: the detector gave {len(offsets)} zero-charge offset points, not two or more")
+        for vtune, offset in offsets.items():
+            print(f"# {mode} zero-charge offset at {vtune:.2f} V: {offset * 1e12:+.2f} ps", file=sys.stderr)
+        modes[mode] = {**fit["modes"][mode], "zero_offsets": {f"{vtune:.2f}": offset for vtune, offset in offsets.items()}}
+    return {**fit, "modes": modes}
 
 
 def write_fit(fit):

@@ -82,6 +82,10 @@ LARGEST_STEPS = {"high": 2, "low": 1}
 # model bench's frequency points run at the default of 7 without them.
 TRTOL = 7
 
+# The high-mode wake run takes about 9 CPU-minutes alone at tt, and passed 15
+# wall minutes at every corner in a whole CI run (commit 6f78e32)
+WAKE_MINUTES = 40
+
 # Frequency at the end of the wake run, over the last FREQUENCY_WINDOW
 FREQUENCY_WINDOW = 10e-9
 SPACING_LIMIT    = 0.1
@@ -345,7 +349,7 @@ def wake_run(mode, code, vtune, where):
     name = f"relock_wake_{mode}"
     image = compile_logic(mode, code, where)
     times = schedule(*sequencer_cycles())
-    sim.run(name, wake_deck(mode, code, vtune, name, image, times), where, minutes=15)
+    sim.run(name, wake_deck(mode, code, vtune, name, image, times), where, minutes=WAKE_MINUTES)
     time, wave = waves.read_wrdata(where / f"{name}.txt", WAKE_NAMES)
     if time[-1] < times["stop"] * 0.999:
         raise RelockError(f"the wake run ended at {time[-1] * 1e9:.1f} ns")

@@ -520,9 +520,13 @@ table says where each stands.
        zero-charge offset, no divider delay), so the logic's cases and cold
        start run on a loop that was never compared with transistors.
      - high
-     - None yet. The plant is to advance model/loop.py between the logic's
-       events from the same fit. Relock already runs on model/loop.py.
-     - row relock; stretch row cold_start (on the plant, which says so)
+     - The plant now advances model/loop.py's third-order filter, curves,
+       divider delay and zero-charge offset between the logic's events, from
+       the same fit, which now holds each mode's offsets across the window.
+       The model takes the offset at the filter's level (C1) at each event.
+     - the plant's unit test (50 ps step, plant against model within 0.1 ps
+       over 50 cycles, on a test fit and on the committed tt fit); logic
+       bench; row relock; stretch row cold_start
    * - R39
      - The sequencer waits 1280 reference cycles (6.4 us) for the bandgap,
        so cold start is above 9 us before any retry.
@@ -592,8 +596,9 @@ table says where each stands.
      - The plant stepped in whole picoseconds rounded up, which moves a
        50 ps step's edge errors by up to 0.96 ps.
      - low
-     - None yet. For the plant's move onto model/loop.py (R38).
-     - the plant's unit test, to come
+     - The logic bench and cold start build at 1 fs precision, and the
+       plant places its events in femtoseconds rounded to the nearest.
+     - the plant's unit test, run on the plant's own stepping
 
 The relock bench's first runs found two faults that no review had named.
 The sequencer released the detector with the divider, whose first fb edge

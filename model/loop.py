@@ -132,6 +132,14 @@ class Parameters:
         if self.curve is not None and not callable(self.curve):
             raise ModelError("curve must be f(vtune) in Hz")
 
+    def zero_offset_at(self, vtune):
+        """Zero-charge offset at vtune: the measured points linearly, held beyond them,
+        or zero_offset_s where none are given."""
+        if not self.zero_offsets:
+            return self.zero_offset_s
+        points = sorted((float(point), float(value)) for point, value in self.zero_offsets.items())
+        return float(np.interp(vtune, [point for point, _ in points], [value for _, value in points]))
+
     @property
     def period_s(self):
         return 1 / self.reference_hz
@@ -210,6 +218,123 @@ class _Oscillator:
         return brentq(lambda tau: self.advance(x0, current, tau) - cycles, 0.0, duration, xtol=1e-18, rtol=1e-14)
 
 
+class Stepper:
+    """Filter nodes and oscillator phase (cycles) of one loop, advanced between
+    events that a caller chooses, such as the logic's plant; the pump current is
+    constant between events, and the oscillator's f(vtune) is given at each step,
+    because the logic changes mode, code and taps.
+
+    With compliance = (low, high) the pump can't drive the filter's input node
+    past either end: once the node reaches one with the current pushing on, it
+    stays there and C1 and the output node relax toward it through R1 and R3,
+    as they would behind a pump held at its rail. The crossing is found within
+    the step."""
+
+    def __init__(self, params, vtune, compliance=None):
+        self.filter = Filter(params)
+        self.relax = np.array([0.0, params.r1 * params.c1, params.r3 * (params.c3 + params.c_load)])
+        self.x = np.full(3, _finite("vtune", vtune))
+        self.phase = 0.0
+        if compliance is not None and not compliance[0] < compliance[1]:
+            raise ModelError(f"the compliance must be (low, high), not {compliance!r}")
+        self.compliance = compliance
+        self.searched = None
+
+    @property
+    def vtune(self):
+        return float(self.x[2])
+
+    def preset(self, vtune):
+        self.x = np.full(3, _finite("vtune", vtune))
+        self.searched = None
+
+    def _path(self, x, kind, value):
+        """Node voltages at the delays of an array, from x, under a current or held at an end."""
+        if kind == "current":
+            return lambda tau: self.filter.states(x, value, tau)
+
+        def held(tau):
+            tau = np.atleast_1d(np.asarray(tau, float))[:, None]
+            decay = np.exp(-tau / np.where(self.relax > 0, self.relax, 1.0)[None, :])
+            states = value + (x - value)[None, :] * decay
+            states[:, 0] = value
+            return states
+        return held
+
+    def pieces(self, current, tau):
+        """(kind, current or end voltage, duration) pieces of a step from the present state."""
+        if self.compliance is None or current == 0 or tau <= 0:
+            return [("current", current, tau)]
+        edge = self.compliance[1] if current > 0 else self.compliance[0]
+        if (self.x[0] - edge) * current >= 0:
+            return [("held", edge, tau)]
+        if (self.filter.step(self.x, current, tau)[0] - edge) * current <= 0:
+            return [("current", current, tau)]
+        inside = brentq(lambda t: self.filter.step(self.x, current, t)[0] - edge, 0.0, tau, xtol=1e-18)
+        return [("current", current, inside), ("held", edge, tau - inside)]
+
+    @staticmethod
+    def _gain(path, frequency, tau):
+        """Cycles gained over [0, tau] along a path."""
+        if tau <= 0:
+            return 0.0
+        nodes, weights = _GAUSS
+        rate = frequency(path((nodes + 1) * tau / 2)[:, 2])
+        if np.any(rate <= 0):
+            raise ModelError("the oscillator frequency fell to zero or below")
+        return float(np.dot(weights, rate) * tau / 2)
+
+    def advance(self, current, tau, frequency=None):
+        """Move the filter on by tau seconds, and the phase too when frequency(vtune) is given."""
+        tau = _finite("step", tau)
+        if tau < 0:
+            raise ModelError(f"a step can't go back in time: {tau!r}")
+
+        # A step over the whole span that time_to has just searched without a crossing
+        searched, self.searched = self.searched, None
+        if searched is not None and searched[:3] == (current, tau, frequency) and frequency is not None:
+            self.phase += searched[3]
+            self.x = searched[4]
+            return
+
+        for kind, value, piece in self.pieces(current, tau):
+            path = self._path(self.x, kind, value)
+            if frequency is not None:
+                self.phase += self._gain(path, frequency, piece)
+            if piece > 0:
+                self.x = path([piece])[0]
+
+    def time_to(self, cycles, current, limit, frequency):
+        """Delay within [0, limit] after which the phase has gained `cycles`, or None."""
+        x, elapsed, total = self.x, 0.0, 0.0
+        self.searched = None
+        for kind, value, piece in self.pieces(current, limit):
+            path = self._path(x, kind, value)
+            gained = self._gain(path, frequency, piece)
+            if gained >= cycles:
+                return elapsed + self._crossing(path, frequency, cycles, piece)
+            cycles -= gained
+            total += gained
+            x = path([piece])[0] if piece > 0 else x
+            elapsed += piece
+        self.searched = (current, limit, frequency, total, x)
+        return None
+
+    def _crossing(self, path, frequency, cycles, duration):
+        """The delay at which `cycles` are gained, by Newton's steps on the phase, whose
+        slope is the frequency; by brentq where a step leaves the interval."""
+        tau = 0.0
+        for _ in range(8):
+            rate = float(frequency(path([tau])[0, 2]))
+            following = tau - (self._gain(path, frequency, tau) - cycles) / rate
+            if not 0.0 <= following <= duration:
+                break
+            if abs(following - tau) < 1e-18:
+                return following
+            tau = following
+        return brentq(lambda t: self._gain(path, frequency, t) - cycles, 0.0, duration, xtol=1e-18, rtol=1e-14)
+
+
 def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
     """Reference and fb edges of a run started from rest with a phase error.
 
@@ -249,9 +374,12 @@ def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
     pending, threshold = [start_error_s], float(p.ratio)
 
     # The detector sees the later input of the zero-charge point delayed by the
-    # offset, so that its net charge is zero at an error of zero_offset_s.
-    reference_delay = max(p.zero_offset_s, 0.0)
-    feedback_delay = max(-p.zero_offset_s, 0.0)
+    # offset, so that its net charge is zero at an error of the offset; with the
+    # measured points given, the offset is taken at the filter's level (C1) at
+    # each event, which the pump's own ripple hardly moves.
+    def delays(level):
+        offset = p.zero_offset_at(level)
+        return max(offset, 0.0), max(-offset, 0.0)
 
     references, feedback, trace = [], [], [(time, vtune)]
     up = down = False
@@ -263,8 +391,10 @@ def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
         if limit < 0:
             raise ModelError("the run did not reach its last edge")
         current = p.up_a * up - p.down_a * down + p.leak_a
+        reference_delay, feedback_delay = delays(x[1])
         stop = min(next_reference * period + reference_delay, reset_at,
                    pending[0] + feedback_delay if pending else math.inf)
+        stop = max(stop, time)
         span = stop - time
 
         # Oscillator edges within the span put fb edges one delay later
@@ -284,11 +414,11 @@ def simulate(params, start_error_s, fb_period_s, cycles, vtune_s=None):
         trace.append((time, x[2]))
 
         # Detector events at this instant
-        if time == next_reference * period + reference_delay:
+        if time >= next_reference * period + reference_delay:
             references.append(next_reference * period)
             up = True
             next_reference += 1
-        if pending and pending[0] + feedback_delay == time:
+        if pending and pending[0] + feedback_delay <= time:
             feedback.append(pending.pop(0))
             down = True
         if time == reset_at:

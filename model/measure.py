@@ -506,4 +506,18 @@ def parameters(fit, mode, code, trim, vtune=VMID, kvco=None):
                       reset_s=cells["reset_s"], leak_a=cells["leak_a"],
                       **{key: fit["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "c_load")},
                       kvco_hz_v=float(tuning.kvco(vtune)) if kvco is None else kvco,
-                      divider_delay_s=entry["divider_delay_s"], curve=tuning)
+                      divider_delay_s=entry["divider_delay_s"], curve=tuning,
+                      zero_offsets=zero_offsets(entry))
+
+
+def zero_offsets(entry):
+    """{vtune: zero-charge offset in s} of one mode's fit entry, or None where the fit has none."""
+    points = entry.get("zero_offsets")
+    if points is None:
+        return None
+    try:
+        points = {float(vtune): float(offset) for vtune, offset in points.items()}
+    except (AttributeError, TypeError, ValueError):
+        raise ModelError(f"the zero-charge offsets must be {{vtune: seconds}}, not {points!r}") from None
+    offset_at(points, VMID)
+    return points

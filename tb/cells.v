@@ -4,7 +4,7 @@
 // The kit's Verilog gives every cell zero delay. The bench builds this model
 // once with DELAY_PS at the fast value (290) and once at the slow (710), and
 // the typical 460 ps is the default.
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 `ifndef DELAY_PS
 `define DELAY_PS 460
 `endif

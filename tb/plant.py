@@ -1,17 +1,37 @@
 # ============================================================================
-# tb/plant.py   behavioural loop around the logic, from a corner's fit
+# tb/plant.py   the loop model around the logic, from a corner's fit
 # ============================================================================
+"""The logic's pins driven by model/loop.py.
+
+Between the logic's events the plant advances the loop model's own filter
+(third order, with the varactor load), oscillator curves (one monotone cubic a
+code), detector (pump current and mismatch of the trim in use, reset pulse,
+leakage, and the zero-charge offset interpolated at vtune) and divider delay,
+all read from one corner's fit, as the loop benches compare them with the
+transistors. This file keeps only the clocking of the logic's pins: events are
+placed in femtoseconds, rounded to the nearest, and the model is advanced to
+the instant that the simulator keeps.
+"""
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+from model.loop import RATIOS, ModelError, Stepper  # noqa: E402
 
 WINDOW = (0.35, 0.85)
 VMID   = 0.60
 CODES  = 8
 MODES  = ("high", "low")
 FITS   = Path(__file__).resolve().parent / "fits"
+FS     = 1e-15
 
 # Varactor gate biases at start-up, from a bias start-up run at tt: the taps
 # follow the bandgap through their bypassed filters and settle with TAP_TAU
@@ -21,6 +41,10 @@ TAP_ERROR = 0.058
 TAP_DELAY = 0.25e-6
 TAP_TAU   = 0.33e-6
 
+# The divider's stages reset low and ripple up on the prescaler's first edge,
+# which comes on average one oscillator cycle after the release
+PRESCALER_WAIT = 1.0
+
 
 class FitError(ValueError):
     pass
@@ -29,56 +53,40 @@ class FitError(ValueError):
 # ----------------------------------------------------------------------------
 # Fit of one corner
 # ----------------------------------------------------------------------------
-def positive(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise FitError(f"{name} must be a positive number, found {value!r}")
-    return float(value)
-
-
 class Fit:
-    """f(code, vtune) of both modes, pump and filter of one corner."""
+    """One corner's fit as the model bench writes it, read through the model's own
+    checks, with each mode's zero-charge offsets."""
 
     def __init__(self, data, source="fit"):
         if not isinstance(data, dict):
             raise FitError(f"{source}: not a JSON object")
         try:
+            measure.check_fit(data)
             self.corner = data["corner"]
-            self.reference_hz = positive(data["reference_hz"], "reference_hz")
-            modes = data["modes"]
-            pump = data["pump"]
-            filter_ = data["filter"]
-        except (KeyError, TypeError) as missing:
-            raise FitError(f"{source}: missing {missing}") from None
+            self.reference_hz = float(data["reference_hz"])
+            modes, pump = data["modes"], data["pump"]
+            self.ratio = {mode: int(modes[mode]["ratio"]) for mode in MODES}
+            self.trim = {mode: list(modes[mode]["trim"]) for mode in MODES}
+            self.divider_delay = {mode: float(modes[mode]["divider_delay_s"]) for mode in MODES}
+            self.curves = {mode: [measure.curve(data, mode, code) for code in range(CODES)] for mode in MODES}
+            self.zero_offsets = {mode: {float(vtune): float(offset)
+                                        for vtune, offset in modes[mode]["zero_offsets"].items()}
+                                 for mode in MODES}
+            for mode in MODES:
+                measure.offset_at(self.zero_offsets[mode], VMID)
+            self.offset_points = {mode: (np.array(sorted(self.zero_offsets[mode])),
+                                         np.array([self.zero_offsets[mode][v] for v in sorted(self.zero_offsets[mode])]))
+                                  for mode in MODES}
+            # Every trim's detector, and the filter, as the loop model takes them
+            self.detector = {trim: measure.parameters(data, "high", 0, trim) for trim in range(CODES)}
+        except ModelError as error:
+            raise FitError(f"{source}: {error}") from None
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise FitError(f"{source}: missing or garbled {error}") from None
         self.source = source
         self.netlist = data.get("netlist", "unknown")
-        self.ratio, self.vtune, self.frequency, self.trim, self.divider_delay = {}, {}, {}, {}, {}
-        for mode in MODES:
-            if mode not in modes:
-                raise FitError(f"{source}: mode {mode} missing")
-            entry = modes[mode]
-            try:
-                ratio = entry["ratio"]
-                vtune = np.array(entry["vtune"], dtype=float)
-                frequency = np.array(entry["frequency_hz"], dtype=float)
-                self.divider_delay[mode] = float(entry.get("divider_delay_s", 0.0))
-            except (KeyError, TypeError, ValueError) as error:
-                raise FitError(f"{source}: {mode} mode: {error}") from None
-            if ratio not in (16, 32):
-                raise FitError(f"{source}: {mode} mode ratio {ratio!r}")
-            if vtune.ndim != 1 or len(vtune) < 2 or np.any(np.diff(vtune) <= 0):
-                raise FitError(f"{source}: {mode} mode vtune points must rise")
-            if frequency.shape != (CODES, len(vtune)) or not np.all(np.isfinite(frequency)) \
-                    or np.any(frequency <= 0):
-                raise FitError(f"{source}: {mode} mode needs {CODES} positive curves of {len(vtune)} points")
-            self.ratio[mode], self.vtune[mode], self.frequency[mode] = ratio, vtune, frequency
-            self.trim[mode] = entry.get("trim")
-        self.unit_a = positive(pump.get("unit_a"), "pump unit_a")
-        self.base_units = positive(pump.get("base_units", 3), "pump base_units")
-        self.reset_s = positive(pump.get("reset_s"), "pump reset_s")
-        self.r1 = positive(filter_.get("r1"), "filter r1")
-        self.c1 = positive(filter_.get("c1"), "filter c1")
-        self.c2 = positive(filter_.get("c2"), "filter c2") + float(filter_.get("c3", 0.0)) \
-            + float(filter_.get("c_load", 0.0))
+        self.leak_a = float(pump["leak_a"])
+        self.reset_s = float(pump["reset_s"])
 
     @classmethod
     def read(cls, path):
@@ -104,10 +112,8 @@ class Fit:
         return fit
 
     def f(self, mode, code, vtune):
-        """Oscillator frequency, held at the window ends."""
-        grid = self.vtune[mode]
-        value = min(max(vtune, WINDOW[0]), WINDOW[1])
-        return float(np.interp(value, grid, self.frequency[mode][code]))
+        """Oscillator frequency of the model's curve."""
+        return float(self.curves[mode][code](vtune))
 
     def reach(self, mode, code):
         ends = (self.f(mode, code, WINDOW[0]), self.f(mode, code, WINDOW[1]))
@@ -116,55 +122,57 @@ class Fit:
     def middle(self, mode, code):
         return self.f(mode, code, VMID)
 
+    def zero_offset(self, mode, vtune):
+        """fb minus reference at zero net charge, at vtune, in seconds, as model/loop.py takes it."""
+        return float(np.interp(vtune, *self.offset_points[mode]))
+
 
 # ----------------------------------------------------------------------------
-# Loop: detector, pump, second-order filter, oscillator and divider
+# Loop: the model's filter and oscillator
 # ----------------------------------------------------------------------------
 class Loop:
-    """Continuous state between events; the pump current is constant in between.
+    """model/loop.py's filter nodes and oscillator phase, with the frequency scaled by
+    a test's factor and by the taps' start-up error.
 
-    vtune sits on C2 (with C3 and the varactor load), which R1 ties to C1. The
-    charge on both and their difference relax in closed form.
-    """
+    The fit's curves end at the window, so the pump's current stops where the
+    filter's input node reaches a window end, as the pump's sources leave
+    saturation there, rather than run on an extrapolated curve."""
 
     def __init__(self, fit):
         self.fit = fit
         self.scale = 1.0
         self.offset = 0.0
-        self.v1 = VMID
-        self.v2 = VMID
-        self.phase = 0.0
-        self.tau = fit.r1 * fit.c1 * fit.c2 / (fit.c1 + fit.c2)
+        self.model = Stepper(fit.detector[0], VMID, compliance=WINDOW)
 
-    def vtune_after(self, current, dt):
-        fit = self.fit
-        total = fit.c1 + fit.c2
-        charge = fit.c1 * self.v1 + fit.c2 * self.v2 + current * dt
-        final = current * self.tau / fit.c2
-        difference = final + (self.v2 - self.v1 - final) * math.exp(-dt / self.tau)
-        v2 = (charge + fit.c1 * difference) / total
-        return v2, v2 - difference
+    @property
+    def phase(self):
+        return self.model.phase
 
-    def advance(self, current, dt, mode, code, running):
-        """Move the filter and the oscillator phase (cycles) on by dt seconds."""
-        if running:
-            points = [self.vtune_after(current, step)[0] for step in (0.0, dt / 2, dt)]
-            rates = [self.frequency(mode, code, v) for v in points]
-            self.phase += dt * (rates[0] + 4 * rates[1] + rates[2]) / 6
-        self.v2, self.v1 = self.vtune_after(current, dt)
-        low, high = WINDOW
-        if not low <= self.v2 <= high:
-            # The pump runs out of compliance: vtune stops at the window end.
-            self.v2 = self.v1 = min(max(self.v2, low), high)
+    @property
+    def vtune(self):
+        return self.model.vtune
 
-    def frequency(self, mode, code, vtune):
-        return self.scale * (1 + self.offset) * self.fit.f(mode, code, vtune)
+    @property
+    def level(self):
+        """The filter's settled level, on C1, which the pump's own ripple hardly moves."""
+        return float(self.model.x[1])
+
+    def frequency(self, mode, code):
+        """f(vtune) of the code in use, with the test's scale and the taps' error."""
+        curve, factor = self.fit.curves[mode][code], self.scale * (1 + self.offset)
+        return lambda vtune: factor * curve(vtune)
+
+    def current(self, trim, up, dn, enabled):
+        """Pump current into the filter: the trim's up and down currents while enabled, and the leakage."""
+        detector = self.fit.detector[trim]
+        return self.fit.leak_a + ((detector.up_a * up - detector.down_a * dn) if enabled else 0.0)
 
     def charge(self):
-        return self.fit.c1 * self.v1 + self.fit.c2 * self.v2
+        detector, x = self.fit.detector[0], self.model.x
+        return detector.c2 * x[0] + detector.c1 * x[1] + (detector.c3 + detector.c_load) * x[2]
 
     def preset(self):
-        self.v1 = self.v2 = VMID
+        self.model.preset(VMID)
 
 
 # ----------------------------------------------------------------------------
@@ -186,20 +194,25 @@ def level(handle):
 class Plant:
     """Reference clock, oscillator, divider and detector around the logic.
 
-    fb is its own clock, made from the oscillator phase, and never from the
-    reference edges. The divider's stages reset low and ripple up on the
-    prescaler's first edge, so its first rising edge comes one oscillator
-    cycle (the prescaler's mean wait) and the fit's divider delay after its
-    release, and every later edge N/2 cycles after the one before. The delay
-    is counted in oscillator cycles at the nominal frequency.
+    fb is its own clock, made from the model's oscillator phase, and never from
+    the reference edges. The divider's first toggle comes PRESCALER_WAIT
+    oscillator cycles after its release and every later one N/2 cycles after the
+    one before; each reaches fb the fit's divider delay after its oscillator
+    edge. The detector sees the later of its inputs delayed by the zero-charge
+    offset at the filter's level (C1) at that instant, as the model's detector
+    does at the lock vtune.
+    Times are integer femtoseconds; the lists hold picoseconds.
     """
+
+    # The logic's outputs change one flop delay after its reference edge, as
+    # in the relock bench's bridges
+    CONTROL_PS = 150
 
     def __init__(self, dut, fit, reference_hz=None, feedback="loop", fixed_hz=None):
         self.dut = dut
         self.fit = fit
         self.loop = Loop(fit)
         self.reference_hz = reference_hz or fit.reference_hz
-        self.half_ps = 0.5e12 / self.reference_hz
         self.feedback = feedback
         self.fixed_hz = fixed_hz
         self.ref_rises = []
@@ -209,44 +222,57 @@ class Plant:
         self.fb_level = 0
         self.up = 0
         self.dn = 0
-
-    # The logic's outputs change one flop delay after its reference edge, as
-    # in the relock bench's bridges
-    CONTROL_PS = 150
-
-    def lead(self, mode):
-        """Oscillator cycles from the divider's release to its first rising edge."""
-        return 1.0 + self.fit.divider_delay[mode] * self.fit.ratio[mode] * self.reference_hz
+        self.now = 0
 
     def controls(self):
         dut = self.dut
         names = ("en_bias", "en_osc", "en_div", "div_rst", "pfd_rst", "en_cp", "preset", "hi")
         values = {name: level(getattr(dut, name)) for name in names}
-        values["h"] = int(dut.h.value) if dut.h.value.is_resolvable else None
-        values["l"] = int(dut.l.value) if dut.l.value.is_resolvable else None
-        values["t"] = int(dut.t.value) if dut.t.value.is_resolvable else None
+        for name in ("h", "l", "t"):
+            value = getattr(dut, name).value
+            values[name] = int(value) if value.is_resolvable else None
         if None in values.values():
             self.unknown.append(sorted(name for name, value in values.items() if value is None))
         return values
 
-    async def run(self):
-        from cocotb.triggers import Timer
-        from cocotb.utils import get_sim_time
+    def set_detector(self, up, dn):
+        if up != self.up:
+            self.up = up
+            self.dut.up.value = up
+        if dn != self.dn:
+            self.dn = dn
+            self.dut.dn.value = dn
 
-        dut = self.dut
-        now = float(get_sim_time("ps"))
-        next_ref = now + self.half_ps
+    async def run(self, wait=None):
+        """Drive the pins for ever; wait(step) lets the simulator move on by step fs."""
+        if wait is None:
+            from cocotb.triggers import Timer
+            from cocotb.utils import get_sim_time
+
+            self.now = int(get_sim_time("fs"))
+
+            async def wait(step):
+                await Timer(step, "fs")
+
+        dut, fit, loop = self.dut, self.fit, self.loop
+        now = self.now
+        half = 0.5 / self.reference_hz / FS
+        ref_start, ref_index = now, 1
+        next_ref = ref_start + half
+        fixed_half = 0.5 / self.fixed_hz / FS if self.fixed_hz else None
+        fixed_next = now + fixed_half if fixed_half else None
         ref_level = 0
-        reset_at = None
+        control_at = reset_at = up_at = dn_at = None
         divider_on = False
-        release_phase = 0.0
-        toggles = 0
-        fixed_next = now + (0.5e12 / self.fixed_hz if self.fixed_hz else 0.0)
-        control_at = None
+        threshold = 0.0
+        toggles = []
         dut.ref_clk.value = 0
         dut.fb.value = 0
         dut.up.value = 0
         dut.dn.value = 0
+
+        def due(moment):
+            return moment is not None and round(moment) <= now
 
         stale = True
         bias_start = None
@@ -257,98 +283,92 @@ class Plant:
                 stale = False
             mode = "high" if c["hi"] else "low"
             code = (c["h"] if c["hi"] else c["l"]) or 0
-            ratio = self.fit.ratio[mode]
+            ratio = fit.ratio[mode]
             oscillating = bool(c["en_osc"]) and self.feedback == "loop"
-            in_reset = bool(c["div_rst"]) or not c["en_div"]
 
             # Divider reset and release
-            if in_reset:
+            if c["div_rst"] or not c["en_div"]:
                 divider_on = False
+                toggles.clear()
                 if self.fb_level and self.feedback == "loop":
                     self.fb_level = 0
                     dut.fb.value = 0
             elif not divider_on and oscillating:
                 divider_on = True
-                release_phase = self.loop.phase
-                toggles = 0
-                self.releases.append(now)
+                threshold = loop.phase + PRESCALER_WAIT
+                self.releases.append(now / 1000)
             if c["preset"]:
-                self.loop.preset()
+                loop.preset()
             if c["pfd_rst"]:
-                reset_at = None
-                if self.up or self.dn:
-                    self.up = self.dn = 0
-                    dut.up.value = 0
-                    dut.dn.value = 0
-
-            # Next event
-            candidates = [next_ref]
-            fb_time = None
-            if self.feedback == "fixed":
-                fb_time = fixed_next
-            elif divider_on and oscillating:
-                wanted = release_phase + self.lead(mode) + toggles * ratio / 2
-                rate = self.loop.frequency(mode, code, self.loop.v2)
-                fb_time = now + max((wanted - self.loop.phase) / rate * 1e12, 0.0)
-            if fb_time is not None:
-                candidates.append(fb_time)
-            if reset_at is not None:
-                candidates.append(reset_at)
-            if control_at is not None:
-                candidates.append(control_at)
-            target = min(candidates)
-            step = max(1, math.ceil(target - now - 1e-6)) if target > now else 0
+                reset_at = up_at = dn_at = None
+                self.set_detector(0, 0)
 
             # Taps settling after the bias starts
             if not c["en_bias"]:
                 bias_start = None
             elif bias_start is None:
                 bias_start = now
-            self.loop.offset = tap_error(None if bias_start is None else (now - bias_start) * 1e-12)
+            loop.offset = tap_error(None if bias_start is None else (now - bias_start) * FS)
 
-            # Filter and oscillator over the interval
-            icp = self.fit.unit_a * (self.fit.base_units + (c["t"] or 0))
-            current = icp * (self.up - self.dn) if c["en_cp"] else 0.0
+            # Next event: the oscillator's next divider toggle, or an edge or read
+            frequency = loop.frequency(mode, code) if oscillating else None
+            current = loop.current(c["t"] or 0, self.up, self.dn, bool(c["en_cp"]))
+            waiting = [next_ref, control_at, reset_at, up_at, dn_at, fixed_next if self.feedback == "fixed" else None,
+                       toggles[0] if toggles else None]
+            horizon = min(moment for moment in waiting if moment is not None)
+            crossing = None
+            if divider_on and oscillating:
+                cycles = threshold - loop.phase
+                found = 0.0 if cycles <= 0 else loop.model.time_to(cycles, current, max(round(horizon) - now, 0) * FS,
+                                                                   frequency)
+                crossing = None if found is None else now + found / FS
+            target = horizon if crossing is None else min(horizon, crossing)
+            step = max(round(target) - now, 0)
             if step:
-                self.loop.advance(current, step * 1e-12, mode, code, oscillating)
-                await Timer(step, "ps")
+                loop.model.advance(current, step * FS, frequency)
+                await wait(step)
                 now += step
-            if control_at is not None and control_at <= now + 0.5:
-                stale = True
-                control_at = None
+                self.now = now
 
             # Events due now
-            if next_ref <= now + 0.5:
+            if due(control_at):
+                stale = True
+                control_at = None
+            if due(crossing):
+                toggles.append(crossing + fit.divider_delay[mode] / FS)
+                threshold += ratio / 2
+            if due(next_ref):
                 ref_level ^= 1
                 dut.ref_clk.value = ref_level
-                next_ref += self.half_ps
+                ref_index += 1
+                next_ref = ref_start + ref_index * half
                 if ref_level:
-                    control_at = now + self.CONTROL_PS
-                    self.ref_rises.append(now)
-                    if not c["pfd_rst"] and not self.up:
-                        self.up = 1
-                        dut.up.value = 1
+                    control_at = now + self.CONTROL_PS * 1000
+                    self.ref_rises.append(now / 1000)
+                    if not c["pfd_rst"] and not self.up and up_at is None:
+                        up_at = now + max(fit.zero_offset(mode, loop.level), 0.0) / FS
             fb_edge = False
-            if self.feedback == "fixed" and fixed_next <= now + 0.5:
-                fixed_next += 0.5e12 / self.fixed_hz
+            if self.feedback == "fixed" and due(fixed_next):
+                fixed_next += fixed_half
                 fb_edge = True
-            elif fb_time is not None and self.feedback == "loop" and divider_on and oscillating:
-                wanted = release_phase + self.lead(mode) + toggles * ratio / 2
-                if self.loop.phase >= wanted - 1e-3:
-                    toggles += 1
-                    fb_edge = True
+            elif self.feedback == "loop" and toggles and due(toggles[0]):
+                toggles.pop(0)
+                fb_edge = True
             if fb_edge:
                 self.fb_level ^= 1
                 dut.fb.value = self.fb_level
                 if self.fb_level:
-                    self.fb_rises.append(now)
-                    if not c["pfd_rst"] and not self.dn:
-                        self.dn = 1
-                        dut.dn.value = 1
-            if reset_at is not None and reset_at <= now + 0.5:
+                    self.fb_rises.append(now / 1000)
+                    if not c["pfd_rst"] and not self.dn and dn_at is None:
+                        dn_at = now + max(-fit.zero_offset(mode, loop.level), 0.0) / FS
+            if due(up_at):
+                up_at = None
+                self.set_detector(1, self.dn)
+            if due(dn_at):
+                dn_at = None
+                self.set_detector(self.up, 1)
+            if due(reset_at):
                 reset_at = None
-                self.up = self.dn = 0
-                dut.up.value = 0
-                dut.dn.value = 0
+                self.set_detector(0, 0)
             if self.up and self.dn and reset_at is None:
-                reset_at = now + self.fit.reset_s * 1e12
+                reset_at = now + fit.reset_s / FS

@@ -43,14 +43,15 @@ async def cold_start(dut, retry):
     enable = await first(dut, lambda: level(dut.en_bias) == 1, 1)
     assert enable is not None, "en_bias never rose"
 
+    began = await first(dut, lambda: level(dut.searching) == 1, 10)
+    assert began is not None, "the search never started"
+    ended = await first(dut, lambda: level(dut.searching) == 0, SEARCH_US)
+    assert ended is not None, "the search never ended"
+
     # Retry: once the search has chosen, the oscillator moves so that the
     # target sits just past the top of that code's reach.
     steps = []
     if retry:
-        ended = await first(dut, lambda: level(dut.searching) == 1, 10)
-        assert ended is not None, "the search never started"
-        ended = await first(dut, lambda: level(dut.searching) == 0, SEARCH_US)
-        assert ended is not None, "the search never ended"
         code = int(dut.code.value)
         target = fit.ratio["high"] * plant.reference_hz
         plant.loop.scale = target / (fit.reach("high", code)[1] * (1 + BEYOND))
@@ -64,7 +65,8 @@ async def cold_start(dut, retry):
     if retry:
         assert steps[1] == steps[0] - 1, f"codes {steps}: the retry did not step once toward the target"
 
-    record = {"fit": FIT, "retry": retry, "codes": steps, "enable_ps": enable, "lock_ps": locked,
+    record = {"fit": FIT, "retry": retry, "codes": steps, "enable_ps": enable, "search_ps": [began, ended],
+              "lock_ps": locked,
               "end_ps": get_sim_time("ps"), "ref_rises_ps": plant.ref_rises, "fb_rises_ps": plant.fb_rises}
     (OUT / f"edges_{'retry' if retry else 'nominal'}.json").write_text(json.dumps(record))
 

@@ -377,7 +377,8 @@ async def standby_wake(dut, corner):
     edges = len(plant.fb_rises)
     await Timer(HOLD_US, "us")
     assert len(plant.fb_rises) == edges, "fb ran in standby"
-    assert abs(plant.loop.charge() - charge) < 1e-18, "filter charge moved in standby"
+    leaked = fit.leak_a * HOLD_US * 1e-6
+    assert abs(plant.loop.charge() - charge - leaked) < 1e-18, "filter charge moved in standby beyond the leakage"
     for name, value in kept.items():
         assert int(getattr(dut, name).value) == value, f"{name} changed in standby"
 
@@ -409,7 +410,7 @@ async def standby_wake(dut, corner):
                           and plant.fb_rises[-1] > plant.releases[-1], 1), "no fb edge after release"
     release = plant.releases[-1]
     edge = max(t for t in plant.ref_rises if t <= release)
-    assert release - edge == plant.CONTROL_PS, f"divider released {release - edge:.0f} ps after a reference edge"
+    assert abs(release - edge - plant.CONTROL_PS) < 1e-3, f"divider released {release - edge:.3f} ps after a reference edge"
     first_fb = min(t for t in plant.fb_rises if t > release)
     assert 0 < first_fb - edge < 0.5e12 / plant.reference_hz, \
         f"first fb edge {first_fb - edge:.0f} ps after the reference edge that released the divider"

@@ -158,3 +158,31 @@ def test_command_prints_no_figure_on_a_bad_fit(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["cold_start.py", str(tmp_path / "absent.json"), "--where", str(tmp_path)])
     assert cold.main() == 1
     assert "cold_start_us" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Bias wait and search time of a run
+# ----------------------------------------------------------------------------
+def write_record(path, **record):
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_phases_of_a_run(tmp_path):
+    path = write_record(tmp_path / "edges.json", enable_ps=1000.0, search_ps=[1001000.0, 3501000.0])
+    found = cold.phases(path)
+    assert found["cold_start_bias_us"] == pytest.approx(1.0)
+    assert found["cold_start_search_us"] == pytest.approx(2.5)
+
+
+def test_phases_out_of_order_fail(tmp_path):
+    path = write_record(tmp_path / "edges.json", enable_ps=1000.0, search_ps=[3501000.0, 1001000.0])
+    with pytest.raises(cold.ColdStartError, match="out of order"):
+        cold.phases(path)
+
+
+def test_phases_without_search_times_fail(tmp_path):
+    with pytest.raises(cold.ColdStartError, match="no search"):
+        cold.phases(write_record(tmp_path / "edges.json", enable_ps=1000.0))
+    with pytest.raises(cold.ColdStartError, match="missing"):
+        cold.phases(tmp_path / "absent.json")

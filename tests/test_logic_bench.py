@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -200,12 +201,13 @@ def fit_data():
     return json.loads((CASES / "logic_fit_tt.json").read_text())
 
 
-def test_fit_interpolates_and_holds_at_the_window_ends():
+def test_fit_gives_the_model_curve_through_its_points():
     fit = plant.Fit(fit_data())
     assert fit.f("high", 2, 0.60) == pytest.approx(6.40e9)
     assert fit.f("high", 2, 0.475) == pytest.approx(6.35e9)
-    assert fit.f("low", 7, 0.95) == pytest.approx(2.875e9)
     assert fit.reach("high", 0) == pytest.approx((6.60e9, 6.80e9))
+    assert fit.zero_offset("high", 0.725) == pytest.approx(12e-12)
+    assert fit.zero_offset("low", 0.20) == pytest.approx(-9e-12)
 
 
 def test_missing_fit_file_fails(tmp_path):
@@ -221,7 +223,7 @@ def test_fit_of_another_corner_fails(tmp_path):
         plant.Fit.load("ss", tmp_path)
 
 
-@pytest.mark.parametrize("damage", ["curve", "nan", "ratio", "pump", "vtune"])
+@pytest.mark.parametrize("damage", ["curve", "nan", "ratio", "pump", "vtune", "offsets", "leak", "three points"])
 def test_garbled_fit_fails(damage):
     data = fit_data()
     high = data["modes"]["high"]
@@ -233,8 +235,15 @@ def test_garbled_fit_fails(damage):
         high["ratio"] = 31
     elif damage == "pump":
         data["pump"]["unit_a"] = -5e-5
+    elif damage == "vtune":
+        high["vtune"] = [0.60, 0.35, 0.70, 0.85]
+    elif damage == "offsets":
+        del data["modes"]["low"]["zero_offsets"]
+    elif damage == "leak":
+        del data["pump"]["leak_a"]
     else:
-        high["vtune"] = [0.60, 0.35, 0.85]
+        high["vtune"] = high["vtune"][:3]
+        high["frequency_hz"] = [row[:3] for row in high["frequency_hz"]]
     with pytest.raises(plant.FitError):
         plant.Fit(data)
 
@@ -243,21 +252,121 @@ def test_filter_holds_the_pump_charge():
     fit = plant.Fit(fit_data())
     loop = plant.Loop(fit)
     before = loop.charge()
-    loop.advance(100e-6, 1e-9, "high", 2, running=False)
+    loop.model.advance(100e-6, 1e-9)
     assert loop.charge() - before == pytest.approx(100e-6 * 1e-9, rel=1e-6)
-    # a long wait shares the charge: both capacitors end at the same voltage
-    loop.advance(0.0, 1e-6, "high", 2, running=False)
-    assert loop.v2 == pytest.approx(loop.v1, abs=1e-9)
-    assert loop.v2 == pytest.approx(0.60 + 100e-15 / (fit.c1 + fit.c2), rel=1e-6)
+    # a long wait shares the charge: every node ends at the same voltage
+    loop.model.advance(0.0, 2e-6)
+    detector = fit.detector[0]
+    total = detector.c1 + detector.c2 + detector.c3 + detector.c_load
+    assert loop.model.x == pytest.approx([0.60 + 100e-15 / total] * 3, rel=1e-6)
+
+
+def test_pump_stops_at_the_window_end():
+    fit = plant.Fit(fit_data())
+    loop = plant.Loop(fit)
+    loop.model.advance(200e-6, 1e-6)
+    assert loop.model.x[0] == pytest.approx(plant.WINDOW[1], abs=1e-3)
+    loop.preset()
+    loop.model.advance(-200e-6, 1e-6)
+    assert loop.model.x[0] == pytest.approx(plant.WINDOW[0], abs=1e-3)
 
 
 def test_oscillator_phase_follows_frequency():
     fit = plant.Fit(fit_data())
     loop = plant.Loop(fit)
-    loop.advance(0.0, 10e-9, "high", 2, running=True)
+    loop.model.advance(0.0, 10e-9, loop.frequency("high", 2))
     assert loop.phase == pytest.approx(64.0, rel=1e-9)
-    loop.advance(0.0, 10e-9, "low", 2, running=False)
+    loop.model.advance(0.0, 10e-9)
     assert loop.phase == pytest.approx(64.0, rel=1e-9)
+    loop.scale = 0.5
+    loop.model.advance(0.0, 10e-9, loop.frequency("high", 2))
+    assert loop.phase == pytest.approx(96.0, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# The plant against the loop model
+# ----------------------------------------------------------------------------
+class Bits:
+    def __init__(self, value):
+        self.value = value
+        self.is_resolvable = True
+
+    def __int__(self):
+        return self.value
+
+
+class Pin:
+    def __init__(self, value=0):
+        self.value = Bits(value)
+
+
+class Stop(Exception):
+    pass
+
+
+def closed_loop_pins(code, trim):
+    pins = {name: Pin(1) for name in ("en_bias", "en_osc", "en_div", "en_cp", "hi")}
+    pins.update({name: Pin(0) for name in ("div_rst", "pfd_rst", "preset", "l", "ref_clk", "fb", "up", "dn")})
+    pins.update(h=Pin(code), t=Pin(trim))
+    return type("Pins", (), pins)()
+
+
+def plant_step(fit, mode, code, step_s, cycles, monkeypatch):
+    """Reference and fb rising edges (s) of the plant from lock with a phase step, taps settled."""
+    import asyncio
+
+    monkeypatch.setattr(plant, "TAP_ERROR", 0.0)
+    trim = fit.trim[mode][code]
+    loop_plant = plant.Plant(closed_loop_pins(code, trim), fit)
+    curve = fit.curves[mode][code]
+    target = fit.ratio[mode] * fit.reference_hz
+    loop_plant.loop.model.preset(curve.vtune_at(target))
+    # The divider is released at 0; its first toggle is placed so that fb follows
+    # reference edge 0 by the step
+    first_fb = 0.5 / fit.reference_hz + step_s
+    monkeypatch.setattr(plant, "PRESCALER_WAIT", target * (first_fb - fit.divider_delay[mode]))
+    end = plant.FS ** -1 * (cycles + 1.5) / fit.reference_hz
+
+    async def wait(step):
+        if loop_plant.now + step > end:
+            raise Stop
+
+    with pytest.raises(Stop):
+        asyncio.run(loop_plant.run(wait))
+    reference = np.array(loop_plant.ref_rises[:cycles + 1]) * 1e-12
+    feedback = np.array(loop_plant.fb_rises[:cycles + 1]) * 1e-12
+    return reference, feedback
+
+
+def model_step(fit_data_, fit, mode, code, step_s, cycles):
+    from model import loop, measure
+
+    params = measure.parameters(fit_data_, mode, code, fit.trim[mode][code])
+    assert params.zero_offsets == fit.zero_offsets[mode]
+    return loop.phase_errors(params, step_s, fit.ratio[mode] / (fit.ratio[mode] * fit.reference_hz), cycles)
+
+
+@pytest.mark.parametrize("source", ["case", "tt"])
+def test_plant_gives_the_model_edges_for_a_phase_step(source, monkeypatch):
+    data = fit_data() if source == "case" else json.loads((ROOT / "tb" / "fits" / "tt.json").read_text())
+    fit = plant.Fit(data)
+    code = 2
+    reference, feedback = plant_step(fit, "high", code, 50e-12, 50, monkeypatch)
+    assert reference.size == feedback.size == 51
+    ours = feedback - reference
+    model = model_step(data, fit, "high", code, 50e-12, 50)
+    assert ours[0] == pytest.approx(50e-12, abs=1e-15)
+    assert abs(ours[-1]) < 0.5 * abs(ours[0]), "the step was not corrected"
+    assert np.max(np.abs(ours - model)) < 0.1e-12
+
+
+def test_plant_step_of_the_other_sign_differs():
+    """The comparison is not blind: a step of the other sign moves every error."""
+    data = fit_data()
+    fit = plant.Fit(data)
+    up = model_step(data, fit, "high", 2, 50e-12, 10)
+    down = model_step(data, fit, "high", 2, -50e-12, 10)
+    assert np.min(np.abs(up - down)) > 1e-12
 
 
 # ----------------------------------------------------------------------------

@@ -268,7 +268,7 @@ The commands below serve daily work. Times are wall minutes on 8 cores, from run
 | `make model MODE=high` | Fits the model to the block runs at `CORNER`, prints bandwidth, phase margin and the jitter estimate, replays a 50 ps phase step and draws doc/model_high_CORNER.png, against the transistors where `make loop` has run. | 13 |
 | `make fits` | Runs the model bench at tt, ss and ff and writes tb/fits/CORNER.json and model/trim_table.json (generated files, committed); `scripts/fits.py --table-only` chooses the table again from the committed fits. `rtl/trim_table.py` then writes rtl/trim_table.svh. | 23 |
 | `make layout` | Draws the bank and the secondary driver, extracts them (`make drawn`, which every bench target runs first), runs `signoff run` on their two configurations and draws doc/layout_bank.png and doc/layout_sec_driver.png. | 1 |
-| `make cocotb` | Installs numpy and cocotb alone into .venv, builds the logic at the fast and slow Liberty delays of its phase-window delay cells and runs the 99 cocotb cases of each build around the fitted plant of every corner, then the Icarus reset test. | 1.5 |
+| `make cocotb` | Installs numpy and cocotb alone into .venv, builds the logic at the fast and slow Liberty delays of its phase-window delay cells and runs the 99 cocotb cases of each build around the plant, which advances the loop model (model/loop.py) from each corner's fit, then the Icarus reset test. | 8 |
 | `make flow` | Runs the logic through the kit's stock OpenROAD flow (ORFS, flow/config.mk) to a routed design on two threads, extracts the routed parasitics, times at slow and fast Liberty one at a time with a 5 % derate, and prints route and antenna violations and worst setup and hold slack. | 4 |
 | `make relock HOLD=100us` | Standby and wake at `CORNER` from the fit of that corner's last model bench run (which it runs first where there is none): 100 us of standby with the bias alone on, the whole IP attached, for the droop of vtune and the varactor gate lines and the standby current; then the wake on the oscillator and divider levels with the logic acting through d_cosim, up to the detector's first comparison; then the loop model to +-20 ps. | 11 |
 | `make datasheet REPORTS=DIR` | Writes doc/datasheet.rst from the report.json files of a whole `signoff run` under DIR (build/signoff by default): design, ports, modes, registers and the results, each figure marked model, schematic or extracted with its run, each verdict the report's own. `DATASHEET_FLAGS` takes `--commit`, `--date`, `--ci` and `--draft`. | under 1 |
@@ -304,7 +304,7 @@ The folders below hold the design and its verification.
 | regainclock/ | measurement code shared by the benches |
 | model/ | loop model, its fit to the blocks, the jitter and supply-jitter estimates, the trim table |
 | rtl/ | logic in SystemVerilog on sg13g2_stdcell |
-| tb/ | cocotb cases, the behavioural plant, the Icarus reset test, the fitted plant of each corner |
+| tb/ | cocotb cases, the plant that drives the logic's pins from the loop model, the Icarus reset test, the fit of each corner |
 | signoff/ | regainclock.toml, bank.toml and sec_driver.toml, the locked limits and the pending list |
 | doc/ | design review, design failures, plots (tuning, lock, model, phase noise, layout) |
 | tests/ | unit tests of the measurement code and the model; tests/cases/ holds their inputs, tests/faults/ the planted faults |
