@@ -109,6 +109,19 @@ def pump_bias(trim, where=None):
 CONVERGENCE = ".option rshunt=1e10"
 
 
+def expected_current(trim):
+    """Pump current in A at a trim, from the pump reference at this operating point.
+
+    The pump gives the trim's units of its reference, which pump.UNIT_CURRENT
+    names at its design value. The searches step, and the sweeps judge their
+    slope, against this current and not the design's, so that a pump reference
+    twice its design still gives offsets and the model's rows judge the loop."""
+    reference = -pump_bias(trim)["ib_cp"]
+    if not (np.isfinite(reference) and reference > 0):
+        raise pump.MeasureError(f"the pump reference at the operating point is {reference!r} A")
+    return pump.pump_current(trim) * reference / pump.UNIT_CURRENT
+
+
 def bias_stand_in(values):
     """Sources in the bias block's place: the pump's reference from vdd, the rest of its draw beside it."""
     reference, supply = -values["ib_cp"], values["supply"]
@@ -310,12 +323,12 @@ def sweep_offset(path, trim):
     errors = edges.phase_errors(reference, feedback, 1 / REFERENCE)
     charges = pump.period_charges(time, columns["current"], reference, 1 / REFERENCE)
     steady = [k for k in range(1, len(SWEEP)) if SWEEP[k] == SWEEP[k - 1]]
-    return pump.swept_offset(errors[steady], charges[steady], pump.pump_current(trim))
+    return pump.swept_offset(errors[steady], charges[steady], expected_current(trim))
 
 
 def lock_offset(result, trim):
     """Zero-charge offset at the lock search's best run, one step along the pump current."""
-    return result["error"] - result["charge"] / pump.pump_current(trim)
+    return result["error"] - result["charge"] / expected_current(trim)
 
 
 def lock_run(mode, trim, timing, error):
@@ -338,7 +351,7 @@ def lock_run(mode, trim, timing, error):
 
 def lock(mode, trim, timing, start):
     """Short secant search, from start, for the reference placement with zero net charge a period."""
-    current = pump.pump_current(trim)
+    current = expected_current(trim)
     runs = [lock_run(mode, trim, timing, start)]
     while abs(runs[-1]["charge"]) > current * CLOSE and len(runs) < SEARCH_RUNS:
         offset = pump.next_offset([(run["offset"], run["charge"]) for run in runs], current)

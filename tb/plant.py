@@ -20,7 +20,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
+# The root goes first even where PYTHONPATH lists it already: behind a bench's
+# own folder, benches/model.py would stand in for the model package.
+if sys.path[0] != str(ROOT):
     sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402

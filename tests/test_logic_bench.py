@@ -399,3 +399,14 @@ def test_header_outside_a_repository_is_from_the_working_tree(tmp_path):
     source.write_text("{}")
     assert trim_table.origin(source, tmp_path) == "trim_table.json from the working tree"
     assert trim_table.origin(source, tmp_path / "elsewhere") == f"{source} from the working tree"
+
+
+def test_plant_imports_the_model_package_behind_a_bench_folder():
+    """A bench's folder comes first on the path and PYTHONPATH lists the root behind it,
+    as in signoff's fault runs: the plant must still reach model/, not benches/model.py."""
+    script = ("import sys; sys.path[:0] = ['tb', 'benches']; import plant; "
+              "print(plant.measure.__file__)")
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"}, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert Path(done.stdout.strip()) == ROOT / "model" / "measure.py"

@@ -97,3 +97,28 @@ def test_corner_temperature_of_a_garbled_file_raises(tmp_path):
 
 def test_corner_temperature_of_the_locked_file():
     assert BENCH.corner_temperature("ss") == 125 and BENCH.corner_temperature("ff") == -40
+
+
+@pytest.mark.parametrize("reference, trim, expected", [(50e-6, 2, 250e-6), (100e-6, 2, 500e-6), (45e-6, 7, 450e-6)])
+def test_expected_current_follows_the_pump_reference(monkeypatch, reference, trim, expected):
+    monkeypatch.setattr(BENCH, "pump_bias", lambda trim: {"ib_cp": -reference, "supply": 1e-3})
+    assert BENCH.expected_current(trim) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value", [0.0, 50e-6, math.nan])
+def test_expected_current_of_a_garbled_reference_raises(monkeypatch, value):
+    # The block sources its reference: a positive or zero ib_cp, or none, is garbled
+    monkeypatch.setattr(BENCH, "pump_bias", lambda trim: {"ib_cp": value, "supply": 1e-3})
+    with pytest.raises(pump.MeasureError):
+        BENCH.expected_current(2)
+
+
+def test_sweep_of_a_doubled_pump_reads_against_its_own_reference():
+    """A pump reference twice its design gives twice the slope, which a sweep judged
+    against the design current would call garbled; against the reference it holds."""
+    errors = [-30e-12, -10e-12, 10e-12, 30e-12]
+    current = 2 * pump.pump_current(2)
+    charges = [current * (error - 4e-12) for error in errors]
+    with pytest.raises(pump.MeasureError):
+        pump.swept_offset(errors, [2.6 / 2 * charge for charge in charges], pump.pump_current(2))
+    assert pump.swept_offset(errors, charges, current) == pytest.approx(4e-12)

@@ -12,4 +12,10 @@
 
 **Fix.** Attempt 3's transmission gates, in circuits/varactor.sp, driven from the logic and not from a timer on en. With the timer on en, the osc bench at tt (`signoff sim`, 2026-12-24) read low_modal_q 6.83 and high_modal_q 4.87 in place of 8.235 and 5.19, low_mode_gain 2.67 in place of 3.01 and held_code_margin 0.115 %: the bench measures the tank with the core's enable low, and the timer closed the gates' bypass there, loading each winding through about 1.5 kohm a gate. The sequencer now drives a port of its own, gate_set, high while the core is off and for four reference cycles (20 ns) after it starts (SET_CYCLES), and every bench that holds the oscillator without the logic ties it low.
 
-**Left open.** The charge that the gates take from the core's step still lands on the taps' 20 pF and lifts them by about 38 mV (ss, low mode), which their 10 kHz filters bring back in about 16 us. That is the -0.7 % that remains at the first comparison; the loop model takes it as a fixed offset, which it is for the 1.5 us that relock lasts. A tap filter bypassed together with the gates, or a gate line held through standby, would remove it. The wake runs cost 4 to 9 CPU-minutes a mode and corner, most of it the wake run's 110 ns of oscillator and divider before the detector starts.
+**Whole CI run** (clean clone of commit 20c3d23, 2026-12-25, schematic, the plant and relock on model/loop.py with pump compliance and the detector's offset at the filter's level): relock_us 1.17 us at tt, 1.55 us at ss and 0.87 us at ff, each in low mode (high mode 0.27, 0.765 and 0.35 us). The low-mode oscillator stood 0.65 % (tt), 0.65 % (ss) and 0.66 % (ff) below the target at the first comparison, and the wake's first compared fb edge lay 726, 914 and 694 ps after its reference edge. On the model alone (the ss fit and wake of that run), the same start with no frequency offset relocks in 0.905 us and with -0.3 % in 0.665 us: the offset, not the phase step, sets the time.
+
+**Cause of the offset, measured.** The earlier reading, that the lift of the taps is all of it, was wrong. In the ss low-mode wake run of that CI run the taps rose 30 to 38 mV within 40 ns of the core's start; the primary's common mode went from 0.14 to 0.51 V between 40 and 60 ns; and the slice-0 gate, averaged over 2 ns, stood 167 mV above its tap at 60 ns, while gate_set still closed its transmission gate, and 70 to 90 mV above it from 100 ns to the end of the run. So the transmission gate does not hold the gate at its tap through the start: either it conducts more on one half of the growing swing, or it lags the common mode's rise of about 25 mV a nanosecond (its 1 to 2 kohm on about 1.6 pF is near 2.4 ns); these two were not separated. Once it opens, the 100 kohm resistor brings the gate down with a time constant near 150 ns (an estimate from the resistor and the coupling capacitor). The frequency rose with it, 3.1754 GHz at 80 ns and 3.1792 GHz at 140 ns.
+
+**Attempt 4.** Tap filter capacitors 60 pF in place of 20 pF (scratch copy of the CI run's ss netlist, `benches/relock.py --from`, 2026-12-25): the taps rose 11 to 16 mV, the low-mode offset fell from -0.65 to -0.50 %, and relock_us was 1.335 us at ss (low mode; high mode 0.99 us, from a wake error of 1266 ps). So the taps' lift is about 0.15 % of the 0.65 %. Not landed: the capacitors make the tap string's slow mode, the longest part of the bias block's start-up (doc/failures/bias-start-up-time.md), and three times the capacitance would about double it, against the 1 us that cold start needs; they would also add about 0.08 mm2.
+
+**Left open.** relock stays in signoff/pending at 1.55 us (ss, low mode). What would meet it is a gate line that comes back to its tap within tens of nanoseconds after the core starts without being pumped by its switch: a hold whose conduction does not depend on the swing's sign (a resistor of a few kohm switched in beside the 100 kohm for the run-up, or a switch on the gate's low-swing side), together with a tap filter bypassed for the run-up. The run-up of 48 cycles (attempt 2) would also let the gates come back, at three times the wake run's cost. The wake runs cost 5 to 8 CPU-minutes a mode and corner (481 and 350 CPU-seconds in high and low mode at tt in the CI run above), twice over because the fault that moves a model row reruns the model bench.
