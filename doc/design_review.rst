@@ -612,4 +612,9 @@ output gate_set and a varactor with three more ports (set, setb, vdd) than the
 plan's, which gave 1.055, 1.335 and 0.835 us at tt, ss and ff in
 `benches/relock.py` runs from each corner's model bench folder with a timer on
 en in place of gate_set (doc/failures/relock-gate-kick.md). Row relock covers
-both.
+both. With gate_set and the plant's model the clean-clone CI run of commit
+a99d33c gave 1.17, 1.545 and 0.87 us at tt, ss and ff (low mode), so relock
+misses at ss and stands in signoff/pending: the varactor gates still stand
+70 to 170 mV above their taps when the detector starts, which their
+transmission gates do not hold off, and the low-mode oscillator runs 0.65 %
+slow (the same note gives the measurements and a fourth attempt).

@@ -23,6 +23,8 @@ RULE = re.compile(r"^#\s*-{20,}\s*$")
 # Benches whose figures come from the fitted loop model: the model bench
 # itself, and the logic bench whose cases close the logic around it
 MODEL_BENCHES = ("model", "logic")
+# The flow times the routed logic with its extracted parasitics
+ROUTED_BENCHES = ("flow",)
 ESTIMATE = "model.jitter"
 NETLISTS = {"schematic": {"schematic"}, "extracted": {"configured", "layout"}}
 
@@ -111,15 +113,15 @@ PLOTS = (
      "High-mode settling at tt, phase error and vtune. The oscillator and divider are behavioural and fitted "
      "to that corner's runs, and the detector, pump, filter and bias are transistors. The shaded tail is "
      "where the residual error is judged. Drawn from the loop_high folder of the clean-clone CI run of "
-     "commit 793c117 (bank and secondary driver extracted)."),
+     "commit a99d33c (schematic, bank and secondary driver extracted)."),
     ("phase_noise_tt.png",
      "High-mode phase noise at tt by source, an estimate from .noise and the impulse sensitivity function "
-     "shaped by the loop. Drawn by the model bench at tt on the schematic of commit 10ae3d7 "
+     "shaped by the loop. Drawn by the model bench at tt in the clean-clone CI run of commit a99d33c "
      "(model, estimate)."),
     ("model_high_tt.png",
      "Model against transistors at tt on a 50 ps phase step in high mode, the whole response of the model "
      "on the left and the first ten reference cycles against the transistor run on the right. Drawn from "
-     "the model and loop_high folders of the clean-clone CI run of commit 793c117 (model, and transistors "
+     "the model and loop_high folders of the clean-clone CI run of commit a99d33c (model, and transistors "
      "with the bank and secondary driver extracted)."),
     ("layout_bank.png",
      "Layout of the switched capacitor bank, drawn by make layout from the layout of commit 1e28d2b."),
@@ -323,6 +325,8 @@ class Marks:
         bench = figure.split(".")[0]
         if bench in MODEL_BENCHES:
             return "model"
+        if bench in ROUTED_BENCHES:
+            return "extracted"
         if bench in self.drawn:
             return "extracted"
         held = self.cells(bench)
@@ -331,9 +335,17 @@ class Marks:
         return "extracted" if held & self.drawn else "schematic"
 
     def label(self, figure, found):
-        """The mark of a row's figures, checked against the netlists that the run names."""
+        """The mark of a row's figures, checked against the netlists that the run names.
+
+        signoff names a run schematic when any block that it holds has no layout,
+        so a bench that holds the drawn blocks beside schematic ones is marked
+        schematic with the drawn blocks it extracted named."""
         kind = self.mark(figure)
         named = {netlist for pairs in found.values() for _, netlist in pairs}
+        if kind == "extracted" and named == NETLISTS["schematic"]:
+            drawn = sorted(self.cells(figure.split(".")[0]) & self.drawn)
+            if drawn:
+                return f"schematic, {' and '.join(drawn)} extracted"
         if kind in NETLISTS and not named <= NETLISTS[kind]:
             raise ReportError(f"{figure}: marked {kind}, but the run simulated {', '.join(sorted(named))} netlists")
         return kind + (", estimate" if figure.startswith(ESTIMATE) else "")

@@ -140,7 +140,9 @@ def verdicts(data, names):
             else:
                 raise ReportError(f"row {name}: status {status!r} in the report of {data['name']}")
         elif name in stretch:
-            found[name] = ({"met": "stretch met", "missed": "stretch missed"}.get(stretch[name], stretch[name]), "")
+            # A stretch row with no limit is "measured" in the note: a reported figure
+            found[name] = ({"met": "stretch met", "missed": "stretch missed",
+                            "measured": "reported"}.get(stretch[name], stretch[name]), "")
         else:
             raise ReportError(f"row {name} is not in the report of {data['name']}")
     return found

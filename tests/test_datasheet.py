@@ -166,6 +166,7 @@ def test_marks_of_the_project_configuration():
     assert marks.mark("chain.chain_mvpp") == "extracted"
     assert marks.mark("divider.high_ratio") == "schematic"
     assert marks.mark("pump.mismatch_pct") == "schematic"
+    assert marks.mark("flow.setup_slack_slow_ns") == "extracted"
 
 
 def test_mark_against_the_netlists_of_the_run(runs, plots):
@@ -186,9 +187,9 @@ def test_figures_of_a_bench_not_configured_fail(runs, plots, tmp_path):
 
 def test_bench_with_no_cell_has_no_mark(tmp_path):
     config = tmp_path / "bare.toml"
-    config.write_text('[library]\ncells = ["cp"]\n[[bench]]\nname = "flow"\ncommand = "true"\n')
-    with pytest.raises(ReportError, match="bench flow holds no cell"):
-        datasheet.Marks(config).mark("flow.route_violations")
+    config.write_text('[library]\ncells = ["cp"]\n[[bench]]\nname = "notes"\ncommand = "true"\n')
+    with pytest.raises(ReportError, match="bench notes holds no cell"):
+        datasheet.Marks(config).mark("notes.route_violations")
 
 
 # ----------------------------------------------------------------------------
@@ -292,3 +293,13 @@ def test_command_exits_non_zero_and_writes_nothing(tmp_path):
                            "--output", str(output), "--commit", "abc1234"], capture_output=True, text=True)
     assert done.returncode != 0 and "no report" in done.stderr
     assert not output.exists()
+
+
+def test_run_named_schematic_beside_drawn_blocks(runs, plots):
+    """A bench that holds the drawn tile beside schematic blocks is named schematic by
+    the run: its figures are marked schematic with the extracted block named."""
+    values = runs / "small" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",GHz,configured", ",GHz,schematic"))
+    found = table_rows(write(runs, plots))
+    assert found["``band_top``"][0][-2:] == ["schematic, tile extracted", "met"]
+    assert found["``divide``"][0][-2:] == ["schematic", "met"]

@@ -199,3 +199,12 @@ def test_command_exits_non_zero_without_a_report(tmp_path):
                            "--readme", str(readme)], capture_output=True, text=True)
     assert done.returncode != 0 and "no report" in done.stderr
     assert readme.read_text() == f"{results.START}\n{results.END}\n"
+
+
+def test_stretch_row_with_no_limit_is_reported(run_copy):
+    # signoff's note for a stretch row with no limit says "measured", as for driver power
+    def measured(data):
+        notes = data["checks"]["spec"]["notes"]
+        notes[1] = notes[1].replace(", met on", ", measured on")
+    edit_report(run_copy, measured)
+    assert table_rows(results.table(CONFIG, run_copy, "run"))["jitter_stretch"][-1] == "reported"

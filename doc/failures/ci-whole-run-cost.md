@@ -191,13 +191,50 @@ commit 793c117. That run took 37.3 wall minutes and 250.6 CPU-minutes, and the o
 third. Drawing and extracting both blocks takes under a minute. Every bench ended within half of
 its minutes limit, loop_high at tt the longest at 18.1 of 90.
 
-**Still open.** The run stays above 150 CPU-minutes: 207.2 on the faster machine, and
-about twice that on the earlier one. The loop benches are 44 % of it, and in each the transistor run of about 85 ns
-of the whole IP (5 to 9 CPU-minutes) and the settling run (2 to 4) are most; then the osc bench's
-65 to 90 oscillator runs a corner, and the model bench twice over, once for its rows and once for
-the bias fault. What would bring it down, in the order of what it saves: a start of the oscillator
-that settles within a few nanoseconds (the core's tail line, the secondary driver's tail gate line
-and the coupled gates), which would let the transistor run's 30 ns warm-up and every frequency
-run shorten; a leaner charge pump and detector (the trim decode and group enables are static logic
-evaluated at every step; the pump is 196 of the whole IP's 530 transistors); and the tuning-path
-sensitivity runs on the stand-in.
+**With the flow, relock and cold start** (clean clones of commits 6f78e32, 20c3d23 and a99d33c,
+2026-12-24 and 2026-12-25). The model bench now runs relock (a 100 us standby run and a 150 ns wake
+run of the whole IP with the logic in d_cosim, in each mode) and cold start (the logic on its plant),
+and the flow and logic benches run beside the rest:
+
+- Commit 6f78e32: the high-mode wake runs passed their 15-minute bound at every corner, the model
+  bench gave no figure, and the spec check passed 94 of 104 items in 2451 s, SIGNOFF FAIL
+  (doc/failures/relock-wake-run-time.md).
+- Commit 20c3d23: 48.7 wall minutes and 325.2 CPU-minutes, SIGNOFF FAIL: relock missed at ss
+  (1.55 us) and two faults crashed their benches (doc/failures/ci-fault-runs-crash.md), so the
+  faults took only 10.2 minutes.
+- Commit a99d33c: 56.5 wall minutes and 360.0 CPU-minutes, SIGNOFF OPEN, with 99 of 104 items and
+  every fail on signoff/pending. The spec check took 36.7 minutes and the three faults 18.9 more,
+  all caught. Wall minutes of each bench from its files' times, and the CPU minutes that its ngspice
+  runs logged:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 12.0 wall, 15.1 CPU | 14.7, 18.9 | 15.2, 19.4 |
+| model | 29.7, 33.2 | 24.3, 23.6 | 23.0, 21.8 |
+| model, the fault's rerun | 12.7, 26.8 | 9.8, 19.3 | 9.0, 16.4 |
+| spur | 5.6, 4.3 (five samples 2.4 to 2.8 wall, 7.2 CPU in all) | 5.6, 4.3; at -40 C 1.8, 3.4 | 5.5, 4.4 |
+| loop_high | 23.1, 19.3 | 21.4, 18.8 | 19.9, 18.1 |
+| loop_low | 16.6, 14.8 | 15.6, 14.6 | 11.6, 13.6 |
+| chain | 0.9 and 1.7 wall (two runs) | 0.8 and 1.5 | 0.8 and 1.5 |
+| divider, driver, pump | 0.8, 0.2, 0.2 wall | 0.9, 0.3, 0.2 | 1.1, 0.2, 0.3 |
+| logic, flow | 5.8 and 5.0 wall (no corner) | | |
+
+The model bench grew from 29.9 to 78.6 CPU-minutes over the three corners, and its fault's rerun
+from 23.0 to 62.5: the two wake runs of a corner took 13.9 (tt), 11.6 (ss) and 13.5 (ff)
+CPU-minutes, and 9.8 to 11.1 again in the rerun. A relative tolerance of 3e-3 in the high-mode wake
+deck at tt took 235 CPU-seconds in place of about 420 alone, but the run stopped on a too-small
+step at 132 ns (scratch copy of the CI run's deck, 2026-12-25), so it is not used. The wall time
+past 40 minutes comes from the model bench at tt (29.7 minutes, its wake runs last) and the faults'
+rerun of it after the spec check. Every bench ended within half of its minutes limit.
+
+**Still open.** The run of commit a99d33c took 360.0 CPU-minutes and 56.5 wall minutes, past
+both the 150 and the 40. The model bench and its fault's rerun are 39 % of it (141.1 logged
+CPU-minutes), most of that the relock wake runs (the oscillator and divider levels and the bias block with the logic in d_cosim); the loop benches 28 % (99.2), in each the
+transistor run of about 85 ns of the whole IP and the settling run; then the osc bench's 90 to 123
+oscillator runs a corner (53.4). What would bring it down, in the order of what it saves: a wake
+run whose oscillator settles within the run-up (doc/failures/relock-gate-kick.md), so that its
+110 ns before the detector's first comparison could shorten; a start of the oscillator that settles within a few nanoseconds (the core's tail line,
+the secondary driver's tail gate line and the coupled gates), which would let the transistor run's
+30 ns warm-up and every frequency run shorten; a fault that moves a model row and reruns less of
+the model bench; a leaner charge pump and detector (the pump is 196 of the whole IP's 530
+transistors); and the tuning-path sensitivity runs on the stand-in.
