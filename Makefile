@@ -5,7 +5,7 @@ PYTHON   := .venv/bin/python
 CONFIG   := signoff/regainclock.toml
 CORNER   ?= tt
 
-.PHONY: all loop loop-low osc spur driver divider test check tools clean
+.PHONY: all loop loop-low osc spur driver divider bias test check tools clean
 
 all: check
 
@@ -87,7 +87,7 @@ flow: tools
 # ----------------------------------------------------------------------------
 # Block benches, one corner
 # ----------------------------------------------------------------------------
-osc spur driver divider: drawn
+osc spur driver divider bias: drawn
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Crossings outside the three corners, runs A to D of doc/crossings.rst

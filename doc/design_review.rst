@@ -367,7 +367,7 @@ with its fix and cover.
        pair lies on one side of the target, and a 768-cycle lock wait. The
        search takes 1.97 to 2.88 us over the corners' fits. The 144
        cycles, rather than 128, keep the held-code margin positive at ff.
-       The bias wait of R30 and R39 still adds 6.4 us to cold start.
+       The bias wait of R30 and R39 added 6.4 us to cold start, now 1.8 us.
      - cocotb cases search_time and every search's 3 us check (row
        logic_bench); stretch row cold_start; logic-search-time.md
    * - R26
@@ -405,9 +405,9 @@ with its fix and cover.
      - A slow tap filter would still be settling while the search counts.
      - medium
      - Pass gates short the tap filters until a timer in the reference
-       runs out (5.9 to 12.8 us), and the sequencer waits 1280 reference
-       cycles (6.4 us) after bias start, because the bandgap itself needs
-       2 to 6.6 us to settle.
+       runs out (now 1.81 to 2.90 us), and the sequencer waits 360
+       reference cycles (1.8 us) after bias start, because the bias block
+       needs 0.97 to 1.45 us to settle (bias bench, 2026-12-25).
      - cocotb case search_after_taps (row logic_bench);
        logic-search-before-bias-settles.md
    * - R31
@@ -531,10 +531,21 @@ table says where each stands.
      - The sequencer waits 1280 reference cycles (6.4 us) for the bandgap,
        so cold start is above 9 us before any retry.
      - medium
-     - None yet. The bias block is to settle within 1 us at every corner
-       and crossing, and BIAS_CYCLES is to follow from that figure.
-     - stretch row cold_start (9.0 to 10.4 us on the plant with the
-       committed fits)
+     - Open. The reference now has a stronger start-up, a 16 uA amplifier
+       on 8 pF, a doubled tap string (+134 uA) and a timer on rppd, and
+       settles in 0.97 to 1.45 us against 2.3 to 9.9 us, missing 1 us at
+       tt, ff and both crossings (and at tt and -40 C, no row). The
+       sequencer's bias wait is now 360 reference cycles (1.8 us), 0.35 us
+       over the slowest run, and the search's first count then starts
+       with the frequency within 0.01 % of its settled value. The tail is the string's slowest mode,
+       which the start-up's current overshoot fills by a different amount at
+       each corner. Eight further attempts met 1 us at no more than two of
+       the five runs (doc/failures/bias-start-up-time.md). The committed
+       timer closed the tap filters 5.9 us before the taps settled at ff and
+       125 C, and the rppd timer now opens 0.54 us or more after them.
+     - bias bench rows bias_settling, bias_settling_slow_cold and
+       bias_settling_fast_hot (pending) and bias_timer_margin; stretch row
+       cold_start; cocotb case search_after_taps (row logic_bench)
    * - R40
      - The secondary driver's tail line gives 0.242 of the 0.305 ps of
        jitter at tt, because its gate line sits behind no filter of its
@@ -590,7 +601,11 @@ table says where each stands.
      - medium
      - cold_start is timed from enable to the detector's phase error
        within +-20 ps and staying there on a start with no retry, and the
-       one-retry case is printed beside it as cold_start_retry_us.
+       one-retry case is printed beside it as cold_start_retry_us. With
+       the faster bias block and a 360-cycle wait, cold start takes 5.06 to
+       5.57 us on the committed fits (benches/cold_start.py, 2026-12-25);
+       a long bit-0 count and a shorter settle after each code change did
+       not bring it under 5 us (doc/failures/cold-start-time.md).
      - stretch row cold_start (model bench)
    * - R48
      - The plant stepped in whole picoseconds rounded up, which moves a

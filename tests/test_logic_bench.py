@@ -316,6 +316,7 @@ def plant_step(fit, mode, code, step_s, cycles, monkeypatch):
     import asyncio
 
     monkeypatch.setattr(plant, "TAP_ERROR", 0.0)
+    monkeypatch.setattr(plant, "TAP_TAIL", 0.0)
     trim = fit.trim[mode][code]
     loop_plant = plant.Plant(closed_loop_pins(code, trim), fit)
     curve = fit.curves[mode][code]

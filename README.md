@@ -32,13 +32,13 @@ Each gate bias leaves the reference through a 10 kHz filter (0.8 Mohm rhigh onto
 because the bandgap amplifier's noise from 100 kHz to 1 MHz moves the varactors where the
 loop removes little of it. The gate line of the bias block's sink mirror, which feeds the
 core's and the secondary driver's tails, is filtered the same way. Pass gates short the
-filter resistors until a start timer in the reference runs out (7.6 us after the bias is
-enabled at tt, 5.9 to 12.8 us over the corners and the slow-cold crossing), so the taps
-and the mirror follow the bandgap while it settles. The bandgap is slowest at ss and
-125 C, where its taps come within 2 mV 6.6 us after enable, so the sequencer holds the
-band search for 1280 reference cycles (6.4 us) after it enables the bias, and cold start
-pays this wait. The search may then run with the filters still bypassed. The bias stays
-on in standby, so wake and mode changes do not wait.
+filter resistors until a start timer in the reference runs out (1.81 to 2.90 us after the
+bias is enabled over the corners and the crossings at -40 and 125 C), so the taps and the
+mirror follow the bandgap while it settles. The bias block comes within its bands (every
+current within 1 %, every tap within 2 mV) 0.97 to 1.45 us after enable, slowest at tt and
+-40 C, so the sequencer holds the band search for 360 reference cycles (1.8 us) after it
+enables the bias, and cold start pays this wait. The search may then run with the filters
+still bypassed. The bias stays on in standby, so wake and mode changes do not wait.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices in
 circuits/, one block a file, with the reason for each size beside the device
@@ -281,8 +281,8 @@ The commands below serve daily work. Times are wall minutes on 8 cores, from run
 | `make datasheet REPORTS=DIR` | Writes doc/datasheet.rst from the report.json files of a whole `signoff run` under DIR (build/signoff by default): design, ports, modes, registers and the results, each figure marked model, schematic or extracted with its run, each verdict the report's own. `DATASHEET_FLAGS` takes `--commit`, `--date`, `--ci` and `--draft`. | under 1 |
 | `make check` | Runs the unit tests, `make drawn` and `signoff run` on every configuration in signoff/, as CI does. | 49 to 57 |
 
-`make osc`, `make spur`, `make driver` and `make divider` run one block bench at
-`CORNER`. `make crossings BENCH=NAME` runs one block bench at the four crossings
+`make osc`, `make spur`, `make driver`, `make divider` and `make bias` run one block bench at
+`CORNER` (the bias bench also at the -40 and 125 C that its crossing rows name). `make crossings BENCH=NAME` runs one block bench at the four crossings
 of doc/crossings.rst (slow and cold, fast and hot at 1.14 V, and each process
 corner with the other passives), and `scripts/code_interpolation.py FOLDER`
 compares the model's interpolated bank codes with an osc bench run's simulated
@@ -305,7 +305,7 @@ The folders below hold the design and its verification.
 |---|---|
 | circuits/ | one leaf block a file; levels/ holds the oscillator, divider and pll levels |
 | layout/ | the bank's and the secondary driver's klayout.db scripts, the finger merge of their extraction, the layout plot |
-| benches/ | ngspice decks and the Python command benches (osc, spur, model, loop, logic, relock, cold start) |
+| benches/ | ngspice decks and the Python command benches (osc, spur, model, loop, logic, relock, cold start, bias) |
 | flow/ | the logic's ORFS configuration, SDC, the flow script and the flow bench |
 | scripts/ | fits, trim table, results table and datasheet generators |
 | regainclock/ | measurement code shared by the benches |
