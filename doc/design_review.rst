@@ -542,7 +542,9 @@ table says where each stands.
        each corner. Eight further attempts met 1 us at no more than two of
        the five runs (doc/failures/bias-start-up-time.md). The committed
        timer closed the tap filters 5.9 us before the taps settled at ff and
-       125 C, and the rppd timer now opens 0.54 us or more after them.
+       125 C, and the rppd timer now opens 0.54 us or more after them. The
+       clean-clone CI run of commit 8426d7e gave the same figures, and cold
+       start 5.05 to 5.58 us in the model bench.
      - bias bench rows bias_settling, bias_settling_slow_cold and
        bias_settling_fast_hot (pending) and bias_timer_margin; stretch row
        cold_start; cocotb case search_after_taps (row logic_bench)
@@ -558,7 +560,10 @@ table says where each stands.
      - CI took 225.5 CPU-minutes on 8 cores, about 113 minutes on 2.
      - high
      - Each bench gets a CPU budget (R46). The flow and relock added here
-       are charged to the rest and to the model bench.
+       are charged to the rest and to the model bench. Open: the
+       clean-clone CI run of commit 8426d7e took 353.2 CPU-minutes and 55.0
+       wall minutes, the model bench and its fault's rerun 138.2 of them,
+       most in the relock wake runs.
      - ci_cost in signoff/pending; doc/failures/ci-whole-run-cost.md
    * - R42
      - The pump's zero-charge offset reaches 21 ps at ss, because each

@@ -77,3 +77,5 @@ Attempt 4 kept one string (118 uA) and added a replica of the string at a sixtee
 **Left open.** The rows bias_settling, bias_settling_slow_cold and bias_settling_fast_hot stand in signoff/pending, and the sequencer's bias wait, 1280 reference cycles (6.4 us) before, is now 360 cycles (1.8 us): 0.35 us over the slowest run, tt at -40 C (1.45 us, signoff sim at tt with --at temp=-40, schematic, 2026-12-25). The timer opens at 1.81 us or later, so the filters' bypass is still closed when the search's first count starts. From the same runs, 0.058 times the taps' summed error over their summed values (the high mode's sensitivity to the taps, code 2) was at most 5.75e-3 at 0.5 us, 7.6e-4 at 1.0 us and 8.2e-5 at 1.6 us, each at tt and -40 C, so the search's first count starts with the frequency within 0.01 % of its settled value against the 0.1 % asked; the logic's plant takes its tap tail from these figures. Meeting 1 us needs the string's slow mode shortened or cancelled at every run: more string current, smaller filter capacitors (a noise change), or a string regulator with a two-stage comparator behind a core loop that settles within about 0.3 us without ringing.
 
 **Runs.** Bias start-up transients of the bias block on its loads (the core's reference diode and the follower on ib_core, the secondary driver's diode, the divider's CML diodes, the pump's and driver's diodes, both varactor blocks with gate_set high, and the secondary driver's gate resistors on vsec) with the operating point of each deck: `signoff sim signoff/regainclock.toml bias` at tt, ss and ff, schematic, 2026-12-25, and at tt with `--at temp=-40` and the tap traces of the runs at tt and ff (with their -40 and 125 C crossings), and the same deck from a scratch harness for the committed design's operating points and for the attempts at tt, ss, ff, ss at -40 C and ff at 125 C, schematic, 2026-12-25. The step response and the leakage figures come from scratch operating points and transients of that deck.
+
+The bias bench in the clean-clone CI run of commit 8426d7e (2026-12-25) gave the same settling and timer figures as the table above at tt, ss, ff, ss at -40 C and ff at 125 C.

@@ -219,6 +219,26 @@ and the flow and logic benches run beside the rest:
 | divider, driver, pump | 0.8, 0.2, 0.2 wall | 0.9, 0.3, 0.2 | 1.1, 0.2, 0.3 |
 | logic, flow | 5.8 and 5.0 wall (no corner) | | |
 
+**With the bias bench** (clean clone of commit 8426d7e, 2026-12-25): 55.0 wall minutes and 353.2
+CPU-minutes, SIGNOFF OPEN, with 100 of 108 items and every fail on signoff/pending; the spec check
+took 35.9 minutes and the three faults 17.8, all caught. The bias bench's five runs logged about 2.2
+CPU-minutes and its longest corner 1.2 wall minutes of its 10. The others ran as in the run of
+commit a99d33c:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 12.5 wall, 15.9 CPU | 14.9, 19.4 | 15.4, 19.9 |
+| model | 29.3, 32.8 | 24.8, 23.6 | 22.2, 21.1 |
+| model, the fault's rerun | 11.4, 25.8 | 8.6, 18.0 | 9.1, 16.9 |
+| spur | 6.0, 4.8 (five samples 2.7 to 2.9 wall, 7.6 CPU in all) | 6.1, 4.7; at -40 C 1.9, 3.4 | 5.9, 4.8 |
+| loop_high | 21.6, 18.4 | 19.9, 17.9 | 19.4, 17.1 |
+| loop_low | 16.4, 14.7 | 14.8, 13.8 | 10.5, 13.0 |
+| bias | under 0.1 wall | under 0.1; at -40 C 1.1 | 1.2; at 125 C under 0.1 |
+| logic, flow | 4.7 and 4.1 wall (no corner) | | |
+
+Against the budgets of the architecture's section 7: loop benches 94.9 CPU-minutes against 65, osc
+55.2 against 30, model 77.5 against 16, fault reruns about 61 against 15, spur 25.3 against 10.
+
 The model bench grew from 29.9 to 78.6 CPU-minutes over the three corners, and its fault's rerun
 from 23.0 to 62.5: the two wake runs of a corner took 13.9 (tt), 11.6 (ss) and 13.5 (ff)
 CPU-minutes, and 9.8 to 11.1 again in the rerun. A relative tolerance of 3e-3 in the high-mode wake
@@ -227,11 +247,11 @@ step at 132 ns (scratch copy of the CI run's deck, 2026-12-25), so it is not use
 past 40 minutes comes from the model bench at tt (29.7 minutes, its wake runs last) and the faults'
 rerun of it after the spec check. Every bench ended within half of its minutes limit.
 
-**Still open.** The run of commit a99d33c took 360.0 CPU-minutes and 56.5 wall minutes, past
-both the 150 and the 40. The model bench and its fault's rerun are 39 % of it (141.1 logged
-CPU-minutes), most of that the relock wake runs (the oscillator and divider levels and the bias block with the logic in d_cosim); the loop benches 28 % (99.2), in each the
+**Still open.** The run of commit 8426d7e took 353.2 CPU-minutes and 55.0 wall minutes, past
+both the 150 and the 40. The model bench and its fault's rerun are 39 % of it (138.2 logged
+CPU-minutes), most of that the relock wake runs (the oscillator and divider levels and the bias block with the logic in d_cosim); the loop benches 27 % (94.9), in each the
 transistor run of about 85 ns of the whole IP and the settling run; then the osc bench's 90 to 123
-oscillator runs a corner (53.4). What would bring it down, in the order of what it saves: a wake
+oscillator runs a corner (55.2). What would bring it down, in the order of what it saves: a wake
 run whose oscillator settles within the run-up (doc/failures/relock-gate-kick.md), so that its
 110 ns before the detector's first comparison could shorten; a start of the oscillator that settles within a few nanoseconds (the core's tail line,
 the secondary driver's tail gate line and the coupled gates), which would let the transistor run's

@@ -35,7 +35,8 @@ are held through 20 kohm resistors, and their settling after a code change was n
 against 20 ns. It was reverted.
 
 **Left open.** cold_start stays in signoff/pending with its best figure, 5.57 us at tt with
-attempt 1. The bias wait of 1.9 us is the part furthest over its budget of 1 us; a bias block
+attempt 1; the model bench in the clean-clone CI run of commit 8426d7e, on each corner's own fit,
+gave 5.58 us at tt, 5.165 us at ss and 5.05 us at ff, and 9.46, 8.14 and 9.46 us with one retry. The bias wait of 1.9 us is the part furthest over its budget of 1 us; a bias block
 ready in 1 us (rows bias_settling, still missed) with a 200-cycle wait would take about 0.8 us
 off each figure (arithmetic, not run). cold_start_retry, the case with one retry, is printed beside it:
 8.14 to 9.46 us with attempt 1.
