@@ -79,12 +79,15 @@ def test_verdict_follows_the_report_not_the_limit(run_copy):
     assert table_rows(results.table(CONFIG, run_copy, "run"))["band_top"][-1] == "no"
 
 
-def test_stretch_row_missed_in_the_report(run_copy):
-    def missed(data):
+# signoff's note for a stretch row says missed, or measured for a row with no
+# limit, as for driver power
+@pytest.mark.parametrize("word, met", [("missed", "stretch, missed"), ("measured", "reported")])
+def test_stretch_row_verdict_from_its_note(run_copy, word, met):
+    def noted(data):
         notes = data["checks"]["spec"]["notes"]
-        notes[1] = notes[1].replace(", met on", ", missed on")
-    edit_report(run_copy, missed)
-    assert table_rows(results.table(CONFIG, run_copy, "run"))["jitter_stretch"][-1] == "stretch, missed"
+        notes[1] = notes[1].replace(", met on", f", {word} on")
+    edit_report(run_copy, noted)
+    assert table_rows(results.table(CONFIG, run_copy, "run"))["jitter_stretch"][-1] == met
 
 
 def test_readme_markers_are_rewritten(tmp_path):
@@ -199,12 +202,3 @@ def test_command_exits_non_zero_without_a_report(tmp_path):
                            "--readme", str(readme)], capture_output=True, text=True)
     assert done.returncode != 0 and "no report" in done.stderr
     assert readme.read_text() == f"{results.START}\n{results.END}\n"
-
-
-def test_stretch_row_with_no_limit_is_reported(run_copy):
-    # signoff's note for a stretch row with no limit says "measured", as for driver power
-    def measured(data):
-        notes = data["checks"]["spec"]["notes"]
-        notes[1] = notes[1].replace(", met on", ", measured on")
-    edit_report(run_copy, measured)
-    assert table_rows(results.table(CONFIG, run_copy, "run"))["jitter_stretch"][-1] == "reported"
