@@ -38,10 +38,10 @@ class BiasError(ValueError):
 # ----------------------------------------------------------------------------
 # The loads are those of the IP during the bias wait: the core's reference
 # diode and the follower on ib_core, the secondary driver's diode on ib_sec
-# (its tails' gates stay off the line until the oscillator runs), the divider's
-# two CML diodes, the pump's and the driver's diodes, both varactor blocks with
-# gate_set high, so every gate sits on its tap line, and the secondary driver's
-# gate resistors on vsec. The tank ports sit on ground.
+# (its tails' gates stay off the line until the oscillator runs), the
+# divider's two CML diodes, the pump's and the driver's diodes, both varactor
+# blocks with gate_set high, so every gate sits on its tap line, and the
+# secondary driver's gate resistors on vsec. The tank ports sit on ground.
 #
 # Gear, because trap rang from step to step on the currents through the
 # zero-volt probes, by 2 % on ib_cml at tt. The final values come from an
@@ -62,13 +62,13 @@ Xbias    en {probed} vdd 0 bias
 * loads
 XLcore   ib_core ib_core vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
 Xfol     vtune vch ib_core vdd 0 tune_follower
-XLsec    ib_sec  ib_sec  vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
+XLsec    ib_sec  ib_sec  vdd vdd sg13_lv_pmos w=64u l=0.25u ng=16
 XLcml1   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcml2   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcp     ib_cp   ib_cp   0   0   sg13_lv_nmos w=20u l=1u    ng=2
 XLdrv    ib_drv  ib_drv  0   0   sg13_lv_nmos w=1u  l=0.3u
-Xvarp    0 0 vch vvar0 vvar1 vvar2 set 0 vdd 0 varactor
-Xvars    0 0 vch vvar0 vvar1 vvar2 set 0 vdd 0 varactor
+Xvarp    0 0 vch vvar0 vvar1 vvar2 set 0 0 vdd vdd 0 varactor
+Xvars    0 0 vch vvar0 vvar1 vvar2 set 0 0 vdd vdd 0 varactor
 XRsp     vsec    gsp     0   rppd w=0.5u l=96u
 XRsn     vsec    gsn     0   rppd w=0.5u l=96u
 XCsp     gsp     0   cap_cmim w=14u l=14u

@@ -51,8 +51,9 @@ Idrv     vdd      ib_drv   50u
 * ----------------------------------------------------------------------------
 * Oscillator, divider and driver
 * ----------------------------------------------------------------------------
-* Both banks hold code 3 in either mode.
-Xosc     bp bn vtune one one zero one one zero one zero hi ib_core ib_sec ib_buf
+* Both banks hold code 3 in either mode. The driver's tail filter stays
+* bypassed, as through the product's run-up; it carries no DC.
+Xosc     bp bn vtune one one zero one one zero one zero one hi ib_core ib_sec ib_buf
 +        vvar0 vvar1 vvar2 vsec vdd 0 oscillator
 Xdiv     bp bn fb rst hi one ib_div vdd 0 divider
 Xdrv     bp bn op on one ib_drv vdd 0 cml_driver

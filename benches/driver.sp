@@ -18,12 +18,12 @@ Vload     vload    0  {vdd}
 Xbias_h   vdd ib_core_h ib_sec_h ib_cml_h ib_cp_h ib_high vmid_h vvar0_h vvar1_h vvar2_h vsec_h vdd 0 bias
 Xbias_l   vdd ib_core_l ib_sec_l ib_cml_l ib_cp_l ib_low  vmid_l vvar0_l vvar1_l vvar2_l vsec_l vdd 0 bias
 XLcore_h  ib_core_h ib_core_h vload vload sg13_lv_pmos w=16u l=0.25u ng=4
-XLsec_h   ib_sec_h  ib_sec_h  vload vload sg13_lv_pmos w=16u l=0.25u ng=4
+XLsec_h   ib_sec_h  ib_sec_h  vload vload sg13_lv_pmos w=64u l=0.25u ng=16
 XLcml1_h  ib_cml_h  ib_cml_h  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcml2_h  ib_cml_h  ib_cml_h  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcp_h    ib_cp_h   ib_cp_h   0     0     sg13_lv_nmos w=20u l=1u    ng=2
 XLcore_l  ib_core_l ib_core_l vload vload sg13_lv_pmos w=16u l=0.25u ng=4
-XLsec_l   ib_sec_l  ib_sec_l  vload vload sg13_lv_pmos w=16u l=0.25u ng=4
+XLsec_l   ib_sec_l  ib_sec_l  vload vload sg13_lv_pmos w=64u l=0.25u ng=16
 XLcml1_l  ib_cml_l  ib_cml_l  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcml2_l  ib_cml_l  ib_cml_l  0     0     sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcp_l    ib_cp_l   ib_cp_l   0     0     sg13_lv_nmos w=20u l=1u    ng=2

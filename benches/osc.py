@@ -94,6 +94,10 @@ def sweep(where):
         held = {(mode, pair): pool.submit(oscillator.run_point, mode, KVCO_CODE, middle, where, long=True,
                                           conditions=pair)
                 for mode in oscillator.MODES for pair in oscillator.HELD_CONDITIONS}
+        # Wake and mode change into high mode, where the driver's tail line recharges
+        starts = {change: pool.submit(oscillator.start_run, "high", KVCO_CODE, middle, where, change)
+                  for change in (False, True)}
+        settled = pool.submit(oscillator.run_point, "high", KVCO_CODE, middle, where, long=True)
 
         # The band-edge runs are long, for the rejection, and also give those points'
         # frequency. Every other point of the grid is brief: it serves the overlap, the
@@ -120,6 +124,12 @@ def sweep(where):
             extra[f"{mode}_held_drift_pct"] = oscillator.spread_pct(found)
         if push is not None:
             extra["high_push_mhz_v"] = push.result() / 1e6
+        reference = settled.result()["frequency"]
+        for change, run in starts.items():
+            offset = (run.result() / reference - 1) * 100
+            kind = "change" if change else "wake"
+            print(f"# high {kind}: {offset:+.4f} % at the end of the run-up", file=sys.stderr)
+            extra[f"high_{kind}_error_pct"] = abs(offset)
         extra.update(crossing_figures(crossing))
         return runs, long, extra, {point: job.result() for point, job in kvco.items()}
 

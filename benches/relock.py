@@ -47,20 +47,27 @@ AFTER        = 3
 LOGIC_DELAY  = 150e-12
 OUTPUT_EDGE  = 50e-12
 INPUT_DELAY  = 1e-12
-LOGIC_PORTS  = ("en_bias", "en_osc", "gate_set", "en_div", "en_cp", "en_drv", "preset", "div_rst", "pfd_rst", "hi",
+LOGIC_PORTS  = ("en_bias", "en_osc", "gate_set", "drv_fast", "en_div", "en_cp", "en_drv", "preset", "div_rst", "pfd_rst", "hi",
                 "h0", "h1", "h2", "l0", "l1", "l2")
 
 # The bridges give every logic output low at the operating point. The wrapper
-# sends each line as its change from its standby level, and a line that stands
-# high passes an inverting bridge, so the operating point is that of standby.
-# With the bias enable low there, the block started from off and its start-up
-# made every time step of the run short; with the codes and resets low, the
-# banks' switching at the start kicked the varactor gates 86 mV below their taps.
-def standby_levels(mode, code):
-    """{port: level} of every logic output in standby with the code held."""
+# sends each line as its change from its level there, and a line that stands
+# high passes an inverting bridge. The operating point is that of the core
+# running in lock, with the filters, pump and divider as in standby: the
+# varactor gates then carry the charge that a lock leaves on their coupling
+# capacitors, which drv_fast holds while the core is off, and the wrapper's
+# preset stops the core as the standby write would. The operating point has
+# no oscillation, and the primary's common mode sits 0.02 V above that of the
+# running low mode (0.52 against 0.51 V at tt), a small part of the 0.43 V step
+# that the held charge cancels. With the bias enable low, the block started
+# from off and its start-up made every time step of the run short; with the
+# codes and resets low, the banks' switching at the start kicked the varactor
+# gates 86 mV below their taps.
+def running_levels(mode, code):
+    """{port: level} of every logic output at the operating point: the core on, the rest in standby."""
     held = {"h": code if HIGH_BIT[mode] else 3, "l": 3 if HIGH_BIT[mode] else code}
-    levels = {"en_bias": 1, "en_osc": 0, "gate_set": 1, "en_div": 0, "en_cp": 0, "en_drv": 0, "preset": 0, "div_rst": 1,
-              "pfd_rst": 1, "hi": HIGH_BIT[mode]}
+    levels = {"en_bias": 1, "en_osc": 1, "gate_set": 0, "drv_fast": 0, "en_div": 0, "en_cp": 0, "en_drv": 0,
+              "preset": 0, "div_rst": 1, "pfd_rst": 1, "hi": HIGH_BIT[mode]}
     return levels | {f"{bank}{bit}": (held[bank] >> bit) & 1 for bank in "hl" for bit in range(3)}
 
 # Noiseless tanks stay at rest, so each winding gets a 100 ps current kick
@@ -113,19 +120,22 @@ def parse_seconds(text):
     return value
 
 
-def sequencer_cycles(source=SEQUENCER):
-    """HOLD_CYCLES and RUN_CYCLES of the sequencer, the wake's core-off and run-up times."""
+def sequencer_cycles(mode, source=SEQUENCER):
+    """HOLD_CYCLES and the mode's run-up cycles of the sequencer, the wake's core-off and run-up times."""
+    if mode not in HIGH_BIT:
+        raise RelockError(f"mode is high or low, not {mode!r}")
+    run = f"RUN_{mode.upper()}_CYCLES"
     try:
         text = Path(source).read_text()
     except OSError as error:
         raise RelockError(f"sequencer not readable: {error}") from None
     cycles = {}
-    for name in ("HOLD_CYCLES", "RUN_CYCLES"):
+    for name in ("HOLD_CYCLES", run):
         found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
         if len(found) != 1 or int(found[0]) < 1:
             raise RelockError(f"{source}: no single {name}")
         cycles[name] = int(found[0])
-    return cycles["HOLD_CYCLES"], cycles["RUN_CYCLES"]
+    return cycles["HOLD_CYCLES"], cycles[run]
 
 
 def schedule(hold_cycles, run_cycles):
@@ -172,8 +182,9 @@ def droop_deck(mode, code, trim, vtune, hold, name):
         "Vpfdrst pfd_rst 0 {vdd}",
         "Vref ref_src 0 0",
         f"Rref ref_src ref {SOURCE_OHMS}",
-        "* Standby as the logic leaves it: bias on, oscillator, dividers, pump and driver off",
-        "Xpll ref l0 l1 l2 h0 h1 h2 hi t0 t1 t2 en off en off off off preset div_rst pfd_rst clk_p clk_n",
+        "* Standby as the logic leaves it: bias on, oscillator, dividers, pump and driver off,",
+        "* the varactor gates held",
+        "Xpll ref l0 l1 l2 h0 h1 h2 hi t0 t1 t2 en off off en off off off preset div_rst pfd_rst clk_p clk_n",
         "+ vdd_osc vdd_ana vdd_div vdd_dig vdd_drv 0 pll",
         "Rterm clk_p clk_n 100",
         ".ic " + " ".join(f"v(xpll.{node})={vtune:.6g}" for node in nodes),
@@ -233,7 +244,7 @@ def wake_deck(mode, code, vtune, name, image, times):
     write_from, write_to = edge_time(times["write"]) - PERIOD / 2, edge_time(times["write"]) + PERIOD / 2
     kick = edge_time(times["enable"]) + KICK_LEAD
     nodes = ["vtune", "cp_out"] + [f"xlf.{node}" for node in loop.filter_nodes()]
-    levels = standby_levels(mode, code)
+    levels = running_levels(mode, code)
     bridges = [f"Aout_{port} [d_{port}] [{port}] logic_{'high' if levels[port] else 'low'}" for port in LOGIC_PORTS]
     digital = " ".join(f"d_{port}" for port in LOGIC_PORTS)
     probes = ["v(ref)", "v(fb)", f"v(xosc.{plus},xosc.{minus})", "v(vtune)", "v(write)", "v(up)", "v(dn)"]
@@ -251,7 +262,7 @@ def wake_deck(mode, code, vtune, name, image, times):
         "* Blocks as the pll level connects them; the pump is left out, because the",
         "* loop model takes over at the first comparison, and vtune floats on the filter",
         "Xbias en_bias ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd_ana 0 bias",
-        "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en_osc gate_set hi ib_core ib_sec ib_cml vvar0 vvar1 vvar2 vsec",
+        "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en_osc gate_set drv_fast hi ib_core ib_sec ib_cml vvar0 vvar1 vvar2 vsec",
         "+ vdd_osc 0 oscillator",
         "Xdiv bp bn fb div_rst hi en_div ib_cml vdd_div 0 divider",
         "Xpfd ref fb pfd_rst up upb dn dnb vdd_dig 0 pfd",
@@ -348,7 +359,7 @@ def wake_figures(time, wave, vdd, ratio, period=PERIOD, after=AFTER, window=FREQ
 def wake_run(mode, code, vtune, where):
     name = f"relock_wake_{mode}"
     image = compile_logic(mode, code, where)
-    times = schedule(*sequencer_cycles())
+    times = schedule(*sequencer_cycles(mode))
     sim.run(name, wake_deck(mode, code, vtune, name, image, times), where, minutes=WAKE_MINUTES)
     time, wave = waves.read_wrdata(where / f"{name}.txt", WAKE_NAMES)
     if time[-1] < times["stop"] * 0.999:

@@ -6,12 +6,14 @@
 // resets the product logic, waits PRESET_EDGES reference edges and then
 // assigns the state that a lock on CODE followed by a standby write leaves
 // (sequencer in STANDBY with wake set, code and mode held, standby bit set,
-// feedback reset released). Until then its outputs hold those standby levels.
-// From the preset on, every output is the product logic's own, and the wake
-// sequence runs in it unchanged. Each output leaves the wrapper as its change
-// from the standby level, because the bench's bridges hold every logic output
-// low at the operating point; the bench's bridge of a line that stands high
-// turns it back, so every line starts at its standby level.
+// feedback reset released). Until then its outputs hold the levels of the
+// core running in lock, so that the bench's operating point has the varactor
+// gates charged as a lock leaves them, and the preset stops the core as the
+// standby write would. From the preset on, every output is the product
+// logic's own, and the wake sequence runs in it unchanged. Each output leaves
+// the wrapper as its change from its level at the operating point, because
+// the bench's bridges hold every logic output low there; the bench's bridge of
+// a line that stands high turns it back.
 `timescale 1ps/1ps
 module relock_logic #(
     parameter logic       HIGH         = 1'b1,
@@ -26,6 +28,7 @@ module relock_logic #(
     output logic en_bias,
     output logic en_osc,
     output logic gate_set,
+    output logic drv_fast,
     output logic en_div,
     output logic en_cp,
     output logic en_drv,
@@ -47,7 +50,7 @@ module relock_logic #(
 
     logic       rst_n;
     logic       ready;
-    logic       logic_en_bias, logic_en_osc, logic_gate_set, logic_en_div, logic_en_cp, logic_en_drv;
+    logic       logic_en_bias, logic_en_osc, logic_gate_set, logic_drv_fast, logic_en_div, logic_en_cp, logic_en_drv;
     logic       logic_preset, logic_div_rst, logic_pfd_rst, logic_hi;
     logic [2:0] logic_h, logic_l, logic_t, logic_code;
     logic       lock, no_band, searching;
@@ -55,20 +58,22 @@ module relock_logic #(
     // Product logic, register port written with standby cleared
     pll_logic dut (
         .ref_clk, .rst_n, .fb, .up, .dn, .write, .address(2'd0), .data({6'd0, 1'b0, HIGH}),
-        .en_bias(logic_en_bias), .en_osc(logic_en_osc), .gate_set(logic_gate_set), .en_div(logic_en_div), .en_cp(logic_en_cp),
+        .en_bias(logic_en_bias), .en_osc(logic_en_osc), .gate_set(logic_gate_set), .drv_fast(logic_drv_fast),
+        .en_div(logic_en_div), .en_cp(logic_en_cp),
         .en_drv(logic_en_drv), .preset(logic_preset), .div_rst(logic_div_rst), .pfd_rst(logic_pfd_rst),
         .hi(logic_hi), .h(logic_h), .l(logic_l), .t(logic_t), .lock, .no_band, .searching,
         .code(logic_code));
 
-    // Standby levels until the preset, each output as its change from them
-    localparam logic [15:0] STANDBY = {1'b1, 1'b0, 1'b1, 4'b0, 2'b11, HIGH, HELD_H, HELD_L};
+    // Running levels until the preset, each output as its change from them
+    localparam logic [16:0] STANDBY = {1'b1, 1'b0, 1'b0, 1'b1, 4'b0, 2'b11, HIGH, HELD_H, HELD_L};
+    localparam logic [16:0] RUNNING = {1'b1, 1'b1, 1'b0, 1'b0, 4'b0, 2'b11, HIGH, HELD_H, HELD_L};
 
-    logic [15:0] levels;
+    logic [16:0] levels;
 
-    assign levels = ready ? {logic_en_bias, logic_en_osc, logic_gate_set, logic_en_div, logic_en_cp, logic_en_drv,
-                             logic_preset, logic_div_rst, logic_pfd_rst, logic_hi, logic_h, logic_l} : STANDBY;
-    assign {en_bias, en_osc, gate_set, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi, h2, h1, h0, l2, l1, l0}
-        = levels ^ STANDBY;
+    assign levels = ready ? {logic_en_bias, logic_en_osc, logic_gate_set, logic_drv_fast, logic_en_div, logic_en_cp, logic_en_drv,
+                             logic_preset, logic_div_rst, logic_pfd_rst, logic_hi, logic_h, logic_l} : RUNNING;
+    assign {en_bias, en_osc, gate_set, drv_fast, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi, h2, h1, h0, l2, l1, l0}
+        = levels ^ RUNNING;
 
     // Reset, then the preset by hierarchical assignment
     initial begin
@@ -90,7 +95,9 @@ module relock_logic #(
         dut.control.search_start     = 1'b0;
         dut.control.en_bias          = 1'b1;
         dut.control.en_osc           = 1'b0;
-        dut.control.gate_set         = 1'b1;
+        dut.control.started          = 1'b1;
+        dut.control.gate_set         = 1'b0;
+        dut.control.drv_fast         = 1'b1;
         dut.control.en_div           = 1'b0;
         dut.control.div_rst          = 1'b1;
         dut.control.pfd_rst          = 1'b1;

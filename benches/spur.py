@@ -80,7 +80,7 @@ Xbias    vdd ib_core ib_sec ib_cml m_ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec m_
 Vm_ib_cp  ib_cp  m_ib_cp  0
 Vm_supply vdd    m_supply 0
 XLcore   ib_core ib_core vload vload sg13_lv_pmos w=16u l=0.25u ng=4
-XLsec    ib_sec  ib_sec  vload vload sg13_lv_pmos w=16u l=0.25u ng=4
+XLsec    ib_sec  ib_sec  vload vload sg13_lv_pmos w=64u l=0.25u ng=16
 XLcml1   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcml2   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLdrv    ib_drv  ib_drv  0   0   sg13_lv_nmos w=1u  l=0.3u

@@ -15,8 +15,9 @@ MODE       = "high"
 TAPS       = ("vvar0", "vvar1", "vvar2")
 CHANNEL    = "xosc.vch"
 # Each tail's current is stepped at its bias port and sensed at the tail devices'
-# gate, behind the pass switches, whose noise the port's voltage would misread.
-TAILS      = {"core": ("ib_core", "xosc.xcore.ghi"), "driver": ("ib_sec", "xosc.xsec.gd")}
+# gate, behind the pass switches, whose noise the port's voltage would misread;
+# the secondary driver's tail gates sit behind its tail filter, on gt.
+TAILS      = {"core": ("ib_core", "xosc.xcore.ghi"), "driver": ("ib_sec", "xosc.xsec.gt")}
 VARACTORS  = {"primary": "xosc.xvarp", "secondary": "xosc.xvars"}
 SIDES      = ("a", "b")
 NOISE_DECK = Path(__file__).with_name("tuning_noise.sp")
@@ -29,7 +30,7 @@ NOISE_DECK = Path(__file__).with_name("tuning_noise.sp")
 # so their settling cancels in the differences.
 TAP_STEP     = 0.03         # V in series with one tap
 CHANNEL_STEP = 40e-6        # A into vch, about 25 mV on the follower's source
-TAIL_STEP    = 5e-6         # A drawn from a tail bias, a tenth of its current
+TAIL_STEPS   = {"core": 5e-6, "driver": 20e-6}   # A drawn from a tail bias, a tenth of 50 uA and 264 uA
 GATE_STEP    = 0.3e-6       # A into each secondary gate, out of each primary gate, 30 mV
 
 STEPS = ("base", "channel", "core", "driver", "tap0", "tap1", "tap2", "secondary")
@@ -84,7 +85,7 @@ def step_sources(step):
     if step == "channel":
         return [f"Istep 0 {CHANNEL} dc {CHANNEL_STEP:g}"], levels
     if step in TAILS:
-        return [f"Istep {TAILS[step][0]} 0 dc {TAIL_STEP:g}"], levels
+        return [f"Istep {TAILS[step][0]} 0 dc {TAIL_STEPS[step]:g}"], levels
     if step in ("tap0", "tap1", "tap2"):
         levels[int(step[3:])] = TAP_STEP
         return [], levels
@@ -146,7 +147,8 @@ def device_totals(vectors):
 
 
 def noise_deck(code, vtune, weights, name):
-    bench = oscillator._bench(MODE, code, vtune)
+    # In lock the driver's tail filter is in, its bypass open
+    bench = oscillator._bench(MODE, code, vtune, fast=0)
     bench, found = re.subn(r"^(Vtune\s+vtune\s+0\s+)(\S+)$", r"\1dc \2 ac 1", bench, flags=re.M)
     if found != 1:
         raise TuningError("the oscillator bench has no single vtune source")

@@ -83,7 +83,7 @@ XCn   nf      vss  cap_cmim w=115.5u l=115.5u
 XPn   ns      fast nf   vss sg13_lv_nmos w=1u l=0.13u
 XPp   ns      hold nf   vdd sg13_lv_pmos w=1u l=0.13u
 XMn1  ib_core nf vss vss sg13_lv_nmos w=40u l=4u ng=8
-XMn2  ib_sec  nf vss vss sg13_lv_nmos w=52.8u l=4u ng=8    ; 1.32 units, high-mode loop gain at ss on the drawn driver
+XMn2  ib_sec  nf vss vss sg13_lv_nmos w=211.2u l=4u ng=32  ; 5.28 units, 264 uA: the driver's tails at the 1.32 units of before, its filtered line recharged in the run-up
 
 * ----------------------------------------------------------------------------
 * Wire estimates

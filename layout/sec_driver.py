@@ -8,46 +8,60 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 FINGER     = 4.0        # every finger, um
 L_PAIR     = 0.13
+L_LOGIC    = 0.13
 L_TAIL     = 0.25
 MX_UNITS   = 40         # ng=2 units of each cross-coupled device
 MA_UNITS   = 10         # ng=2 units of each antiphase device
+PAIR_UNITS = 20         # ng=2 units of each pair row
 TA_UNITS   = 120        # Mta, 240 fingers
 TX_UNITS   = 280        # Mtx, 560 fingers
-MD_UNITS   = 2          # Md, 4 fingers
+MD_UNITS   = 8          # Md, 16 fingers
 TAIL_ROWS  = 5
 CAP_SIDE   = 14.0
 RES_W      = 0.5
 RES_L      = 96.0
 RES_SEGS   = 8
+RF_L       = 85.0       # XRf, rhigh
+RF_SEGS    = 8
+CF_SIDE    = 41.0       # XCf1 to XCf4
+CF_UNITS   = 4
 
 # ----------------------------------------------------------------------------
 # Floor plan, um
 # ----------------------------------------------------------------------------
-MX_X       = 0.0        # cross-coupled row, active from y = -2 to 2
-MA_X       = 85.0       # antiphase row, same y
+PAIR_RING  = (3.8, 1.8)    # n-tie ring beyond the rows' ends and the outer lines
+STRAP      = (0.8, 1.8)    # dp and dn straps beyond the rows' ends
+SX_TAP     = (4.4, 5.4)    # sx lines to Metal4 beyond the rows' right end
 TAIL_X     = 117.5      # tail array, middle row
 TAIL_Y0    = -17.35     # bottom row, active bottom
 ROW_PITCH  = 7.4
 SA_BUS     = (110.0, 111.0)
 SX_BUS     = (112.0, 114.0)
-GD_STRAP   = (223.2, 224.2)
-TAIL_RING  = (115.0, -19.6, 226.0, 19.6)
+GT_LEFT    = (116.1, 116.9)
+GT_STRAP   = (230.8, 231.8)
+TAIL_RING  = (115.0, -19.6, 233.6, 19.6)
+IBIAS_RUN  = (21.6, 22.4)   # Md's line over the array to the logic, Metal4
 
 # tail row lines from the row's active bottom
-TAIL_GD    = (-1.0, -0.6)
+TAIL_GATE  = (-1.0, -0.6)
 TAIL_VDD   = (1.2, 2.8)
 TAIL_SX    = (4.5, 5.3)
 TAIL_SA    = (5.6, 6.1)
 
-# enable logic, active bottom of its row
-LOGIC_X    = 229.0
+# bypass control, active bottom of its row
+LOGIC_X    = 237.0
 LOGIC_Y    = -10.0
-EDGE_X     = 246.0
+EDGE_X     = 285.0
 
-# pair row lines, mirrored about y = 0
-SOURCE     = (-0.8, 0.8)
-DRAIN_LINE = (2.2, 3.8)    # dp above, dn below, right over the gate pads
-GATE_FAR   = (5.2, 5.7)    # gni above, gpi below (antiphase row only)
+# filter capacitors over the tail array, gt dropped below them
+CF_X       = 115.6
+CF_Y       = -20.5
+CF_GAP     = 1.2
+GT_DROP    = (230.3, -24.5, 232.3, -22.5)
+
+# pair row source line from the row's middle
+SOURCE     = (-0.5, 0.5)    # Metal2 and Metal3 inside the row
+SOURCE_OUT = (-0.8, 0.8)    # Metal2 alone beyond it
 
 LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
          "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
@@ -195,61 +209,98 @@ def ring(tap, x1, y1, x2, y2, width=1.0):
 
 
 # ----------------------------------------------------------------------------
-# Pair rows
+# Pair block: five rows, each line shared by the rows on either side
 # ----------------------------------------------------------------------------
-def above(span):
-    return span
+GNI        = (2.2, 2.6)    # antiphase gates, between R3 and the shared line
+GPI        = (-2.6, -2.2)
+GATE_SPACE = 0.6           # gni to the dp line beside it
+MX_GAP     = 1.4           # between two cross-coupled rows
+OUTER_LINE = 0.6
+
+# rows from R3 outward, mirrored about y = 0
+r2 = GNI[1] + GATE_SPACE + 1.1
+r1 = r2 + FINGER + MX_GAP
+
+# row, active bottom, pattern, line above, line below, source net
+PAIR_ROWS = [("R1",  r1,               "ABBA", "dp", "dn", "sx"),
+             ("R2",  r2,               "BAAB", "dn", "dp", "sx"),
+             ("R3",  -FINGER / 2,      "CDDC", "dp", "dn", "sa"),
+             ("R4",  -r2 - FINGER,     "BAAB", "dn", "dp", "sx"),
+             ("R5",  -r1 - FINGER,     "ABBA", "dp", "dn", "sx")]
+top_line = (r1 + FINGER + 0.2, r1 + FINGER + 0.2 + OUTER_LINE)
+shared = (r2 + FINGER + 0.2, r1 - 0.2)
+inner = (GNI[1] + GATE_SPACE, r2 - 0.2)
+PAIR_LINES = {"dp": [top_line, inner, (-shared[1], -shared[0])],
+              "dn": [shared, (-inner[1], -inner[0]), (-top_line[1], -top_line[0])]}
+PAIR_X = SA_BUS[0] - 0.6 - SX_TAP[1] - (2 * PAIR_UNITS + 2) * (L_PAIR + 0.38) - 0.30
+
+if 2 * MX_UNITS != 4 * PAIR_UNITS or 2 * MA_UNITS != PAIR_UNITS:
+    raise ValueError("pair units must fill four cross-coupled rows and one antiphase row")
 
 
-def below(span):
-    return (-span[1], -span[0])
+def line_near(net, y0, side):
+    """The net's line just above (side +1) or below (side -1) the row at y0."""
+    edge = y0 + FINGER if side > 0 else y0
+    return min(PAIR_LINES[net], key=lambda span: abs((span[0] if side > 0 else span[1]) - edge))
 
 
-pair_targets = {
-    "A": (above(DRAIN_LINE), below(DRAIN_LINE)),   # Mx1: dp, gate dn
-    "B": (below(DRAIN_LINE), above(DRAIN_LINE)),   # Mx2: dn, gate dp
-    "C": (above(DRAIN_LINE), below(GATE_FAR)),     # Ma1: dp, gate gpi
-    "D": (below(DRAIN_LINE), above(GATE_FAR)),     # Ma2: dn, gate gni
-}
-mx_end = row(MX_X, -2.0, "d" + "ABBA" * (MX_UNITS // 2) + "d", L_PAIR, pair_targets, SOURCE)
-ma_end = row(MA_X, -2.0, "d" + "CDDC" * (MA_UNITS // 2) + "d", L_PAIR, pair_targets, SOURCE)
-ma_mid = (MA_X + ma_end) / 2
+for _, y0, unit, up, down, source_net in PAIR_ROWS:
+    lines = {up: line_near(up, y0, +1), down: line_near(down, y0, -1)}
+    targets = {"A": (lines["dp"], lines["dn"]),   # Mx1: dp, gate dn
+               "B": (lines["dn"], lines["dp"]),   # Mx2: dn, gate dp
+               "C": (lines["dp"], GPI),           # Ma1: dp, gate gpi
+               "D": (lines["dn"], GNI)}           # Ma2: dn, gate gni
+    source = (y0 + FINGER / 2 + SOURCE[0], y0 + FINGER / 2 + SOURCE[1])
+    pair_end = row(PAIR_X, y0, "d" + unit * (PAIR_UNITS // 4) + "d", L_PAIR, targets, source)
 
-for sign in (+1, -1):
-    lo, hi = sorted((sign * DRAIN_LINE[0], sign * DRAIN_LINE[1]))
-    box("Metal2", MX_X - 0.5, lo, ma_end + 0.5, hi)
-    lo, hi = sorted((sign * GATE_FAR[0], sign * GATE_FAR[1]))
-    box("Metal2", MA_X, lo, ma_end, hi)
+    # sources out under the dn strap and the ring to their buses
+    stack(PAIR_X, source[0], pair_end, source[1], "Metal2", "Metal3")
+    exit_span = (y0 + FINGER / 2 + SOURCE_OUT[0], y0 + FINGER / 2 + SOURCE_OUT[1])
+    if source_net == "sx":
+        box("Metal2", pair_end - 1.0, exit_span[0], pair_end + SX_TAP[1], exit_span[1])
+        stack(pair_end + SX_TAP[0], exit_span[0], pair_end + SX_TAP[1], exit_span[1], "Metal2", "Metal4")
+    else:
+        box("Metal2", pair_end - 1.0, exit_span[0], SA_BUS[1], exit_span[1])
+        stack(SA_BUS[0], exit_span[0], SA_BUS[1], exit_span[1], "Metal2", "Metal3")
 
-# tail nodes, sized for 7 mA (sx) and 3 mA (sa)
-stack(MX_X, SOURCE[0], mx_end, SOURCE[1], "Metal2", "Metal4")
-box("Metal4", mx_end - 1.0, -1.0, SX_BUS[1], 1.0)
-stack(mx_end - 1.0, -1.0, mx_end + 1.0, 1.0, "Metal4", "Metal5")
-box("Metal5", mx_end - 1.0, -1.0, SX_BUS[1], 1.0)
-stack(SX_BUS[0], -1.0, SX_BUS[1], 1.0, "Metal4", "Metal5")
-stack(MA_X, SOURCE[0], SA_BUS[1], SOURCE[1], "Metal2", "Metal3")
+# dp lines to the strap on the left, dn lines to the strap on the right
+dp_strap = (PAIR_X - STRAP[1], PAIR_X - STRAP[0])
+dn_strap = (pair_end + STRAP[0], pair_end + STRAP[1])
+for net, strap, x1, x2 in (("dp", dp_strap, dp_strap[0], pair_end - 0.3),
+                           ("dn", dn_strap, PAIR_X + 0.3, dn_strap[1])):
+    for lo, hi in PAIR_LINES[net]:
+        box("Metal2", x1, lo, x2, hi)
+        stack(strap[0], lo, strap[1], hi, "Metal2", "Metal3")
+    spans = PAIR_LINES[net]
+    box("Metal3", strap[0], min(lo for lo, _ in spans), strap[1], max(hi for _, hi in spans))
+    middle = (strap[0] + strap[1]) / 2
+    stack(middle - 1.0, -1.0, middle + 1.0, 1.0, "Metal3", "TopMetal2")
+    label("TopMetal2", net, middle - 1.0, -1.0, middle + 1.0, 1.0)
+ring_box = (PAIR_X - PAIR_RING[0], -top_line[1] - PAIR_RING[1], pair_end + PAIR_RING[0], top_line[1] + PAIR_RING[1])
 
-# dp and dn up to the top metal
-tap_x = (MX_X + ma_end) / 2
-for sign, net in ((+1, "dp"), (-1, "dn")):
-    lo, hi = sorted((sign * DRAIN_LINE[0], sign * (DRAIN_LINE[0] + 2.0)))
-    stack(tap_x - 2.0, lo, tap_x + 2.0, hi, "Metal2", "TopMetal2")
-    lo, hi = sorted((sign * DRAIN_LINE[0], sign * (DRAIN_LINE[1] + 2.0)))
-    label("TopMetal2", net, tap_x - 2.0, lo, tap_x + 2.0, hi)
+# antiphase gate lines out to the left
+cap_mid = ring_box[0] - 2.0 - CAP_SIDE / 2
+for lo, hi in (GNI, GPI):
+    box("Metal2", cap_mid - 0.5, lo, pair_end - 0.3, hi)
 
-# well and n-tie ring of the pair rows
-box("NWell", MX_X - 2.6, -7.4, ma_end + 2.0, 7.4)
-ring("ntap1", MX_X - 2.6, -7.4, ma_end + 2.0, 7.4)
+# sx taps joined on Metal4 to the tail bus, over the sa bus
+box("Metal4", pair_end + SX_TAP[0], PAIR_ROWS[-1][1] + FINGER / 2 + SOURCE_OUT[0],
+    SX_BUS[1], PAIR_ROWS[0][1] + FINGER / 2 + SOURCE_OUT[1])
 
-# One strap only, landing on a tail row's vdd line. A second one below
-# would cross the sx line of the row beneath.
-box("Metal2", ma_end - 1.0, 6.4, TAIL_RING[0] + 1.0, 7.4)
-via_array("Via1", ma_end - 1.0, 6.4, ma_end + 0.5, 7.4, 0.19, 0.29, 0.05, 0.05)
+# well and n-tie ring of the pair block
+box("NWell", *ring_box)
+ring("ntap1", *ring_box)
+
+# One strap to the tail ring, on the vdd line of the tail array's lowest
+# row, which no pair line crosses.
+strap_y = (TAIL_Y0 + TAIL_VDD[0], TAIL_Y0 + TAIL_VDD[1])
+box("Metal2", ring_box[2] - 1.0, strap_y[0], TAIL_RING[0] + 1.0, strap_y[1])
+via_array("Via1", ring_box[2] - 0.8, strap_y[0], ring_box[2] - 0.2, strap_y[1], 0.19, 0.29, 0.05, 0.05)
 
 # ----------------------------------------------------------------------------
 # Coupling capacitors and gate resistors, mirrored about y = 0
 # ----------------------------------------------------------------------------
-CAP_X = ma_mid - CAP_SIDE / 2
+CAP_X = cap_mid - CAP_SIDE / 2
 RES_X = CAP_X - 3.0 - RES_SEGS * 1.5
 seg_l = RES_L / RES_SEGS
 for sign, plate in ((+1, "gn"), (-1, "gp")):
@@ -261,12 +312,12 @@ for sign, plate in ((+1, "gn"), (-1, "gp")):
     body = 9.5 if sign > 0 else -9.5 - seg_l
     near = body - 0.28 if sign > 0 else body + seg_l + 0.28
     far = body + seg_l + 0.28 if sign > 0 else body - 0.28
-    lo, hi = sorted((sign * GATE_FAR[0], sign * GATE_FAR[1]))
-    stack(ma_mid - 0.5, lo, ma_mid + 0.5, hi, "Metal2", "Metal3")
-    box("Metal3", ma_mid - 0.5, sign * GATE_FAR[0], ma_mid + 0.5, near + sign * 0.25)
+    lo, hi = GNI if sign > 0 else GPI
+    stack(cap_mid - 0.5, lo, cap_mid + 0.5, hi, "Metal2", "Metal3")
+    box("Metal3", cap_mid - 0.5, sign * GNI[0], cap_mid + 0.5, near + sign * 0.25)
     lo, hi = sorted((inner, inner - sign * 1.0))
-    stack(ma_mid - 0.5, lo, ma_mid + 0.5, hi, "Metal3", "Metal5")
-    box("Metal5", ma_mid - 0.5, lo, ma_mid + 0.5, inner + sign * 0.3)
+    stack(cap_mid - 0.5, lo, cap_mid + 0.5, hi, "Metal3", "Metal5")
+    box("Metal5", cap_mid - 0.5, lo, cap_mid + 0.5, inner + sign * 0.3)
 
     # top plate to the top metal
     cx, cy = CAP_X + CAP_SIDE / 2, cap_y + CAP_SIDE / 2
@@ -282,9 +333,9 @@ for sign, plate in ((+1, "gn"), (-1, "gp")):
             box("Metal1", x - 1.5 + 0.02, y - 0.15, x + 0.48, y + 0.15)
     gate_end = RES_X + (RES_SEGS - 1) * 1.5
     lo, hi = sorted((near - 0.15, near + 0.15))
-    box("Metal2", gate_end, lo - 0.1, ma_mid + 0.5, hi + 0.1)
+    box("Metal2", gate_end, lo - 0.1, cap_mid + 0.5, hi + 0.1)
     via_array("Via1", gate_end + 0.02, lo, gate_end + 0.48, hi, 0.19, 0.29, 0.01, 0.05)
-    stack(ma_mid - 0.5, lo - 0.1, ma_mid + 0.5, hi + 0.1, "Metal2", "Metal3")
+    stack(cap_mid - 0.5, lo - 0.1, cap_mid + 0.5, hi + 0.1, "Metal2", "Metal3")
 
     # vbias end, joined across the rows on Metal5
     box("Metal2", RES_X - 1.6, lo - 0.1, RES_X + 0.5, hi + 0.1)
@@ -307,16 +358,30 @@ def tail_pattern(units_a, units_x, middle=""):
 if TA_UNITS % TAIL_ROWS or TX_UNITS % TAIL_ROWS:
     raise ValueError("tail units must split evenly over the rows")
 
+pitch_tail = L_TAIL + 0.38
 for r in range(TAIL_ROWS):
     y0 = TAIL_Y0 + r * ROW_PITCH
     middle = "m" * MD_UNITS if r == TAIL_ROWS // 2 else ""
     pattern = tail_pattern(TA_UNITS // TAIL_ROWS, TX_UNITS // TAIL_ROWS, middle)
-    x0 = TAIL_X if middle else TAIL_X + MD_UNITS * (L_TAIL + 0.38)
-    gd, vdd, sx, sa = ((y0 + lo, y0 + hi) for lo, hi in (TAIL_GD, TAIL_VDD, TAIL_SX, TAIL_SA))
-    targets = {"a": (sa, gd), "x": (sx, gd), "m": (gd, gd)}
+    x0 = TAIL_X if middle else TAIL_X + MD_UNITS * pitch_tail
+    gate, vdd, sx, sa = ((y0 + lo, y0 + hi) for lo, hi in (TAIL_GATE, TAIL_VDD, TAIL_SX, TAIL_SA))
+    targets = {"a": (sa, gate), "x": (sx, gate), "m": (gate, gate)}
     x_end = row(x0, y0, pattern, L_TAIL, targets, vdd)
-    box("Metal2", x0, gd[0], GD_STRAP[1], gd[1])
-    stack(GD_STRAP[0], gd[0], GD_STRAP[1], gd[1], "Metal2", "Metal3")
+    if middle:
+        # Md's fingers between the two halves, their line cut out of gt
+        md_first = 1 + (TA_UNITS + TX_UNITS) // TAIL_ROWS
+        md_left = x0 + md_first * pitch_tail + 0.48
+        md_right = x0 + (md_first + 2 * MD_UNITS) * pitch_tail - 0.18
+        md_mid = x0 + (md_first + MD_UNITS) * pitch_tail + 0.15
+        box("Metal2", GT_LEFT[0], gate[0], md_left - 0.6, gate[1])
+        box("Metal2", md_left, gate[0], md_right, gate[1])
+        box("Metal2", md_right + 0.6, gate[0], GT_STRAP[1], gate[1])
+        stack(md_mid - 0.3, gate[0], md_mid + 0.3, gate[1], "Metal2", "Metal4")
+        box("Metal4", md_mid - 0.5, gate[0], md_mid + 0.5, IBIAS_RUN[1])
+    else:
+        box("Metal2", GT_LEFT[0], gate[0], GT_STRAP[1], gate[1])
+    for strap in (GT_LEFT, GT_STRAP):
+        stack(strap[0], gate[0], strap[1], gate[1], "Metal2", "Metal3")
     box("Metal2", SX_BUS[0], sx[0], x_end, sx[1])
     stack(SX_BUS[0], sx[0], SX_BUS[1], sx[1], "Metal2", "Metal4")
     box("Metal2", SA_BUS[0], sa[0], x_end, sa[1])
@@ -329,69 +394,127 @@ first, last = TAIL_Y0, TAIL_Y0 + (TAIL_ROWS - 1) * ROW_PITCH
 box("Metal3", SA_BUS[0], first + TAIL_SA[0], SA_BUS[1], last + TAIL_SA[1])
 box("Metal3", SX_BUS[0], first + TAIL_SX[0], SX_BUS[1], last + TAIL_SX[1])
 box("Metal4", SX_BUS[0], first + TAIL_SX[0], SX_BUS[1], last + TAIL_SX[1])
-box("Metal3", GD_STRAP[0], first + TAIL_GD[0], GD_STRAP[1], last + TAIL_GD[1])
+box("Metal3", GT_LEFT[0], first + TAIL_GATE[0], GT_LEFT[1], last + TAIL_GATE[1])
+box("Metal3", GT_STRAP[0], GT_DROP[1], GT_STRAP[1], last + TAIL_GATE[1])
 
 box("NWell", *TAIL_RING)
 ring("ntap1", *TAIL_RING)
 
 # ----------------------------------------------------------------------------
-# Enable logic and mirror switch
+# Bypass control: NAND2 of fast and en, its inverter, XUt and the bypass gates
 # ----------------------------------------------------------------------------
 def track(y):
     return (LOGIC_Y + y, LOGIC_Y + y + 0.4)
 
 
-VDD, GD, IBIAS, ENB, VSS = track(-1.0), track(-1.8), track(-2.6), track(-3.4), track(-4.2)
-EN, ENB_GATE = track(4.8), track(5.6)
+VDD, IBIAS, GT, RUNB, RUN, NR, VSS = (track(-1.0 - 0.8 * i) for i in range(7))
+EN, RUNB_GATE, FAST, RUN_GATE = (track(4.8 + 0.8 * i) for i in range(4))
+RUNB_TURN  = LOGIC_X + 22.5
+RUN_TURN   = LOGIC_X + 23.3
+LOGIC_WELL = LOGIC_X + 12.0
 
-# device, x from LOGIC_X, width, left strip, right strip, gate
-LOGIC = [("pmos",  2.0, 1.0, VDD, GD, EN),          # XUd
-         ("pmos",  4.0, 4.0, GD, IBIAS, ENB_GATE),  # XSd
-         ("pmos",  6.0, 1.0, VDD, ENB, EN),         # XIen_p
-         ("nmos",  9.5, 4.0, GD, IBIAS, EN),        # XSn
-         ("nmos", 11.5, 0.5, VSS, ENB, EN)]         # XIen_n
-for model, offset, width, left, right, gate_line in LOGIC:
+# device, x from LOGIC_X, finger width, fingers, strip lines (alternating), gate
+LOGIC = [("pmos",  2.0, 4.0, 1, (VDD, GT), EN),           # XUt
+         ("pmos",  3.5, 1.0, 1, (VDD, RUNB), FAST),       # XNr1
+         ("pmos",  5.0, 1.0, 1, (VDD, RUNB), EN),         # XNr2
+         ("pmos",  6.5, 2.0, 1, (VDD, RUN), RUNB_GATE),   # XIr_p
+         ("pmos",  8.5, 4.0, 5, (IBIAS, GT), RUNB_GATE),  # XBp
+         ("nmos", 13.5, 4.0, 5, (IBIAS, GT), RUN_GATE),   # XBn
+         ("nmos", 17.5, 1.0, 1, (NR, RUNB), FAST),        # XNr3
+         ("nmos", 19.0, 1.0, 1, (VSS, NR), EN),           # XNr4
+         ("nmos", 20.5, 1.0, 1, (VSS, RUN), RUNB_GATE)]   # XIr_n
+pitch_logic = L_LOGIC + 0.38
+for model, offset, width, fingers, lines, gate_line in LOGIC:
     x = LOGIC_X + offset
-    place(model, x, LOGIC_Y, w=f"{width}u", l=f"{L_PAIR}u", ng=1)
-    for strip, line in ((x + 0.15, left), (x + 0.66, right)):
+    place(model, x, LOGIC_Y, w=f"{fingers * width}u", l=f"{L_LOGIC}u", ng=fingers)
+    for i in range(fingers + 1):
+        strip, line = x + 0.15 + i * pitch_logic, lines[i % 2]
         box("Metal1", strip - 0.105, LOGIC_Y + min(0.3, width / 2), strip + 0.105, line[0])
         via1(strip - 0.105, line[0], strip + 0.105, line[1])
-    center, edge = x + 0.405, LOGIC_Y + width
-    gate_contact(center - 0.15, center + 0.15, center, edge, +1)
+    left, right = x + 0.34, x + 0.34 + (fingers - 1) * pitch_logic + L_LOGIC
+    center, edge = (left + right) / 2, LOGIC_Y + width
+    gate_contact(min(left, center - 0.15), max(right, center + 0.15), center, edge, +1)
     box("Metal1", center - 0.15, edge + 0.2, center + 0.15, gate_line[1])
     via1(center - 0.15, gate_line[0], center + 0.15, gate_line[1])
 
 place("ntap1", LOGIC_X, LOGIC_Y, w="1u", l="1u")
 box("Metal1", LOGIC_X + 0.3, LOGIC_Y + 0.5, LOGIC_X + 0.7, VDD[0])
 via1(LOGIC_X + 0.3, VDD[0], LOGIC_X + 0.7, VDD[1])
-box("NWell", LOGIC_X - 0.6, LOGIC_Y - 0.6, LOGIC_X + 7.4, LOGIC_Y + 4.6)
+box("NWell", LOGIC_X - 0.6, LOGIC_Y - 0.6, LOGIC_WELL, LOGIC_Y + 4.6)
 
-# enb from the inverter drains round the row's end to the XSd gate
-box("Metal1", LOGIC_X + 13.4, ENB[0], LOGIC_X + 13.7, ENB_GATE[1])
-for line in (ENB, ENB_GATE):
-    via1(LOGIC_X + 13.4, line[0], LOGIC_X + 13.7, line[1])
-    box("Metal2", LOGIC_X + 4.0, line[0], LOGIC_X + 13.7, line[1])
+# runb and run from the drains round the row's end to their gates
+for turn, below_line, gate_line, start, gate_start in ((RUNB_TURN, RUNB, RUNB_GATE, 3.5, 6.5),
+                                                       (RUN_TURN, RUN, RUN_GATE, 6.5, 13.5)):
+    box("Metal1", turn, below_line[0], turn + 0.3, gate_line[1])
+    via1(turn, below_line[0], turn + 0.3, below_line[1])
+    via1(turn, gate_line[0], turn + 0.3, gate_line[1])
+    box("Metal2", LOGIC_X + start, below_line[0], turn + 0.3, below_line[1])
+    box("Metal2", LOGIC_X + gate_start, gate_line[0], turn + 0.3, gate_line[1])
 
 box("Metal2", TAIL_RING[2] - 1.0, VDD[0], EDGE_X, VDD[1])
 via_array("Via1", TAIL_RING[2] - 1.0, VDD[0], TAIL_RING[2], VDD[1], 0.19, 0.29, 0.05, 0.05)
-box("Metal3", GD_STRAP[0], GD[0], LOGIC_X - 1.0, GD[1])
-stack(LOGIC_X - 2.0, GD[0], LOGIC_X - 1.0, GD[1], "Metal2", "Metal3")
-box("Metal2", LOGIC_X - 2.0, GD[0], LOGIC_X + 10.0, GD[1])
-box("Metal2", LOGIC_X + 4.5, IBIAS[0], EDGE_X, IBIAS[1])
+box("Metal2", LOGIC_X - 2.0, IBIAS[0], EDGE_X, IBIAS[1])
+box("Metal2", LOGIC_X - 0.5, GT[0], LOGIC_X + 16.5, GT[1])
+box("Metal2", LOGIC_X + 17.5, NR[0], LOGIC_X + 20.0, NR[1])
 box("Metal2", LOGIC_X + 2.0, EN[0], EDGE_X, EN[1])
-box("Metal2", LOGIC_X + 11.5, VSS[0], EDGE_X, VSS[1])
+box("Metal2", LOGIC_X + 3.5, FAST[0], EDGE_X, FAST[1])
+box("Metal2", LOGIC_X + 19.0, VSS[0], EDGE_X, VSS[1])
 via_array("Via1", EDGE_X - 1.0, VSS[0], EDGE_X, VSS[1], 0.19, 0.29, 0.05, 0.05)
+
+# gt from the tail straps, ibias from Md over the array
+box("Metal3", GT_STRAP[0], GT[0], LOGIC_X + 0.5, GT[1])
+stack(LOGIC_X - 0.5, GT[0], LOGIC_X + 0.5, GT[1], "Metal2", "Metal3")
+box("Metal4", md_mid - 0.5, IBIAS_RUN[0], LOGIC_X - 1.0, IBIAS_RUN[1])
+box("Metal4", LOGIC_X - 2.0, IBIAS[0], LOGIC_X - 1.0, IBIAS_RUN[1])
+stack(LOGIC_X - 2.0, IBIAS[0], LOGIC_X - 1.0, IBIAS[1], "Metal2", "Metal4")
+
+# ----------------------------------------------------------------------------
+# Tail line filter: XRf above the logic, XCf1 to XCf4 over the tail array
+# ----------------------------------------------------------------------------
+RF_X, RF_Y = LOGIC_X + 2.0, 1.5
+seg = RF_L / RF_SEGS
+for i in range(RF_SEGS):
+    x = RF_X + i * 1.5
+    place("rhigh", x, RF_Y, w=f"{RES_W}u", l=f"{seg}u")
+    if i + 1 < RF_SEGS:
+        y = RF_Y + seg + 0.28 if i % 2 == 0 else RF_Y - 0.28
+        box("Metal1", x + 0.02, y - 0.13, x + 1.5 + 0.48, y + 0.13)
+
+# ibias at the first segment, gt at the last, both ends at the bottom
+gt_end = RF_X + (RF_SEGS - 1) * 1.5
+for x in (RF_X, gt_end):
+    box("Metal1", x + 0.1, -0.2, x + 0.4, RF_Y - 0.15)
+    via1(x + 0.1, -0.2, x + 0.4, 0.2)
+box("Metal2", LOGIC_X - 2.0, -0.2, RF_X + 0.4, 0.2)
+stack(LOGIC_X - 2.0, -0.2, LOGIC_X - 1.0, 0.2, "Metal2", "Metal4")
+box("Metal2", gt_end + 0.1, -0.2, LOGIC_X + 16.0, 0.2)
+stack(LOGIC_X + 15.5, -0.2, LOGIC_X + 16.0, 0.2, "Metal2", "Metal3")
+box("Metal3", LOGIC_X + 15.5, GT[0], LOGIC_X + 16.0, 0.2)
+stack(LOGIC_X + 15.5, GT[0], LOGIC_X + 16.0, GT[1], "Metal2", "Metal3")
+
+# top plates joined on TopMetal2, gt taken down off the vdd plate
+centers = [CF_X + i * (CF_SIDE + CF_GAP) + CF_SIDE / 2 for i in range(CF_UNITS)]
+for i, cx in enumerate(centers):
+    place("cmim", cx - CF_SIDE / 2, CF_Y, w=f"{CF_SIDE}u", l=f"{CF_SIDE}u")
+    stack(cx - 2.0, -2.0, cx + 2.0, 2.0, "TopMetal1", "TopMetal2")
+box("TopMetal2", centers[0] - 2.0, -2.0, centers[-1] + 2.0, 2.0)
+box("TopMetal2", GT_DROP[0], GT_DROP[1], GT_DROP[2], 2.0)
+stack(*GT_DROP, "Metal3", "TopMetal2")
+
+# bottom plates on the logic's vdd track
+stack(LOGIC_X + 1.0, VDD[0], LOGIC_X + 1.8, VDD[1], "Metal2", "Metal5")
 
 # ----------------------------------------------------------------------------
 # Substrate ring and low-metal ports at the edge
 # ----------------------------------------------------------------------------
-ring("ptap1", MX_X - 5.6, -26.0, EDGE_X, 26.0)
+ring("ptap1", RES_X - 5.6, -26.0, EDGE_X, 26.0)
 
 box("Metal2", RES_X - 1.6, vbias_y, RES_X - 0.6, 26.0)
 label("Metal2", "vbias", RES_X - 1.6, 25.0, RES_X - 0.6, 26.0)
 label("Metal2", "vdd", EDGE_X - 1.0, VDD[0], EDGE_X, VDD[1])
 label("Metal2", "ibias", EDGE_X - 1.0, IBIAS[0], EDGE_X, IBIAS[1])
 label("Metal2", "en", EDGE_X - 1.0, EN[0], EDGE_X, EN[1])
+label("Metal2", "fast", EDGE_X - 1.0, FAST[0], EDGE_X, FAST[1])
 label("Metal1", "vss", EDGE_X - 0.8, 2.0, EDGE_X - 0.2, 4.0)
 
 # ----------------------------------------------------------------------------

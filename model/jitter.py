@@ -534,7 +534,7 @@ def _bias_lines(trim):
     lines = ["Vdd      vdd      0  {vdd}", "Vload    vload    0  {vdd}",
              "Xbias    vdd ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 0 bias",
              "XLcore   ib_core ib_core vload vload sg13_lv_pmos w=16u l=0.25u ng=4",
-             "XLsec    ib_sec  ib_sec  vload vload sg13_lv_pmos w=16u l=0.25u ng=4",
+             "XLsec    ib_sec  ib_sec  vload vload sg13_lv_pmos w=64u l=0.25u ng=16",
              "XLcml1   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4",
              "XLcml2   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4",
              "XLdrv    ib_drv  ib_drv  0   0   sg13_lv_nmos w=1u  l=0.3u"]

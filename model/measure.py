@@ -116,8 +116,8 @@ Xbias    vdd ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 
 Xcore    0 0 0 0 ib_core vdd 0 vco_core
 Vtune    vtune    0  dc {VMID} ac 1
 Xfol     vtune vch ib_core vdd 0 tune_follower
-Xvarp    0 0 vch vvar0 vvar1 vvar2 0 vdd vdd 0 varactor
-Xvars    0 0 vch vvar0 vvar1 vvar2 0 vdd vdd 0 varactor
+Xvarp    0 0 vch vvar0 vvar1 vvar2 0 vdd 0 vdd vdd 0 varactor
+Xvars    0 0 vch vvar0 vvar1 vvar2 0 vdd 0 vdd vdd 0 varactor
 .control
 set wr_singlescale
 {sweeps}

@@ -13,6 +13,7 @@ from . import sim, waves
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL = ROOT / "circuits" / "levels" / "oscillator.sp"
 SEARCH_RTL = ROOT / "rtl" / "band_search.sv"
+SEQUENCER  = ROOT / "rtl" / "sequencer.sv"
 FITS       = ROOT / "tb" / "fits"
 
 # ----------------------------------------------------------------------------
@@ -452,15 +453,21 @@ def bias_point(mode, vtune, where, conditions=None):
         return _bias_points[key]
 
 
-def _bench(mode, code, vtune, enable=1, tone=None, conditions=None, bias=None, probe=False):
-    """Oscillator level on the bias block, or on sources at the block's outputs given as bias."""
+def _bench(mode, code, vtune, enable=1, tone=None, conditions=None, bias=None, probe=False, fast=1):
+    """Oscillator level on the bias block, or on sources at the block's outputs given as bias.
+
+    fast=1 holds the secondary driver's tail filter bypassed, as the logic does from the
+    driver's enable until the detector starts: the start then recharges the tail line
+    through the diode alone, and the filter, which carries no DC, leaves every
+    operating point and frequency as it is. The noise decks run with it open (fast=0)."""
     low_bits, high_bits = _codes(mode, code)
     lines = _conditions(conditions)
     lines += [f".include \"{LEVEL}\"", "Vdd     vdd     0  {vdd}" if tone is None else
              f"Vdd     vdd     0  sin({{vdd}} {tone[0]:g} {tone[1]:g})",
              f"Vtune   vtune   0  {vtune:.6g}",
              f"Ven     en      0  {'{vdd}' if enable else 0}",
-             f"Vhi     hi      0  {'{vdd}' if MODES[mode]['hi'] else 0}"]
+             f"Vhi     hi      0  {'{vdd}' if MODES[mode]['hi'] else 0}",
+             f"Vfast   fast    0  {'{vdd}' if fast else 0}"]
     for bank, bits in (("l", low_bits), ("h", high_bits)):
         for bit, on in enumerate(bits):
             lines.append(f"V{bank}{bit}     {bank}{bit}      0  {'{vdd}' if on else 0}")
@@ -470,7 +477,7 @@ def _bench(mode, code, vtune, enable=1, tone=None, conditions=None, bias=None, p
               (probe_currents(BIAS_LINE, BIAS_CURRENTS) if probe else BIAS_LINE) if bias is None
               else stand_in(bias),
               "Ibuf    vdd     ib_buf 50u",
-              "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en 0 hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
+              "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en 0 fast hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec vdd 0 oscillator",
               f"Cbp     bp      0  {BUFFER_LOAD:g}", f"Cbn     bn      0  {BUFFER_LOAD:g}"]
     return "\n".join(lines) + "\n"
 
@@ -542,7 +549,8 @@ def ac_deck(mode, enable, port, name, code=INACTIVE_CODE, vtune=None):
     """Differential current into the primary (p) or the secondary (s) at the operating point."""
     first, second = ("xosc.p1", "xosc.p2") if port == "p" else ("xosc.s1", "xosc.s2")
     vtune = sum(WINDOW) / 2 if vtune is None else vtune
-    return (_bench(mode, code, vtune, enable) +
+    # drv_fast low, so that with the core disabled the varactor gates stay on their resistors
+    return (_bench(mode, code, vtune, enable, fast=0) +
             f"Iport   {second} {first} dc 0 ac 1\n"
             ".control\nset wr_singlescale\nac lin 1200 2e9 9e9\n"
             f"wrdata {name}.txt real(v({first})-v({second})) imag(v({first})-v({second}))\n.endc\n")
@@ -584,3 +592,101 @@ def resonance_gain(resonance, code, vtune, where=None):
     f_off, g_off, _ = modal_admittance(*port_admittance(resonance, 0, port, where, code, vtune), near)
     _, g_on, _ = modal_admittance(*port_admittance(resonance, 1, port, where, code, vtune), f_off)
     return loop_gain(g_off, g_on)
+
+
+# ----------------------------------------------------------------------------
+# Start after a wake and after a mode change
+# ----------------------------------------------------------------------------
+# The logic's sequence on the oscillator level and the bias block: the core
+# runs, in the same mode for a wake or in the other for a mode change, and is
+# then held off for the sequencer's HOLD_CYCLES with drv_fast high, so that
+# the varactor gates keep their charge. The core then starts with the driver's
+# tail filter bypassed for the mode's run-up, which ends where the detector
+# starts. Both banks sit at the code given. gate_set stays low: it ties the
+# gates only until the core's first start.
+# The core runs PRIOR_TIME before it stops, as long as the low mode takes to
+# settle, and the settled frequency is the long run's, whose window starts
+# there: the swing's build-up moves each varactor gate's mean by 20 to 40 mV,
+# which its 100 kohm removes over about 150 ns, and both runs keep that state.
+REFERENCE_PERIOD = 5e-9
+PRIOR_TIME       = 24e-9
+START_WINDOWS    = {"high": 4e-9, "low": 8e-9}
+START_KICK       = 0.5e-9
+EDGE_TIME        = 20e-12
+OTHER            = {"high": "low", "low": "high"}
+
+
+def sequencer_cycles(mode, source=SEQUENCER):
+    """{HOLD, RUN}: the sequencer's core-off cycles and the mode's run-up cycles."""
+    if mode not in MODES:
+        raise ValueError(f"mode is high or low, not {mode!r}")
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise ValueError(f"sequencer source not readable: {error}") from None
+    cycles = {}
+    for key, name in (("HOLD", "HOLD_CYCLES"), ("RUN", f"RUN_{mode.upper()}_CYCLES")):
+        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if len(found) != 1 or int(found[0]) < 1:
+            raise ValueError(f"{source}: no single {name}")
+        cycles[key] = int(found[0])
+    return cycles
+
+
+def start_times(cycles):
+    """Core off and on again, and the end of the run-up, in s."""
+    enable = PRIOR_TIME + cycles["HOLD"] * REFERENCE_PERIOD
+    return {"off": PRIOR_TIME, "on": enable, "end": enable + cycles["RUN"] * REFERENCE_PERIOD}
+
+
+def _kick(name, at):
+    return (f"{name} pwl(0 0 {at:.6g} 0 {at + 20e-12:.6g} 1m {at + 120e-12:.6g} 1m "
+            f"{at + 140e-12:.6g} 0)")
+
+
+def start_deck(mode, code, vtune, name, change=False):
+    """Oscillator level and bias block through a wake, or a change into mode from the other."""
+    times = start_times(sequencer_cycles(mode))
+    before = OTHER[mode] if change else mode
+    off, on, end, edge = times["off"], times["on"], times["end"], EDGE_TIME
+    lines = [line for line in _bench(mode, code, vtune).splitlines()
+             if not line.startswith(("Ven ", "Vhi ", "Vfast ", "Xosc "))]
+    high = "{vdd}"
+    lines += [f"Ven     en      0  pwl(0 {high} {off:.6g} {high} {off + edge:.6g} 0 {on:.6g} 0 "
+              f"{on + edge:.6g} {high})",
+              f"Vhi     hi      0  pwl(0 {high if MODES[before]['hi'] else 0} {off:.6g} "
+              f"{high if MODES[before]['hi'] else 0} {off + edge:.6g} {high if MODES[mode]['hi'] else 0})",
+              f"Vfast   fast    0  pwl(0 0 {off:.6g} 0 {off + edge:.6g} {high} {end:.6g} {high} "
+              f"{end + edge:.6g} 0)",
+              "Xosc bp bn vtune l0 l1 l2 h0 h1 h2 en 0 fast hi ib_core ib_sec ib_buf vvar0 vvar1 vvar2 vsec "
+              "vdd 0 oscillator"]
+    for index, at in enumerate((edge, on + START_KICK)):
+        lines += [_kick(f"Ikickp{index} xosc.p2 xosc.p1", at), _kick(f"Ikicks{index} xosc.s2 xosc.s1", at)]
+    step = min(MODES[mode]["step"], MODES[before]["step"])
+    lines += [".control", "set wr_singlescale", f"tran {step:g} {end + 0.5e-9:.6g} 0 {step:g}",
+              f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)", ".endc"]
+    return "\n".join(lines) + "\n", times
+
+
+def start_frequency(time, value, end, window):
+    """Frequency over the window that ends at `end`, from its rising zero crossings."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.shape != value.shape or end > time[-1] or end - window < time[0]:
+        raise waves.WaveformError("the record does not hold the window before the end of the run-up")
+    keep = (time >= end - window) & (time <= end)
+    if np.ptp(value[keep]) / 2 < LEAST_SWING:
+        raise OscillatorError(f"dead oscillator before {end * 1e9:.1f} ns")
+    edges = waves.crossings(time[keep], value[keep], 0.0, "rise")
+    if edges.size < LEAST_CYCLES + 1:
+        raise OscillatorError(f"{edges.size} rising crossings in the last {window * 1e9:g} ns of the run-up")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def start_run(mode, code, vtune, where=None, change=False):
+    """Frequency (Hz) over the last START_WINDOWS of the run-up after a wake or a mode change."""
+    where = Path(where or sim.folder())
+    name = f"osc_{'change' if change else 'wake'}_{mode}_c{code}_v{vtune:.4f}"
+    deck, times = start_deck(mode, code, vtune, name, change)
+    sim.run(name, deck, where)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
+    return start_frequency(time, columns["primary"], times["end"], START_WINDOWS[mode])

@@ -17,6 +17,7 @@ module pll_logic (
     output logic       en_bias,
     output logic       en_osc,
     output logic       gate_set,
+    output logic       drv_fast,
     output logic       en_div,
     output logic       en_cp,
     output logic       en_drv,
@@ -111,7 +112,7 @@ module pll_logic (
         .ref_clk, .rst_n(ref_rst_n), .high_mode, .standby, .force_code, .forced_code,
         .search_start, .search_done, .search_code, .lock_enable, .lock_rearm, .locked, .lost, .slow,
         .slipping,
-        .en_bias, .en_osc, .gate_set, .en_div, .div_rst, .pfd_rst, .en_cp, .preset,
+        .en_bias, .en_osc, .gate_set, .drv_fast, .en_div, .div_rst, .pfd_rst, .en_cp, .preset,
         .active_high(hi), .code(chosen_code), .searching, .lock, .no_band);
 
     // ------------------------------------------------------------------------

@@ -4,7 +4,8 @@
 module sequencer #(
     parameter int BIAS_CYCLES   = 360,
     parameter int HOLD_CYCLES   = 4,
-    parameter int RUN_CYCLES    = 16,
+    parameter int RUN_LOW_CYCLES  = 16,
+    parameter int RUN_HIGH_CYCLES = 24,
     parameter int PRESET_CYCLES = 16,
     parameter int ALIGN_CYCLES  = 2,
     parameter int SET_CYCLES    = 4,
@@ -34,6 +35,7 @@ module sequencer #(
     output logic       en_bias,
     output logic       en_osc,
     output logic       gate_set,
+    output logic       drv_fast,
     output logic       en_div,
     output logic       div_rst,
     output logic       pfd_rst,
@@ -71,6 +73,16 @@ module sequencer #(
     logic        next_high;
     logic [2:0]  next_code;
     logic        next_rearm;
+    logic        started;
+    logic        next_started;
+
+    // The run-up after the core's enable. In high mode the secondary driver's
+    // tail line recharges through its bypassed filter first: from vdd to its
+    // bias within 3.4 mV (0.05 % of frequency) in 64, 88 and 45 ns at tt, ss
+    // and ff (doc/failures/driver-tail-line-noise.md), so 24 cycles leave 32 ns
+    // at ss; in low mode the driver stays off.
+    logic [11:0] run_cycles;
+    assign run_cycles = active_high ? 12'(RUN_HIGH_CYCLES) : 12'(RUN_LOW_CYCLES);
 
     function automatic logic running(state_t value);
         return value == RUN_UP || value == SEARCH || value == PRESET || value == ALIGN || closed(value);
@@ -114,7 +126,7 @@ module sequencer #(
             HOLD:
                 if (timer == 12'd0) begin
                     next       = RUN_UP;
-                    next_timer = 12'(RUN_CYCLES - 1);
+                    next_timer = run_cycles - 12'd1;
                 end
 
             RUN_UP:
@@ -203,6 +215,11 @@ module sequencer #(
         end
     end
 
+    // The core's first start ends once its gate-set window has passed; from
+    // then on the varactor gates keep their own charge while the core is off
+    assign next_started = started ||
+                          (running(next) && !(next == RUN_UP && next_timer > run_cycles - 12'(1 + SET_CYCLES)));
+
     // ------------------------------------------------------------------------
     // State and registered controls
     // ------------------------------------------------------------------------
@@ -211,12 +228,14 @@ module sequencer #(
             state        <= OFF;
             timer        <= '0;
             wake         <= 1'b0;
+            started      <= 1'b0;
             active_high  <= 1'b1;
             code         <= 3'd0;
             search_start <= 1'b0;
             en_bias      <= 1'b0;
             en_osc       <= 1'b0;
             gate_set     <= 1'b1;
+            drv_fast     <= 1'b1;
             en_div       <= 1'b0;
             div_rst      <= 1'b1;
             pfd_rst      <= 1'b1;
@@ -231,18 +250,20 @@ module sequencer #(
             state        <= next;
             timer        <= next_timer;
             wake         <= next_wake;
+            started      <= next_started;
             active_high  <= next_high;
             code         <= next_code;
             search_start <= next == SEARCH && state != SEARCH;
 
             en_bias     <= next != OFF;
             en_osc      <= running(next);
-            // The varactor gates are tied to their taps while the core is
-            // off and for SET_CYCLES after it starts, through the core's
-            // common-mode step, and left on their resistors before the
-            // oscillation has built up
-            gate_set    <= !running(next) ||
-                           (next == RUN_UP && next_timer > 12'(RUN_CYCLES - 1 - SET_CYCLES));
+            // The varactor gates are tied to their taps from reset through
+            // the core's first start and SET_CYCLES after it, and never again
+            gate_set    <= !next_started;
+            // The driver's tail filter is bypassed until the detector starts,
+            // so that every start recharges the line through the diode alone.
+            // With the core off, the same line keeps the varactor gates' charge.
+            drv_fast    <= !closed(next);
             en_div      <= running(next);
             // The divider's first fb edge comes about 1 ns after its release
             // (its stages reset low and ripple on the first prescaler edge),

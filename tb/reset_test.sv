@@ -6,7 +6,7 @@ module reset_test;
 
     localparam int REF_HALF    = 2500;
     localparam int CYCLES      = 4000;
-    localparam int OUTPUT_BITS = 26;
+    localparam int OUTPUT_BITS = 27;
 
     logic       ref_clk = 1'b0;
     logic       rst_n   = 1'b1;
@@ -17,7 +17,7 @@ module reset_test;
     logic [1:0] address = '0;
     logic [7:0] data    = '0;
 
-    logic en_bias, en_osc, gate_set, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi;
+    logic en_bias, en_osc, gate_set, drv_fast, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi;
     logic [2:0] h, l, t, code;
     logic lock, no_band, searching;
 
@@ -33,7 +33,7 @@ module reset_test;
     logic                   checking = 1'b0;
     int                     checked = 0;
 
-    assign outputs = {en_bias, en_osc, gate_set, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi,
+    assign outputs = {en_bias, en_osc, gate_set, drv_fast, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi,
                       h, l, t, code, lock, no_band, searching};
 
     always @(posedge ref_clk or negedge ref_clk)

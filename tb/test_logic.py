@@ -10,7 +10,7 @@ from plant import Fit, Plant, level
 
 CORNERS    = os.environ.get("LOGIC_CORNERS", "tt ss ff").split()
 FITS       = os.environ.get("LOGIC_FITS", None)
-OUTPUTS    = ("en_bias", "en_osc", "gate_set", "en_div", "en_cp", "en_drv", "preset", "div_rst", "pfd_rst",
+OUTPUTS    = ("en_bias", "en_osc", "gate_set", "drv_fast", "en_div", "en_cp", "en_drv", "preset", "div_rst", "pfd_rst",
               "hi", "h", "l", "t", "lock", "no_band", "searching", "code")
 RESOLUTION = 0.004       # nearest-code decision, fraction of the target
 LOCK_US    = 40
@@ -361,6 +361,33 @@ async def mode_change(dut, corner, modes):
 
 
 @cocotb.test()
+async def gates_tied_through_first_start(dut):
+    """gate_set ties the varactor gates from reset to four cycles after the core's first start."""
+    await start(dut, "tt", "high")
+    assert level(dut.gate_set) == 1 and level(dut.en_osc) == 0, "gates not tied before the core's first start"
+    cycles = 0
+    while level(dut.en_osc) == 0:
+        assert level(dut.gate_set) == 1, "gates released before the core's first start"
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, "ps")
+        cycles += 1
+        assert cycles < 1000, "the core never started"
+    tied = 0
+    while level(dut.gate_set) == 1:
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, "ps")
+        tied += 1
+        assert tied < 100, "gates never released"
+    assert tied == 4, f"gates tied {tied} cycles after the core's first start, not 4"
+    assert await wait_for(dut, lambda: locked(dut), LOCK_US), "no first lock"
+    await write(dut, CONTROL, 0)
+    for _ in range(200):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, "ps")
+        assert level(dut.gate_set) == 0, "gates tied again at a mode change"
+
+
+@cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
 async def standby_wake(dut, corner):
     """Standby keeps code, trim and vtune; wake restarts without a search."""
@@ -372,7 +399,10 @@ async def standby_wake(dut, corner):
     for name in ("en_osc", "en_div", "en_cp", "preset", "lock"):
         assert level(getattr(dut, name)) == 0, f"{name} still high in standby"
     assert level(dut.en_bias) == 1, "bias off in standby"
-    assert level(dut.gate_set) == 1, "varactor gates left on their resistors in standby"
+    # The gates keep their charge in standby: held by drv_fast with the core
+    # off, not tied to their taps, which the core's first start alone needs
+    assert level(dut.gate_set) == 0, "varactor gates tied to their taps in standby"
+    assert level(dut.drv_fast) == 1, "varactor gates' hold and driver tail bypass off in standby"
     charge = plant.loop.charge()
     edges = len(plant.fb_rises)
     await Timer(HOLD_US, "us")
@@ -392,20 +422,24 @@ async def standby_wake(dut, corner):
     running = 0
     detector = []
     gates = []
+    bypass = []
     while level(dut.div_rst) == 1:
         detector.append(level(dut.pfd_rst))
         gates.append(level(dut.gate_set))
+        bypass.append(level(dut.drv_fast))
         assert level(dut.searching) == 0 and level(dut.preset) == 0, "wake searched or preset vtune"
         await RisingEdge(dut.ref_clk)
         await Timer(1, "ps")
         running += 1
         assert running < 100, "divider never released"
-    assert running == 17, f"oscillator ran {running} reference cycles before the divider release"
+    # High mode runs up 24 cycles, for the driver's tail line to recharge
+    assert running == 25, f"oscillator ran {running} reference cycles before the divider release"
+    assert all(bypass[:-1]) and bypass[-1] == 0 and level(dut.drv_fast) == 0, \
+        f"driver tail filter bypass {bypass[-4:]} at the end of the run-up, not opened with the detector's release"
     assert detector[-1] == 0 and all(value == 1 for value in detector[:-1]), \
         f"detector reset {detector[-4:]} in the last cycles of the divider's reset, not released one edge before it"
     assert level(dut.pfd_rst) == 0, "detector not enabled at the divider release"
-    assert gates[:4] == [1, 1, 1, 1] and not any(gates[4:]), \
-        f"varactor gates tied {sum(gates)} cycles after the core started ({gates[:6]}...), not the first 4"
+    assert not any(gates), f"varactor gates tied {sum(gates)} cycles of the wake's run-up"
     assert await wait_for(dut, lambda: len(plant.releases) > releases and plant.fb_rises
                           and plant.fb_rises[-1] > plant.releases[-1], 1), "no fb edge after release"
     release = plant.releases[-1]

@@ -1,6 +1,8 @@
 # ============================================================================
 # tests/test_oscillator_measure.py   oscillator measurement checks
 # ============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -413,3 +415,77 @@ def test_brief_run_is_shorter_than_quick_and_holds_its_cycles():
         assert setting["brief_window"] * setting["nominal"] >= oscillator.BRIEF_CYCLES + 1
     with pytest.raises(ValueError):
         oscillator.run_point("high", 3, 0.6, long=True, brief=True)
+
+
+# ----------------------------------------------------------------------------
+# Start after a wake and a mode change
+# ----------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_start_frequency_reads_the_window_before_the_end():
+    time = np.arange(0, 30e-9, 2e-12)
+    # 6.3 GHz until 20 ns, then 6.4 GHz, phase continuous
+    phase = 2 * np.pi * np.where(time < 20e-9, 6.3e9 * time, 6.3e9 * 20e-9 + 6.4e9 * (time - 20e-9))
+    value = 0.4 * np.sin(phase + 0.3)
+    assert oscillator.start_frequency(time, value, 29e-9, 4e-9) == pytest.approx(6.4e9, rel=2e-4)
+    assert oscillator.start_frequency(time, value, 19e-9, 4e-9) == pytest.approx(6.3e9, rel=2e-4)
+
+
+def test_start_frequency_of_a_dead_or_short_record_raises():
+    time, value = tone(6.4e9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.start_frequency(time, value * 1e-3, 18e-9, 4e-9)
+    with pytest.raises(waves.WaveformError):
+        oscillator.start_frequency(time, value, 25e-9, 4e-9)
+    with pytest.raises(waves.WaveformError):
+        oscillator.start_frequency(time, value, 2e-9, 4e-9)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.start_frequency(time, value, 18e-9, window=1e-9)
+
+
+def test_sequencer_cycles_of_each_mode():
+    assert oscillator.sequencer_cycles("high", CASES / "start_sequencer.sv") == {"HOLD": 4, "RUN": 24}
+    assert oscillator.sequencer_cycles("low", CASES / "start_sequencer.sv") == {"HOLD": 4, "RUN": 16}
+
+
+@pytest.mark.parametrize("source", ["start_sequencer_no_hold.sv", "no_such_sequencer.sv"])
+def test_sequencer_cycles_missing_or_garbled_raise(source):
+    with pytest.raises(ValueError):
+        oscillator.sequencer_cycles("high", CASES / source)
+    with pytest.raises(ValueError):
+        oscillator.sequencer_cycles("third", CASES / "start_sequencer.sv")
+
+
+def test_start_times_follow_the_sequencer():
+    times = oscillator.start_times({"HOLD": 4, "RUN": 24})
+    assert times["off"] == pytest.approx(oscillator.PRIOR_TIME)
+    assert times["on"] - times["off"] == pytest.approx(20e-9)
+    assert times["end"] - times["on"] == pytest.approx(120e-9)
+    assert oscillator.start_times({"HOLD": 4, "RUN": 16})["end"] - times["on"] == pytest.approx(80e-9)
+
+
+def lines_of(deck, prefix):
+    return [line for line in deck.splitlines() if line.startswith(prefix)]
+
+
+def test_start_deck_follows_the_sequence():
+    deck, times = oscillator.start_deck("high", 3, 0.6, "start")
+    (fast,) = lines_of(deck, "Vfast")
+    assert f"pwl(0 0 {times['off']:.6g} 0" in fast and f"{times['end']:.6g} {{vdd}} {times['end'] + 20e-12:.6g} 0)" in fast
+    (enable,) = lines_of(deck, "Ven ")
+    assert f"{times['off'] + 20e-12:.6g} 0 {times['on']:.6g} 0 {times['on'] + 20e-12:.6g} {{vdd}})" in enable
+    (mode,) = lines_of(deck, "Vhi")
+    assert mode.endswith("{vdd})") and "pwl(0 {vdd}" in mode
+    (core,) = lines_of(deck, "Xosc")
+    assert " en 0 fast hi " in core
+
+
+def test_start_deck_of_a_change_starts_in_the_other_mode():
+    deck, times = oscillator.start_deck("high", 3, 0.6, "start", change=True)
+    (mode,) = lines_of(deck, "Vhi")
+    assert mode.startswith(f"Vhi     hi      0  pwl(0 0 {times['off']:.6g} 0") and mode.endswith("{vdd})")
+    deck, _ = oscillator.start_deck("low", 3, 0.6, "start", change=True)
+    (mode,) = lines_of(deck, "Vhi")
+    assert "pwl(0 {vdd}" in mode and mode.endswith(" 0)")
+

@@ -248,13 +248,19 @@ def test_garbled_hold_fails(text):
 
 
 def test_sequencer_cycles_from_the_source():
-    assert BENCH.sequencer_cycles(CASES / "relock_sequencer.sv") == (4, 16)
+    assert BENCH.sequencer_cycles("high", CASES / "relock_sequencer.sv") == (4, 24)
+    assert BENCH.sequencer_cycles("low", CASES / "relock_sequencer.sv") == (4, 16)
+
+
+def test_sequencer_cycles_of_an_unknown_mode_fail():
+    with pytest.raises(BENCH.RelockError):
+        BENCH.sequencer_cycles("third", CASES / "relock_sequencer.sv")
 
 
 @pytest.mark.parametrize("name", ["relock_sequencer_twice.sv", "no_such_sequencer.sv"])
 def test_sequencer_without_single_cycles_fails(name):
     with pytest.raises(BENCH.RelockError):
-        BENCH.sequencer_cycles(CASES / name)
+        BENCH.sequencer_cycles("high", CASES / name)
 
 
 def test_schedule_of_the_wake():

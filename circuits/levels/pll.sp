@@ -2,7 +2,7 @@
 * pll.sp   whole regainclock IP, every block as transistors
 * ============================================================================
 .subckt pll ref l0 l1 l2 h0 h1 h2 hi t0 t1 t2
-+ en_bias en_osc gate_set en_div en_cp en_drv preset div_rst pfd_rst clk_p clk_n
++ en_bias en_osc gate_set drv_fast en_div en_cp en_drv preset div_rst pfd_rst clk_p clk_n
 + vdd_osc vdd_ana vdd_div vdd_dig vdd_drv vss
 
 * ----------------------------------------------------------------------------
@@ -14,7 +14,7 @@ Xbias  en_bias ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vd
 * Oscillator and dividers
 * ----------------------------------------------------------------------------
 * The tank buffer sits inside the oscillator level and so runs from vdd_osc.
-Xosc   bp bn vtune l0 l1 l2 h0 h1 h2 en_osc gate_set hi ib_core ib_sec ib_cml vvar0 vvar1 vvar2 vsec
+Xosc   bp bn vtune l0 l1 l2 h0 h1 h2 en_osc gate_set drv_fast hi ib_core ib_sec ib_cml vvar0 vvar1 vvar2 vsec
 +      vdd_osc vss oscillator
 Xdiv   bp bn fb div_rst hi en_div ib_cml vdd_div vss divider
 

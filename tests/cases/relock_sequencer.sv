@@ -4,7 +4,8 @@
 module sequencer #(
     parameter int BIAS_CYCLES   = 1280,
     parameter int HOLD_CYCLES   = 4,
-    parameter int RUN_CYCLES    = 16,
+    parameter int RUN_LOW_CYCLES  = 16,
+    parameter int RUN_HIGH_CYCLES = 24,
     parameter int PRESET_CYCLES = 16
 ) ();
 endmodule

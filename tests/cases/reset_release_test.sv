@@ -13,7 +13,7 @@ module reset_release_test;
     logic [1:0] address = '0;
     logic [7:0] data    = '0;
 
-    logic en_bias, en_osc, gate_set, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi;
+    logic en_bias, en_osc, gate_set, drv_fast, en_div, en_cp, en_drv, preset, div_rst, pfd_rst, hi;
     logic [2:0] h, l, t, code;
     logic lock, no_band, searching;
     int   edges = 0;

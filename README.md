@@ -40,6 +40,18 @@ current within 1 %, every tap within 2 mV) 0.97 to 1.45 us after enable, slowest
 enables the bias, and cold start pays this wait. The search may then run with the filters
 still bypassed. The bias stays on in standby, so wake and mode changes do not wait.
 
+The secondary driver's tails mirror a 264 uA diode, and their gate line sits behind its own
+filter (about 250 kohm onto 10 pF and the tails' 7 pF, all to vdd, a pole near 40 kHz), so
+that the noise of the diode and of the bias block's sink reaches them only far below the
+loop's crossover. The line rests at vdd while the driver is off, and a transmission gate
+shorts the filter's resistor while the logic's drv_fast is high, from the driver's enable
+until the detector starts, so that each start recharges it within the run-up (24 reference
+cycles in high mode, 16 in low mode). With the core off after it has run, the same line
+opens each varactor gate's resistor at its tap, so that the coupling capacitors keep their
+charge through standby and the hold of a mode change, and the gates come back to their taps
+with the primary's common mode when the core starts again. gate_set ties the gates to their
+taps only from reset through the core's first start.
+
 Every block is a hand-written SPICE subcircuit on the kit's devices in
 circuits/, one block a file, with the reason for each size beside the device
 and estimated wire loads as named capacitors. The levels above the blocks
@@ -233,11 +245,13 @@ The bank's a-side and b-side capacitors are mirrored about the differential
 axis with the bit switches in a column between them. The tank connections are
 two 3 um TopMetal2 buses over the capacitors' top plates, and the fixed
 capacitor is split into two halves facing opposite ways, so a and b carry the
-same load. The driver's cross-coupled and antiphase pairs share one row in ABBA
-groups with end dummies, mirrored about the differential axis, with dp and dn
-taken up to TopMetal2 at the row's centre. The tail mirror is one array of five
-rows with Md in the middle row. Each PMOS group has its own well tie ring, and a
-substrate ring surrounds each cell.
+same load. The driver's pairs form a block of five rows, the antiphase row
+between two cross-coupled rows above it and two below, in ABBA and BAAB groups
+with end dummies. Each dp or dn line is shared by the rows on either side of
+it, and dp and dn go up to TopMetal2 on straps at the block's two ends. The
+tail mirror is one array of five rows beside the block with Md in the middle
+row, and the four units of the tails' filter capacitor lie over it. Each PMOS
+group has its own well tie ring, and a substrate ring surrounds each cell.
 
 Every bench that holds the two blocks (osc, spur, model, loop_high and
 loop_low) simulates build/layout/CELL.spice, which `make drawn` writes from

@@ -19,3 +19,5 @@
 **Attempt 4.** Tap filter capacitors 60 pF in place of 20 pF (scratch copy of the CI run's ss netlist, `benches/relock.py --from`, 2026-12-25): the taps rose 11 to 16 mV, the low-mode offset fell from -0.65 to -0.50 %, and relock_us was 1.335 us at ss (low mode; high mode 0.99 us, from a wake error of 1266 ps). So the taps' lift is about 0.15 % of the 0.65 %. Not landed: the capacitors make the tap string's slow mode, the longest part of the bias block's start-up (doc/failures/bias-start-up-time.md), and three times the capacitance would about double it, against the 1 us that cold start needs; they would also add about 0.08 mm2.
 
 **Left open.** relock stays in signoff/pending at 1.55 us (ss, low mode). What would meet it is a gate line that comes back to its tap within tens of nanoseconds after the core starts without being pumped by its switch: a hold whose conduction does not depend on the swing's sign (a resistor of a few kohm switched in beside the 100 kohm for the run-up, or a switch on the gate's low-swing side), together with a tap filter bypassed for the run-up. The run-up of 48 cycles (attempt 2) would also let the gates come back, at three times the wake run's cost. The wake runs cost 5 to 8 CPU-minutes a mode and corner (481 and 350 CPU-seconds in high and low mode at tt in the CI run above), twice over because the fault that moves a model row reruns the model bench.
+
+**Attempt 5, landed.** The gates now keep their charge while the core is off after it has run: each gate resistor has a transmission gate at its tap end, which the oscillator level opens while drv_fast is high and en low (standby and the hold of a mode change), and gate_set ties the gates only from reset through the core's first start (doc/failures/osc-wake-start-offset.md). The coupling capacitors then hold the charge of the running oscillator, and the gates come back to their taps with the common mode. The secondary driver's reference diode now carries its current in every state, so the bias block's shared sink no longer takes a step at each wake. The relock bench's operating point is now that of the core running, with the rest in standby, and the wrapper's preset stops the core, so the gates start the standby with the charge of a lock. The model bench at tt (`signoff sim`, 2026-12-25, schematic with the drawn bank and driver) gave relock_us 0.89 us in low mode, the frequency at the first comparison +0.002 % from the target, and 1.01 us in high mode, from a wake error of +1049 ps with no frequency offset; the detector's first comparison still sees fb about 1 ns late, which now sets the time.
