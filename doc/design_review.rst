@@ -553,9 +553,13 @@ table says where each stands.
        jitter at tt, because its gate line sits behind no filter of its
        own.
      - medium
-     - None yet. A filter of 1 MHz or lower on the driver's tail gate,
-       bypassed from driver enable until the detector starts.
-     - row jitter (met at 0.306 ps); the later own row jitter_tuning_path
+     - The tails' gates sit behind their own filter inside the driver
+       (about 250 kohm onto 10 pF and the tails' 7 pF, a pole near 40 kHz),
+       and the diode and the bias block's sink grew four times to 264 uA.
+       The tails' share fell to 0.058 ps and the whole estimate to 0.196 ps
+       (model bench at tt, clean-clone CI run of commit a5fca55;
+       doc/failures/driver-tail-line-noise.md).
+     - row jitter; own row jitter_tuning_path
    * - R41
      - CI took 225.5 CPU-minutes on 8 cores, about 113 minutes on 2.
      - high
@@ -578,27 +582,46 @@ table says where each stands.
        driver's loading was tried. The local Kvco spreads 18.8 to 23.0 %
        against 15 %.
      - medium
-     - None yet. A compact common-centroid driver, and more varactor slices
-       on closer taps.
+     - The driver is redrawn as a compact block of five pair rows with
+       shared drain lines (81.5 and 82.1 fF of wiring on dp and dn against
+       87.9 fF), and longer pair devices were tried. The Q is taken with the
+       driver off and hardly moved (5.121 to 5.138 on the driver bench's
+       tank, 5.195 in the osc bench), so high_modal_q stays open with those
+       three attempts. More varactor slices are later work.
      - own rows high_modal_q, high_kvco_spread and low_kvco_spread (in
-       signoff/pending with three attempts each)
+       signoff/pending with their attempts)
    * - R44
      - A tail filter kept biased while the driver is off would kick the
        frequency by 0.6 to 1.4 % at every wake and mode change.
      - high
-     - For the tail filter of R40, whose resistor is bypassed from driver
-       enable until the detector starts.
-     - row relock at every corner
+     - The filter's resistor is bypassed by a new logic output, drv_fast,
+       from the driver's enable until the detector starts, and the line rests
+       at vdd while the driver is off. The high-mode run-up is 24 cycles
+       (the line within 1 mV of its bias 76 ns after enable at tt). The
+       first wake runs then read -0.55 % from the varactor gates and the taps,
+       not from the driver, and the gates now keep their charge while the core
+       is off (doc/failures/osc-wake-start-offset.md). In the clean-clone
+       CI run of commit a5fca55 the osc bench read 0.005 to 0.025 % after a
+       wake and 0.040 to 0.061 % after a change from low mode; the change
+       row stays open at tt and ss.
+     - osc bench rows high_wake_start and high_change_start; row relock at
+       every corner
    * - R45
      - A row holding the tuning path at or below the core's share fails
        even with no tail noise at all.
      - medium
-     - The later row is a fixed 0.12 ps at tt.
-     - own row jitter_tuning_path, not built yet
+     - The row is a fixed 0.12 ps at tt. With the tails filtered the tuning
+       path and tails give 0.113 ps, the gate lines 0.083 ps of it (model,
+       clean-clone CI run of commit a5fca55).
+     - own row jitter_tuning_path
    * - R46
      - The named CI levers fall about 45 CPU-minutes short of 150.
      - medium
-     - A CPU budget for each bench that sums to 150 CPU-minutes.
+     - A CPU budget for each bench that sums to 150 CPU-minutes. The
+       shorter warm-ups that the driver's fast start allows were not tried
+       yet; the wake and mode-change rows added 12.6 to 13.9 CPU-minutes a
+       corner to the osc bench in the clean-clone CI run of commit a5fca55,
+       which took 493.1 CPU-minutes and 80.3 wall minutes in all.
      - ci_cost in signoff/pending
    * - R47
      - Cold start with one retry can't fit 5 us, because a retry first
@@ -638,3 +661,21 @@ misses at ss and stands in signoff/pending: the varactor gates still stand
 70 to 170 mV above their taps when the detector starts, which their
 transmission gates do not hold off, and the low-mode oscillator runs 0.65 %
 slow (the same note gives the measurements and a fourth attempt).
+
+The work on the driver's tail line (R40, R44, R45) found the same gates
+behind the new wake rows: after a wake the high mode stood 0.55 % off at the
+end of its run-up, and the taps' filters kept the charge that the gates
+pushed into them. The gates now keep their charge while the core is off
+after it has run (a transmission gate at each gate resistor's tap end, opened
+by drv_fast with en low), gate_set ties them only through the core's first
+start, and the driver's reference diode stays on so that the bias block's
+shared sink line takes no step. The clean-clone CI run of commit a5fca55
+gave relock 1.01, 1.08 and 0.745 us at tt, ss and ff, met at every corner,
+and the wake rows 0.005 to 0.025 % (doc/failures/osc-wake-start-offset.md).
+A change from low into high mode still stands 0.053 and 0.061 % off at tt
+and ss, because the primary's common mode differs by 0.15 V between the
+modes. The same run found a cost of the driver's fix: its four times larger
+sink on the bias block's filtered mirror line makes ib_core the last output
+to settle at ff (1.48 us) and at ff and 125 C (2.65 us, past the sequencer's
+1.8 us bias wait); two remedies were measured at ff and not landed
+(doc/failures/bias-start-up-time.md).

@@ -2,14 +2,14 @@
 // sequencer.sv   start-up, search, close, step, standby and wake
 // ============================================================================
 module sequencer #(
-    parameter int BIAS_CYCLES   = 360,
-    parameter int HOLD_CYCLES   = 4,
+    parameter int BIAS_CYCLES     = 360,
+    parameter int HOLD_CYCLES     = 4,
     parameter int RUN_LOW_CYCLES  = 16,
     parameter int RUN_HIGH_CYCLES = 24,
-    parameter int PRESET_CYCLES = 16,
-    parameter int ALIGN_CYCLES  = 2,
-    parameter int SET_CYCLES    = 4,
-    parameter int LOCK_TIME     = 768
+    parameter int PRESET_CYCLES   = 16,
+    parameter int ALIGN_CYCLES    = 2,
+    parameter int SET_CYCLES      = 4,
+    parameter int LOCK_TIME       = 768
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,

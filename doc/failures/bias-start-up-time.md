@@ -79,3 +79,5 @@ Attempt 4 kept one string (118 uA) and added a replica of the string at a sixtee
 **Runs.** Bias start-up transients of the bias block on its loads (the core's reference diode and the follower on ib_core, the secondary driver's diode, the divider's CML diodes, the pump's and driver's diodes, both varactor blocks with gate_set high, and the secondary driver's gate resistors on vsec) with the operating point of each deck: `signoff sim signoff/regainclock.toml bias` at tt, ss and ff, schematic, 2026-12-25, and at tt with `--at temp=-40` and the tap traces of the runs at tt and ff (with their -40 and 125 C crossings), and the same deck from a scratch harness for the committed design's operating points and for the attempts at tt, ss, ff, ss at -40 C and ff at 125 C, schematic, 2026-12-25. The step response and the leakage figures come from scratch operating points and transients of that deck.
 
 The bias bench in the clean-clone CI run of commit 8426d7e (2026-12-25) gave the same settling and timer figures as the table above at tt, ss, ff, ss at -40 C and ff at 125 C.
+
+**The driver's larger sink, found in the run of commit a5fca55.** The secondary driver's tail filter needs its line recharged within the run-up, so the bias block's sink XMn2 for ib_sec grew four times (211 um by 4 um, 264 uA) with the driver's diode. Its gate sits on the filtered mirror line nf, beside the core's sink, and the line is recharged through the reference's 1 um bypass switches while the start timer runs. In the clean-clone CI run of commit a5fca55 ib_core now settles last at ff, 1.48 us after enable, and at 2.65 us at ff and 125 C, past the sequencer's 1.8 us bias wait (1.27 and 1.24 us before, when the taps were last); tt, ss and ss at -40 C moved by less than 0.02 us. Two remedies were run once, at ff with `signoff sim` (2026-12-25), and not landed: 4 um bypass switches on nf gave 1.43 us at ff and 1.49 us at ff and 125 C, and the sink at 105.6 um by 2 um (the same W/L in a quarter of the gate) gave 1.28 and 1.21 us, but its current came out 12 % lower at ff, which the driver's loop gain at ss (2.148 against 2.0) can't spare.

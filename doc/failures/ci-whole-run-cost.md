@@ -258,3 +258,5 @@ the secondary driver's tail gate line and the coupled gates), which would let th
 30 ns warm-up and every frequency run shorten; a fault that moves a model row and reruns less of
 the model bench; a leaner charge pump and detector (the pump is 196 of the whole IP's 530
 transistors); and the tuning-path sensitivity runs on the stand-in.
+
+**Run of commit a5fca55.** The secondary driver's tail filter and the varactor gates' hold added two oscillator-level start runs a corner to the osc bench (about 170 ns each at 3 ps steps, 12.6 to 13.9 CPU-minutes a corner), and relock's wake runs now start with the core running. The clean-clone run took 493.1 CPU-minutes and 80.3 wall minutes (spec 52.8, faults 26.5). Its ngspice runs logged loop_high 60.7, loop_low 50.1, osc 121.2, model 110.6 (the relock wake runs 61.0 of it), the model fault's rerun 78.7, spur 27.0 and bias 2.9 CPU-minutes. The benches took a fifth to a third more CPU time than the same decks in signoff sim alone the same morning (loop_high at tt 22.5 against 18.6 CPU-minutes, osc at tt 36.8 against 26.9), so the machine was loaded or slower. The osc bench ended 31, 33 and 36 minutes after its start at tt, ss and ff, past half of its 60-minute limit, and the model bench 39 to 42 of its 90. The osc bench submits its two long start runs after its other runs; submitted first, they would no longer finish last. The shorter warm-ups that the driver's fast start allows (the ten-cycle run's 30 ns, the osc bench's frequency runs) were not tried in this work.

@@ -18,4 +18,4 @@ Scratch runs of the bias block and the driver alone (drains on 2 ohm, tt, ss and
 
 The scaling takes each line's density through the loop's error transfer of the committed tt fit (high code 3, 0.60 V) against the same for the line as it was, whose own figure came to 0.214 ps. With the oscillator running, the line came within 1 mV of its final value 76 ns after the core's enable at tt (scratch wake run).
 
-**Runs.** Scratch decks of the bias block and circuits/sec_driver.sp on the kit's corner models, .noise of the tails' gate line and a transient of the enable; scratch wake runs of the oscillator level (2026-12-25). The model bench's figures of the filtered line are in the README's results.
+**Runs.** Scratch decks of the bias block and circuits/sec_driver.sp on the kit's corner models, .noise of the tails' gate line and a transient of the enable; scratch wake runs of the oscillator level (2026-12-25). In the clean-clone CI run of commit a5fca55 the model bench at tt gave the tails' bias 0.058 ps, the tuning path with the tails 0.113 ps (the own row jitter_tuning_path, at most 0.12 ps) and the whole estimate 0.196 ps, against 0.242, 0.261 and 0.305 ps before (model, estimate).

@@ -19,6 +19,6 @@ The trials below are Magic's extraction with signoff's commands on scratch copie
 
 Lines on Metal3 lowered the total but raised dp to dn by 1.2 fF, which counts twice in the differential mode, so the lines stayed on Metal2. Metal3 over the 1.0 um source lines costs 1.5 fF and was kept, so that each cross-coupled row's 2.3 mA has 2 um of metal width.
 
-**Fix.** None of the trials reached the goal. The block with 81.5 and 82.1 fF is kept (commit a41e7b4). Its high_loop_gain is 2.611 at tt, 2.132 at ss and 3.119 at ff (2.61, 2.131 and 3.118 with the single row), and the high-mode modal Q on the sec_gain tank netlist at tt is 5.121 (5.129 with the single row). The cell shrank from 15132 to 12660 um2.
+**Fix.** None of the trials reached the goal. The block with 81.5 and 82.1 fF is kept, and landed in commit a5fca55 with the control logic redrawn for the final schematic (high_loop_gain 2.630, 2.148 and 3.126). Its high_loop_gain is 2.611 at tt, 2.132 at ss and 3.119 at ff (2.61, 2.131 and 3.118 with the single row), and the high-mode modal Q on the sec_gain tank netlist at tt is 5.121 (5.129 with the single row). The cell shrank from 15132 to 12660 um2.
 
 **Run.** The trials above, then `make gds`, `signoff extract signoff/sec_driver.toml sec_driver -D merged=`, layout/fingers.py and `signoff run signoff/sec_driver.toml` on the kept block, SIGNOFF PASS (2026-12-25). Capacitances are summed by net pair from build/layout/sec_driver.spice.

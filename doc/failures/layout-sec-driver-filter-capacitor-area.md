@@ -6,4 +6,4 @@
 
 **Fix.** XCf is four equal units in circuits/sec_driver.sp, XCf1 to XCf4, each 41 by 41 um, the same 6724 um2 in all. The model's perimeter term adds about 13 fF to the 10.1 pF (0.13 %). The four units sit in one row over the tail array. Their bottom plates are joined on Metal5 and tied to vdd at the logic's vdd track, and their top plates are joined on TopMetal2 and taken down to gt beside the array, off the vdd plate.
 
-**Run.** `signoff run signoff/sec_driver.toml --only drc,lvs,pex` on the layout of commit 007bda1 gave zero DRC errors and an LVS match, and the whole run ended SIGNOFF PASS with high_loop_gain 2.61 at tt, 2.131 at ss and 3.118 at ff (2026-12-25).
+**Run.** `signoff run signoff/sec_driver.toml --only drc,lvs,pex` on the first drawing with the filter (the single row of before with the new devices beside its logic) gave zero DRC errors and an LVS match, and the whole run ended SIGNOFF PASS with high_loop_gain 2.61 at tt, 2.131 at ss and 3.118 at ff (2026-12-25).

@@ -6,4 +6,4 @@
 
 **Fix.** Not kept. The pair stays at 0.13 um.
 
-**Run.** First on copies of the merged netlist of commit a41e7b4 with only the four devices' l changed, benches/sec_gain.py under the tt and ss headers of a signoff run. 0.15 um gave 2.413 at tt and 1.972 at ss, 0.18 um gave 2.204 and 1.795. Then 0.15 um drawn (L_PAIR in layout/sec_driver.py, l of XMa1, XMa2, XMx1 and XMx2 in circuits/sec_driver.sp), `make gds`, the extraction and `signoff run signoff/sec_driver.toml`. DRC and LVS passed, dp and dn carried 81.2 and 81.8 fF, and the run ended SIGNOFF FAIL on high_loop_gain at ss (2.413 tt, 1.972 ss, 2.884 ff). Both files were restored and nothing was committed (2026-12-25).
+**Run.** First on copies of the merged netlist of the kept pair block with only the four devices' l changed, benches/sec_gain.py under the tt and ss headers of a signoff run. 0.15 um gave 2.413 at tt and 1.972 at ss, 0.18 um gave 2.204 and 1.795. Then 0.15 um drawn (L_PAIR in layout/sec_driver.py, l of XMa1, XMa2, XMx1 and XMx2 in circuits/sec_driver.sp), `make gds`, the extraction and `signoff run signoff/sec_driver.toml`. DRC and LVS passed, dp and dn carried 81.2 and 81.8 fF, and the run ended SIGNOFF FAIL on high_loop_gain at ss (2.413 tt, 1.972 ss, 2.884 ff). Both files were restored and nothing was committed (2026-12-25).

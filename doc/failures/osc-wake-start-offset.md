@@ -24,4 +24,6 @@ A second, smaller cause sat in the driver: with its pass gates open the bias blo
 
 A mode change still moves the primary's common mode by 0.15 V between the modes, and the held gates follow it. After a change the band search runs, and the search's long final count follows the run-up by more than 1 us. Low mode is judged by relock, which runs the wake with the logic.
 
+The osc bench's rows in the clean-clone CI run of commit a5fca55 (bank and driver extracted) read 0.005, 0.010 and 0.025 % after a wake and 0.053, 0.061 and 0.040 % after a change from low mode, at tt, ss and ff. The change row stays in signoff/pending with the three attempts above.
+
 **Runs.** Scratch copies of the oscillator level and the bias block through regainclock/oscillator.py's start deck at tt, ss and ff (2026-12-25); the rows of the osc bench are in the README's results.
