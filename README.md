@@ -43,7 +43,10 @@ still bypassed. The bias stays on in standby, so wake and mode changes do not wa
 The secondary driver's tails mirror a 264 uA diode, and their gate line sits behind its own
 filter (about 250 kohm onto 10 pF and the tails' 7 pF, all to vdd, a pole near 40 kHz), so
 that the noise of the diode and of the bias block's sink reaches them only far below the
-loop's crossover. The line rests at vdd while the driver is off, and a transmission gate
+loop's crossover. The diode carries its current in every state, so that the bias block's sink,
+whose filtered gate line the core's sink shares, never sees its drain collapse; standby draws
+1.20 to 1.59 mA over the corners with it (model bench, clean-clone CI run of commit a5fca55,
+against 0.81 to 1.09 mA in the run of commit a99d33c). The tails' line rests at vdd while the driver is off, and a transmission gate
 shorts the filter's resistor while the logic's drv_fast is high, from the driver's enable
 until the detector starts, so that each start recharges it within the run-up (24 reference
 cycles in high mode, 16 in low mode). With the core off after it has run, the same line
