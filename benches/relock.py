@@ -122,20 +122,11 @@ def parse_seconds(text):
 
 def sequencer_cycles(mode, source=SEQUENCER):
     """HOLD_CYCLES and the mode's run-up cycles of the sequencer, the wake's core-off and run-up times."""
-    if mode not in HIGH_BIT:
-        raise RelockError(f"mode is high or low, not {mode!r}")
-    run = f"RUN_{mode.upper()}_CYCLES"
     try:
-        text = Path(source).read_text()
-    except OSError as error:
-        raise RelockError(f"sequencer not readable: {error}") from None
-    cycles = {}
-    for name in ("HOLD_CYCLES", run):
-        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
-        if len(found) != 1 or int(found[0]) < 1:
-            raise RelockError(f"{source}: no single {name}")
-        cycles[name] = int(found[0])
-    return cycles["HOLD_CYCLES"], cycles[run]
+        cycles = oscillator.sequencer_cycles(mode, source)
+    except ValueError as error:
+        raise RelockError(str(error)) from None
+    return cycles["HOLD"], cycles["RUN"]
 
 
 def schedule(hold_cycles, run_cycles):
