@@ -178,7 +178,7 @@ def finals_from(text):
 def main():
     where = sim.folder()
     name = f"bias_start_{sim.corner()}_t{temperature():g}"
-    text = sim.run(name, deck(name, sim.vdd()), where, minutes=10)
+    text = sim.run(name, deck(name, sim.vdd()), where)
     finals = finals_from(text)
     time, columns = waves.read_wrdata(where / f"{name}.txt", list(CURRENTS + VOLTAGES) + ["fast", "en"])
     printed, slowest = figures(time, columns, finals, sim.vdd())

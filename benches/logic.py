@@ -24,7 +24,10 @@ SOURCES   = ["rtl/synchroniser.sv", "rtl/registers.sv", "rtl/fb_counter.sv", "rt
              "tb/cells.v"]
 TOP       = "pll_logic"
 SEED      = 1
-MINUTES   = 20
+# A guard against a hung run only, inside the bench's 45 minutes in the signoff
+# configuration: both cocotb runs took 12 wall minutes of the 20 first set here
+# in a clean-clone CI run (commit ebbd76f), beside seven other benches
+MINUTES   = 40
 
 # Liberty rise delay of the window's delay cell, ps (0.1 ns slew, 23 fF)
 DELAYS    = {"fast": 290, "slow": 710}

@@ -247,6 +247,7 @@ def oscillator_deck(mode, vdd, code, vtune, name, bias=None, probe=False, shift=
         lines.append(gate_conditions("xosc.", bias, shift))
     nodes = " ".join(f"v(xosc.{node})" for pair in WINDINGS.values() for node in pair)
     return "\n".join(lines + [
+        sim.KLU,
         ".control",
         f"tran {step:.4g} {stop:g} 0 {step:.4g}",
         "set wr_singlescale",
@@ -264,7 +265,7 @@ def oscillator_point(mode, vdd, code, vtune, shift=None):
     where = sim.folder()
     bias = oscillator.operating_bias(oscillator_deck(mode, vdd, code, vtune, name, probe=True), f"{name}_bias",
                                      where, FIT_CURRENTS, FIT_TAPS)
-    sim.run(name, oscillator_deck(mode, vdd, code, vtune, name, bias=bias, shift=shift), where, minutes=10)
+    sim.run(name, oscillator_deck(mode, vdd, code, vtune, name, bias=bias, shift=shift), where)
     names = ["tank"] + [node for pair in WINDINGS.values() for node in pair]
     time, wave = waves.read_wrdata(where / f"{name}.txt", names)
     start = time[-1] - setting["window"]
@@ -356,9 +357,7 @@ def vtune_load(vtune):
     """Capacitance of both windings' varactors on vtune at this corner, at `vtune`."""
     from model import measure as blocks
 
-    loads = blocks.varactor_load(sim.folder())
-    points = sorted(loads)
-    return float(np.interp(vtune, points, [loads[point] for point in points]))
+    return blocks.varactor_load_at(vtune, sim.folder())
 
 
 def settling_bias(trim):
@@ -409,6 +408,7 @@ def settling_run(mode, vdd, fit, trim, load):
         # Trap stopped on a too-small time step in the detector's supply at ss.
         # No resonator is simulated in this run, so Gear's damping costs nothing.
         ".option method=gear",
+        sim.KLU,
     ])
     # The run goes on in pieces and ends once the lock edge lies two judged tails
     # before its end, or at SETTLE_TIME: the error decays on toward the static
@@ -416,7 +416,7 @@ def settling_run(mode, vdd, fit, trim, load):
     # so the judged tail starts a tail's length after lock.
     name, where = f"settle_{mode}", sim.folder()
     write = f"wrdata {name}.txt {' '.join(probes)}"
-    session = Session(name, body, where, minutes=60)
+    session = Session(name, body, where)
     try:
         end = SETTLE_PIECE
         session.send("set wr_singlescale", f"stop when time = {end:g}", f"tran 10p {SETTLE_TIME:g} 0 {SETTLE_STEP:g}",
@@ -457,7 +457,7 @@ def settling_figures(where, mode, vdd, quiet=False):
 class Session:
     """ngspice on a pipe, so that a transient can stop, be read and go on."""
 
-    def __init__(self, name, body, where, minutes):
+    def __init__(self, name, body, where, minutes=sim.HANG_MINUTES):
         self.where = Path(where)
         self.where.mkdir(parents=True, exist_ok=True)
         self.log = self.where / f"{name}.log"
@@ -557,6 +557,7 @@ def transistor_deck(mode, vdd, code, trim, vtune, stop, gates):
         "* Varactor gates at their taps less the start-up common-mode shift of their",
         "* winding, which the fit runs measured (GATE_TAPS)",
         gate_conditions("xpll.xosc.", *gates, hold_taps="xpll."),
+        sim.KLU,
     ])
 
 
@@ -575,10 +576,7 @@ def transistor_run(mode, vdd, code, trim, vtune, name, gates):
     stop = HOLD + (CYCLES + 2.2) * PERIOD
     step = largest_step(mode)
     where = sim.folder()
-    # The high-mode run is about 20 CPU-minutes alone, and it passed 25 wall minutes
-    # beside five other loop runs in a whole CI run (2026-12-23): the bench's own
-    # time-out bounds it
-    session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop, gates), where, minutes=80)
+    session = Session(name, transistor_deck(mode, vdd, code, trim, vtune, stop, gates), where)
     try:
         session.send("set wr_singlescale", f"stop when time = {HOLD:g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      f"wrdata {name}_hold.txt {' '.join(probes)}")

@@ -66,7 +66,11 @@ def read_table(path=None):
 # ----------------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------------
-def measure_blocks(pool):
+def measure_blocks(pool, wakes=None, trims=None):
+    """The fit's block runs on pool. With wakes and a trim table, each mode's relock
+    transistor runs start on wakes at its lock point once its frequency points are in,
+    since they are the bench's longest runs; returns (fit, pump values, load, {mode:
+    (lock point, future of the relock's wake_phase)})."""
     where = sim.folder()
     points = {(mode, code, vtune): pool.submit(measure.frequency_point, mode, code, vtune, where)
               for mode in RATIOS for code in measure.MEASURED_CODES for vtune in measure.FIT_POINTS}
@@ -75,21 +79,27 @@ def measure_blocks(pool):
     network = pool.submit(measure.filter_values, where)
     loads = pool.submit(measure.varactor_load, where)
 
-    modes = {}
+    modes, runs = {}, {}
     for mode in RATIOS:
         ends = {code: [points[mode, code, vtune].result() for vtune in measure.FIT_POINTS]
                 for code in measure.MEASURED_CODES}
         table = measure.interpolate_codes(ends)
         modes[mode] = {"ratio": RATIOS[mode], "vtune": list(measure.FIT_POINTS),
-                       "frequency_hz": [[float(value) for value in table[code]] for code in measure.CODES],
-                       "divider_delay_s": delays[mode].result()}
+                       "frequency_hz": [[float(value) for value in table[code]] for code in measure.CODES]}
+        if wakes is not None:
+            relock = measure.bench_module("relock")
+            code, vtune = lock_point({"modes": modes}, mode)
+            runs[mode] = (code, vtune), wakes.submit(relock.wake_phase, mode, code, trims[mode][code], vtune,
+                                                     relock.HOLD, where.resolve())
+    for mode in RATIOS:
+        modes[mode]["divider_delay_s"] = delays[mode].result()
     values = cells.result()
     load = loads.result()
     return {"generator": measure.GENERATOR, "corner": sim.corner(), "netlist": netlist_kind(),
             "reference_hz": REFERENCE_HZ, "modes": modes,
             "pump": {key: values[key] for key in ("unit_a", "base_units", "mismatch", "mismatch_by_trim", "reset_s",
                                                   "leak_a")},
-            "filter": {**network.result(), "c_load": max(load.values())}}, values, load
+            "filter": {**network.result(), "c_load": max(load.values())}}, values, load, runs
 
 
 def netlist_kind(config=CONFIG):
@@ -236,21 +246,21 @@ def describe(fit, values, load, rows, verdicts):
 def run_bench():
     sim.header()
     sim.netlist()
-    with ThreadPoolExecutor(WORKERS) as pool:
-        fit, values, load = measure_blocks(pool)
+    try:
+        table, missing = read_table(), None
+    except ModelError as error:
+        table, missing = None, error
+    with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(len(RATIOS)) as wakes:
+        fit, values, load, runs = measure_blocks(pool, wakes if table else None, table)
         own = table_from_fit(fit)
-        try:
-            table = read_table()
-        except ModelError:
+        if missing:
             fit_path = write_fit({**fit, "modes": {mode: {**fit["modes"][mode], "trim": own[mode]} for mode in RATIOS}})
             print(f"# wrote {fit_path} with this corner's own trims", file=sys.stderr)
-            raise
+            raise missing
         fit = {**fit, "modes": {mode: {**fit["modes"][mode], "trim": table[mode]} for mode in RATIOS}}
         fit = measure.check_fit(fit)
         fit = with_zero_offsets(fit, table, pool)
         fit_path = write_fit(fit)
-        relock = pool.submit(measure.bench_module("relock").figures, fit, table,
-                             {mode: lock_point(fit, mode) for mode in RATIOS})
         cold = pool.submit(measure.bench_module("cold_start").cold_start, fit_path, sim.folder() / "cold_start")
 
         rows = sweep(fit, table, load)
@@ -276,8 +286,14 @@ def run_bench():
                         "c2_pf": fit["filter"]["c2"] * 1e12, "r3_kohm": fit["filter"]["r3"] / 1e3,
                         "c3_pf": fit["filter"]["c3"] * 1e12, "c_load_pf": fit["filter"]["c_load"] * 1e12})
         figures.update(noise_figures(fit, table, pool))
-        failed = relock.exception()
-        figures.update(getattr(failed, "figures", {}) if failed else relock.result())
+        failed = None
+        try:
+            figures.update(measure.bench_module("relock").figures(
+                fit, table, {mode: point for mode, (point, _) in runs.items()},
+                runs={mode: run for mode, (_, run) in runs.items()}))
+        except Exception as error:  # noqa: BLE001 - printed below with what was measured, then raised
+            failed = error
+            figures.update(getattr(error, "figures", {}))
         cold_failed = cold.exception()
         figures.update({} if cold_failed else cold.result())
     for name, value in figures.items():
@@ -381,12 +397,13 @@ def replay(mode, source, plot_path, transistors=None):
     whole.plot(cycles * PERIOD * 1e6, errors * 1e12, linewidth=0.9, label="model")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("phase error (ps)")
-    whole.set_title(f"{mode} mode, {start * 1e12:.0f} ps step on the model fitted at {fit['corner']} "
-                    f"({fit['netlist']}), code {code}, trim {trim}", fontsize=8)
+    # The run's description heads the figure, so that it is not clipped by the left panel
+    figure.suptitle(f"{mode} mode, {start * 1e12:.0f} ps step on the model fitted at {fit['corner']}, code {code}, "
+                    f"trim {trim}\n{fit['netlist']}", fontsize=8)
+    whole.set_title("whole replay", fontsize=9)
     first.plot(cycles[:CYCLES + 1], errors[:CYCLES + 1] * 1e12, "o-", markersize=3, label="model")
     if measured:
-        first.plot(np.arange(CYCLES + 1), measured["errors"] * 1e12, "s--", markersize=3,
-                   label=f"transistors ({fit['netlist']})")
+        first.plot(np.arange(CYCLES + 1), measured["errors"] * 1e12, "s--", markersize=3, label="transistors")
         print(f"transistors: {lock.loop_correction(measured['errors'][:CYCLES + 1], period, PERIOD):.1f} % "
               f"in {CYCLES}")
     first.set_xlabel("reference cycle")

@@ -15,10 +15,13 @@ from regainclock import oscillator, sim  # noqa: E402
 CODES = range(8)
 KVCO_CODE = 3
 KVCO_POINTS = (0.35, 0.475, 0.60, 0.725, 0.85)
-# Three simulations at once, so the bench ends within half of its limit at ss,
-# where the pushing run is added; signoff gives a command bench one core. Two
-# took 8 to 9 minutes a corner once the low-mode runs settled longer.
-PROCESSES = 3
+# Four simulations at once: the wake and mode-change runs, a third of the
+# bench's CPU time, start first and hold two of them to the end, and the other
+# two take the grid. With three, the grid ran on one while eight benches shared
+# the 8 cores, and the bench passed its 60 minutes at every corner (clean-clone
+# CI run of commit 825d291, 2026-12-26). Two took 8 to 9 minutes a corner before
+# the start runs, once the low-mode runs settled longer.
+PROCESSES = 4
 PUSHING_CORNERS = ("ss",)
 
 # crossings: slow and cold on the ss models, fast and hot on the ff models
@@ -84,6 +87,10 @@ def crossing_figures(runs):
 def sweep(where):
     middle = KVCO_POINTS[2]
     with ThreadPoolExecutor(PROCESSES) as pool:
+        # Wake and mode change into high mode, where the driver's tail line
+        # recharges: the bench's longest runs, so they start first
+        starts = {change: pool.submit(oscillator.start_run, "high", KVCO_CODE, middle, where, change)
+                  for change in (False, True)}
         crossing = crossing_runs(pool, where)
         gains = pool.submit(oscillator.loop_gains, where)
         push = None
@@ -94,9 +101,6 @@ def sweep(where):
         held = {(mode, pair): pool.submit(oscillator.run_point, mode, KVCO_CODE, middle, where, long=True,
                                           conditions=pair)
                 for mode in oscillator.MODES for pair in oscillator.HELD_CONDITIONS}
-        # Wake and mode change into high mode, where the driver's tail line recharges
-        starts = {change: pool.submit(oscillator.start_run, "high", KVCO_CODE, middle, where, change)
-                  for change in (False, True)}
         settled = pool.submit(oscillator.run_point, "high", KVCO_CODE, middle, where, long=True)
 
         # The band-edge runs are long, for the rejection, and also give those points'

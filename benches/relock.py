@@ -89,10 +89,6 @@ LARGEST_STEPS = {"high": 2, "low": 1}
 # model bench's frequency points run at the default of 7 without them.
 TRTOL = 7
 
-# The high-mode wake run takes about 9 CPU-minutes alone at tt, and passed 15
-# wall minutes at every corner in a whole CI run (commit 6f78e32)
-WAKE_MINUTES = 40
-
 # Frequency at the end of the wake run, over the last FREQUENCY_WINDOW
 FREQUENCY_WINDOW = 10e-9
 SPACING_LIMIT    = 0.1
@@ -202,7 +198,7 @@ def droop_figures(time, wave):
 
 def standby_run(mode, code, trim, vtune, hold, where):
     name = f"relock_standby_{mode}"
-    sim.run(name, droop_deck(mode, code, trim, vtune, hold, name), where, minutes=10)
+    sim.run(name, droop_deck(mode, code, trim, vtune, hold, name), where)
     names = ["vtune"] + GATES + [f"i_{supply}" for supply in SUPPLIES]
     time, wave = waves.read_wrdata(where / f"{name}.txt", names)
     if abs(time[-1] - hold) > 1e-3 * hold:
@@ -286,6 +282,7 @@ def wake_deck(mode, code, vtune, name, image, times):
         f" t_rise={OUTPUT_EDGE:g} t_fall={OUTPUT_EDGE:g}",
         "* Filter at the drooped vtune",
         ".ic " + " ".join(f"v({node})={vtune:.6g}" for node in nodes),
+        sim.KLU,
         ".control",
         "set wr_singlescale",
         f"set xtrtol={TRTOL}",
@@ -351,7 +348,7 @@ def wake_run(mode, code, vtune, where):
     name = f"relock_wake_{mode}"
     image = compile_logic(mode, code, where)
     times = schedule(*sequencer_cycles(mode))
-    sim.run(name, wake_deck(mode, code, vtune, name, image, times), where, minutes=WAKE_MINUTES)
+    sim.run(name, wake_deck(mode, code, vtune, name, image, times), where)
     time, wave = waves.read_wrdata(where / f"{name}.txt", WAKE_NAMES)
     if time[-1] < times["stop"] * 0.999:
         raise RelockError(f"the wake run ended at {time[-1] * 1e9:.1f} ns")
@@ -377,10 +374,17 @@ def relock_time(fit, mode, code, trim, vtune, wake):
     return wake["to_reference"] + settle, run
 
 
-def mode_figures(fit, mode, code, trim, vtune, hold, where):
+def wake_phase(mode, code, trim, vtune, hold, where):
+    """The transistor runs of one mode's relock, (standby, wake): they need the lock
+    point alone, so the model bench starts them before the rest of its fit is done."""
     standby = standby_run(mode, code, trim, vtune, hold, where)
+    return standby, wake_run(mode, code, vtune + standby["droop"], where)
+
+
+def mode_figures(fit, mode, code, trim, vtune, hold, where, runs=None):
+    """One mode's relock figures, from its wake_phase runs, made here unless given."""
+    standby, wake = runs if runs is not None else wake_phase(mode, code, trim, vtune, hold, where)
     drooped = vtune + standby["droop"]
-    wake = wake_run(mode, code, drooped, where)
     target = RATIOS[mode] * REFERENCE_HZ
     print(f"# {mode} code {code} trim {trim}: lock vtune {vtune:.4f} V, after {hold * 1e6:g} us "
           f"{drooped:.4f} V; core enabled {(wake['enable'] - wake['write']) * 1e9:.2f} ns, divider released "
@@ -411,17 +415,24 @@ def worst_signed(values):
     return max(values, key=abs)
 
 
-def figures(fit, table, points, hold=HOLD, where=None):
+def figures(fit, table, points, hold=HOLD, where=None, runs=None):
     """Relock figures of both modes, with points {mode: (code, lock vtune)}. The two modes
     run side by side, one ngspice run each, so that the wake runs, the longest of the
-    model bench, don't follow one another."""
+    model bench, don't follow one another; runs {mode: future of wake_phase} are runs
+    already started at these points."""
     where = Path(where or sim.folder()).resolve()
     where.mkdir(parents=True, exist_ok=True)
     found, failures = {}, []
+
+    def one(mode):
+        code, vtune = points[mode]
+        if runs is None:
+            return mode_figures(fit, mode, code, table[mode][code], vtune, hold, where)
+        return mode_figures(fit, mode, code, table[mode][code], vtune, hold, where, runs=runs[mode].result())
+
     with ThreadPoolExecutor(len(RATIOS)) as pool:
-        runs = {mode: pool.submit(mode_figures, fit, mode, points[mode][0], table[mode][points[mode][0]],
-                                  points[mode][1], hold, where) for mode in RATIOS}
-    for mode, run in runs.items():
+        results = {mode: pool.submit(one, mode) for mode in RATIOS}
+    for mode, run in results.items():
         try:
             found |= run.result()
         except RelockError as error:

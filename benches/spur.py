@@ -72,19 +72,22 @@ _pump_bias = {}
 _pump_bias_lock = threading.Lock()
 
 
-def bias_probe_deck(trim):
-    """Bias block with the pump's reference and the block's supply through zero-volt sources."""
-    return f"""Vdd      vdd      0  {{vdd}}
-Vload    vload    0  {{vdd}}
-Xbias    vdd ib_core ib_sec ib_cml m_ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec m_supply 0 bias
-Vm_ib_cp  ib_cp  m_ib_cp  0
-Vm_supply vdd    m_supply 0
+BIAS_LOADS = """Vload    vload    0  {vdd}
 XLcore   ib_core ib_core vload vload sg13_lv_pmos w=16u l=0.25u ng=4
 XLsec    ib_sec  ib_sec  vload vload sg13_lv_pmos w=64u l=0.25u ng=16
 XLcml1   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLcml2   ib_cml  ib_cml  0   0   sg13_lv_nmos w=8u  l=0.5u  ng=4
 XLdrv    ib_drv  ib_drv  0   0   sg13_lv_nmos w=1u  l=0.3u
-{trim_sources(trim)}Vout     out      0  {LOCK_POINT}
+"""
+
+
+def bias_probe_deck(trim):
+    """Bias block with the pump's reference and the block's supply through zero-volt sources."""
+    return f"""Vdd      vdd      0  {{vdd}}
+Xbias    vdd ib_core ib_sec ib_cml m_ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec m_supply 0 bias
+Vm_ib_cp  ib_cp  m_ib_cp  0
+Vm_supply vdd    m_supply 0
+{BIAS_LOADS}{trim_sources(trim)}Vout     out      0  {LOCK_POINT}
 Xcp      0 vdd 0 vdd t0 t1 t2 vdd out ib_cp vdd 0 cp
 """
 
@@ -366,7 +369,7 @@ def lock(mode, trim, timing, start):
 # Oscillator gain at the code nearest the target
 # ----------------------------------------------------------------------------
 def oscillator_gains(pool, modes=tuple(TARGET)):
-    """{mode: (code, Kvco in Hz/V)}, every run of a stage submitted at once.
+    """{mode: (code, Kvco in Hz/V, frequency at LOCK_POINT in Hz)}, every run of a stage submitted at once.
 
     The code is the committed fit's nearest one where this corner has a fit,
     since only Kvco at that code is judged; without a fit codes 3 and 4 are run."""
@@ -393,8 +396,165 @@ def oscillator_gains(pool, modes=tuple(TARGET)):
     for mode in modes:
         low = (LOCK_POINT - KVCO_STEP, points[mode, -1].result())
         high = (LOCK_POINT + KVCO_STEP, points[mode, 1].result())
-        gains[mode] = (codes[mode], pump.fit_kvco(low, high))
+        gains[mode] = (codes[mode], pump.fit_kvco(low, high), (low[1] + high[1]) / 2)
     return gains
+
+
+# ----------------------------------------------------------------------------
+# Pump on the bias block from its enable
+# ----------------------------------------------------------------------------
+# These decks feed the pump from the bias block as the PLL does, the block
+# enabled at BIAS_ON and settled before en rises at PUMP_ON. The idle run
+# holds up and dn low and reads the swing of the matching loop's nodes that is
+# still there 1.5 us after en. The start run pulses up for 1.2 ns past a
+# 0.14 ns overlap in every reference period from half a period after en's
+# rise, where the detector's first comparison falls after a wake with a large
+# phase error, and counts the periods until the charge a period stays within
+# 10 % of its settled value.
+BIAS_ON       = 10e-9
+PUMP_ON       = 2.5e-6
+IDLE_WINDOW   = (1.5e-6, 2e-6)
+IDLE_NODES    = ("vgp", "vrep")
+START_COUNT   = 60
+UP_WIDTH      = 1.2e-9
+OVERLAP       = 0.14e-9
+FIRST_PULSE   = 2.5e-9
+WINDOW_LEAD   = 0.5e-9
+
+# The locked run closes the loop in high mode on transistors from the detector
+# to the filter, with the bias block, and the oscillator and divider as the
+# behavioural model with this corner's gain at the code nearest the target.
+# It starts in lock at the release, which enables the pump and the detector
+# together as a wake does, and reads the largest phase error of the tail.
+LOCKED_RUN    = 0.8e-6
+LOCKED_TAIL   = 0.3e-6
+LOCKED_STEP   = 100e-12
+MODEL_PHASE   = 0.25
+OSCILLATOR    = Path(__file__).resolve().parent / "osc_divider_model.sp"
+
+
+def bias_block():
+    return (f"Vbias_en bias_en  0  pwl(0 0 {BIAS_ON:g} 0 {BIAS_ON + EDGE:g} {{vdd}})\n"
+            "Xbias    bias_en ib_core ib_sec ib_cml ib_cp ib_drv vmid vvar0 vvar1 vvar2 vsec vdd 0 bias\n"
+            + BIAS_LOADS)
+
+
+def step_source(name, node, at, rising=True):
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return f"{name:<8} {node:<8} 0  pwl(0 {low} {at:g} {low} {at + EDGE:g} {high})\n"
+
+
+def idle_deck(name, trim):
+    stop = PUMP_ON + IDLE_WINDOW[1]
+    probes = " ".join(f"v(xcp.{node})" for node in IDLE_NODES)
+    return ("Vdd      vdd      0  {vdd}\n" + bias_block() + trim_sources(trim) + step_source("Ven", "en", PUMP_ON)
+            + f"""Vout     out      0  {LOCK_POINT}
+Xcp      0 vdd 0 vdd t0 t1 t2 en out ib_cp vdd 0 cp
+{CONVERGENCE}
+.control
+set wr_singlescale
+tran 0.1n {stop:g} 0 1n
+wrdata {name}.txt {probes}
+.endc
+""")
+
+
+def idle_swing(trim, where=None):
+    """Largest peak-to-peak (V) of the matching loop's nodes with the pump enabled and idle."""
+    where = Path(where or sim.folder())
+    name = f"spur_idle_t{trim}"
+    sim.run(name, idle_deck(name, trim), where)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", list(IDLE_NODES))
+    return pump.standing_swing(time, columns, PUMP_ON + IDLE_WINDOW[0], PUMP_ON + IDLE_WINDOW[1])
+
+
+def start_windows():
+    """Centres of the one-period charge windows from the first up pulse."""
+    period = 1 / REFERENCE
+    return PUMP_ON + FIRST_PULSE - WINDOW_LEAD + (np.arange(START_COUNT) + 0.5) * period
+
+
+def start_deck(name, trim):
+    period = 1 / REFERENCE
+    first = PUMP_ON + FIRST_PULSE
+    stop = start_windows()[-1] + period / 2 + STOP_MARGIN
+    return ("Vdd      vdd      0  {vdd}\n" + bias_block() + trim_sources(trim) + step_source("Ven", "en", PUMP_ON)
+            + f"""Vups     ups      0  pulse(0 {{vdd}} {first:g} {EDGE:g} {EDGE:g} {UP_WIDTH + OVERLAP - EDGE:g} {period:g})
+Vdns     dns      0  pulse(0 {{vdd}} {first + UP_WIDTH:g} {EDGE:g} {EDGE:g} {OVERLAP - EDGE:g} {period:g})
+Rup      ups      up  {SOURCE_OHMS}
+Rdn      dns      dn  {SOURCE_OHMS}
+Vout     out      0  {LOCK_POINT}
+Xcp      up 0 dn 0 t0 t1 t2 en out ib_cp vdd 0 cp
+{CONVERGENCE}
+.control
+set wr_singlescale
+tran 5p {stop:g} 0 0.2n
+wrdata {name}.txt i(Vout)
+.endc
+""")
+
+
+def start_figures(trim, where=None):
+    """Periods until the charge a period settles within 10 %, and the first period's share of it."""
+    where = Path(where or sim.folder())
+    name = f"spur_start_t{trim}"
+    sim.run(name, start_deck(name, trim), where)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", ["current"])
+    charges = pump.period_charges(time, columns["current"], start_windows(), 1 / REFERENCE)
+    periods = pump.start_periods(charges)
+    return periods, float(charges[0] / np.mean(charges[-pump.SETTLED_PERIODS:]))
+
+
+def lock_vtune(gain, centre):
+    """vtune at which the model's straight line meets the high-mode target, inside the window."""
+    return min(max(LOCK_POINT + (TARGET["high"] - centre) / gain, WINDOW[0]), WINDOW[-1])
+
+
+def locked_deck(name, trim, gain, centre, load):
+    period = 1 / REFERENCE
+    release = PUMP_ON
+    stop = release + LOCKED_RUN
+    low, high = WINDOW[0], WINDOW[-1]
+    return ("Vdd      vdd      0  {vdd}\n" + bias_block() + trim_sources(trim)
+            + step_source("Ven", "en", release) + step_source("Vrst", "rst", release, rising=False)
+            + step_source("Vpre", "preset", release, rising=False) + f"""Vpoint   point    0  {lock_vtune(gain, centre):.6g}
+Vref     ref_src  0  pulse(0 {{vdd}} {MODEL_PHASE * period - PIN_EDGE / 2:g} {PIN_EDGE:g} {PIN_EDGE:g} {period / 2 - PIN_EDGE:g} {period:g})
+Rref     ref_src  ref  {PIN_OHMS}
+Cw_ref   ref      0  {WIRE:g}
+.include "{OSCILLATOR}"
+Xmodel   vtune fbm vdd 0 osc_divider_model c0={centre:.9g} c1={gain:.9g} c2=0 c3=0 vc={LOCK_POINT} vlo={low}
++ vhi={high} slo={gain:.9g} shi={gain:.9g} ratio={pump.DIVIDE["high"]} fref={REFERENCE:g} phase={MODEL_PHASE} cload={load:.4g}
+Xselect  0 fbm vdd fb vdd 0 div_mux
+Cw_fb    fb       0  {WIRE:g}
+Xpfd     ref fb rst up upb dn dnb vdd 0 pfd
+Xcp      up upb dn dnb t0 t1 t2 en pump_out ib_cp vdd 0 cp
+Xfilter  pump_out vtune preset point 0 loop_filter
+.ic v(xmodel.excess)=0
+{CONVERGENCE}
+* Trap stopped on a too-small time step in the detector's supply in the loop
+* bench's settling run at ss; no resonator is simulated here either
+.option method=gear
+.control
+set wr_singlescale
+tran 10p {stop:g} 0 {LOCKED_STEP:g}
+wrdata {name}.txt v(ref) v(fb)
+.endc
+""")
+
+
+def locked_error(trim, gain, centre, where=None):
+    """Largest |phase error| (s) over the locked run's tail, from the pins of the detector."""
+    from model import measure as blocks
+
+    where = Path(where or sim.folder())
+    load = blocks.varactor_load_at(lock_vtune(gain, centre), where)
+    name = "spur_locked"
+    sim.run(name, locked_deck(name, trim, gain, centre, load), where)
+    time, columns = waves.read_wrdata(where / f"{name}.txt", ["ref", "fb"])
+    reference = waves.crossings(time, columns["ref"], sim.vdd() / 2, "rise")
+    feedback = waves.crossings(time, columns["fb"], sim.vdd() / 2, "rise")
+    return edges.residual(reference, feedback, 1 / REFERENCE, PUMP_ON, PUMP_ON + LOCKED_RUN,
+                          tail=LOCKED_TAIL / LOCKED_RUN)
 
 
 # ----------------------------------------------------------------------------
@@ -435,18 +595,43 @@ def crossing_run(path=LIMITS):
 
 
 def crossing_main():
-    """The detector's overlap in lock in both modes, from the two lock searches."""
+    """The detector's overlap in lock in both modes, from the two lock searches, the pump
+    on the bias block, and the locked run in high mode."""
     with ThreadPoolExecutor(WORKERS) as pool:
         timing_job = pool.submit(pin_timing)
         gains = oscillator_gains(pool)
         trims = {mode: pump.choose_trim(gains[mode][1], mode) for mode in TARGET}
+        _, gain, centre = gains["high"]
+        locked = pool.submit(locked_error, trims["high"], gain, centre)
         timing = timing_job.result()
         searches = {mode: pool.submit(middle_offset, mode, trims[mode], timing[mode]) for mode in TARGET}
+        starts = pump_start_figures(pool, trims)
         overlaps = {mode: search.result()[1]["overlap"] for mode, search in searches.items()}
+        figures = starts | {"lock_error_ps": locked.result() * 1e12}
     for mode in TARGET:
         print(f"{mode}_trim = {trims[mode]:d}")
     print(f"pfd_reset_min_ps = {min(overlaps.values()) * 1e12:.6g}")
     print(f"pfd_reset_max_ps = {max(overlaps.values()) * 1e12:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def pump_start_figures(pool, trims):
+    """Standing swing idle and start periods of the pump at each trim in use, the worst of them.
+
+    A start whose charge has not settled by the end of its run leaves the start
+    rows without a figure, so they fail, and the bench's other rows stand."""
+    used = sorted(set(trims.values()))
+    idle = [pool.submit(idle_swing, trim) for trim in used]
+    start = [pool.submit(start_figures, trim) for trim in used]
+    figures = {"idle_swing_mv": max(job.result() for job in idle) * 1e3}
+    try:
+        periods = [job.result() for job in start]
+    except pump.MeasureError as error:
+        print(f"# pump start: {error}", file=sys.stderr)
+        return figures
+    return figures | {"start_periods": max(count for count, _ in periods),
+                      "start_first_pct": min(share for _, share in periods) * 100}
 
 
 def spur_figures(mode, code, gain, trim, result):
@@ -459,7 +644,7 @@ def spur_figures(mode, code, gain, trim, result):
 def sample_main():
     """The one sampled row, spur_high_mismatch, needs the high-mode spur alone."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        code, gain = oscillator_gains(pool, ("high",))["high"]
+        code, gain, _ = oscillator_gains(pool, ("high",))["high"]
     trim = pump.choose_trim(gain, "high")
     _, result = middle_offset("high", trim, pin_timing()["high"])
     figures = spur_figures("high", code, gain, trim, result)
@@ -520,9 +705,10 @@ def main():
         statics = pool.submit(static_figures, sorted(set(trims.values())))
         offsets, locks = detector_offsets(pool, trims, timing_job.result())
         mismatch, leakage = statics.result()
+        figures |= pump_start_figures(pool, trims)
 
     for mode in TARGET:
-        code, gain = gains[mode]
+        code, gain, _ = gains[mode]
         result = locks[mode]
         figures |= spur_figures(mode, code, gain, trims[mode], result)
         figures[f"{mode}_offset_ps"] = offsets[mode][LOCK_POINT] * 1e12

@@ -109,7 +109,7 @@ def step_deck(code, vtune, step, name):
 def step_run(code, vtune, step, where):
     """Frequency (Hz) of the oscillator and {node: bias (V)} with one step applied."""
     name = f"tuning_{step}"
-    text = sim.run(name, step_deck(code, vtune, step, name), where, 10)
+    text = sim.run(name, step_deck(code, vtune, step, name), where)
     values = sim.measures(text)
     missing = [node for node in probed() if label(node) not in values]
     if missing:
@@ -160,7 +160,7 @@ def noise_deck(code, vtune, weights, name):
 def noise_run(code, vtune, weights, where, read_raw):
     """Frequency noise of each source (Hz^2/Hz), the gain from vtune (Hz/V) and a tap's density."""
     name = "tuning"
-    text = sim.run(name, noise_deck(code, vtune, weights, name), where, 10)
+    text = sim.run(name, noise_deck(code, vtune, weights, name), where)
     values = sim.measures(text)
     if "tap_density" not in values:
         raise TuningError(f"{name} printed no tap density")

@@ -40,39 +40,50 @@ XMi2p  s2  s2b  vdd vdd     sg13_lv_pmos w=1u l=0.13u
 XMi2n  s2  s2b  vss vss     sg13_lv_nmos w=0.5u l=0.13u
 
 * ----------------------------------------------------------------------------
-* Source gate switches
+* Trim group switches
 * ----------------------------------------------------------------------------
-* A disabled group has its gate tied to its own rail, so the sources are off
-* in standby and the replica draws nothing either.
-XMgnb  gnb en_s  ibias vss  sg13_lv_nmos w=2u l=0.13u       ; pass, static node
-XMgnb0 gnb enb   vss vss    sg13_lv_nmos w=1u l=0.13u       ; clamp, only holds a gate
-XMgpb  gpb enb   vgp vdd    sg13_lv_pmos w=4u l=0.13u       ; PMOS pass, wider for its low overdrive
-XMgpb0 gpb en_s  vdd vdd    sg13_lv_pmos w=1u l=0.13u
-XMgn0  gn0 s0    ibias vss  sg13_lv_nmos w=2u l=0.13u
-XMgn00 gn0 s0b   vss vss    sg13_lv_nmos w=1u l=0.13u
-XMgp0  gp0 s0b   vgp vdd    sg13_lv_pmos w=4u l=0.13u
-XMgp00 gp0 s0    vdd vdd    sg13_lv_pmos w=1u l=0.13u
-XMgn1  gn1 s1    ibias vss  sg13_lv_nmos w=2u l=0.13u
-XMgn10 gn1 s1b   vss vss    sg13_lv_nmos w=1u l=0.13u
-XMgp1  gp1 s1b   vgp vdd    sg13_lv_pmos w=4u l=0.13u
-XMgp10 gp1 s1    vdd vdd    sg13_lv_pmos w=1u l=0.13u
-XMgn2  gn2 s2    ibias vss  sg13_lv_nmos w=2u l=0.13u
-XMgn20 gn2 s2b   vss vss    sg13_lv_nmos w=1u l=0.13u
-XMgp2  gp2 s2b   vgp vdd    sg13_lv_pmos w=4u l=0.13u
-XMgp20 gp2 s2    vdd vdd    sg13_lv_pmos w=1u l=0.13u
-XMenvg vgp en_s  vdd vdd    sg13_lv_pmos w=2u l=0.13u       ; parks the matching amplifier output
+* The sources run in standby too, steered into vrep, so the matching loop
+* holds vgp and every source delivers its current from the first pulse after
+* en rises. A group is switched by its trim bit alone: an NMOS pass on its
+* sink gate, and a PMOS switch in series with its source. The PMOS gates stay
+* on vgp, because a pass between vgp and the gates sat near its threshold at
+* ss and -40 C and added a pole inside the matching loop.
+XMt0p  u0b t0   vdd vdd     sg13_lv_pmos w=1u l=0.13u      ; trim bits, minimum logic
+XMt0n  u0b t0   vss vss     sg13_lv_nmos w=0.5u l=0.13u
+XMt0q  u0  u0b  vdd vdd     sg13_lv_pmos w=1u l=0.13u
+XMt0m  u0  u0b  vss vss     sg13_lv_nmos w=0.5u l=0.13u
+XMt1p  u1b t1   vdd vdd     sg13_lv_pmos w=1u l=0.13u
+XMt1n  u1b t1   vss vss     sg13_lv_nmos w=0.5u l=0.13u
+XMt1q  u1  u1b  vdd vdd     sg13_lv_pmos w=1u l=0.13u
+XMt1m  u1  u1b  vss vss     sg13_lv_nmos w=0.5u l=0.13u
+XMt2p  u2b t2   vdd vdd     sg13_lv_pmos w=1u l=0.13u
+XMt2n  u2b t2   vss vss     sg13_lv_nmos w=0.5u l=0.13u
+XMt2q  u2  u2b  vdd vdd     sg13_lv_pmos w=1u l=0.13u
+XMt2m  u2  u2b  vss vss     sg13_lv_nmos w=0.5u l=0.13u
+
+XMgn0  gn0 u0    ibias vss  sg13_lv_nmos w=2u l=0.13u       ; pass, static node
+XMgn00 gn0 u0b   vss vss    sg13_lv_nmos w=1u l=0.13u       ; clamp, only holds a gate
+XMgn1  gn1 u1    ibias vss  sg13_lv_nmos w=2u l=0.13u
+XMgn10 gn1 u1b   vss vss    sg13_lv_nmos w=1u l=0.13u
+XMgn2  gn2 u2    ibias vss  sg13_lv_nmos w=2u l=0.13u
+XMgn20 gn2 u2b   vss vss    sg13_lv_nmos w=1u l=0.13u
+
+XMqb   qb  vss   vdd vdd    sg13_lv_pmos w=192u l=0.13u ng=48 ; 64 um a unit, 1.5 mV, so the sources keep their headroom
+XMq0   q0  u0b   vdd vdd    sg13_lv_pmos w=64u l=0.13u ng=16
+XMq1   q1  u1b   vdd vdd    sg13_lv_pmos w=128u l=0.13u ng=32
+XMq2   q2  u2b   vdd vdd    sg13_lv_pmos w=256u l=0.13u ng=64
 
 * ----------------------------------------------------------------------------
 * Current sources, 50 uA a unit
 * ----------------------------------------------------------------------------
-XMnb   ndb gnb vss vss      sg13_lv_nmos w=60u  l=1u ng=6    ; 3 units, always on
+XMnb   ndb ibias vss vss    sg13_lv_nmos w=60u  l=1u ng=6    ; 3 units, always on
 XMn0   nd0 gn0 vss vss      sg13_lv_nmos w=20u  l=1u ng=2    ; t0, 1 unit, same fingers as the diode
 XMn1   nd1 gn1 vss vss      sg13_lv_nmos w=40u  l=1u ng=4    ; t1, 2 units
 XMn2   nd2 gn2 vss vss      sg13_lv_nmos w=80u  l=1u ng=8    ; t2, 4 units
-XMpb   pub gpb vdd vdd      sg13_lv_pmos w=120u l=1u ng=12   ; 3 units, sized for 0.25 V of headroom at ss
-XMp0   pu0 gp0 vdd vdd      sg13_lv_pmos w=40u  l=1u ng=4    ; t0, 1 unit
-XMp1   pu1 gp1 vdd vdd      sg13_lv_pmos w=80u  l=1u ng=8    ; t1, 2 units
-XMp2   pu2 gp2 vdd vdd      sg13_lv_pmos w=160u l=1u ng=16   ; t2, 4 units
+XMpb   pub vgp   qb  vdd    sg13_lv_pmos w=120u l=1u ng=12   ; 3 units, sized for 0.25 V of headroom at ss
+XMp0   pu0 vgp   q0  vdd    sg13_lv_pmos w=40u  l=1u ng=4    ; t0, 1 unit
+XMp1   pu1 vgp   q1  vdd    sg13_lv_pmos w=80u  l=1u ng=8    ; t1, 2 units
+XMp2   pu2 vgp   q2  vdd    sg13_lv_pmos w=160u l=1u ng=16   ; t2, 4 units
 
 * ----------------------------------------------------------------------------
 * Steering switch drivers
@@ -231,10 +242,11 @@ XMsdr2 vrep gdr2 nd2 vss     sg13_lv_nmos w=3.2u l=0.15u ng=4
 * ----------------------------------------------------------------------------
 * Matching replica, one unit
 * ----------------------------------------------------------------------------
-XMrp   rpu gpb vdd vdd      sg13_lv_pmos w=40u l=1u ng=4     ; one source unit
+XMqr   qr  vss vdd vdd      sg13_lv_pmos w=64u l=0.13u ng=16 ; one unit of series switch
+XMrp   rpu vgp qr  vdd      sg13_lv_pmos w=40u l=1u ng=4     ; one source unit
 XMrps  vx  vss rpu vdd      sg13_lv_pmos w=1.6u l=0.15u ng=1  ; one unit of switch
 XMrns  vx  vdd rnd vss      sg13_lv_nmos w=0.8u l=0.15u ng=1
-XMrn   rnd gnb vss vss      sg13_lv_nmos w=20u l=1u ng=2     ; one sink unit
+XMrn   rnd ibias vss vss    sg13_lv_nmos w=20u l=1u ng=2     ; one sink unit
 
 * The replica node is a high-impedance node inside the matching loop, which
 * rang with the amplifier's own pole. Tying it to vrep through 40 kohm sets a
@@ -272,7 +284,8 @@ XMbp2  vgp out  btp vdd     sg13_lv_pmos w=8u l=0.5u
 XMbpt  btp vbp  vdd vdd     sg13_lv_pmos w=8u l=1u         ; 20 uA tail
 XMbm1  bp1 bp1  vss vss     sg13_lv_nmos w=2u l=0.5u
 XMbm2  vgp bp1  vss vss     sg13_lv_nmos w=2u l=0.5u
-XCgp   vgp vdd              cap_cmim w=51.6u l=51.6u        ; 4 pF dominant pole, 1 pF rang at ff and -40 C
+XCgp1  vgp vdd              cap_cmim w=73u l=73u            ; 16 pF in two, 55 deg or more of margin over the crossings
+XCgp2  vgp vdd              cap_cmim w=73u l=73u
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -642,6 +642,13 @@ table says where each stands.
      - The logic bench and cold start build at 1 fs precision, and the
        plant places its events in femtoseconds rounded to the nearest.
      - the plant's unit test, run on the plant's own stepping
+   * - R49
+     - The pump's matching loop oscillated at ss, -40 C and 1.14 V and
+       delivered its current tens of periods after en.
+     - high
+     - Gates on vgp, series trim switches, sources running in standby,
+       16 pF on vgp.
+     - own rows pump_idle_swing, pump_start_periods, lock_error_slow_cold
 
 The relock bench's first runs found two faults that no review had named.
 The sequencer released the detector with the divider, whose first fb edge

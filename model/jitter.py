@@ -366,8 +366,8 @@ def impulse_sensitivity(code, vtune, where, pool):
     """ISF of each winding from one kicked transient against a free one, and the free run.
 
     A short run first gives the oscillator's own period, on which the kicks are placed."""
-    nodes = pool.submit(sim.run, "isf_nodes", node_deck(code, vtune, "isf_nodes"), where, 5)
-    pool.submit(sim.run, "isf_period", period_deck(code, vtune, "isf_period"), where, 10).result()
+    nodes = pool.submit(sim.run, "isf_nodes", node_deck(code, vtune, "isf_nodes"), where)
+    pool.submit(sim.run, "isf_period", period_deck(code, vtune, "isf_period"), where).result()
     time, columns = waves.read_wrdata(where / "isf_period.txt", ["primary"])
     period = 1 / oscillator.settled_frequency(time, columns["primary"], ISF_START - ISF_SETTLED)
     nodes.result()
@@ -375,7 +375,7 @@ def impulse_sensitivity(code, vtune, where, pool):
     runs = {kicked: pool.submit(sim.run, f"isf_{'kicked' if kicked else 'free'}",
                                 isf_deck(code, vtune, f"isf_{'kicked' if kicked else 'free'}", period, kicked,
                                          () if kicked else hard + soft),
-                                where, 20)
+                                where)
             for kicked in (False, True)}
     for run in runs.values():
         run.result()
@@ -479,7 +479,7 @@ def oscillator_noise(code, vtune, where, pool, isf):
     phases, points, hard, soft = bias_points(vectors, isf["rising"], isf["nodes"])
     frequency_hz = 1 / isf["period"]
     runs = [pool.submit(sim.run, f"osc_noise_{index:02d}",
-                        oscillator_noise_deck(code, vtune, bias, hard, soft, frequency_hz), where, 10)
+                        oscillator_noise_deck(code, vtune, bias, hard, soft, frequency_hz), where)
             for index, bias in enumerate(points)]
     found = {(point, output): [] for point in ("density", "flicker") for output in ("primary", "secondary", "sum")}
     for run in runs:
@@ -560,7 +560,7 @@ def pump_noise_deck(trim, vtune, supply):
 
 def pump_noise(trim, vtune, where, pool):
     """Output current density (A^2/Hz) of the pump held at vtune, for each state."""
-    pool.submit(sim.run, "pump_noise", pump_noise_deck(trim, vtune, sim.vdd()), where, 10).result()
+    pool.submit(sim.run, "pump_noise", pump_noise_deck(trim, vtune, sim.vdd()), where).result()
     found = {}
     for state in PUMP_STATES:
         frequency_hz, columns = waves.read_wrdata(where / f"pump_noise_{state}.txt", ["density"])
@@ -579,7 +579,7 @@ def filter_noise_deck(params, vtune):
 
 def filter_noise(params, vtune, where, pool):
     """vtune noise density (V^2/Hz) of R1 and of R3, with the pump's output open."""
-    pool.submit(sim.run, "filter_noise", filter_noise_deck(params, vtune), where, 10).result()
+    pool.submit(sim.run, "filter_noise", filter_noise_deck(params, vtune), where).result()
     frequency_hz, columns = waves.read_wrdata(where / "filter_noise.txt", ["r1", "r3"])
     return {name: checked_spectrum(frequency_hz, columns[name] ** 2, f"filter {name}") for name in ("r1", "r3")}
 
@@ -671,11 +671,11 @@ def edge_hold_deck(body, nodes, bias, edge_node, frequency_hz):
 def edge_jitter(name, body, depths, paths, after, stop, where, pool):
     """Timing variance (s^2) of each path's output edge, summed over the nodes along it."""
     pool.submit(sim.run, f"{name}_nodes", body + ".control\nop\nset filetype=binary\n"
-                f"write {name}_nodes.raw\n.endc\n", where, 5).result()
+                f"write {name}_nodes.raw\n.endc\n", where).result()
     nodes = level_nodes(read_raw(where / f"{name}_nodes.raw"), depths)
     pool.submit(sim.run, f"{name}_edges", body + ".control\nsave " + " ".join(f"v({node})" for node in nodes) +
                 f"\ntran {EDGE_STEP:g} {stop:.6e} 0 {EDGE_STEP:g}\nset filetype=binary\n"
-                f"write {name}_edges.raw\n.endc\n", where, 10).result()
+                f"write {name}_edges.raw\n.endc\n", where).result()
     vectors = read_raw(where / f"{name}_edges.raw")
     (where / f"{name}_edges.raw").unlink()
     time = vectors["time"]
@@ -685,7 +685,7 @@ def edge_jitter(name, body, depths, paths, after, stop, where, pool):
             bias = {each: float(np.interp(crossing, time, vectors.get(f"v({each})", vectors.get(each))))
                     for each in nodes}
             deck = edge_hold_deck(body, nodes, bias, node, EDGE_FREQUENCY)
-            jobs[label, node] = (pool.submit(sim.run, f"{name}_{label}_{node.replace('.', '_')}", deck, where, 5),
+            jobs[label, node] = (pool.submit(sim.run, f"{name}_{label}_{node.replace('.', '_')}", deck, where),
                                  slew, swing)
     variance = {label: 0.0 for label in paths}
     for (label, node), (job, slew, swing) in jobs.items():

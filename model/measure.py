@@ -95,7 +95,7 @@ def fit_filter(f_hz, admittance, transfer):
 
 def filter_values(where=None):
     where = Path(where or sim.folder())
-    sim.run("model_filter", filter_deck("model_filter"), where, minutes=5)
+    sim.run("model_filter", filter_deck("model_filter"), where)
     f_hz, columns = waves.read_wrdata(where / "model_filter.txt", ["yr", "yi", "hr", "hi"])
     return fit_filter(f_hz, columns["yr"] + 1j * columns["yi"], columns["hr"] + 1j * columns["hi"])
 
@@ -146,12 +146,19 @@ def load_capacitance(f_hz, conductance, susceptance):
 def varactor_load(where=None):
     """Capacitance (F) on vtune of the varactors' follower near the crossover, {vtune: C}."""
     where = Path(where or sim.folder())
-    sim.run("model_load", load_deck("model_load", sim.vdd()), where, minutes=5)
+    sim.run("model_load", load_deck("model_load", sim.vdd()), where)
     loads = {}
     for k, vtune in enumerate(LOAD_POINTS):
         f_hz, columns = waves.read_wrdata(where / f"model_load_{k}.txt", ["g", "b"])
         loads[vtune] = load_capacitance(f_hz, columns["g"], columns["b"])
     return loads
+
+
+def varactor_load_at(vtune, where=None):
+    """Capacitance (F) on vtune at `vtune`, interpolated between the load run's points."""
+    loads = varactor_load(where)
+    points = sorted(loads)
+    return float(np.interp(vtune, points, [loads[point] for point in points]))
 
 
 # ----------------------------------------------------------------------------
@@ -237,7 +244,7 @@ wrdata {name}.txt v(up) v(dn)
 
 def reset_pulse(spur, where):
     """Up and down overlap in lock (s), the shorter of the two pulses."""
-    sim.run("model_reset", reset_deck(spur, "model_reset"), where, minutes=5)
+    sim.run("model_reset", reset_deck(spur, "model_reset"), where)
     time, columns = waves.read_wrdata(where / "model_reset.txt", ["up", "dn"])
     return min(pump.pulse_width(time, columns[signal], sim.vdd() / 2, REFERENCE_HZ, RESET_PERIODS - 1)
                for signal in ("up", "dn"))
@@ -331,8 +338,7 @@ def frequency_point(mode, code, vtune, where=None):
     timing = POINT_RUN[mode]
     name = f"model_osc_{mode}_c{code}_v{vtune:.4f}"
     bias = oscillator.bias_point(mode, vtune, where)
-    sim.run(name, oscillator.transient_deck(mode, code, vtune, name, stop=timing["stop"], bias=bias), where,
-            minutes=10)
+    sim.run(name, oscillator.transient_deck(mode, code, vtune, name, stop=timing["stop"], bias=bias), where)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
     try:
         return oscillator.settled_frequency(time, columns["primary"], time[-1] - timing["window"],
@@ -435,7 +441,7 @@ def divider_stages(mode, where=None):
     that edge, and each stage's share, output first, as named in DIVIDER_PATHS."""
     where = Path(where or sim.folder())
     name = f"model_divider_{mode}"
-    sim.run(name, divider_deck(mode, name), where, minutes=10)
+    sim.run(name, divider_deck(mode, name), where)
     time, columns = waves.read_wrdata(where / f"{name}.txt", list(DIVIDER_PROBES))
     path = [waves.crossings(time, columns[signal], 0.0 if signal in DIFFERENTIAL else sim.vdd() / 2, edge)
             for signal, edge in DIVIDER_PATHS[mode]]

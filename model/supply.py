@@ -102,7 +102,7 @@ def supply_jitter(params, where, pool, code=None):
     where = Path(where)
     code, _, vtune = jitter.operating_point(params, where, code)
     name = "supply_tone"
-    pool.submit(sim.run, name, supply_deck(code, vtune, name), where, 15).result()
+    pool.submit(sim.run, name, supply_deck(code, vtune, name), where).result()
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["buffered", "tank", "supply"])
 
     pin = tone_amplitude(time, columns["supply"], TONE_HZ)

@@ -425,7 +425,7 @@ def operating_bias(body, name, where, currents=BIAS_CURRENTS, taps=BIAS_TAPS):
     lets = [f"let i_{n} = i(vm_{n})" for n in currents] + [f"let v_{n} = v({n})" for n in taps]
     names = [f"i_{n}" for n in currents] + [f"v_{n}" for n in taps]
     control = ".control\nop\n" + "\n".join(lets) + f"\nprint {' '.join(names)}\n.endc\n"
-    return read_bias(sim.run(name, body + control, where, minutes=5), currents, taps)
+    return read_bias(sim.run(name, body + control, where), currents, taps)
 
 
 def bias_point(mode, vtune, where, conditions=None):
@@ -488,10 +488,12 @@ def transient_deck(mode, code, vtune, name, tone=None, stop=None, conditions=Non
     # Kick both windings, so both resonances start and the weaker one must die out.
     kick = ("Ikickp  xosc.p2 xosc.p1 pwl(0 0 20p 1m 120p 1m 140p 0)\n"
             "Ikicks  xosc.s2 xosc.s1 pwl(0 0 20p 1m 120p 1m 140p 0)\n")
-    # No KLU: with the bias block's bandgap in the deck its operating point
-    # failed at some points of the first reference, and with today's reference
-    # a long run at ss took 35 s with either solver (2026-12-23).
-    control = (".control\nset wr_singlescale\n"
+    # KLU (sim.KLU). The frequency runs pass bias, so the bias block is on
+    # sources whose operating point the sparse solver finds in a deck of its
+    # own (bias_point); the pushing run and the tuning-path step decks pass
+    # none and hold the block itself, and reached their runs on KLU at ss and
+    # tt (clean-clone CI run of commit 69546c6).
+    control = (f"{sim.KLU}\n.control\nset wr_singlescale\n"
                f"tran {setting['step']:g} {stop:g} 0 {setting['step']:g}\n"
                f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)\n.endc\n")
     return _bench(mode, code, vtune, tone=tone, conditions=conditions, bias=bias) + kick + control
@@ -663,7 +665,7 @@ def start_deck(mode, code, vtune, name, change=False):
     for index, at in enumerate((edge, on + START_KICK)):
         lines += [_kick(f"Ikickp{index} xosc.p2 xosc.p1", at), _kick(f"Ikicks{index} xosc.s2 xosc.s1", at)]
     step = min(MODES[mode]["step"], MODES[before]["step"])
-    lines += [".control", "set wr_singlescale", f"tran {step:g} {end + 0.5e-9:.6g} 0 {step:g}",
+    lines += [sim.KLU, ".control", "set wr_singlescale", f"tran {step:g} {end + 0.5e-9:.6g} 0 {step:g}",
               f"wrdata {name}.txt v(xosc.p1)-v(xosc.p2) v(xosc.s1)-v(xosc.s2) i(Vdd)", ".endc"]
     return "\n".join(lines) + "\n", times
 

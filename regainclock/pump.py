@@ -10,18 +10,19 @@ from . import waves
 # ----------------------------------------------------------------------------
 # Design values
 # ----------------------------------------------------------------------------
-UNIT_CURRENT   = 50e-6
-BASE_UNITS     = 3
-TRIMS          = range(8)
-DESIGN_CURRENT = 300e-6
+UNIT_CURRENT    = 50e-6
+BASE_UNITS      = 3
+TRIMS           = range(8)
+DESIGN_CURRENT  = 300e-6
 # Kvco / N in Hz/V at the design current, for the code's mid-window Kvco. The
 # plan's 12 MHz/V centres the bandwidth at mid-window; the local Kvco falls to
 # about 0.6 of its mid-window value at the window top (R13), so the target is
 # 15 % higher and the window ends keep the bandwidth above 2.5 MHz (fits of
 # 2026-12-23: 2.75 to 6.23 MHz over the three corners, model).
-DESIGN_GAIN    = 13.8e6
-DIVIDE         = {"high": 32, "low": 16}
-HARMONICS      = 8
+DESIGN_GAIN     = 13.8e6
+DIVIDE          = {"high": 32, "low": 16}
+SETTLED_PERIODS = 10
+HARMONICS       = 8
 
 
 class MeasureError(ValueError):
@@ -223,6 +224,42 @@ def offset_magnitude_ps(offsets):
     if missing:
         raise MeasureError(f"no zero-charge offset for mode {', '.join(missing)}")
     return worst_magnitude(offsets[mode] for mode in DIVIDE) * 1e12
+
+
+def standing_swing(time, values, start, stop):
+    """Largest peak-to-peak of any of {name: trace} over [start, stop]."""
+    if not values:
+        raise MeasureError("no trace to judge")
+    _finite("window", start, stop)
+    if not stop > start:
+        raise MeasureError(f"the window must be positive: {start} to {stop}")
+    worst = 0.0
+    for name, value in values.items():
+        clock, trace = _trace(time, value)
+        if start < clock[0] or stop > clock[-1]:
+            raise MeasureError(f"{name}: the window {start:g} to {stop:g} s reaches past the record")
+        inside = (clock >= start) & (clock <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"{name}: fewer than two points in the window")
+        worst = max(worst, float(np.ptp(trace[inside])))
+    return worst
+
+
+def start_periods(charges, settled_count=SETTLED_PERIODS, share=0.1):
+    """Periods from the first until the charge a period stays within `share` of its
+    settled value, the mean of the last `settled_count` periods."""
+    try:
+        charges = np.asarray(charges, float)
+    except (TypeError, ValueError):
+        raise MeasureError("the charges must be numbers") from None
+    if charges.ndim != 1 or charges.size < 2 * settled_count:
+        raise MeasureError(f"the start needs {2 * settled_count} periods or more, not {charges.size}")
+    _finite("charge", charges)
+    settled = float(np.mean(charges[-settled_count:]))
+    if settled == 0 or np.ptp(charges[-settled_count:]) > share * abs(settled):
+        raise MeasureError(f"the charge a period has not settled by the end: {charges[-settled_count:]}")
+    outside = np.flatnonzero(np.abs(charges / settled - 1) > share)
+    return int(outside[-1]) + 2 if outside.size else 1
 
 
 # ----------------------------------------------------------------------------

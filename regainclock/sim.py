@@ -13,6 +13,33 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
 
+# A run's own clock only guards against a hung ngspice: each deck's work is
+# bounded by its stop time and steps, and the bench's minutes in the signoff
+# configuration (90 at most) are the time limit that judges. Shorter per-run
+# limits failed runs that a loaded machine made slow: in one clean-clone CI
+# run the relock wake run took 30.5 wall minutes of its own 40 at tt for 15
+# CPU-minutes, and the oscillator bench's wake run 16.4 of 20.
+HANG_MINUTES = 90
+
+
+# KLU in place of ngspice's default sparse solver, for the transient decks of
+# the oscillator and the whole IP: with every bench at tt run at once on the 8
+# cores (signoff sim, 2026-12-26), the oscillator's long runs took 0.58 to
+# 0.75 of their CPU time in the CI run of commit b9a0e2d, the loop benches'
+# ten-cycle runs 0.60 and 0.66, and the relock wake run in low mode 0.66, with
+# each frequency within 0.003 %. The supply-pushing and tuning-path step decks
+# (oscillator.transient_deck without bias) take it too. Operating-point decks
+# keep the default: KLU's operating point of the bias block failed on one spur
+# mismatch sample where the sparse solver converged (a singular matrix in gmin
+# stepping, as in doc/failures/loop-run-time.md), and so do the pump and
+# detector decks, which the mismatch samples run. The whole-IP and start decks
+# that hold the bias block reached their first time point with KLU at ss and
+# ff (scratch copies of the decks of that run). The jitter's .noise, impulse
+# sensitivity and supply tone decks keep the default too: ngspice refuses
+# .noise with KLU, and the other two, one corner each, were not compared.
+KLU = ".option klu"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -75,7 +102,7 @@ def ngspice(command, where, minutes):
     return text, os.waitstatus_to_exitcode(code), seconds
 
 
-def run(name, body, where=None, minutes=20):
+def run(name, body, where=None, minutes=HANG_MINUTES):
     """Run one deck body under the corner's header and the cells' netlist; return the log text."""
     where = Path(where or folder())
     where.mkdir(parents=True, exist_ok=True)

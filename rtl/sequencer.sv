@@ -112,10 +112,12 @@ module sequencer #(
                 next_timer = 12'(BIAS_CYCLES - 1);
             end
 
-            // The band search must not count before the varactor gate biases
-            // have settled. The bias bench brings every tap within 2 mV 0.97
-            // to 1.45 us after en_bias over the corners and crossings; 360
-            // cycles (1.8 us) leave 0.35 us over the slowest, tt at -40 C.
+            // The band search should not count before the varactor gate
+            // biases have settled. The bias bench brings every tap within
+            // 2 mV 0.92 to 2.65 us after en_bias over the corners and
+            // crossings, slowest at ff and 125 C: there the 360 cycles
+            // (1.8 us) run out first and the search starts before the bias
+            // has settled (an open row of the bias bench).
             BIAS:
                 if (timer == 12'd0) begin
                     next       = HOLD;

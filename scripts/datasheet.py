@@ -71,7 +71,8 @@ ANALOG_PORTS = {
 
 LOGIC_PORTS = {
     "ref_clk":   "Reference clock, 200 MHz",
-    "rst_n":     "Reset, asserted low",
+    "rst_n":     "Reset, asserted low. Release it only once every supply has settled, because the bias "
+                 "block's start timer runs from en_bias.",
     "fb":        "Feedback clock from the divider",
     "up":        "Detector up pulse",
     "dn":        "Detector down pulse",
@@ -115,15 +116,15 @@ PLOTS = (
      "High-mode settling at tt, phase error and vtune. The oscillator and divider are behavioural and fitted "
      "to that corner's runs, and the detector, pump, filter and bias are transistors. The shaded tail is "
      "where the residual error is judged. Drawn from the loop_high folder of the clean-clone CI run of "
-     "commit a5fca55 (schematic, bank and secondary driver extracted)."),
+     "commit 69546c6 (schematic, bank and secondary driver extracted)."),
     ("phase_noise_tt.png",
      "High-mode phase noise at tt by source, an estimate from .noise and the impulse sensitivity function "
-     "shaped by the loop. Drawn by the model bench at tt in the clean-clone CI run of commit a5fca55 "
+     "shaped by the loop. Drawn by the model bench at tt in the clean-clone CI run of commit 69546c6 "
      "(model, estimate)."),
     ("model_high_tt.png",
      "Model against transistors at tt on a 50 ps phase step in high mode, the whole response of the model "
      "on the left and the first ten reference cycles against the transistor run on the right. Drawn from "
-     "the model and loop_high folders of the clean-clone CI run of commit a5fca55 (model, and transistors "
+     "the model and loop_high folders of the clean-clone CI run of commit 69546c6 (model, and transistors "
      "with the bank and secondary driver extracted)."),
     ("layout_bank.png",
      "Layout of the switched capacitor bank, drawn by make layout from the layout of commit 1e28d2b."),
@@ -173,7 +174,8 @@ again, unless force_code is set.
 
 In standby the oscillator and dividers stop and the pump is tristated. The
 bias, the bank code, the pump trim and the filter voltage are kept, so wake
-skips the band search. On wake the dividers restart synchronised to the
+skips the band search. The pump's sources keep running into its replica node,
+so its current is there from the first comparison. On wake the dividers restart synchronised to the
 reference, and the detector's first comparison is the next reference edge
 against the first feedback edge.
 """

@@ -273,6 +273,73 @@ def test_offset_magnitude_missing_mode_or_garbled_raises():
         pump.offset_magnitude_ps({"high": 1e-12, "lo": 2e-12})
 
 
+def test_standing_swing_known_answer_and_worst_in_both_orders():
+    time = np.linspace(0, 2e-6, 20001)
+    quiet = 0.6 + 1e-3 * np.sin(2 * np.pi * 18e6 * time)
+    ringing = 0.5 + 0.15 * np.sin(2 * np.pi * 18e6 * time)
+    assert pump.standing_swing(time, {"vgp": quiet}, 1e-6, 2e-6) == pytest.approx(2e-3, rel=0.01)
+    assert pump.standing_swing(time, {"vgp": quiet, "vrep": ringing}, 1e-6, 2e-6) == pytest.approx(0.3, rel=0.01)
+    assert pump.standing_swing(time, {"vrep": ringing, "vgp": quiet}, 1e-6, 2e-6) == pytest.approx(0.3, rel=0.01)
+
+
+def test_standing_swing_reads_only_its_window():
+    time = np.linspace(0, 2e-6, 2001)
+    settling = 0.6 + 0.2 * np.exp(-time / 0.1e-6)
+    assert pump.standing_swing(time, {"vgp": settling}, 1.5e-6, 2e-6) < 1e-6
+    assert pump.standing_swing(time, {"vgp": settling}, 0.0, 2e-6) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_standing_swing_missing_or_garbled_raises():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(pump.MeasureError):
+        pump.standing_swing(time, {}, 1e-6, 2e-6)
+    with pytest.raises(pump.MeasureError, match="past the record"):
+        pump.standing_swing(time, {"vgp": np.ones_like(time)}, 1e-6, 3e-6)
+    with pytest.raises(pump.MeasureError):
+        pump.standing_swing(time, {"vgp": np.ones_like(time)}, 2e-6, 1e-6)
+    bad = np.ones_like(time)
+    bad[1500] = np.nan
+    with pytest.raises(pump.MeasureError):
+        pump.standing_swing(time, {"vgp": bad}, 1e-6, 2e-6)
+    with pytest.raises(pump.MeasureError):
+        pump.standing_swing(time, {"vgp": np.ones(10)}, 1e-6, 2e-6)
+
+
+def test_start_periods_known_answer():
+    settled = 300e-15
+    prompt = np.full(40, settled)
+    prompt[0] = 0.93 * settled
+    assert pump.start_periods(prompt) == 1
+    slow = settled * (1 - 1.2 * np.exp(-np.arange(40) / 8.0))
+    slow[30:] = settled
+    # 1.2 exp(-k/8) > 0.1 up to k = 19, so period 21 is the first that stays inside
+    assert pump.start_periods(slow) == 21
+
+
+def test_start_periods_sign_and_late_excursion():
+    settled = -250e-15
+    charges = np.full(40, settled)
+    charges[:3] = [0.135 * -settled, 0.5 * settled, 0.95 * settled]
+    assert pump.start_periods(charges) == 3
+    charges[25] = 1.2 * settled
+    assert pump.start_periods(charges) == 27
+
+
+def test_start_periods_unsettled_short_or_garbled_raises():
+    with pytest.raises(pump.MeasureError, match="settled"):
+        pump.start_periods(np.linspace(0, 1, 40))
+    with pytest.raises(pump.MeasureError):
+        pump.start_periods(np.ones(15))
+    with pytest.raises(pump.MeasureError):
+        pump.start_periods(np.zeros(40))
+    bad = np.ones(40)
+    bad[3] = np.nan
+    with pytest.raises(pump.MeasureError):
+        pump.start_periods(bad)
+    with pytest.raises(pump.MeasureError):
+        pump.start_periods("garbled")
+
+
 # ----------------------------------------------------------------------------
 # Oscillator gain and trim
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # tests/test_relock.py   standby, wake and relock measurements
 # ============================================================================
 import math
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -309,3 +310,46 @@ def test_failed_mode_keeps_the_measured_figures(monkeypatch, tmp_path):
     assert "relock_us" not in failure.value.figures
     assert failure.value.figures["low_wake_error_ps"] == -4000.0
     assert failure.value.figures["relock_high_us"] == 0.9
+
+
+def finished(value=None, error=None):
+    future = Future()
+    if error is None:
+        future.set_result(value)
+    else:
+        future.set_exception(error)
+    return future
+
+
+def test_started_wake_runs_are_the_ones_judged(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake(fit, mode, code, trim, vtune, hold, where, runs=None):
+        seen[mode] = (code, trim, runs)
+        return {f"{mode}_standby_droop_mv": 0.0, f"{mode}_standby_gate_droop_mv": 0.0,
+                f"{mode}_standby_current_ua": 1.0, f"relock_{mode}_us": 1.0 if mode == "high" else 0.5}
+
+    def never(*args):
+        raise AssertionError("the wake runs were made again")
+
+    monkeypatch.setattr(BENCH, "mode_figures", fake)
+    monkeypatch.setattr(BENCH, "wake_phase", never)
+    table = {"high": [0, 0, 0, 5, 0, 0, 0, 0], "low": [0, 0, 0, 0, 6, 0, 0, 0]}
+    runs = {"high": finished(("standby high", "wake high")), "low": finished(("standby low", "wake low"))}
+    found = BENCH.figures({}, table, {"high": (3, 0.6), "low": (4, 0.6)}, where=tmp_path, runs=runs)
+    assert seen == {"high": (3, 5, ("standby high", "wake high")), "low": (4, 6, ("standby low", "wake low"))}
+    assert found["relock_us"] == 1.0
+
+
+def test_a_failed_started_wake_run_fails_its_mode(monkeypatch, tmp_path):
+    def fake(fit, mode, code, trim, vtune, hold, where, runs=None):
+        return {f"{mode}_standby_droop_mv": 0.0, f"{mode}_standby_gate_droop_mv": 0.0,
+                f"{mode}_standby_current_ua": 1.0, f"relock_{mode}_us": 1.0}
+
+    monkeypatch.setattr(BENCH, "mode_figures", fake)
+    table = {"high": [0] * 8, "low": [0] * 8}
+    runs = {"high": finished(("standby", "wake")), "low": finished(error=BENCH.RelockError("no fb edge"))}
+    with pytest.raises(BENCH.RelockError, match="no fb edge") as failure:
+        BENCH.figures({}, table, {"high": (3, 0.6), "low": (4, 0.6)}, where=tmp_path, runs=runs)
+    assert failure.value.figures["relock_high_us"] == 1.0
+    assert "relock_low_us" not in failure.value.figures

@@ -122,3 +122,24 @@ def test_sweep_of_a_doubled_pump_reads_against_its_own_reference():
     with pytest.raises(pump.MeasureError):
         pump.swept_offset(errors, [2.6 / 2 * charge for charge in charges], pump.pump_current(2))
     assert pump.swept_offset(errors, charges, current) == pytest.approx(4e-12)
+
+
+def test_lock_vtune_meets_the_target_on_the_line():
+    # 6.38 GHz at 0.6 V and 400 MHz/V reach 6.4 GHz 50 mV higher, 6.42 GHz 50 mV lower
+    assert BENCH.lock_vtune(400e6, 6.38e9) == pytest.approx(0.65)
+    assert BENCH.lock_vtune(400e6, 6.42e9) == pytest.approx(0.55)
+
+
+def test_lock_vtune_stays_inside_the_window():
+    assert BENCH.lock_vtune(400e6, 6.2e9) == pytest.approx(0.85)
+    assert BENCH.lock_vtune(400e6, 6.6e9) == pytest.approx(0.35)
+
+
+def test_start_windows_one_period_apart_from_en():
+    centres = BENCH.start_windows()
+    assert centres.size == BENCH.START_COUNT
+    assert centres[1] - centres[0] == pytest.approx(5e-9)
+    # the first window holds the first up pulse, half a period after en rises, and starts after en
+    first = BENCH.PUMP_ON + 2.5e-9
+    assert centres[0] - 2.5e-9 < first < first + BENCH.UP_WIDTH + BENCH.OVERLAP < centres[0] + 2.5e-9
+    assert centres[0] - 2.5e-9 > BENCH.PUMP_ON

@@ -260,3 +260,12 @@ the model bench; a leaner charge pump and detector (the pump is 196 of the whole
 transistors); and the tuning-path sensitivity runs on the stand-in.
 
 **Run of commit a5fca55.** The secondary driver's tail filter and the varactor gates' hold added two oscillator-level start runs a corner to the osc bench (about 170 ns each at 3 ps steps, 12.6 to 13.9 CPU-minutes a corner), and relock's wake runs now start with the core running. The clean-clone run took 493.1 CPU-minutes and 80.3 wall minutes (spec 52.8, faults 26.5). Its ngspice runs logged loop_high 60.7, loop_low 50.1, osc 121.2, model 110.6 (the relock wake runs 61.0 of it), the model fault's rerun 78.7, spur 27.0 and bias 2.9 CPU-minutes. The benches took a fifth to a third more CPU time than the same decks in signoff sim alone the same morning (loop_high at tt 22.5 against 18.6 CPU-minutes, osc at tt 36.8 against 26.9), so the machine was loaded or slower. The osc bench ended 31, 33 and 36 minutes after its start at tt, ss and ff, past half of its 60-minute limit, and the model bench 39 to 42 of its 90. The osc bench submits its two long start runs after its other runs; submitted first, they would no longer finish last. The shorter warm-ups that the driver's fast start allows (the ten-cycle run's 30 ns, the osc bench's frequency runs) were not tried in this work.
+
+**Run of commit 69546c6** (2026-12-26, on a machine that ran the same decks about two and a half
+times as slowly as the one of 2026-12-25). KLU in the transient decks of the oscillator and the
+whole IP, and the pump fault tried on the bandwidth limit at tt alone, so that its rerun simulates
+the model bench at one corner (doc/failures/ci-run-time-outs-under-load.md, second fix). The
+clean-clone run took 976.8 CPU-minutes and 144.2 wall minutes (spec 116.5, faults 24.9, against
+42.1 for the faults in the run of commit ebbd76f on the faster machine). Its ngspice runs logged
+osc 235.3, model 220.0 (relock wake runs 108.0), loop_high 124.3, loop_low 107.1, spur 75.1 and
+bias 7.0 CPU-minutes in the spec check, and 76.0 in the model fault's rerun.
