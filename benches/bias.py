@@ -161,6 +161,16 @@ def temperature():
     return value
 
 
+def pump_reference_ua(finals):
+    """The current in uA that the block sources into the pump's reference diode.
+
+    The zero-volt probe reads a sourced output as negative, so one unit reads +50."""
+    value = finals.get("ib_cp")
+    if value is None or not np.isfinite(value):
+        raise BiasError("no final pump reference current")
+    return -value * 1e6
+
+
 def finals_from(text):
     printed = sim.measures(text)
     finals = {}
@@ -184,6 +194,7 @@ def main():
     printed, slowest = figures(time, columns, finals, sim.vdd())
     for name, value in finals.items():
         print(f"final_{name} = {value:.9g}")
+    printed["ib_cp_ua"] = pump_reference_ua(finals)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     print(f"# slowest output {slowest[0]}, tap {slowest[1]}, current {slowest[2]}")

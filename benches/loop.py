@@ -464,8 +464,14 @@ class Session:
         deck = self.where / f"{name}.sp"
         deck.write_text(f"* {name}\n.include \"{sim.header()}\"\n.include \"{sim.netlist()}\"\n{body}\n.end\n")
         self.text = []
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.where, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        # A session is one of the bench's two longest runs, and holds its slot until it is closed
+        self.slot = sim.Slot(first=True)
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.where, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError:
+            self.slot.release()
+            raise
         self.timer = threading.Timer(minutes * 60, self.process.kill)
         self.timer.start()
         self.marks = 0
@@ -512,6 +518,7 @@ class Session:
                 self.text.append(rest or "")
             except ChildProcessError:
                 pass
+        self.slot.release()
         self.log.write_text("".join(self.text) + ("" if seconds is None else sim.cost_line(seconds)))
 
 

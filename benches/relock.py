@@ -348,7 +348,7 @@ def wake_run(mode, code, vtune, where):
     name = f"relock_wake_{mode}"
     image = compile_logic(mode, code, where)
     times = schedule(*sequencer_cycles(mode))
-    sim.run(name, wake_deck(mode, code, vtune, name, image, times), where)
+    sim.run(name, wake_deck(mode, code, vtune, name, image, times), where, first=True)
     time, wave = waves.read_wrdata(where / f"{name}.txt", WAKE_NAMES)
     if time[-1] < times["stop"] * 0.999:
         raise RelockError(f"the wake run ended at {time[-1] * 1e9:.1f} ns")

@@ -549,7 +549,7 @@ def locked_error(trim, gain, centre, where=None):
     where = Path(where or sim.folder())
     load = blocks.varactor_load_at(lock_vtune(gain, centre), where)
     name = "spur_locked"
-    sim.run(name, locked_deck(name, trim, gain, centre, load), where)
+    sim.run(name, locked_deck(name, trim, gain, centre, load), where, first=True)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["ref", "fb"])
     reference = waves.crossings(time, columns["ref"], sim.vdd() / 2, "rise")
     feedback = waves.crossings(time, columns["fb"], sim.vdd() / 2, "rise")

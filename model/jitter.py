@@ -375,7 +375,7 @@ def impulse_sensitivity(code, vtune, where, pool):
     runs = {kicked: pool.submit(sim.run, f"isf_{'kicked' if kicked else 'free'}",
                                 isf_deck(code, vtune, f"isf_{'kicked' if kicked else 'free'}", period, kicked,
                                          () if kicked else hard + soft),
-                                where)
+                                where, first=True)
             for kicked in (False, True)}
     for run in runs.values():
         run.result()

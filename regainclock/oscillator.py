@@ -689,6 +689,6 @@ def start_run(mode, code, vtune, where=None, change=False):
     where = Path(where or sim.folder())
     name = f"osc_{'change' if change else 'wake'}_{mode}_c{code}_v{vtune:.4f}"
     deck, times = start_deck(mode, code, vtune, name, change)
-    sim.run(name, deck, where)
+    sim.run(name, deck, where, first=True)
     time, columns = waves.read_wrdata(where / f"{name}.txt", ["primary", "secondary", "supply"])
     return start_frequency(time, columns["primary"], times["end"], START_WINDOWS[mode])

@@ -1,11 +1,14 @@
 # ============================================================================
 # regainclock/sim.py   ngspice runs under signoff's header
 # ============================================================================
+import fcntl
 import os
+import random
 import re
 import signal
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
@@ -42,6 +45,54 @@ KLU = ".option klu"
 
 class SimulationError(RuntimeError):
     pass
+
+
+# One ngspice run a core, over every bench that signoff runs at once. Each
+# bench keeps its own pool of two to four runs, and signoff starts up to eight
+# benches, so a CI run had about 28 ngspice runs on the 8 cores; a frequency
+# run of the oscillator then took 1.9 times the CPU time that it took alone,
+# against 1.5 times with 8 runs at once (13 and 5 copies of one 20 ns
+# high-mode run beside the model bench's three, 2026-12-26). A run takes a
+# slot, a lock on one of SLOTS' files, before ngspice starts and frees it when
+# ngspice ends; the lock goes with the process that held it, however it ends.
+# The longest runs ask more often, so that they start ahead of short ones.
+SLOTS = Path(__file__).resolve().parent.parent / "build" / "slots"
+ASK_SECONDS = {True: 0.05, False: 0.5}
+# The order in which a run tries the slots; its own generator, so that no
+# bench's use of the random module sees it
+_ORDER = random.Random()
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+class Slot:
+    """One of count slots, taken at once or after waiting; release() frees it, once."""
+
+    def __init__(self, first=False, count=None, folder=None):
+        count = count or cores()
+        folder = Path(folder or SLOTS)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.handle = None
+        while self.handle is None:
+            for index in _ORDER.sample(range(count), count):
+                handle = open(folder / f"slot{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                break
+            else:
+                time.sleep(ASK_SECONDS[bool(first)])
+
+    def release(self):
+        if self.handle is not None:
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+            self.handle = None
 
 
 def environment_file(name):
@@ -92,24 +143,30 @@ def cost_line(seconds):
     return f"\n* cpu seconds of this run: {seconds:.1f}\n"
 
 
-def ngspice(command, where, minutes):
-    """Run ngspice to its end: (output, exit status or None on time-out, CPU seconds)."""
-    process = subprocess.Popen(command, cwd=where, text=True, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT)
-    text, code, seconds = reap(process, minutes)
+def ngspice(command, where, minutes, first=False):
+    """Run ngspice to its end in a slot: (output, exit status or None on time-out, CPU seconds)."""
+    slot = Slot(first)
+    try:
+        process = subprocess.Popen(command, cwd=where, text=True, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT)
+        text, code, seconds = reap(process, minutes)
+    finally:
+        slot.release()
     if os.WIFSIGNALED(code) and os.WTERMSIG(code) == signal.SIGKILL:
         return text, None, seconds
     return text, os.waitstatus_to_exitcode(code), seconds
 
 
-def run(name, body, where=None, minutes=HANG_MINUTES):
-    """Run one deck body under the corner's header and the cells' netlist; return the log text."""
+def run(name, body, where=None, minutes=HANG_MINUTES, first=False):
+    """Run one deck body under the corner's header and the cells' netlist; return the log text.
+
+    first marks one of a bench's longest runs, which takes a free slot ahead of others."""
     where = Path(where or folder())
     where.mkdir(parents=True, exist_ok=True)
     deck = where / f"{name}.sp"
     log = where / f"{name}.log"
     deck.write_text(f"* {name}\n.include \"{header()}\"\n.include \"{netlist()}\"\n{body}\n.end\n")
-    text, status, seconds = ngspice(["ngspice", "-b", deck.name], where, minutes)
+    text, status, seconds = ngspice(["ngspice", "-b", deck.name], where, minutes, first)
     if status is None:
         log.write_text(text)
         raise SimulationError(f"{deck} ran past {minutes} minutes") from None

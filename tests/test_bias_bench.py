@@ -165,6 +165,20 @@ def test_missing_or_garbled_operating_point_raises():
         BENCH.finals_from("\n".join(f"final_{name} = nan" for name in names))
 
 
+def test_pump_reference_reads_a_sourced_unit_as_positive():
+    assert BENCH.pump_reference_ua({"ib_cp": -50.03e-6}) == pytest.approx(50.03)
+    # Two units, as the planted fault draws them, read twice as much
+    assert BENCH.pump_reference_ua({"ib_cp": -100e-6}) == pytest.approx(100.0)
+    # A current flowing the other way reads negative, below any lower limit
+    assert BENCH.pump_reference_ua({"ib_cp": 50e-6}) == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("finals", [{}, {"ib_cp": float("nan")}, {"ib_core": -50e-6}])
+def test_missing_pump_reference_raises(finals):
+    with pytest.raises(BENCH.BiasError):
+        BENCH.pump_reference_ua(finals)
+
+
 @pytest.mark.parametrize("text", ["", "hot", "300"])
 def test_garbled_temperature_raises(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_TEMP", text)

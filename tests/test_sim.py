@@ -1,6 +1,7 @@
 # ============================================================================
 # tests/test_sim.py   ngspice runs under a header and a netlist
 # ============================================================================
+import threading
 from pathlib import Path
 
 import pytest
@@ -90,3 +91,44 @@ def test_measures_reads_names_and_numbers():
 def test_measures_raises_on_a_failed_measure(line):
     with pytest.raises(sim.SimulationError, match="bad"):
         sim.measures("good = 1.0\n" + line + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Slots: one ngspice run a core over every bench process
+# ----------------------------------------------------------------------------
+def test_slots_run_out_and_come_back(tmp_path):
+    held = [sim.Slot(count=2, folder=tmp_path) for _ in range(2)]
+    taken = threading.Event()
+
+    def third():
+        slot = sim.Slot(count=2, folder=tmp_path)
+        taken.set()
+        slot.release()
+
+    waiting = threading.Thread(target=third)
+    waiting.start()
+    assert not taken.wait(1.5), "a third slot was taken while both were held"
+    held[1].release()
+    assert taken.wait(5), "the freed slot was not taken"
+    waiting.join()
+    held[0].release()
+
+
+def test_release_twice_frees_once(tmp_path):
+    first = sim.Slot(count=1, folder=tmp_path)
+    first.release()
+    first.release()
+    second = sim.Slot(count=1, folder=tmp_path)
+    assert second.handle is not None
+    second.release()
+
+
+def test_a_slot_locked_elsewhere_is_not_taken(tmp_path):
+    import fcntl
+
+    # A lock through another open file, as another bench's process holds it
+    with open(tmp_path / "slot0", "a") as other:
+        fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        slot = sim.Slot(count=2, folder=tmp_path)
+        assert Path(slot.handle.name).name == "slot1"
+        slot.release()
