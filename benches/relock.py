@@ -198,7 +198,8 @@ def droop_figures(time, wave):
 
 def standby_run(mode, code, trim, vtune, hold, where):
     name = f"relock_standby_{mode}"
-    sim.run(name, droop_deck(mode, code, trim, vtune, hold, name), where)
+    # Asks for a slot as the wake run does, since the wake run waits for it
+    sim.run(name, droop_deck(mode, code, trim, vtune, hold, name), where, first=True)
     names = ["vtune"] + GATES + [f"i_{supply}" for supply in SUPPLIES]
     time, wave = waves.read_wrdata(where / f"{name}.txt", names)
     if abs(time[-1] - hold) > 1e-3 * hold:

@@ -3,7 +3,6 @@
 # ============================================================================
 import fcntl
 import os
-import random
 import re
 import signal
 import subprocess
@@ -52,41 +51,91 @@ class SimulationError(RuntimeError):
 # benches, so a CI run had about 28 ngspice runs on the 8 cores; a frequency
 # run of the oscillator then took 1.9 times the CPU time that it took alone,
 # against 1.5 times with 8 runs at once (13 and 5 copies of one 20 ns
-# high-mode run beside the model bench's three, 2026-12-26). A run takes a
-# slot, a lock on one of SLOTS' files, before ngspice starts and frees it when
-# ngspice ends; the lock goes with the process that held it, however it ends.
-# The longest runs ask more often, so that they start ahead of short ones.
+# high-mode run beside the model bench's three, 2026-12-26).
+#
+# A run waits in a queue, a ticket file in SLOTS/queue, and then takes a slot,
+# a lock on one of SLOTS' files, before ngspice starts; it frees the slot when
+# ngspice ends. Tickets are served in the order of their names: a bench's
+# longest runs, and the short runs that they wait for, ahead of the rest, and
+# within each kind the oldest first. Taking slots at random in place of the
+# queue left the model bench's 8-second standby run, on which its longest run
+# waits, unserved for 14 minutes beside 20 other waiting runs (clean-clone CI
+# run, 2026-12-26). A waiter holds a lock on its own ticket, so a ticket whose
+# lock is free belongs to a process that has gone, and is removed; every lock
+# goes with the process that held it, however it ends.
 SLOTS = Path(__file__).resolve().parent.parent / "build" / "slots"
-ASK_SECONDS = {True: 0.05, False: 0.5}
-# The order in which a run tries the slots; its own generator, so that no
-# bench's use of the random module sees it
-_ORDER = random.Random()
+ASK_SECONDS = {True: 0.05, False: 0.2}
 
 
 def cores():
     return len(os.sched_getaffinity(0))
 
 
+def _live(ticket):
+    """True while the waiter that made the ticket is there; a ticket left behind is removed."""
+    try:
+        handle = open(ticket)
+    except FileNotFoundError:
+        return False
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return True
+    try:
+        ticket.unlink()
+    except FileNotFoundError:
+        pass
+    handle.close()
+    return False
+
+
+def _take(folder, count):
+    """The handle of a free slot's locked file, or None."""
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
 class Slot:
-    """One of count slots, taken at once or after waiting; release() frees it, once."""
+    """One of count slots, taken in the queue's order; release() frees it, once."""
 
     def __init__(self, first=False, count=None, folder=None):
         count = count or cores()
         folder = Path(folder or SLOTS)
-        folder.mkdir(parents=True, exist_ok=True)
+        queue = folder / "queue"
+        queue.mkdir(parents=True, exist_ok=True)
+        name = f"{0 if first else 1}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+        # Locked before it is given its name, so that no other waiter takes it for one left behind
+        draft = queue / f"draft-{os.getpid()}-{threading.get_ident()}"
+        ticket = open(draft, "w")
+        fcntl.flock(ticket, fcntl.LOCK_EX)
+        draft.rename(queue / name)
         self.handle = None
-        while self.handle is None:
-            for index in _ORDER.sample(range(count), count):
-                handle = open(folder / f"slot{index}", "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                self.handle = handle
-                break
-            else:
-                time.sleep(ASK_SECONDS[bool(first)])
+        try:
+            while self.handle is None:
+                ahead = 0
+                for entry in sorted(os.listdir(queue)):
+                    if entry >= name or ahead >= count:
+                        break
+                    if not entry.startswith("draft-") and _live(queue / entry):
+                        ahead += 1
+                if ahead < count:
+                    self.handle = _take(folder, count)
+                if self.handle is None:
+                    time.sleep(ASK_SECONDS[bool(first)])
+        finally:
+            try:
+                (queue / name).unlink()
+            except FileNotFoundError:
+                pass
+            ticket.close()
 
     def release(self):
         if self.handle is not None:

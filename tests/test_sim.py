@@ -1,7 +1,9 @@
 # ============================================================================
 # tests/test_sim.py   ngspice runs under a header and a netlist
 # ============================================================================
+import os
 import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -121,6 +123,61 @@ def test_release_twice_frees_once(tmp_path):
     second = sim.Slot(count=1, folder=tmp_path)
     assert second.handle is not None
     second.release()
+
+
+def waiter(folder, first, order, label):
+    def take():
+        slot = sim.Slot(first=first, count=1, folder=folder)
+        order.append(label)
+        time.sleep(0.3)
+        slot.release()
+    thread = threading.Thread(target=take)
+    thread.start()
+    return thread
+
+
+def queued(folder, count):
+    deadline = time.time() + 5
+    while len([name for name in os.listdir(folder / "queue") if not name.startswith("draft-")]) < count:
+        assert time.time() < deadline, "the waiters did not queue"
+        time.sleep(0.01)
+
+
+@pytest.mark.parametrize("first", [False, True])
+def test_the_oldest_waiter_of_a_kind_is_served_first(tmp_path, first):
+    held = sim.Slot(count=1, folder=tmp_path)
+    order = []
+    threads = [waiter(tmp_path, first, order, "early")]
+    queued(tmp_path, 1)
+    threads.append(waiter(tmp_path, first, order, "late"))
+    queued(tmp_path, 2)
+    held.release()
+    for thread in threads:
+        thread.join(5)
+    assert order == ["early", "late"]
+
+
+def test_a_longest_run_goes_ahead_of_plain_ones(tmp_path):
+    held = sim.Slot(count=1, folder=tmp_path)
+    order = []
+    threads = [waiter(tmp_path, False, order, "plain")]
+    queued(tmp_path, 1)
+    threads.append(waiter(tmp_path, True, order, "first"))
+    queued(tmp_path, 2)
+    held.release()
+    for thread in threads:
+        thread.join(5)
+    assert order == ["first", "plain"]
+
+
+def test_a_ticket_left_behind_is_removed_and_holds_nobody(tmp_path):
+    (tmp_path / "queue").mkdir()
+    # A ticket older than any, whose waiter is gone: nobody holds its lock
+    (tmp_path / "queue" / "0-00000000000000000001-1-1").write_text("")
+    slot = sim.Slot(count=1, folder=tmp_path)
+    assert slot.handle is not None
+    assert os.listdir(tmp_path / "queue") == []
+    slot.release()
 
 
 def test_a_slot_locked_elsewhere_is_not_taken(tmp_path):
