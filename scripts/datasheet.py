@@ -116,15 +116,15 @@ PLOTS = (
      "High-mode settling at tt, phase error and vtune. The oscillator and divider are behavioural and fitted "
      "to that corner's runs, and the detector, pump, filter and bias are transistors. The shaded tail is "
      "where the residual error is judged. Drawn from the loop_high folder of the clean-clone CI run of "
-     "commit 69546c6 (schematic, bank and secondary driver extracted)."),
+     "commit 16c5a95 (schematic, bank and secondary driver extracted)."),
     ("phase_noise_tt.png",
      "High-mode phase noise at tt by source, an estimate from .noise and the impulse sensitivity function "
-     "shaped by the loop. Drawn by the model bench at tt in the clean-clone CI run of commit 69546c6 "
+     "shaped by the loop. Drawn by the model bench at tt in the clean-clone CI run of commit 16c5a95 "
      "(model, estimate)."),
     ("model_high_tt.png",
      "Model against transistors at tt on a 50 ps phase step in high mode, the whole response of the model "
      "on the left and the first ten reference cycles against the transistor run on the right. Drawn from "
-     "the model and loop_high folders of the clean-clone CI run of commit 69546c6 (model, and transistors "
+     "the model and loop_high folders of the clean-clone CI run of commit 16c5a95 (model, and transistors "
      "with the bank and secondary driver extracted)."),
     ("layout_bank.png",
      "Layout of the switched capacitor bank, drawn by make layout from the layout of commit 1e28d2b."),

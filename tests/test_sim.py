@@ -143,31 +143,26 @@ def queued(folder, count):
         time.sleep(0.01)
 
 
-@pytest.mark.parametrize("first", [False, True])
-def test_the_oldest_waiter_of_a_kind_is_served_first(tmp_path, first):
-    held = sim.Slot(count=1, folder=tmp_path)
-    order = []
-    threads = [waiter(tmp_path, first, order, "early")]
-    queued(tmp_path, 1)
-    threads.append(waiter(tmp_path, first, order, "late"))
-    queued(tmp_path, 2)
+def served(folder, kinds):
+    """Labels in the order served, for waiters (label, first) that queue one after another on one held slot."""
+    held = sim.Slot(count=1, folder=folder)
+    order, threads = [], []
+    for count, (label, first) in enumerate(kinds, 1):
+        threads.append(waiter(folder, first, order, label))
+        queued(folder, count)
     held.release()
     for thread in threads:
         thread.join(5)
-    assert order == ["early", "late"]
+    return order
+
+
+@pytest.mark.parametrize("first", [False, True])
+def test_the_oldest_waiter_of_a_kind_is_served_first(tmp_path, first):
+    assert served(tmp_path, [("early", first), ("late", first)]) == ["early", "late"]
 
 
 def test_a_longest_run_goes_ahead_of_plain_ones(tmp_path):
-    held = sim.Slot(count=1, folder=tmp_path)
-    order = []
-    threads = [waiter(tmp_path, False, order, "plain")]
-    queued(tmp_path, 1)
-    threads.append(waiter(tmp_path, True, order, "first"))
-    queued(tmp_path, 2)
-    held.release()
-    for thread in threads:
-        thread.join(5)
-    assert order == ["first", "plain"]
+    assert served(tmp_path, [("plain", False), ("first", True)]) == ["first", "plain"]
 
 
 def test_a_ticket_left_behind_is_removed_and_holds_nobody(tmp_path):

@@ -127,11 +127,49 @@ model 59 to 76 of 90, loop benches 33 to 56 of 90, spur 23 to 30 of 60. Every ro
 run of commit ebbd76f held here; relock read 1.03, 1.12 and 0.81 us (1.03, 1.115 and 0.745 before),
 held_code_margin 0.018 % at ff (0.020 before) and low_kvco_spread 14.59 % at tt (14.79 before).
 
-**Still open.** On this machine the run is still past CI's 120 minutes, and on any machine far past
-the 40 wall minutes and 150 CPU minutes that it should stay within. signoff starts the benches in
-the order of the rows, so the loop benches started 42 to 67 minutes into the spec check and the
-spur bench's slow-cold crossing ran last, for 14 minutes, the last seven or so with nothing
-else running. The relock wake runs (108
-CPU-minutes), the osc bench's start runs and brief grid, and the ten-cycle runs are still most of
-the CPU time.
+**On the CI machine.** The commits up to 34e7358 (the run of commit 69546c6 above, then
+documents and comments) did not land: the project's CI stopped them at its 7200 seconds, in the
+spec check of regainclock. The spur bench's slow-cold crossing and the loop benches had started 42
+to 67 minutes into the spec check, and the fault's rerun of the model bench was still to come.
 
+**Third fix (commits 8a66bb1 and 16c5a95).**
+
+1. One ngspice run a core over every bench (`regainclock/sim.py`, `Slot`). signoff runs up to
+   eight benches at once and each keeps two to four runs going, so about 28 ngspice runs shared the
+   8 cores. The CPU time of a run grows with the load: one 20 ns high-mode frequency run took 36
+   CPU-seconds alone, 50 to 57 with 8 runs at once and 65 to 73 with 16 (copies of the osc bench's
+   deck at tt, beside the model bench's three runs, 2026-12-26). A run now waits for a slot, a lock
+   on one of as many files in build/slots as there are cores, before ngspice starts, and every loop
+   bench session holds one while it is open.
+2. The slots are served in order: each waiting run holds a locked ticket in build/slots/queue, and
+   takes a slot once fewer live tickets than slots are ahead of it; the longest runs (the osc
+   bench's start runs, the relock standby and wake runs, the loop benches' sessions, the spur
+   bench's locked run, the jitter's impulse runs) go ahead of the rest. The first try took slots at
+   random: in its clean-clone run (commit 8a66bb1, stopped after 26 minutes) the model bench's relock
+   standby run at tt, 8.6 CPU-seconds, waited 14 minutes beside about 20 other waiting runs, and its
+   high-mode wake run waited behind it.
+3. The pump reference fault is caught by a new own row of the bias bench, pump_reference_typical
+   (the bias block's pump reference at tt, 45 to 55 uA), so that its rerun is one bias start-up
+   transient at tt in place of the model bench at tt (76.0 CPU-minutes and about 25 wall minutes in
+   the run of commit 69546c6). bandwidth_high_typical, which served that fault alone, is gone; the
+   locked bandwidth_high_limit holds the same limit at every corner.
+
+**Clean-clone run of commit 16c5a95** (empty HOME, 2026-12-26, on a machine of the same kind
+whose speed was not compared deck for deck with that of the run of commit 69546c6): exit 0,
+SIGNOFF OPEN for regainclock (spec 109 of 117 items, the same eight misses, all in signoff/pending;
+faults 3 of 3, the doubled pump reference read as 99.8 uA at tt) and SIGNOFF PASS for bank and
+sec_driver, in 84.3 wall minutes and 550.4 CPU minutes (spec 71.5, faults 10.6). Every figure of the
+README's results table is the same as in the run of commit 69546c6 but the new row's, since no deck
+changed. The ngspice runs of the spec check logged 476.5 CPU-minutes against 768.8: osc 150.2
+(46.7, 49.9 and 53.6 a corner, against 72.6, 78.0 and 84.7), model 131.8 (56.8, 43.6 and 31.4,
+against 220.0), loop_high 66.3 and loop_low 59.3 (against 124.3 and 107.1), spur 63.3 (75.1) and
+bias 5.6 (7.0). Bench walls: osc 33.7 to 42.5 of 90 minutes, model 41.3 to 47.9 of 90 (past half
+at tt), loop benches 19.4 to 30.0 of 90, spur 16.3 to 23.1 of 60 and its slow-cold crossing 10.2,
+logic 12.4 of 45, flow 6.3 of 30; the faults took 10.6 minutes, most of it the logic bench's rerun.
+
+**Still open.** The run is within CI's 120 minutes on this machine, but still past the 40 wall
+minutes and the 150 CPU minutes that it should stay within (signoff/pending, ci_cost). signoff
+starts the benches in the order of the rows, the locked file's first, so the spur bench's
+slow-cold crossing, an own row's, started 61 minutes into the spec check and its locked run of the
+pump, detector and filter ended it 10 minutes later, with little else running; the relock wake
+runs, the osc bench's start runs and the ten-cycle runs are still most of the CPU time.

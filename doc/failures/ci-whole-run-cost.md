@@ -269,3 +269,13 @@ clean-clone run took 976.8 CPU-minutes and 144.2 wall minutes (spec 116.5, fault
 42.1 for the faults in the run of commit ebbd76f on the faster machine). Its ngspice runs logged
 osc 235.3, model 220.0 (relock wake runs 108.0), loop_high 124.3, loop_low 107.1, spur 75.1 and
 bias 7.0 CPU-minutes in the spec check, and 76.0 in the model fault's rerun.
+
+**Run of commit 16c5a95** (2026-12-26, a machine of the same kind, not compared deck for deck). One ngspice run a core over
+every bench, served in order with the longest runs first, and the pump reference fault caught by
+the bias bench at tt (doc/failures/ci-run-time-outs-under-load.md, third fix). The clean-clone run
+took 550.4 CPU-minutes and 84.3 wall minutes (spec 71.5, faults 10.6), against 976.8 and 144.2 for
+commit 69546c6. Its ngspice runs logged osc 150.2, model 131.8 (the relock wake runs 71.7: a
+high-mode one 787 to 1117 CPU-seconds, a low-mode one 401 to 528), loop_high 66.3, loop_low 59.3
+(the ten-cycle runs 416 to 850 CPU-seconds each), spur 63.3 and bias 5.6 CPU-minutes in the spec
+check, the osc bench's two start runs 443 to 587 CPU-seconds each; the faults' reruns were the bias bench and the pump deck at their rows' corners and the logic
+bench.
