@@ -248,7 +248,8 @@ transient decks run on KLU, and every ngspice run waits for one of as many
 slots as there are cores, served in order with the longest runs first. The
 whole CI run took 84.3 wall minutes and 550.4 CPU minutes on 8 cores (spec
 71.5, faults 10.6), against 144.2 and 976.8 for commit 69546c6 on a machine of
-the same kind; that is within CI's 120 minutes, but far above the 40 wall
+the same kind, and a second run of the same decks (commit 884ffb2) 90.4 and
+594.0; that is within CI's 120 minutes, but far above the 40 wall
 minutes and the 150 CPU minutes that CI should stay within
 (doc/failures/ci-run-time-outs-under-load.md,
 doc/failures/ci-whole-run-cost.md). There the osc bench ended 34 to 43 minutes
@@ -327,7 +328,7 @@ these changes, from the run of commit 793c117.
 
 ## 4. Use
 
-The commands below serve daily work. Times are wall minutes on 8 cores, from runs of 2026-12-23 to 2026-12-26: `make loop` alone at tt, `make model` at tt in the whole CI runs of commits a99d33c and 8426d7e (relock and cold start included), `make fits` before relock and cold start joined the model bench, beside three osc benches, `make layout` alone, and `make check` from the clean-clone runs of commits 8426d7e, a5fca55 and ebbd76f, and of commit 69546c6 on 2026-12-26 on a machine about two and a half times slower (144), and of commit 16c5a95 later that day (84).
+The commands below serve daily work. Times are wall minutes on 8 cores, from runs of 2026-12-23 to 2026-12-26: `make loop` alone at tt, `make model` at tt in the whole CI runs of commits a99d33c and 8426d7e (relock and cold start included), `make fits` before relock and cold start joined the model bench, beside three osc benches, `make layout` alone, and `make check` from the clean-clone runs of commits 8426d7e, a5fca55 and ebbd76f, and of commit 69546c6 on 2026-12-26 on a machine about two and a half times slower (144), and of commits 16c5a95 and 884ffb2 later that day (84 and 90).
 
 | Command | What it does | Time |
 |---|---|---|

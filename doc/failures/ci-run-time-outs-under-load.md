@@ -167,6 +167,14 @@ bias 5.6 (7.0). Bench walls: osc 33.7 to 42.5 of 90 minutes, model 41.3 to 47.9 
 at tt), loop benches 19.4 to 30.0 of 90, spur 16.3 to 23.1 of 60 and its slow-cold crossing 10.2,
 logic 12.4 of 45, flow 6.3 of 30; the faults took 10.6 minutes, most of it the logic bench's rerun.
 
+The clean-clone run of commit 884ffb2 (documents and the slot tests' helper alone changed) gave
+the same figures, the same verdicts and faults 3 of 3 in 90.4 wall minutes and 594.0 CPU minutes
+(spec 77.3, faults 11.1): the same decks logged osc 142.1, model 152.1, loop_high 85.3, loop_low
+71.0, spur 60.6 and bias 4.7 CPU-minutes, so a whole run's CPU time moved by about a tenth from one
+run to the next on the same machine. The model bench ended 38.5 to 53.9 minutes after its start,
+the loop benches 23.5 to 32.7, and the spur bench's slow-cold crossing started 67.3 minutes into
+the spec check.
+
 **Still open.** The run is within CI's 120 minutes on this machine, but still past the 40 wall
 minutes and the 150 CPU minutes that it should stay within (signoff/pending, ci_cost). signoff
 starts the benches in the order of the rows, the locked file's first, so the spur bench's

@@ -279,3 +279,5 @@ high-mode one 787 to 1117 CPU-seconds, a low-mode one 401 to 528), loop_high 66.
 (the ten-cycle runs 416 to 850 CPU-seconds each), spur 63.3 and bias 5.6 CPU-minutes in the spec
 check, the osc bench's two start runs 443 to 587 CPU-seconds each; the faults' reruns were the bias bench and the pump deck at their rows' corners and the logic
 bench.
+The run of commit 884ffb2, with the same decks, took 594.0 CPU-minutes and 90.4 wall minutes (spec
+77.3, faults 11.1): osc 142.1, model 152.1, loop_high 85.3, loop_low 71.0, spur 60.6 and bias 4.7.
