@@ -71,16 +71,23 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
+def _locked(handle):
+    """True once this process holds the file's lock; else the handle is closed."""
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return False
+    return True
+
+
 def _live(ticket):
     """True while the waiter that made the ticket is there; a ticket left behind is removed."""
     try:
         handle = open(ticket)
     except FileNotFoundError:
         return False
-    try:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        handle.close()
+    if not _locked(handle):
         return True
     try:
         ticket.unlink()
@@ -94,12 +101,8 @@ def _take(folder, count):
     """The handle of a free slot's locked file, or None."""
     for index in range(count):
         handle = open(folder / f"slot{index}", "a")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            continue
-        return handle
+        if _locked(handle):
+            return handle
     return None
 
 
@@ -209,7 +212,8 @@ def ngspice(command, where, minutes, first=False):
 def run(name, body, where=None, minutes=HANG_MINUTES, first=False):
     """Run one deck body under the corner's header and the cells' netlist; return the log text.
 
-    first marks one of a bench's longest runs, which takes a free slot ahead of others."""
+    first puts the run ahead of the rest in the slots' queue: a bench's longest runs, and the
+    short runs that one of them waits for."""
     where = Path(where or folder())
     where.mkdir(parents=True, exist_ok=True)
     deck = where / f"{name}.sp"
